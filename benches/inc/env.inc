@@ -1,0 +1,52 @@
+* ============================================================================
+* env.inc: bench sources and loads common to every bench
+* ============================================================================
+
+* ---------------------------------------------------------------------------
+* Frequency plan
+* ---------------------------------------------------------------------------
+
+.param flo=2027meg
+.param tlo={1/flo}
+.param ts={8/flo}
+.param tco=430p
+
+* ---------------------------------------------------------------------------
+* LO: 0 dBm available from 50 ohm a side, running from t = 0
+* ---------------------------------------------------------------------------
+
+* 0.447 V open-circuit a side gives +-0.224 V into the matched 100 ohm
+.subckt lo_source lo_p lo_n vss
+vp sp vss sin(0 0.447 {flo} 0 0 0)
+vn sn vss sin(0 0.447 {flo} 0 0 180)
+rp sp lo_p 50
+rn sn lo_n 50
+.ends lo_source
+
+* ---------------------------------------------------------------------------
+* Sample clock: starts low, first rise at t_first, 60 ps edges, 50 ohm
+* ---------------------------------------------------------------------------
+
+.subckt clk_source clk vss vhigh=1.2 t_first=3.9467n
+vclk c0 vss pulse(0 {vhigh} {t_first} 60p 60p {ts/2-60p} {ts})
+rclk c0 clk 50
+.ends clk_source
+
+* ---------------------------------------------------------------------------
+* Output load: 100 ohm differential, 150 fF a side for the next stage
+* ---------------------------------------------------------------------------
+
+.subckt out_load out_p out_n vss
+rload out_p out_n 100
+cp out_p vss 150f
+cn out_n vss 150f
+.ends out_load
+
+* ---------------------------------------------------------------------------
+* Switch input drive: a kit buffer's output resistance after 100 ps edges
+* ---------------------------------------------------------------------------
+
+* 3.7 kohm is the output resistance of sg13g2_buf_1 (see taps_logic.inc)
+.subckt sw_drive in out
+rbuf in out 3.7k
+.ends sw_drive

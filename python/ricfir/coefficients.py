@@ -1,0 +1,288 @@
+# ==============================================================================
+# coefficients.py  Tap weights of the 20-tap semi-digital FIR
+# ==============================================================================
+#
+# Reference: A CMOS Sigma-Delta Digital Intermediate Frequency to Radio
+# Frequency Transmitter, section 3.3 (equation 3.16 and the window choice).
+
+import argparse
+import shlex
+import sys
+
+import numpy as np
+
+from ricfir import F_S, measure
+
+# ------------------------------------------------------------------------------
+# Design settings
+# ------------------------------------------------------------------------------
+
+TAPS          = 20
+KAISER_BETA   = 3.0     # window of section 3.3
+CUTOFF        = 0.06    # cycles per -z^-2 step, -6 dB at 7.6 MHz from fs/4
+TOTAL_UNITS   = 270
+MIN_UNITS     = 2       # 48 um^2 of gate at least in every tap
+UNIT_RANGE    = (210, 420)
+MAX_UNITS     = 512
+
+UNIT_W        = 12e-6
+UNIT_L        = 2e-6
+DIFFUSION     = 0.34e-6 # source/drain extension of one finger
+
+WIRE_BASE_F   = 10e-15  # route from the array to its edge
+WIRE_UNIT_F   = 0.5e-15 # stub to each unit source
+
+BENCH_SKIP    = 48      # codes that fill the delay line before the record
+BENCH_SAMPLES = 64
+
+# ------------------------------------------------------------------------------
+# Unit counts
+# ------------------------------------------------------------------------------
+
+# Units of tap k = 0..19, H(z) = sum n_k (-z^-2)^k. These are the output of
+# design_units() with the settings above and must be kept equal to it. The
+# rounding to whole units, not the window, limits the suppression: the
+# unrounded window gives about 48 dB, and the total of 270 units was picked
+# for a rounded figure near 38 dB.
+UNIT_COUNTS = (2, 2, 2, 4, 8, 14, 19, 24, 29, 31,
+               31, 29, 24, 19, 14, 8, 4, 2, 2, 2)
+
+
+# Out-of-band suppression of these units at IF on the committed -3 dBFS tone
+# (codes 48 to 111, as the whole-circuit testbench records them). Over the 511
+# back-to-back records of a 32768-sample run at seed 7 the mean is 38.4 dB with
+# a standard deviation of 1.6 dB.
+DESIGN_SUPPRESSION_DB = 38.9
+RECORDS_MEAN_DB       = 38.4
+
+
+def unit_counts():
+    return UNIT_COUNTS
+
+
+# ------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------
+
+def prototype(taps=TAPS, cutoff=CUTOFF, beta=KAISER_BETA):
+    """Kaiser-windowed sinc lowpass in the -z^-2 domain, normalized to sum 1."""
+    position = np.arange(taps) - (taps - 1) / 2
+    weights = np.sinc(2 * cutoff * position) * np.kaiser(taps, beta)
+    return weights / weights.sum()
+
+
+def quantize(weights, total, minimum=MIN_UNITS):
+    """Round weights to whole units with the given sum and floor.
+
+    The scale is searched by bisection because the floor and the rounding
+    both move the sum. Symmetric taps move in pairs, so the total must be even.
+    """
+    weights = np.asarray(weights, dtype=float)
+    low, high = 0.0, 4.0 * total
+    for _ in range(200):
+        scale = (low + high) / 2
+        units = np.maximum(np.round(weights * scale), minimum).astype(int)
+        if units.sum() == total:
+            return units
+        if units.sum() > total:
+            high = scale
+        else:
+            low = scale
+    raise ValueError(f"no rounding of the weights sums to {total} units")
+
+
+def design_units(total=TOTAL_UNITS, cutoff=CUTOFF, beta=KAISER_BETA, taps=TAPS):
+    return tuple(int(n) for n in quantize(prototype(taps, cutoff, beta), total))
+
+
+def check_units(units):
+    """Raise ValueError unless units meet the array constraints."""
+    units = np.asarray(units)
+    if len(units) != TAPS:
+        raise ValueError(f"{len(units)} taps, expected {TAPS}")
+    if np.any(units != units[::-1]):
+        raise ValueError("taps are not symmetric")
+    if units.min() < MIN_UNITS:
+        raise ValueError(f"a tap holds {units.min()} units, at least {MIN_UNITS}")
+    total = int(units.sum())
+    if not UNIT_RANGE[0] <= total <= UNIT_RANGE[1] or total > MAX_UNITS:
+        raise ValueError(f"{total} units in all, expected {UNIT_RANGE[0]} to "
+                         f"{UNIT_RANGE[1]}")
+
+
+# ------------------------------------------------------------------------------
+# Response and figure of merit
+# ------------------------------------------------------------------------------
+
+def response_db(offsets_hz, units=UNIT_COUNTS):
+    """Gain (dB) at fs/4 + offset, relative to the gain at fs/4."""
+    units = np.asarray(units, dtype=float)
+    k = np.arange(len(units))
+    theta = 4 * np.pi * np.asarray(offsets_hz, dtype=float) / F_S
+    gain = np.abs(np.exp(-1j * np.outer(theta, k)) @ units) / units.sum()
+    return 20 * np.log10(gain)
+
+
+def fir_output(codes, units=UNIT_COUNTS):
+    """Summed unit currents: tap k sees code[n - 2k], negated where k is odd."""
+    codes = np.asarray(codes, dtype=float)
+    kernel = np.zeros(2 * len(units) - 1)
+    kernel[::2] = np.asarray(units) * (-1.0) ** np.arange(len(units))
+    return np.convolve(codes, kernel)[:len(codes)]
+
+
+def suppression_db(codes, units=UNIT_COUNTS, skip=BENCH_SKIP,
+                   samples=BENCH_SAMPLES):
+    """Out-of-band suppression (dB) of the FIR at IF, as the bench measures it."""
+    codes = np.asarray(codes)
+    window = slice(skip, skip + samples)
+    reference = measure.nrz_band(codes[window])[:3]
+    output = measure.nrz_band(fir_output(codes, units)[window])[:3]
+    return measure.suppression(reference, output)["oob_suppression_db"]
+
+
+def suppression_records(codes, units=UNIT_COUNTS, samples=BENCH_SAMPLES,
+                        fill=BENCH_SKIP):
+    """Suppression of every whole record after the fill, back to back."""
+    starts = range(fill, len(codes) - samples + 1, samples)
+    return np.array([suppression_db(codes, units, start, samples)
+                     for start in starts])
+
+
+# ------------------------------------------------------------------------------
+# Current-source array schematic
+# ------------------------------------------------------------------------------
+
+def junction_area(width=UNIT_W):
+    return width * DIFFUSION
+
+
+def junction_perimeter(width=UNIT_W):
+    return 2 * (width + DIFFUSION)
+
+
+def wire_load(units):
+    return WIRE_BASE_F + WIRE_UNIT_F * units
+
+
+def spice_number(value, prefix):
+    scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[prefix]
+    return f"{round(value / scale, 6):g}{prefix}"
+
+
+def csarray_schematic(units=UNIT_COUNTS, command=""):
+    """Text of xschem/csarray.sch: one unit-source bank and wire load a tap."""
+    check_units(units)
+    width = spice_number(UNIT_W, "u")
+    length = spice_number(UNIT_L, "u")
+    area = spice_number(junction_area(), "p")
+    perimeter = spice_number(junction_perimeter(), "u")
+
+    lines = [
+        "v {xschem version=3.4.7 file_version=1.2}",
+        "G {}",
+        "K {}",
+        "V {}",
+        "S {}",
+        "E {}",
+        f"T {{Generated by {command}, do not edit}} -440 -820 0 0 0.4 0.4 {{}}",
+        f"T {{Unit source w={width} l={length}, 24 um^2 of gate for matching and"
+        f" long L for output resistance. m = units of the tap, {sum(units)} units"
+        f" in all.}} -440 -780 0 0 0.3 0.3 {{}}",
+    ]
+
+    # Ports
+    names = [f"d{k + 1}" for k in range(len(units))]
+    for index, name in enumerate(names):
+        lines.append(f"C {{iopin.sym}} -400 {-700 + 30 * index} 0 0 "
+                     f"{{name=p{index + 1} lab={name}}}")
+    lines.append(f"C {{ipin.sym}} -400 {-700 + 30 * len(names)} 0 0 "
+                 f"{{name=p{len(names) + 1} lab=vb}}")
+    lines.append(f"C {{iopin.sym}} -400 {-700 + 30 * (len(names) + 1)} 0 0 "
+                 f"{{name=p{len(names) + 2} lab=vss}}")
+
+    # Tap banks
+    label = 0
+
+    def pin_label(x, y, net, flip):
+        nonlocal label
+        label += 1
+        return (f"C {{lab_pin.sym}} {x} {y} 0 {flip} "
+                f"{{name=l{label} sig_type=std_logic lab={net}}}")
+
+    for k, count in enumerate(units):
+        x = 300 * (k % 10)
+        y = 400 * (k // 10)
+        drain = names[k]
+        load = wire_load(count)
+        lines += [
+            f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {x} {y} 0 0 {{name=M{k + 1} "
+            f"l={length} w={width} ng=1 m={count} model=sg13_lv_nmos spiceprefix=X",
+            'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m '
+            'as=@as ad=@ad ps=@ps pd=@pd"',
+            f"as={area} ad={area} ps={perimeter} pd={perimeter}}}",
+            pin_label(x + 20, y - 30, drain, 1),
+            pin_label(x - 20, y, "vb", 0),
+            pin_label(x + 20, y, "vss", 1),
+            pin_label(x + 20, y + 30, "vss", 1),
+            f"T {{tap {k + 1}, {count} units}} {x - 40} {y + 60} 0 0 0.3 0.3 {{}}",
+            f"C {{sg13g2_pr/cap_cpara.sym}} {x + 160} {y} 0 0 {{name=C{k + 1} "
+            f"model=cparasitic C={spice_number(load, 'f')} spiceprefix=X}}",
+            pin_label(x + 160, y - 30, drain, 1),
+            pin_label(x + 160, y + 30, "vss", 1),
+            f"T {{wire est. 10f + {count} x 0.5f = {spice_number(load, 'f')}}} "
+            f"{x + 100} {y + 90} 0 0 0.25 0.25 {{}}",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def report(codes_path=None):
+    units = np.array(UNIT_COUNTS)
+    print(f"units          = {' '.join(str(n) for n in units)}")
+    print(f"total_units    = {units.sum()}")
+    for offset in (2.5e6, 20e6, 40e6, 60e6):
+        print(f"gain_{offset / 1e6:g}mhz_db = {response_db([offset])[0]:.2f}")
+    if codes_path:
+        codes = measure.read_codes(codes_path)
+        print(f"oob_suppression_db = {suppression_db(codes):.2f}")
+        records = suppression_records(codes)
+        print(f"oob_records_mean_db = {records.mean():.2f}  "
+              f"(min {records.min():.2f}, max {records.max():.2f}, "
+              f"{len(records)} records)")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(
+        prog="python -m ricfir.coefficients",
+        description="Report the FIR unit counts or write the current-source array.")
+    parser.add_argument("--write-csarray", metavar="PATH",
+                        help="write the xschem schematic of the array")
+    parser.add_argument("--codes", metavar="FILE",
+                        help="code file for the suppression figures of the report")
+    args = parser.parse_args(argv)
+
+    if design_units() != UNIT_COUNTS:
+        print("ricfir.coefficients: UNIT_COUNTS differ from design_units()",
+              file=sys.stderr)
+        return 1
+
+    if args.write_csarray:
+        command = shlex.join(["python", "-m", "ricfir.coefficients"] + argv)
+        with open(args.write_csarray, "w") as stream:
+            stream.write(csarray_schematic(UNIT_COUNTS, command))
+    else:
+        try:
+            report(args.codes)
+        except measure.MeasureError as error:
+            print(f"ricfir.coefficients: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

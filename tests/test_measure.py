@@ -1,0 +1,402 @@
+# ==============================================================================
+# test_measure.py  Tests of the spectral measurements on synthetic records
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import ricfir
+from ricfir import F_CARRIER, F_IF, F_LO, F_S, coefficients, measure
+
+ROOT = Path(__file__).parent.parent
+TONE_FILE = ROOT / "tests" / "cases" / "tone_m3dbfs.txt"
+
+COLUMNS = [measure.PLUS, measure.MINUS]
+STEP = 10e-12
+BIN_64 = F_S / 64                     # 3.959 MHz
+FIGURE_LINE = re.compile(r"^[a-z_]+ = -?\d+\.\d+$")
+
+
+# ------------------------------------------------------------------------------
+# Record writers
+# ------------------------------------------------------------------------------
+
+def write_record(path, time, columns, digits=8):
+    """Write columns as ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    names = ["time"] + list(columns)
+    table = np.column_stack([time] + [columns[name] for name in columns])
+    row = " ".join([f"% .{digits}e"] * len(names)) + " \n"
+    with open(path, "w") as stream:
+        stream.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        stream.write((row * len(table)) % tuple(table.ravel()))
+    return path
+
+
+def amplitude_of(dbm):
+    return np.sqrt(2 * measure.LOAD_OHMS * 1e-3 * 10 ** (dbm / 10))
+
+
+def tone_record(path, tones, duration=300e-9, step=STEP, common=0.6):
+    """Differential record of (frequency, dBm, phase) tones into 100 ohm."""
+    time = np.arange(int(round(duration / step)) + 1) * step
+    differential = np.zeros_like(time)
+    for frequency, dbm, phase in tones:
+        differential += amplitude_of(dbm) * np.cos(2 * np.pi * frequency * time + phase)
+    return write_record(path, time, {measure.PLUS: common + differential / 2,
+                                     measure.MINUS: common - differential / 2})
+
+
+def render_rf(path, levels, scale=1e-3, delay=0.3e-9, step=5e-12):
+    """Ideal RF output: levels held at fs, switched by the LO.
+
+    The LO is a square wave cut at its 7th harmonic, so the 5 ps grid does not
+    jitter its edges.
+    """
+    time = np.arange(int((len(levels) / F_S + delay) / step) + 2) * step
+    index = np.floor((time - delay) * F_S).astype(int)
+    held = np.where(index >= 0, np.asarray(levels, float)[np.clip(index, 0, len(levels) - 1)], 0)
+    phase = 2 * np.pi * F_LO * time
+    lo = sum(4 / (np.pi * h) * (-1) ** ((h - 1) // 2) * np.cos(h * phase)
+             for h in (1, 3, 5, 7))
+    differential = scale * held * lo
+    return write_record(path, time, {measure.PLUS: 0.6 + differential / 2,
+                                     measure.MINUS: 0.6 - differential / 2})
+
+
+def package_env():
+    """Environment that imports this checkout's ricfir and writes no bytecode."""
+    paths = [str(Path(ricfir.__file__).parent.parent), os.environ.get("PYTHONPATH", "")]
+    return {**os.environ, "PYTHONPATH": os.pathsep.join(filter(None, paths)),
+            "PYTHONDONTWRITEBYTECODE": "1"}
+
+
+def run_cli(*arguments):
+    return subprocess.run([sys.executable, "-m", "ricfir.measure"] + list(arguments),
+                          capture_output=True, text=True, env=package_env(),
+                          timeout=120)
+
+
+def rf(path, t0=20e-9, periods=16):
+    record = measure.read_record(path, COLUMNS)
+    return measure.rf_figures(record, t0, periods)
+
+
+# ------------------------------------------------------------------------------
+# Carrier power and LO feedthrough
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("carrier_dbm, lo_dbc, periods, t0", [
+    (-10.0, -40.0, 16, 20e-9),
+    (3.0, -25.0, 16, 31.3e-9),
+    (-30.0, -55.0, 8, 7.7e-9),
+])
+def test_carrier_and_lo_power(tmp_path, carrier_dbm, lo_dbc, periods, t0):
+    path = tone_record(tmp_path / "rf.txt", [
+        (F_CARRIER, carrier_dbm, 0.4),
+        (F_LO, carrier_dbm + lo_dbc, 1.9)])
+    figures = rf(path, t0, periods)
+    assert figures["carrier_dbm"] == pytest.approx(carrier_dbm, abs=0.02)
+    assert figures["lo_feedthrough_dbc"] == pytest.approx(lo_dbc, abs=0.05)
+
+
+def test_single_ended_tone_counts_once(tmp_path):
+    time = np.arange(30001) * STEP
+    swing = amplitude_of(-10) * np.cos(2 * np.pi * F_CARRIER * time)
+    path = write_record(tmp_path / "rf.txt", time, {
+        measure.PLUS: 0.6 + swing, measure.MINUS: np.full_like(time, 0.6)})
+    assert rf(path)["carrier_dbm"] == pytest.approx(-10, abs=0.02)
+
+
+@pytest.mark.parametrize("lo_dbc, other_side_dbc", [(-30, -90), (-90, -30)])
+def test_lo_is_above_the_carrier(tmp_path, lo_dbc, other_side_dbc):
+    path = tone_record(tmp_path / "rf.txt", [
+        (F_CARRIER, -10, 0.0),
+        (F_LO, -10 + lo_dbc, 0.5),
+        (F_CARRIER - F_IF, -10 + other_side_dbc, 1.0)])
+    assert rf(path)["lo_feedthrough_dbc"] == pytest.approx(lo_dbc, abs=0.05)
+
+
+@pytest.mark.parametrize("carrier_dbm, found", [(-39.0, True), (-41.0, False)])
+def test_carrier_threshold(tmp_path, carrier_dbm, found):
+    path = tone_record(tmp_path / "rf.txt", [
+        (F_CARRIER, carrier_dbm, 0.0), (F_LO, carrier_dbm - 40, 0.0)])
+    if found:
+        assert rf(path)["carrier_dbm"] == pytest.approx(carrier_dbm, abs=0.02)
+    else:
+        with pytest.raises(measure.MeasureError, match="no carrier above -40 dBm"):
+            rf(path)
+
+
+# ------------------------------------------------------------------------------
+# Band bins, sides and edges
+# ------------------------------------------------------------------------------
+
+def test_band_offsets_of_64_samples():
+    assert list(measure.band_offsets(BIN_64)) == list(range(6, 16))
+    assert BIN_64 == pytest.approx(3.959e6, abs=1e3)
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_band_side_sign(tmp_path, side):
+    path = tone_record(tmp_path / "rf.txt", [
+        (F_CARRIER, -10, 0.0), (F_LO, -60, 0.0),
+        (F_CARRIER + side * 6 * BIN_64, -40, 0.7)])
+    figures = rf(path)
+    near, far = ("band_upper_dbc", "band_lower_dbc")[::side]
+    assert figures[near] == pytest.approx(-30, abs=0.05)
+    assert figures[far] < -90
+    assert figures["band_dbc"] == pytest.approx(-30, abs=0.05)
+
+
+@pytest.mark.parametrize("periods, offset, inside", [
+    (16, 5, False), (16, 6, True), (16, 15, True),
+    (32, 10, False), (32, 11, True), (32, 30, True), (32, 31, False),
+])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_band_edges(tmp_path, periods, offset, inside, side):
+    bin_hz = F_IF / periods
+    path = tone_record(tmp_path / "rf.txt", [
+        (F_CARRIER, -10, 0.0), (F_LO, -60, 0.0),
+        (F_CARRIER + side * offset * bin_hz, -40, 0.3)], duration=560e-9)
+    band = rf(path, periods=periods)["band_dbc"]
+    if inside:
+        assert band == pytest.approx(-30, abs=0.05)
+    else:
+        assert band < -90
+
+
+def test_lo_bin_is_outside_the_band(tmp_path):
+    path = tone_record(tmp_path / "rf.txt", [(F_CARRIER, -10, 0.0), (F_LO, -25, 0.0)])
+    figures = rf(path)
+    assert figures["lo_feedthrough_dbc"] == pytest.approx(-15, abs=0.05)
+    assert figures["band_dbc"] < -90
+
+
+@pytest.mark.parametrize("spur_dbc, found", [(-3.0, True), (3.0, False)])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_carrier_must_be_strongest_near_itself(tmp_path, spur_dbc, found, side):
+    path = tone_record(tmp_path / "rf.txt", [
+        (F_CARRIER, -10, 0.0), (F_LO, -60, 0.0),
+        (F_CARRIER + side * 9 * BIN_64, -10 + spur_dbc, 0.2)])
+    if found:
+        assert rf(path)["band_dbc"] == pytest.approx(spur_dbc, abs=0.05)
+    else:
+        with pytest.raises(measure.MeasureError, match="no carrier at"):
+            rf(path)
+
+
+@pytest.mark.parametrize("upper, lower, strongest", [(1.0, 0.5, +7), (0.5, 1.0, -9)])
+def test_strongest_line_in_both_orders(upper, lower, strongest):
+    amplitudes = np.zeros(100, dtype=complex)
+    amplitudes[50 + 7] = upper
+    amplitudes[50 - 9] = lower
+    offset, magnitude = measure.strongest_near(amplitudes, 50, BIN_64)
+    assert offset == pytest.approx(strongest * BIN_64)
+    assert magnitude == 1.0
+
+
+def test_if_line_above_fif_lands_below_the_carrier():
+    n = np.arange(64)
+    levels = (0.7 * np.cos(np.pi * n / 2)
+              + 0.01 * np.cos(2 * np.pi * (16 + 7) * n / 64))
+    carrier, lower, upper, _ = measure.nrz_band(levels)
+    assert lower > 1e3 * upper
+    assert upper < 1e-20
+
+
+# ------------------------------------------------------------------------------
+# Out-of-band suppression against one ideal tap
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def tone_codes():
+    return measure.read_codes(TONE_FILE)[:112]
+
+
+@pytest.fixture(scope="module")
+def fir_record(tmp_path_factory, tone_codes):
+    path = tmp_path_factory.mktemp("fir") / "top.txt"
+    return render_rf(path, coefficients.fir_output(tone_codes))
+
+
+def test_ideal_tap_against_itself(tmp_path, tone_codes):
+    path = render_rf(tmp_path / "tap.txt", tone_codes, scale=0.2)
+    record = measure.read_record(path, COLUMNS)
+    figures = measure.top_figures(record, tone_codes, 48, 64, 48 / F_S + 0.3e-9)
+    # The lower and upper figures only cancel if IF fIF + df maps to carrier - df
+    for name in ("oob_suppression_db", "oob_lower_db", "oob_upper_db"):
+        assert figures[name] == pytest.approx(0, abs=0.1)
+
+
+def test_rf_rendering_matches_design_figure(tmp_path, tone_codes, fir_record):
+    codes_path = tmp_path / "codes.txt"
+    codes_path.write_text("# bench codes\n" + "\n".join(map(str, tone_codes)) + "\n")
+    t0 = 48 / F_S + 0.3e-9
+    result = run_cli("top", str(fir_record), "--codes", str(codes_path),
+                     "--skip", "48", "--samples", "64", "--t0", repr(t0))
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["oob_suppression_db",
+                                                       "carrier_dbm"]
+    assert all(FIGURE_LINE.match(line) for line in lines)
+
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    assert figures["oob_suppression_db"] == pytest.approx(
+        coefficients.DESIGN_SUPPRESSION_DB, abs=1.0)
+    assert figures["carrier_dbm"] > -40
+
+
+def test_rf_rendering_per_side(tone_codes, fir_record):
+    record = measure.read_record(fir_record, COLUMNS)
+    figures = measure.top_figures(record, tone_codes, 48, 64, 48 / F_S + 0.3e-9)
+    window = slice(48, 112)
+    expected = measure.suppression(
+        measure.nrz_band(tone_codes[window])[:3],
+        measure.nrz_band(coefficients.fir_output(tone_codes)[window])[:3])
+    for name in ("oob_lower_db", "oob_upper_db"):
+        assert figures[name] == pytest.approx(expected[name], abs=0.5)
+    assert expected["oob_lower_db"] != pytest.approx(expected["oob_upper_db"], abs=1)
+
+
+def test_rf_cli_prints_two_figures(tmp_path):
+    path = tone_record(tmp_path / "rf.txt", [(F_CARRIER, -10, 0.0), (F_LO, -50, 0.0)])
+    result = run_cli("rf", str(path), "--t0", "20e-9", "--periods", "16")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["carrier_dbm",
+                                                       "lo_feedthrough_dbc"]
+    assert all(FIGURE_LINE.match(line) for line in lines)
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(-10, abs=0.02)
+
+
+def test_cli_fails_without_carrier(tmp_path):
+    path = tone_record(tmp_path / "rf.txt", [(F_CARRIER, -60, 0.0), (F_LO, -70, 0.0)])
+    result = run_cli("rf", str(path), "--t0", "20e-9", "--periods", "16")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no carrier" in result.stderr
+
+
+@pytest.mark.parametrize("skip, samples, fault", [
+    (48, 62, "whole number of IF periods"),
+    (100, 64, "need 164"),
+])
+def test_top_window_errors(tone_codes, fir_record, skip, samples, fault):
+    record = measure.read_record(fir_record, COLUMNS)
+    with pytest.raises(measure.MeasureError, match=fault):
+        measure.top_figures(record, tone_codes, skip, samples, 48 / F_S + 0.3e-9)
+
+
+# ------------------------------------------------------------------------------
+# Faulty records and code files
+# ------------------------------------------------------------------------------
+
+GOOD_ROWS = [" 0.00000000e+00  6.0e-01  6.0e-01",
+             " 5.00000000e-12  6.1e-01  5.9e-01",
+             " 1.00000000e-11  6.2e-01  5.8e-01",
+             " 1.50000000e-11  6.1e-01  5.9e-01"]
+HEADER = " time            v(out_p)        v(out_n)"
+
+
+def faulty(rows):
+    return "\n".join(rows) + "\n"
+
+
+@pytest.mark.parametrize("text, fault", [
+    ("", "empty file"),
+    ("\n  \n", "empty file"),
+    (faulty([HEADER]), "0 data rows"),
+    (faulty([HEADER] + GOOD_ROWS + [" 2.00000000e-11  6.0e-01"]), "truncated"),
+    (faulty([HEADER] + GOOD_ROWS[:2] + [GOOD_ROWS[2] + "  1.0"] + GOOD_ROWS[3:]),
+     "line 4 has 4 values"),
+    (faulty([HEADER] + GOOD_ROWS[:2] + [" 1.00000000e-11  nan  5.8e-01"]),
+     "v\\(out_p\\) is nan"),
+    (faulty([HEADER] + GOOD_ROWS[:2] + [" 1.00000000e-11  6.2e-01  -inf"]),
+     "v\\(out_n\\) is -inf"),
+    (faulty([HEADER] + GOOD_ROWS[:2] + [" 1.00000000e-11  6.2e-0x  5.8e-01"]),
+     "'6.2e-0x' is not a number"),
+    (faulty([HEADER] + GOOD_ROWS[:2] + [" 1.00010000e-11  6.2e-01  5.8e-01"]
+            + GOOD_ROWS[3:]), "not uniform"),
+    (faulty([HEADER] + GOOD_ROWS[:2] + [" 5.00000000e-12  6.2e-01  5.8e-01"]),
+     "not strictly increasing"),
+    (faulty([HEADER] + GOOD_ROWS[::-1]), "not strictly increasing"),
+    (faulty([" time            v(out_p)"] + [row.rsplit(None, 1)[0] for row in GOOD_ROWS]),
+     "no column v\\(out_n\\)"),
+    (faulty([" v(out_p)        v(out_n)"] + [row.split(None, 1)[1] for row in GOOD_ROWS]),
+     "expected 'time'"),
+])
+def test_faulty_record(tmp_path, text, fault):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=fault) as error:
+        measure.read_record(path, COLUMNS)
+    assert str(path) in str(error.value)
+
+
+def test_missing_record(tmp_path):
+    path = tmp_path / "absent.txt"
+    with pytest.raises(measure.MeasureError, match="no such file") as error:
+        measure.read_record(path, COLUMNS)
+    assert str(path) in str(error.value)
+
+
+def test_record_too_short_for_window(tmp_path):
+    path = tone_record(tmp_path / "rf.txt", [(F_CARRIER, -10, 0.0)], duration=200e-9)
+    with pytest.raises(measure.MeasureError, match="too short") as error:
+        rf(path, t0=20e-9, periods=16)
+    assert str(path) in str(error.value)
+    with pytest.raises(measure.MeasureError, match="too short"):
+        rf(path, t0=-1e-9, periods=4)
+
+
+def test_record_too_coarse(tmp_path):
+    path = tone_record(tmp_path / "rf.txt", [(F_CARRIER, -10, 0.0)], step=100e-12)
+    with pytest.raises(measure.MeasureError, match="too coarse"):
+        rf(path)
+
+
+def test_nine_digit_times_need_a_round_step(tmp_path):
+    step = 1 / (256 * F_S)
+    time = 200e-9 + np.arange(2000) * step
+    columns = {measure.PLUS: np.zeros_like(time), measure.MINUS: np.zeros_like(time)}
+    with pytest.raises(measure.MeasureError, match="not uniform"):
+        measure.read_record(write_record(tmp_path / "a.txt", time, columns), COLUMNS)
+    record = measure.read_record(write_record(tmp_path / "b.txt", time, columns, 14),
+                                 COLUMNS)
+    assert record.step == pytest.approx(step)
+
+
+@pytest.mark.parametrize("arguments", [
+    ["rf", "{bad}", "--t0", "0", "--periods", "1"],
+    ["rf", "{absent}", "--t0", "0", "--periods", "1"],
+    ["top", "{good}", "--codes", "{absent}", "--t0", "20e-9"],
+    ["top", "{good}", "--codes", "{bad_codes}", "--t0", "20e-9"],
+])
+def test_cli_failures_print_no_figure(tmp_path, arguments):
+    files = {"bad": tmp_path / "bad.txt", "absent": tmp_path / "absent.txt",
+             "good": tmp_path / "good.txt", "bad_codes": tmp_path / "codes.txt"}
+    files["bad"].write_text(faulty([HEADER] + GOOD_ROWS[:2] + [" 1e-11 nan 0"]))
+    tone_record(files["good"], [(F_CARRIER, -10, 0.0)])
+    files["bad_codes"].write_text("# codes\n1\n0\n2\n")
+    result = run_cli(*[argument.format(**files) for argument in arguments])
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "ricfir.measure:" in result.stderr
+
+
+@pytest.mark.parametrize("text, fault", [
+    ("# codes\n1\n0\n2\n", "line 4: '2' is not a code"),
+    ("# codes\n1\nx\n", "line 3: 'x' is not a code"),
+    ("# codes only\n", "no codes"),
+])
+def test_faulty_codes(tmp_path, text, fault):
+    path = tmp_path / "codes.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=fault):
+        measure.read_codes(path)
