@@ -110,6 +110,18 @@ def test_committed_schematic_is_current():
     assert CSARRAY.read_text() == expected
 
 
+def test_committed_units_file_is_current():
+    path = Path(__file__).resolve().parent.parent / "spice" / "ricfir_units.spice"
+    command = "python -m ricfir.coefficients --write-units spice/ricfir_units.spice"
+    assert path.read_text() == coefficients.units_spice(coefficients.UNIT_COUNTS, command)
+
+
+def test_units_file_carries_every_tap():
+    text = coefficients.units_spice([2, 3], "x")
+    assert ".param units0=2 units1=3 units_total=5" in text
+    assert ".csparam units0=2 units1=3 units_total=5" in text
+
+
 def test_schematic_starts_with_generated_note():
     objects = [line for line in CSARRAY.read_text().splitlines()
                if line[:2] in ("T ", "C ", "N ", "L ", "B ")]

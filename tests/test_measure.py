@@ -60,7 +60,8 @@ def render_rf(path, levels, scale=1e-3, delay=0.3e-9, step=5e-12):
     """
     time = np.arange(int((len(levels) / F_S + delay) / step) + 2) * step
     index = np.floor((time - delay) * F_S).astype(int)
-    held = np.where(index >= 0, np.asarray(levels, float)[np.clip(index, 0, len(levels) - 1)], 0)
+    levels = np.asarray(levels, dtype=float)
+    held = np.where(index >= 0, levels[np.clip(index, 0, len(levels) - 1)], 0.0)
     phase = 2 * np.pi * F_LO * time
     lo = sum(4 / (np.pi * h) * (-1) ** ((h - 1) // 2) * np.cos(h * phase)
              for h in (1, 3, 5, 7))
@@ -110,6 +111,23 @@ def test_single_ended_tone_counts_once(tmp_path):
     swing = amplitude_of(-10) * np.cos(2 * np.pi * F_CARRIER * time)
     path = write_record(tmp_path / "rf.txt", time, {
         measure.PLUS: 0.6 + swing, measure.MINUS: np.full_like(time, 0.6)})
+    assert rf(path)["carrier_dbm"] == pytest.approx(-10, abs=0.02)
+
+
+def test_one_period_window_gives_carrier_and_lo(tmp_path):
+    path = tone_record(tmp_path / "rf.txt", [(F_CARRIER, -10, 0.0), (F_LO, -45, 0.0)],
+                       duration=60e-9)
+    figures = rf(path, t0=20e-9, periods=1)
+    assert figures["carrier_dbm"] == pytest.approx(-10, abs=0.02)
+    assert figures["lo_feedthrough_dbc"] == pytest.approx(-35, abs=0.05)
+    assert "band_dbc" not in figures
+
+
+@pytest.mark.parametrize("header", ["time out_p out_n", "time v(out_p) v(out_n)"])
+def test_node_names_with_or_without_v(tmp_path, header):
+    path = tone_record(tmp_path / "rf.txt", [(F_CARRIER, -10, 0.0), (F_LO, -50, 0.0)])
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([" " + header] + lines[1:]) + "\n")
     assert rf(path)["carrier_dbm"] == pytest.approx(-10, abs=0.02)
 
 
@@ -285,6 +303,7 @@ def test_cli_fails_without_carrier(tmp_path):
 
 @pytest.mark.parametrize("skip, samples, fault", [
     (48, 62, "whole number of IF periods"),
+    (48, 4, "no bin of the noise band"),
     (100, 64, "need 164"),
 ])
 def test_top_window_errors(tone_codes, fir_record, skip, samples, fault):

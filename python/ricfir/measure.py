@@ -5,6 +5,7 @@
 import argparse
 import io
 import math
+import re
 import sys
 
 import numpy as np
@@ -109,7 +110,8 @@ def read_record(path, columns):
         raise MeasureError(
             f"{path}: first column is '{names[0]}', expected 'time' "
             "(write with wr_singlescale and wr_vecnames)")
-    missing = [name for name in columns if name not in names]
+    indices = {name: column_index(names, name) for name in columns}
+    missing = [name for name, index in indices.items() if index is None]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} in header "
                            f"'{' '.join(names)}'")
@@ -145,8 +147,24 @@ def read_record(path, columns):
             f"{path}: time step is not uniform (relative spread {spread:.2e}, "
             f"limit {MAX_STEP_SPREAD:.0e}); linearize the record")
 
-    selected = {name: values[:, names.index(name)] for name in columns}
+    selected = {name: values[:, index] for name, index in indices.items()}
     return Record(path, time, selected)
+
+
+def column_index(names, name):
+    """Header index of name, or None.
+
+    ngspice writes a node voltage as v(node) or as the bare node name,
+    depending on how wrdata was given it, so either form matches the other.
+    """
+    wanted = name.lower()
+    match = re.fullmatch(r"v\((.+)\)", wanted)
+    aliases = (wanted, match.group(1)) if match else (wanted, f"v({wanted})")
+    lowered = [header.lower() for header in names]
+    for alias in aliases:
+        if alias in lowered:
+            return lowered.index(alias)
+    return None
 
 
 def row_fault(lines, numbers, width):
@@ -257,7 +275,11 @@ def rf_spectrum(record, t0, periods, plus=PLUS, minus=MINUS):
 
 
 def rf_band(record, t0, periods, plus=PLUS, minus=MINUS):
-    """Figures of v(plus) - v(minus) and its (carrier, lower, upper) power."""
+    """Figures of v(plus) - v(minus) and its (carrier, lower, upper) power.
+
+    A window shorter than 3 IF periods holds no bin of the noise band; the
+    band figures are then left out and the power triple is None.
+    """
     amplitudes = rf_spectrum(record, t0, periods, plus, minus)
     bin_hz = F_IF / periods
     carrier_bin = CARRIER_HARMONIC * periods
@@ -268,24 +290,29 @@ def rf_band(record, t0, periods, plus=PLUS, minus=MINUS):
         raise MeasureError(
             f"{record.path}: no carrier above {MIN_CARRIER_DBM:.0f} dBm at "
             f"{F_CARRIER / 1e6:.3f} MHz ({carrier_dbm:.1f} dBm)")
-    check_carrier(amplitudes, carrier_bin, bin_hz, record.path, F_CARRIER)
-
-    carrier = abs(amplitudes[carrier_bin]) ** 2
-    lower = band_power(amplitudes, carrier_bin, bin_hz, -1)
-    upper = band_power(amplitudes, carrier_bin, bin_hz, +1)
     figures = {
         "carrier_dbm":        carrier_dbm,
         "lo_feedthrough_dbc": float(power_dbm(amplitudes[lo_bin])) - carrier_dbm,
-        "band_lower_dbc":     ratio_db(lower, carrier),
-        "band_upper_dbc":     ratio_db(upper, carrier),
-        "band_dbc":           ratio_db(lower + upper, carrier),
     }
+
+    band = None
+    if len(band_offsets(bin_hz)):
+        check_carrier(amplitudes, carrier_bin, bin_hz, record.path, F_CARRIER)
+        carrier = abs(amplitudes[carrier_bin]) ** 2
+        lower = band_power(amplitudes, carrier_bin, bin_hz, -1)
+        upper = band_power(amplitudes, carrier_bin, bin_hz, +1)
+        figures["band_lower_dbc"] = ratio_db(lower, carrier)
+        figures["band_upper_dbc"] = ratio_db(upper, carrier)
+        figures["band_dbc"] = ratio_db(lower + upper, carrier)
+        band = (carrier, lower, upper)
+
     check_finite(figures, record.path)
-    return figures, (carrier, lower, upper)
+    return figures, band
 
 
 def rf_figures(record, t0, periods, plus=PLUS, minus=MINUS):
-    """Carrier (dBm), LO feedthrough (dBc) and band noise per side (dBc)."""
+    """Carrier (dBm), LO feedthrough (dBc) and, where the window holds the
+    band, band noise per side and in total (dBc)."""
     figures, _ = rf_band(record, t0, periods, plus, minus)
     return figures
 
@@ -351,6 +378,8 @@ def top_figures(record, codes, skip, samples, t0, plus=PLUS, minus=MINUS,
     """Out-of-band suppression of the RF output against one ideal tap."""
     if samples % 4:
         raise MeasureError(f"{samples} samples is not a whole number of IF periods")
+    if not len(band_offsets(F_IF / (samples // 4))):
+        raise MeasureError(f"{samples} samples hold no bin of the noise band")
     reference = ideal_tap(codes, skip, samples, codes_source)
 
     rf, measured = rf_band(record, t0, samples // 4, plus, minus)
