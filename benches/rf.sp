@@ -6,9 +6,8 @@ rf.sp: whole analog core, full-scale fs/4 tone on every tap
 .include $ROOT/benches/inc/env.inc
 .include $ROOT/spice/ricfir_core.spice
 
-.param vdd={vdd}
-.param first=4
-.param settle=3
+.param first=2
+.param settle=1
 .param t_meas={(first + 4*settle + 0.5)*ts}
 .param t_stop={t_meas + 4*ts}
 .csparam t_meas={t_meas}
@@ -101,7 +100,7 @@ xcore vdd 0 lo_p lo_n clk sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12
 + sn17 sn18 sn19 sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 sd16 sd17
 + sd18 sd19 tune1 tune0 out_p out_n va ricfir_core
 
-.tran 10p {t_stop} 0 10p
+.tran 20p {t_stop} 0 20p
 
 .control
 set num_threads=1
@@ -128,14 +127,22 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
   end
 end
 echo "unit_vds_min_v = $&vu"
+* quad Vds while its side conducts: ifp in the +1 sample that opens the
+* window, ifn in the -1 sample two later. The first quarter of each sample
+* is left out, because ifp comes down from its idle level there and the
+* quad carries no steady current yet.
+let tp0=t0+0.25*t_ifp/4
+let tp1=t0+t_ifp/4
+let tn0=t0+2.25*t_ifp/4
+let tn1=t0+3*t_ifp/4
 let vpp=out_p-xcore.ifp
 let vpn=out_n-xcore.ifp
 let vnp=out_p-xcore.ifn
 let vnn=out_n-xcore.ifn
-meas tran q1 min vpp from=$&t0 to=$&t1
-meas tran q2 min vpn from=$&t0 to=$&t1
-meas tran q3 min vnp from=$&t0 to=$&t1
-meas tran q4 min vnn from=$&t0 to=$&t1
+meas tran q1 min vpp from=$&tp0 to=$&tp1
+meas tran q2 min vpn from=$&tp0 to=$&tp1
+meas tran q3 min vnp from=$&tn0 to=$&tn1
+meas tran q4 min vnn from=$&tn0 to=$&tn1
 let vq=q1
 if q2 < vq
   let vq=q2
@@ -147,13 +154,20 @@ if q4 < vq
   let vq=q4
 end
 echo "quad_vds_min_v = $&vq"
-meas tran ifp_min min xcore.ifp from=$&t0 to=$&t1
+meas tran ifp_low min xcore.ifp from=$&tp0 to=$&tp1
+meas tran ifn_low min xcore.ifn from=$&tn0 to=$&tn1
+let if_low=ifp_low
+if ifn_low < if_low
+  let if_low=ifn_low
+end
+echo "if_min_v = $&if_low"
 
 * uniform record for the spectrum
+* window for the post script, before linearize opens a new plot
+echo $&t0 $&t1 > rf_window.txt
 linearize out_p out_n
 set wr_singlescale
 set wr_vecnames
 wrdata rf.txt out_p out_n
-echo "$&t0 $&t1" > rf_window.txt
 .endc
 .end

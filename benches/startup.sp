@@ -3,7 +3,6 @@
 * startup.sp: bias start-up time against a working reference copy
 * ============================================================================
 
-.param vdd={vdd}
 .param ramp_us=1
 .param tstop={ramp_us*1u + 20u}
 .csparam ramp_end_s={ramp_us*1u}

@@ -7,7 +7,6 @@ top.sp: whole circuit with its logic, modulated fs/4 tone
 .include $ROOT/benches/inc/taps_logic.inc
 .include $ROOT/spice/ricfir_core.spice
 
-.param vdd={vdd}
 .param first=4
 .param fill=48
 .param samples=64
@@ -51,7 +50,7 @@ xcore vdd 0 lo_p lo_n clk sw_p0 sw_p1 sw_p2 sw_p3 sw_p4 sw_p5 sw_p6 sw_p7 sw_p8 
 + sw_n19 sw_d0 sw_d1 sw_d2 sw_d3 sw_d4 sw_d5 sw_d6 sw_d7 sw_d8 sw_d9 sw_d10 sw_d11 sw_d12 sw_d13
 + sw_d14 sw_d15 sw_d16 sw_d17 sw_d18 sw_d19 tune1 tune0 out_p out_n va ricfir_core
 
-.tran 10p {t_stop} 0 10p
+.tran 20p {t_stop} 0 20p
 
 .control
 set num_threads=1
@@ -69,10 +68,11 @@ let it_ma=it_avg*1e3
 echo "supply_mw = $&supply_mw"
 echo "it_ma = $&it_ma"
 
+* window for the post script, before linearize opens a new plot
+echo $&t0 $&fill_n $&samples_n > top_window.txt
 linearize out_p out_n
 set wr_singlescale
 set wr_vecnames
 wrdata top.txt out_p out_n
-echo "$&t0 $&fill_n $&samples_n" > top_window.txt
 .endc
 .end

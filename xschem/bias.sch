@@ -81,109 +81,133 @@ C {lab_pin.sym} 340 260 0 0 {name=l28 lab=su}
 C {lab_pin.sym} 380 290 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 380 260 0 1 {name=l30 lab=vss}
 T {start-up kick into the PMOS gate} 400 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 260 0 0 {name=M5
+C {sg13g2_pr/cap_cmim.sym} 720 260 0 0 {name=CP
+model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 720 230 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 720 290 0 1 {name=l32 lab=pg}
+T {PMOS gate line held to VDD, 1.4 pF, for supply rejection} 760 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 260 0 0 {name=CN
+model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 230 0 1 {name=l33 lab=n1}
+C {lab_pin.sym} 1080 290 0 1 {name=l34 lab=vss}
+T {NMOS gate line held to vss, 1.4 pF} 1120 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 260 0 0 {name=M5
 l=1u w=5u ng=1 m=26 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {lab_pin.sym} 740 290 0 1 {name=l31 lab=nb}
-C {lab_pin.sym} 700 260 0 0 {name=l32 lab=pg}
-C {lab_pin.sym} 740 230 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 740 260 0 1 {name=l34 lab=vdd}
-T {array reference, sets IT through the unit ratio} 760 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 260 0 0 {name=M6
+C {lab_pin.sym} 1460 290 0 1 {name=l35 lab=nb}
+C {lab_pin.sym} 1420 260 0 0 {name=l36 lab=pg}
+C {lab_pin.sym} 1460 230 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1460 260 0 1 {name=l38 lab=vdd}
+T {array reference, sets IT through the unit ratio} 1480 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=M6
 l=2u w=12u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.08p ad=4.08p ps=24.68u pd=24.68u}
-C {lab_pin.sym} 1100 230 0 1 {name=l35 lab=nb}
-C {lab_pin.sym} 1060 260 0 0 {name=l36 lab=nb}
-C {lab_pin.sym} 1100 290 0 1 {name=l37 lab=vss}
-C {lab_pin.sym} 1100 260 0 1 {name=l38 lab=vss}
-T {replica of 4 array units} 1120 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1440 260 0 0 {name=RF
+C {lab_pin.sym} 1820 230 0 1 {name=l39 lab=nb}
+C {lab_pin.sym} 1780 260 0 0 {name=l40 lab=nb}
+C {lab_pin.sym} 1820 290 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 1820 260 0 1 {name=l42 lab=vss}
+T {replica of 4 array units} 1840 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=RF
 w=1u l=8u m=1 b=0 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 1440 230 0 1 {name=l39 lab=nb}
-C {lab_pin.sym} 1440 290 0 1 {name=l40 lab=vb}
-T {vb filter 2 kohm into the array gate capacitance} 1480 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 260 0 0 {name=CF
+C {lab_pin.sym} 0 490 0 1 {name=l43 lab=nb}
+C {lab_pin.sym} 0 550 0 1 {name=l44 lab=vb}
+T {vb filter 2 kohm into the array gate capacitance} 40 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 520 0 0 {name=CF
 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 230 0 1 {name=l41 lab=vb}
-C {lab_pin.sym} 1800 290 0 1 {name=l42 lab=vss}
-T {vb filter 1.4 pF, damps with RF} 1840 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M7
+C {lab_pin.sym} 360 490 0 1 {name=l45 lab=vb}
+C {lab_pin.sym} 360 550 0 1 {name=l46 lab=vss}
+T {vb filter 1.4 pF, damps with RF} 400 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 520 0 0 {name=M7
 l=1u w=5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {lab_pin.sym} 20 550 0 1 {name=l43 lab=vt}
-C {lab_pin.sym} -20 520 0 0 {name=l44 lab=pg}
-C {lab_pin.sym} 20 490 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 20 520 0 1 {name=l46 lab=vdd}
-T {LO buffer tail reference, 50 uA} 40 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 520 0 0 {name=M8
+C {lab_pin.sym} 740 550 0 1 {name=l47 lab=vt}
+C {lab_pin.sym} 700 520 0 0 {name=l48 lab=pg}
+C {lab_pin.sym} 740 490 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 740 520 0 1 {name=l50 lab=vdd}
+T {LO buffer tail reference, 50 uA} 760 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 520 0 0 {name=M8
 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 380 490 0 1 {name=l47 lab=vt}
-C {lab_pin.sym} 340 520 0 0 {name=l48 lab=vt}
-C {lab_pin.sym} 380 550 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} 380 520 0 1 {name=l50 lab=vss}
-T {tail reference diode, tail uses L 1 um} 400 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 520 0 0 {name=RQ
+C {lab_pin.sym} 1100 490 0 1 {name=l51 lab=vt}
+C {lab_pin.sym} 1060 520 0 0 {name=l52 lab=vt}
+C {lab_pin.sym} 1100 550 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 1100 520 0 1 {name=l54 lab=vss}
+T {tail reference diode, tail uses L 1 um} 1120 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 520 0 0 {name=RQ
 w=1u l=8u m=1 b=0 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 720 490 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 720 550 0 1 {name=l52 lab=vq}
-T {vq filter 2 kohm from VDD} 760 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 520 0 0 {name=CQ
+C {lab_pin.sym} 1440 490 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 1440 550 0 1 {name=l56 lab=vq}
+T {vq filter 2 kohm from VDD} 1480 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 520 0 0 {name=CQ
 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 1080 490 0 1 {name=l53 lab=vq}
-C {lab_pin.sym} 1080 550 0 1 {name=l54 lab=vss}
-T {vq filter 0.6 pF, 2 ns} 1120 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 520 0 0 {name=M9
-l=1u w=5u ng=1 m=161 model=sg13_lv_pmos spiceprefix=X
+C {lab_pin.sym} 1800 490 0 1 {name=l57 lab=vq}
+C {lab_pin.sym} 1800 550 0 1 {name=l58 lab=vss}
+T {vq filter 0.6 pF, 2 ns} 1840 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RS
+w=0.5u l=19u m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {lab_pin.sym} 0 750 0 1 {name=l59 lab=pg}
+C {lab_pin.sym} 0 810 0 1 {name=l60 lab=pgs}
+T {10 kohm: M9's own gate capacitance keeps vsw steps off pg} 40 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 780 0 0 {name=M9
+l=1u w=5u ng=1 m=524 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {lab_pin.sym} 1460 550 0 1 {name=l55 lab=vsw}
-C {lab_pin.sym} 1420 520 0 0 {name=l56 lab=pg}
-C {lab_pin.sym} 1460 490 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1460 520 0 1 {name=l58 lab=vdd}
-T {vsw supply, 1 mA, 4x the mean driver current} 1480 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 520 0 0 {name=M10
-l=0.5u w=2u ng=1 m=28 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 380 810 0 1 {name=l61 lab=vsw}
+C {lab_pin.sym} 340 780 0 0 {name=l62 lab=pgs}
+C {lab_pin.sym} 380 750 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 380 780 0 1 {name=l64 lab=vdd}
+T {vsw supply, 3.2 mA, recharges a full-array step in 0.3 ns} 400 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 780 0 0 {name=M10
+l=0.5u w=1u ng=1 m=80 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 1820 490 0 1 {name=l59 lab=vsw}
-C {lab_pin.sym} 1780 520 0 0 {name=l60 lab=vsw}
-C {lab_pin.sym} 1820 550 0 1 {name=l61 lab=nl}
-C {lab_pin.sym} 1820 520 0 1 {name=l62 lab=vss}
-T {replica switch, unit current density} 1840 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M11
-l=0.5u w=10u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 740 750 0 1 {name=l65 lab=vsw}
+C {lab_pin.sym} 700 780 0 0 {name=l66 lab=vsw}
+C {lab_pin.sym} 740 810 0 1 {name=l67 lab=nl}
+C {lab_pin.sym} 740 780 0 1 {name=l68 lab=vss}
+T {replica switch, unit current density} 760 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 780 0 0 {name=M11
+l=0.5u w=10u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-C {lab_pin.sym} 20 750 0 1 {name=l63 lab=nl}
-C {lab_pin.sym} -20 780 0 0 {name=l64 lab=nl}
-C {lab_pin.sym} 20 810 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 20 780 0 1 {name=l66 lab=vss}
-T {unit drain level, about 0.33 V} 40 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 780 0 0 {name=CS
-model=cap_cmim w=50u l=50u m=4 spiceprefix=X}
-C {lab_pin.sym} 360 750 0 1 {name=l67 lab=vsw}
-C {lab_pin.sym} 360 810 0 1 {name=l68 lab=vss}
-T {vsw reservoir 15 pF} 400 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 780 0 0 {name=M12
+C {lab_pin.sym} 1100 750 0 1 {name=l69 lab=nl}
+C {lab_pin.sym} 1060 780 0 0 {name=l70 lab=nl}
+C {lab_pin.sym} 1100 810 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1100 780 0 1 {name=l72 lab=vss}
+T {unit drain level, about 0.33 V} 1120 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 780 0 0 {name=CS
+model=cap_cmim w=50u l=50u m=20 spiceprefix=X}
+C {lab_pin.sym} 1440 750 0 1 {name=l73 lab=vsw}
+C {lab_pin.sym} 1440 810 0 1 {name=l74 lab=vss}
+T {vsw reservoir 37 pF, 4 % droop for a full-array step} 1480 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 780 0 0 {name=M12
 l=1u w=5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {lab_pin.sym} 740 810 0 1 {name=l69 lab=vcm}
-C {lab_pin.sym} 700 780 0 0 {name=l70 lab=pg}
-C {lab_pin.sym} 740 750 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 740 780 0 1 {name=l72 lab=vdd}
-T {LO input common mode} 760 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 780 0 0 {name=M13
+C {lab_pin.sym} 1820 810 0 1 {name=l75 lab=vcm}
+C {lab_pin.sym} 1780 780 0 0 {name=l76 lab=pg}
+C {lab_pin.sym} 1820 750 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 1820 780 0 1 {name=l78 lab=vdd}
+T {LO input common mode} 1840 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M13
 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {lab_pin.sym} 1100 750 0 1 {name=l73 lab=vcm}
-C {lab_pin.sym} 1060 780 0 0 {name=l74 lab=vcm}
-C {lab_pin.sym} 1100 810 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1100 780 0 1 {name=l76 lab=vss}
-T {common mode level} 1120 825 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1010 0 1 {name=l79 lab=vcm}
+C {lab_pin.sym} -20 1040 0 0 {name=l80 lab=vcm}
+C {lab_pin.sym} 20 1070 0 1 {name=l81 lab=cm}
+C {lab_pin.sym} 20 1040 0 1 {name=l82 lab=vss}
+T {LO pair Vgs at 12 uA} 40 1085 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1040 0 0 {name=M14
+l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {lab_pin.sym} 380 1010 0 1 {name=l83 lab=cm}
+C {lab_pin.sym} 340 1040 0 0 {name=l84 lab=cm}
+C {lab_pin.sym} 380 1070 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 380 1040 0 1 {name=l86 lab=vss}
+T {LO tail headroom, vcm 0.9 V at tt} 400 1085 0 0 0.2 0.2 {}

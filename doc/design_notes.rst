@@ -1,0 +1,87 @@
+===================
+ricfir design notes
+===================
+
+1. Failures met during design
+=============================
+
+Each entry gives the failing case, its cause and the fix. Figures are from
+the schematic, in ngspice, on the run named.
+
+1.1 Start-up kick left half on at the slow corner
+-------------------------------------------------
+
+The first start-up sense device (10 um / 0.5 um) had a higher threshold than
+the core devices it watches. At ss, 1.14 V, -30 C it could not pull the
+start-up node below 0.44 V, so the kick device stayed partly on and added
+current to the core: the core current read 0.74 of typical where the core
+alone gives 0.69. The sense device now has the core's length (1 um), so it
+mirrors a quarter of the core current and holds the start-up node at 5 mV
+at every corner (operating point of the bias cell alone).
+
+1.2 The bias started without its start-up branch
+------------------------------------------------
+
+With the start-up kick disconnected, the bias still started within 1.8 us at
+every corner, because the supply ramp coupled charge into the PMOS gate line
+and the weak-inversion core has a loop gain of 8 at low current. The start-up
+branch was doing nothing that the simulator could see, so a broken branch
+would go unnoticed. The PMOS gate line now carries 1.4 pF to VDD and the NMOS
+gate line 1.4 pF to ground, which also keeps supply steps off every mirrored
+current. Without the kick the bias then stays dead at the slow corner after a
+1 us ramp (33 nA in the array, startup bench with the branch opened by
+hand), and with it the bias settles in 0.21 to 0.37 us.
+
+1.3 Replica switch of the wrong length
+--------------------------------------
+
+The vsw replica first used a minimum-length switch while the tap switches
+had moved to L = 0.5 um. vsw then sat 0.1 V high, and at the slow corner the
+PMOS source feeding vsw lost its headroom (vsw 1.05 V at VDD 1.14 V). The
+replica now has the tap switches' length and current density.
+
+1.4 Unit drain collapse when the whole array switches
+-----------------------------------------------------
+
+In the first rf run at tt the unit drains fell to 0.08 V at each change of
+state. Every tap switches on the same edge in the full-scale tone, and the
+switch gates drew 3.6 pC from a 15 pF vsw reservoir, a 0.24 V droop. The tap
+switches were halved to 1 um / 0.5 um per unit, the vsw reservoir grew to
+75 pF and its supply to 3.2 mA. The drivers were also made asymmetric (strong
+pull-up on vsw in its own well, weak long pull-down) so that the new switch
+turns on before the old one turns off. The lowest unit Vds in the rf window
+rose to 0.18 V at the fast corner. It still dips below the 0.23 V that the
+plan gives as Vdsat for about 100 ps at each change of state.
+
+1.5 Tap settling over 1.2 ns at the slow corner
+-----------------------------------------------
+
+The settling bench first read 2.6 ns. The bench itself fed all twenty switch
+cells from one 3.7 kohm drive resistor, which is not how the logic drives
+them, so each input now has its own drive resistance (2.1 ns). Four changes
+to the circuit followed, each measured at ss, 1.14 V, -30 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Slowest tap
+   * - 1
+     - Asymmetric drivers, make before break
+     - 2.11 ns
+   * - 2
+     - vsw supply 1.6 to 3.2 mA, reservoir 37 to 75 pF
+     - 1.26 ns
+   * - 3
+     - Latch inverter 1/2 um to 3/6 um, so large taps switch as early as
+       small ones
+     - 1.20 ns
+   * - 4
+     - 10 kohm between the PMOS gate line and the vsw supply's gate, so vsw
+       steps no longer move every mirrored current
+     - 1.19 ns (1.25 ns at 85 C)
+
+What remains is a common disturbance of about 1 % at 1.1 ns, when the
+largest taps finish switching, and a 0.5 % creep over the next few
+nanoseconds as vsw and vb recover. The row stays open at 1.25 ns.
