@@ -6,7 +6,7 @@ rf.sp: whole analog core, full-scale fs/4 tone on every tap
 .include $ROOT/benches/inc/env.inc
 .include $ROOT/spice/ricfir_core.spice
 
-.param first=2
+.param first=1
 .param settle=1
 .param t_meas={(first + 4*settle + 0.5)*ts}
 .param t_stop={t_meas + 4*ts}

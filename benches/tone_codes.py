@@ -49,12 +49,12 @@ def read_codes(path, count):
 def source_lines(codes, first_rise, period):
     # Each code changes half a period ahead of the rise that samples it.
     # Dump is held before the first code and after the last.
-    lead = first_rise - period / 2
-    if lead <= 0:
+    start = first_rise - period / 2
+    if start <= 0:
         raise ValueError(f"a first rise at {first_rise:g} s leaves no half period ({period / 2:g} s) ahead of it")
     rows = [(0.0, 0)]
-    rows += [(lead + index * period, code) for index, code in enumerate(codes)]
-    rows.append((lead + len(codes) * period, 0))
+    rows += [(start + index * period, code) for index, code in enumerate(codes)]
+    rows.append((start + len(codes) * period, 0))
     return [f"{time:.9e} {LEVELS[code][0]} {LEVELS[code][1]}" for time, code in rows]
 
 

@@ -28,9 +28,9 @@ and the weak-inversion core has a loop gain of 8 at low current. The start-up
 branch was doing nothing that the simulator could see, so a broken branch
 would go unnoticed. The PMOS gate line now carries 1.4 pF to VDD and the NMOS
 gate line 1.4 pF to ground, which also keeps supply steps off every mirrored
-current. Without the kick the bias then stays dead at the slow corner after a
-1 us ramp (33 nA in the array, startup bench with the branch opened by
-hand), and with it the bias settles in 0.21 to 0.37 us.
+current. Without the kick the bias now stays dead at the slow corner after
+both ramps (23 nA and 46 nA in the array, planted fault startup_open in
+signoff run), and with it the bias settles within 1.9 us at every corner.
 
 1.3 Replica switch of the wrong length
 --------------------------------------
@@ -50,8 +50,9 @@ switches were halved to 1 um / 0.5 um per unit, the vsw reservoir grew to
 75 pF and its supply to 3.2 mA. The drivers were also made asymmetric (strong
 pull-up on vsw in its own well, weak long pull-down) so that the new switch
 turns on before the old one turns off. The lowest unit Vds in the rf window
-rose to 0.18 V at the fast corner. It still dips below the 0.23 V that the
-plan gives as Vdsat for about 100 ps at each change of state.
+is now 0.20 to 0.24 V over the three corners (signoff run). It still dips
+for about 100 ps at each change of state, close to the 0.23 V that the plan
+allows for Vdsat.
 
 1.5 Tap settling over 1.2 ns at the slow corner
 -----------------------------------------------

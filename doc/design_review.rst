@@ -7,7 +7,8 @@ ricfir design review
 
 The plan was reviewed before design work, by calculation only, against the
 specification. Each finding below was worked as a failing case at the worst
-corner, fixed in the plan, and then carried into the circuit. The table gives
+corner, fixed in the plan, and then carried into the circuit. A second
+review of the plan raised R12 and R13. The table gives
 the bench, row or test that covers each finding. Where the covering part is
 not built yet, the entry says so, and the part stands in signoff/pending.
 
@@ -91,8 +92,9 @@ The table lists the findings in the order they were raised.
      - Three kit flip-flops in each switch cell put over 2,000 MOS in the
        core and push CI past its time limit.
      - High
-     - Latches of 8 MOS, 35 MOS a switch cell, about 760 in the core. The
-       top bench is timed on a short slice first.
+     - Latches of 4 MOS (a transmission gate and an inverter, holding on
+       the inverter's gate while clk is high), 23 MOS a switch cell and 506
+       in the core. The top bench is timed on a short slice first.
      - README cost table from the CI log
    * - R9
      - A 210-unit set has many one-unit taps, and a 36 um^2 unit gives a
@@ -116,3 +118,25 @@ The table lists the findings in the order they were raised.
      - Fault crossed_tap instead: one tap's sw_p and sw_n crossed in the
        core. The model takes signed tap weights from DC runs of the core.
      - Fault crossed_tap on oob_noise (model not built yet)
+   * - R12
+     - At ss, 1.14 V, 85 C, which the specified ranges allow, IT rises with
+       T/R while mobility falls, so overdrives grow and the units may leave
+       saturation. No locked corner is slow and hot, and tap_settling compares
+       the current only with its own final value.
+     - Medium
+     - Checked, no change needed: the replica-set vsw moves the unit drain
+       with the switch threshold. At ss, 1.14 V, 85 C the rf bench gives IT
+       10.7 mA, a carrier of -5.0 dBm, a lowest unit Vds of 0.21 V during
+       switching, a lowest quad Vds of 0.21 V and ifp at 0.53 V; the taps
+       bench gives every switch gate at its level.
+     - rf and taps benches at ss, 1.14 V, 85 C, run outside CI (datasheet
+       headroom table)
+   * - R13
+     - If the model took its conversion gain from the full-scale tone, the
+       gain would absorb any loss on the transistors and model_agreement
+       would compare the carrier with itself.
+     - Medium
+     - The conversion gain comes from a run with every tap held at +1 and
+       the LO running. The model predicts the fs/4 carrier from that gain,
+       the weights and the timing, and is compared with the separate rf run.
+     - model_agreement (model not built yet)
