@@ -19,12 +19,12 @@ The carrier is the lower sideband, fLO - fs/4 = 1963.656 MHz, for fLO = 2027.000
 
 ## 1. Results
 
-The table below gives every row of the specification with the run that made its figure. All transistor figures come from the schematic netlists (xschem leaf cells with junction areas and estimated wire loads, SPICE above them) in ngspice, from `signoff run signoff/ricfir.toml` on this landing. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
+The table below gives every row of the specification with the run that made its figure. All transistor figures come from the schematic netlists (xschem leaf cells with junction areas and estimated wire loads, SPICE above them) in ngspice, from the `signoff run signoff/ricfir.toml` that `.ci/run` made on a clean clone of this landing. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| carrier_power | ≥ -12 dBm | -4.75 / -7.57 / -2.48 dBm | tt / slow / fast | schematic, rf bench | met |
-| lo_feedthrough | ≤ -30 dBc | -48.5 dBc worst of 30 | 10 mismatch samples at each corner | schematic, rf bench | met |
+| carrier_power | ≥ -12 dBm | -4.75 / -7.56 / -2.48 dBm | tt / slow / fast | schematic, rf bench | met |
+| lo_feedthrough | ≤ -30 dBc | -44.6 dBc worst of 30 | 10 mismatch samples at each corner | schematic, rf bench | met |
 | tap_current | ≤ 2 % | 1.64 % (mean + 3 sigma) | tt, 30 mismatch samples | schematic, taps bench | met on the schematic; open until the array is extracted |
 | tap_settling | ≤ 1.2 ns | 1.19 / 1.25 ns | slow at -30 / 85 C | schematic, settling bench | open (signoff/pending) |
 | supply_power | ≤ 30 mW | 23.4 mW | tt | schematic, top bench | met |
@@ -86,15 +86,15 @@ The coil has no model in the kit, so spice/coil.spice is read with the tank's ne
 
 ## 5. Cost
 
-The CPU time of each bench, from the run that made the figures above (6 parallel jobs on 8 cores, one ngspice thread a run):
+The CPU time of each bench, from the `.ci/run` on a clean clone that made the figures above (8 parallel jobs on 8 cores, one ngspice thread a run, so each run is timed under full load):
 
 | Bench | Runs in `signoff run` | CPU time a run | Total |
 |---|---|---|---|
-| top | 3 corners | 11.5 to 12.2 min | 36 min |
-| rf | 3 corners, 30 mismatch samples | 50 to 60 s | 29 min |
-| settling | 2 temperatures at slow | 2.3 min | 4.5 min |
-| taps | 30 mismatch samples at tt | 3 s | 1.2 min |
-| startup | 3 corners, 2 ramps | 5 to 16 s | 0.9 min |
-| fault startup_open | bias_startup at every corner | | 0.4 min |
+| top | 3 corners | 12.9 to 13.5 min | 39.4 min |
+| rf | 3 corners, 30 mismatch samples | 49 to 59 s | 29.8 min |
+| settling | 2 temperatures at slow | 2.6 min | 5.3 min |
+| taps | 30 mismatch samples at tt | 2 to 3 s | 1.4 min |
+| startup | 3 corners, 2 ramps | 3 to 17 s | 0.9 min |
+| fault startup_open | bias_startup at every corner | | 0.3 min |
 
-The whole signoff run took 72 CPU minutes (18 minutes of wall time on 6 cores), and pytest about 15 s.
+The whole run is about 77 CPU minutes, and `make check` took 18 minutes of wall time on 8 cores. pytest takes about 13 s. On a 2-core machine the same run should take about 40 minutes, half the CPU time; that figure is estimated, not measured.
