@@ -8,7 +8,7 @@ rf.sp: whole analog core, full-scale fs/4 tone on every tap
 
 .param first=1
 .param settle=1
-.param t_meas={(first + 4*settle + 0.5)*ts}
+.param t_meas={(first + 4*settle + 0.5)*ts + tphase}
 .param t_stop={t_meas + 4*ts}
 .csparam t_meas={t_meas}
 .csparam t_ifp={4*ts}
@@ -20,7 +20,7 @@ rf.sp: whole analog core, full-scale fs/4 tone on every tap
 vsup vdd 0 {vdd}
 vit va 0 0
 xlo lo_p lo_n 0 lo_source
-xclk clk 0 clk_source vhigh={vdd} t_first={ts}
+xclk clk 0 clk_source vhigh={vdd} t_first={ts+tphase}
 xload out_p out_n 0 out_load
 vt1 tune1 0 {vdd}
 vt0 tune0 0 0
@@ -31,9 +31,9 @@ vt0 tune0 0 0
 
 * Every tap sees the same sequence, because the -z^-2 transform maps it onto
 * itself. Inputs change tco after a clk rise; dump until then.
-vtp tone_p 0 pulse(0 {vdd} {first*ts+tco} 100p 100p {ts-100p} {4*ts})
-vtn tone_n 0 pulse(0 {vdd} {(first+2)*ts+tco} 100p 100p {ts-100p} {4*ts})
-vtd tone_d 0 pulse({vdd} 0 {first*ts+tco} 100p 100p {ts-100p} {2*ts})
+vtp tone_p 0 pulse(0 {vdd} {first*ts+tphase+tco} 100p 100p {ts-100p} {4*ts})
+vtn tone_n 0 pulse(0 {vdd} {(first+2)*ts+tphase+tco} 100p 100p {ts-100p} {4*ts})
+vtd tone_d 0 pulse({vdd} 0 {first*ts+tphase+tco} 100p 100p {ts-100p} {2*ts})
 xdp0 tone_p sp0 sw_drive
 xdn0 tone_n sn0 sw_drive
 xdd0 tone_d sd0 sw_drive

@@ -7,7 +7,7 @@ settling.sp: dump to +1 step of every tap with the LO running
 .include $ROOT/spice/ricfir_units.spice
 
 .param step=6
-.param t_fall={(step + 0.5)*ts}
+.param t_fall={(step + 0.5)*ts + tphase}
 .param t_stop={t_fall + 2*ts}
 .csparam t_fall={t_fall}
 
@@ -17,9 +17,9 @@ settling.sp: dump to +1 step of every tap with the LO running
 
 vsup vdd 0 {vdd}
 xlo lo_p lo_n 0 lo_source
-xclk clk 0 clk_source vhigh={vdd} t_first={ts}
-vp p0 0 pwl(0 0 {step*ts+tco} 0 {step*ts+tco+100p} {vdd})
-vd d0 0 pwl(0 {vdd} {step*ts+tco} {vdd} {step*ts+tco+100p} 0)
+xclk clk 0 clk_source vhigh={vdd} t_first={ts+tphase}
+vp p0 0 pwl(0 0 {step*ts+tphase+tco} 0 {step*ts+tphase+tco+100p} {vdd})
+vd d0 0 pwl(0 {vdd} {step*ts+tphase+tco} {vdd} {step*ts+tphase+tco+100p} 0)
 vn n0 0 0
 vt1 tune1 0 {vdd}
 vt0 tune0 0 0

@@ -10,7 +10,7 @@ top.sp: whole circuit with its logic, modulated fs/4 tone
 .param first=4
 .param fill=48
 .param samples=64
-.param t_meas={(first + fill + 0.5)*ts}
+.param t_meas={(first + fill + 0.5)*ts + tphase}
 .param t_stop={t_meas + samples*ts}
 .csparam t_meas={t_meas}
 .csparam t_stop={t_stop}
@@ -27,8 +27,8 @@ top.sp: whole circuit with its logic, modulated fs/4 tone
 vsup vdd 0 {vdd}
 vit va 0 0
 xlo lo_p lo_n 0 lo_source
-xclk clk 0 clk_source vhigh={vdd} t_first={ts}
-vrst r0 0 pwl(0 0 {(first-0.5)*ts} 0 {(first-0.5)*ts+100p} {vdd})
+xclk clk 0 clk_source vhigh={vdd} t_first={ts+tphase}
+vrst r0 0 pwl(0 0 {(first-0.5)*ts+tphase} 0 {(first-0.5)*ts+tphase+100p} {vdd})
 rrst r0 rst_n 50
 xload out_p out_n 0 out_load
 vt1 tune1 0 {vdd}

@@ -59,30 +59,43 @@ allows for Vdsat.
 
 The settling bench first read 2.6 ns. The bench itself fed all twenty switch
 cells from one 3.7 kohm drive resistor, which is not how the logic drives
-them, so each input now has its own drive resistance (2.1 ns). Four changes
-to the circuit followed, each measured at ss, 1.14 V, -30 C:
+them, so each input now has its own drive resistance (2.1 ns). The changes
+below followed, each measured with the settling bench (signoff sim) at the
+slow corner:
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
      - Change
-     - Slowest tap
+     - Slowest tap, -30 C / 85 C
    * - 1
      - Asymmetric drivers, make before break
-     - 2.11 ns
+     - 2.11 ns / 2.07 ns
    * - 2
      - vsw supply 1.6 to 3.2 mA, reservoir 37 to 75 pF
-     - 1.26 ns
+     - 1.26 ns / not run
    * - 3
      - Latch inverter 1/2 um to 3/6 um, so large taps switch as early as
        small ones
-     - 1.20 ns
+     - 1.20 ns / not run
    * - 4
      - 10 kohm between the PMOS gate line and the vsw supply's gate, so vsw
        steps no longer move every mirrored current
-     - 1.19 ns (1.25 ns at 85 C)
+     - 1.19 ns / 1.25 ns
+   * - 5
+     - Bench clock a quarter LO period later, so that the switches change
+       between LO zero crossings as the plan asks
+     - 1.19 ns / 1.22 ns
+   * - 6
+     - Driver pull-up 1.6 to 1.2 um a unit, less charge from vsw
+     - 1.16 ns / 1.20 ns (1.203)
+   * - 7
+     - Driver pull-up 1.0 um a unit
+     - 1.15 ns / 1.198 ns
 
-What remains is a common disturbance of about 1 % at 1.1 ns, when the
-largest taps finish switching, and a 0.5 % creep over the next few
-nanoseconds as vsw and vb recover. The row stays open at 1.25 ns.
+The row is met, by 2 ps. What limits it is a common disturbance of about
+1 % at 1.1 ns, when the largest taps finish switching and draw their gate
+charge from vsw, and a 0.5 % creep over the next few nanoseconds as vsw and
+vb recover. The weaker pull-up of attempt 7 also deepens the unit drain dip
+at each change of state, from 0.20 to 0.17 V at tt in the rf bench.

@@ -126,9 +126,10 @@ The table lists the findings in the order they were raised.
      - Medium
      - Checked, no change needed: the replica-set vsw moves the unit drain
        with the switch threshold. At ss, 1.14 V, 85 C the rf bench gives IT
-       10.7 mA, a carrier of -5.0 dBm, a lowest unit Vds of 0.21 V during
-       switching, a lowest quad Vds of 0.21 V and ifp at 0.53 V; the taps
-       bench gives every switch gate at its level.
+       10.7 mA, a carrier of -5.1 dBm, a lowest unit Vds of 0.18 V in the
+       dip at each change of state, a lowest quad Vds of 0.21 V and ifp at
+       0.54 V; the taps bench gives every switch gate at its level and the
+       tap ratios exact.
      - rf and taps benches at ss, 1.14 V, 85 C, run outside CI (datasheet
        headroom table)
    * - R13

@@ -82,14 +82,14 @@ C {lab_pin.sym} 20 290 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=vss}
 T {driver p: weak pull-down, about 400 ps, so break comes after make} 40 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 260 0 0 {name=MDp2
-l=0.13u w=1.6u ng=1 m=units model=sg13_lv_pmos spiceprefix=X
+l=0.13u w=1u ng=1 m=units model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 380 290 0 1 {name=l29 lab=gp}
 C {lab_pin.sym} 340 260 0 0 {name=l30 lab=qbp}
 C {lab_pin.sym} 380 230 0 1 {name=l31 lab=vsw}
 C {lab_pin.sym} 380 260 0 1 {name=l32 lab=vsw}
-T {driver p: on vsw in its own well, 30 ps pull-up} 400 305 0 0 0.2 0.2 {}
+T {driver p: on vsw in its own well, 50 ps pull-up} 400 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=MTn1
 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -136,14 +136,14 @@ C {lab_pin.sym} 20 550 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l52 lab=vss}
 T {driver n: weak pull-down, about 400 ps, so break comes after make} 40 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 520 0 0 {name=MDn2
-l=0.13u w=1.6u ng=1 m=units model=sg13_lv_pmos spiceprefix=X
+l=0.13u w=1u ng=1 m=units model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 380 550 0 1 {name=l53 lab=gn}
 C {lab_pin.sym} 340 520 0 0 {name=l54 lab=qbn}
 C {lab_pin.sym} 380 490 0 1 {name=l55 lab=vsw}
 C {lab_pin.sym} 380 520 0 1 {name=l56 lab=vsw}
-T {driver n: on vsw in its own well, 30 ps pull-up} 400 565 0 0 0.2 0.2 {}
+T {driver n: on vsw in its own well, 50 ps pull-up} 400 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MTd1
 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -190,14 +190,14 @@ C {lab_pin.sym} 20 810 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 20 780 0 1 {name=l76 lab=vss}
 T {driver d: weak pull-down, about 400 ps, so break comes after make} 40 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 780 0 0 {name=MDd2
-l=0.13u w=1.6u ng=1 m=units model=sg13_lv_pmos spiceprefix=X
+l=0.13u w=1u ng=1 m=units model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 380 810 0 1 {name=l77 lab=gd}
 C {lab_pin.sym} 340 780 0 0 {name=l78 lab=qbd}
 C {lab_pin.sym} 380 750 0 1 {name=l79 lab=vsw}
 C {lab_pin.sym} 380 780 0 1 {name=l80 lab=vsw}
-T {driver d: on vsw in its own well, 30 ps pull-up} 400 825 0 0 0.2 0.2 {}
+T {driver d: on vsw in its own well, 50 ps pull-up} 400 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 780 0 0 {name=MSP
 l=0.5u w=1u ng=1 m=units model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

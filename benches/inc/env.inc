@@ -11,6 +11,11 @@
 .param ts={8/flo}
 .param tco=430p
 
+* Clock rises a quarter LO period after an LO zero crossing, so that the
+* switches, which follow the clk fall by about one LO period, change
+* between LO zero crossings at the quad gates.
+.param tphase={tlo/4}
+
 * ---------------------------------------------------------------------------
 * LO: 0 dBm available from 50 ohm a side, running from t = 0
 * ---------------------------------------------------------------------------

@@ -43,7 +43,7 @@ The rf bench also prints the operating margins in its window, given below for th
 | tt (1.20 V, 27 C) | 10.7 mA | 0.20 V | 0.16 V | 0.62 V | -7.3 dBm |
 | slow (ss, 1.14 V, -30 C) | 7.33 mA | 0.24 V | 0.22 V | 0.54 V | -10.1 dBm |
 | fast (ff, 1.32 V, 85 C) | 15.3 mA | 0.22 V | 0.17 V | 0.75 V | -4.5 dBm |
-| ss, 1.14 V, 85 C (outside CI) | 10.7 mA | 0.21 V | 0.21 V | 0.53 V | |
+| ss, 1.14 V, 85 C (outside CI) | 10.7 mA | 0.18 V | 0.21 V | 0.54 V | |
 
 The last row was run once with `signoff sim` on a configuration that adds that corner; it is not part of CI.
 
