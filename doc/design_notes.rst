@@ -45,14 +45,15 @@ replica now has the tap switches' length and current density.
 
 In the first rf run at tt the unit drains fell to 0.08 V at each change of
 state. Every tap switches on the same edge in the full-scale tone, and the
-switch gates drew 3.6 pC from a 15 pF vsw reservoir, a 0.24 V droop. The tap
+switch gates draw about 3.6 pC (estimated from the gate area) from a 15 pF vsw
+reservoir, a 0.24 V droop. The tap
 switches were halved to 1 um / 0.5 um per unit, the vsw reservoir grew to
 75 pF and its supply to 3.2 mA. The drivers were also made asymmetric (strong
 pull-up on vsw in its own well, weak long pull-down) so that the new switch
 turns on before the old one turns off. The lowest unit Vds in the rf window
-is now 0.20 to 0.24 V over the three corners (signoff run). It still dips
-for about 100 ps at each change of state, close to the 0.23 V that the plan
-allows for Vdsat.
+is now 0.17 to 0.20 V over the three corners (signoff run, after the
+weaker pull-up of 1.5). It dips there for about 100 ps at each change of
+state, below the 0.23 V that the plan allows for Vdsat.
 
 1.5 Tap settling over 1.2 ns at the slow corner
 -----------------------------------------------

@@ -23,26 +23,26 @@ The table below gives every row of the specification with the run that made its 
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| carrier_power | ≥ -12 dBm | -4.75 / -7.56 / -2.48 dBm | tt / slow / fast | schematic, rf bench | met |
-| lo_feedthrough | ≤ -30 dBc | -44.6 dBc worst of 30 | 10 mismatch samples at each corner | schematic, rf bench | met |
+| carrier_power | ≥ -12 dBm | -4.51 / -7.69 / -2.67 dBm | tt / slow / fast | schematic, rf bench | met |
+| lo_feedthrough | ≤ -30 dBc | -46.0 dBc worst of 30 | 10 mismatch samples at each corner | schematic, rf bench | met |
 | tap_current | ≤ 2 % | 1.64 % (mean + 3 sigma) | tt, 30 mismatch samples | schematic, taps bench | met on the schematic; open until the array is extracted |
-| tap_settling | ≤ 1.2 ns | 1.19 / 1.25 ns | slow at -30 / 85 C | schematic, settling bench | open (signoff/pending) |
-| supply_power | ≤ 30 mW | 23.4 mW | tt | schematic, top bench | met |
+| tap_settling | ≤ 1.2 ns | 1.153 / 1.198 ns | slow at -30 / 85 C | schematic, settling bench | met on the schematic, by 2 ps; open until the array is extracted |
+| supply_power | ≤ 30 mW | 23.3 mW | tt | schematic, top bench | met |
 | bias_startup | ≤ 5 us | 1.47 / 1.89 / 1.01 us after a 1 us ramp, 0 after 100 us | tt / slow / fast | schematic, startup bench | met |
-| main_function_typical | ≥ 20 dB | 38.3 dB | tt | schematic with ricfir_taps in d_cosim, top bench | met |
-| main_function | ≥ 20 dB | 38.3 / 38.8 / 38.9 dB | tt / slow / fast | schematic with ricfir_taps in d_cosim, top bench | met |
+| main_function_typical | ≥ 20 dB | 38.6 dB | tt | schematic with ricfir_taps in d_cosim, top bench | met |
+| main_function | ≥ 20 dB | 38.6 / 38.3 / 38.8 dB | tt / slow / fast | schematic with ricfir_taps in d_cosim, top bench | met |
 | oob_noise, acpr, acpr_stretch, model_agreement | 20 dB, -36 dBc, -40 dBc, 1 dB | none | | model | not built |
 | logic_bench, logic_reset, logic_setup_*, logic_hold_*, logic_routing | | none | | logic bench and flow | not built |
 
-The coefficient design alone gives 38.9 dB of out-of-band suppression on the same 64-sample record (ideal Python model, `python -m ricfir.coefficients --codes tests/cases/tone_m3dbfs.txt`), so the transistors lose less than 1 dB of it.
+The coefficient design alone gives 38.9 dB of out-of-band suppression on the same 64-sample record (ideal Python model, `python -m ricfir.coefficients --codes tests/cases/tone_m3dbfs.txt`), so the transistors lose less than 1 dB of it at every corner.
 
 The rf bench also prints the operating margins in its window, given below for the nominal runs of the same signoff run. The lowest unit Vds is a dip of about 100 ps at each change of state, when the new switch's gate is still rising (seen in the rf and settling waveforms while designing).
 
 | Corner | IT | Lowest unit Vds | Lowest quad Vds while conducting | Lowest ifp, ifn | Carrier of the modulated tone (top) |
 |---|---|---|---|---|---|
-| tt (1.20 V, 27 C) | 10.7 mA | 0.20 V | 0.16 V | 0.62 V | -7.3 dBm |
-| slow (ss, 1.14 V, -30 C) | 7.33 mA | 0.24 V | 0.22 V | 0.54 V | -10.1 dBm |
-| fast (ff, 1.32 V, 85 C) | 15.3 mA | 0.22 V | 0.17 V | 0.75 V | -4.5 dBm |
+| tt (1.20 V, 27 C) | 10.7 mA | 0.17 V | 0.16 V | 0.62 V | -7.0 dBm |
+| slow (ss, 1.14 V, -30 C) | 7.33 mA | 0.19 V | 0.22 V | 0.54 V | -10.1 dBm |
+| fast (ff, 1.32 V, 85 C) | 15.3 mA | 0.20 V | 0.17 V | 0.75 V | -4.6 dBm |
 | ss, 1.14 V, 85 C (outside CI) | 10.7 mA | 0.18 V | 0.21 V | 0.54 V | |
 
 The last row was run once with `signoff sim` on a configuration that adds that corner; it is not part of CI.
@@ -90,11 +90,11 @@ The CPU time of each bench, from the `.ci/run` on a clean clone that made the fi
 
 | Bench | Runs in `signoff run` | CPU time a run | Total |
 |---|---|---|---|
-| top | 3 corners | 12.9 to 13.5 min | 39.4 min |
-| rf | 3 corners, 30 mismatch samples | 49 to 59 s | 29.8 min |
-| settling | 2 temperatures at slow | 2.6 min | 5.3 min |
-| taps | 30 mismatch samples at tt | 2 to 3 s | 1.4 min |
-| startup | 3 corners, 2 ramps | 3 to 17 s | 0.9 min |
+| top | 3 corners | 12.5 to 13.1 min | 38.2 min |
+| rf | 3 corners, 30 mismatch samples | 44 to 55 s | 26.8 min |
+| settling | 2 temperatures at slow | 2.4 min | 4.8 min |
+| taps | 30 mismatch samples at tt | 2 to 3 s | 1.3 min |
+| startup | 3 corners, 2 ramps | 2 to 14 s | 0.8 min |
 | fault startup_open | bias_startup at every corner | | 0.3 min |
 
-The whole run is about 77 CPU minutes, and `make check` took 18 minutes of wall time on 8 cores. pytest takes about 13 s. On a 2-core machine the same run should take about 40 minutes, half the CPU time; that figure is estimated, not measured.
+The whole run is about 72 CPU minutes, and `make check` took 17 minutes of wall time on 8 cores. pytest takes about 11 s. On a 2-core machine the same run should take about 40 minutes, half the CPU time; that figure is estimated, not measured.
