@@ -98,3 +98,15 @@ The CPU time of each bench, from the `.ci/run` on a clean clone that made the fi
 | fault startup_open | bias_startup at every corner | | 0.3 min |
 
 The whole run is about 72 CPU minutes, and `make check` took 17 minutes of wall time on 8 cores. pytest takes about 11 s. On a 2-core machine the same run should take about 40 minutes, half the CPU time; that figure is estimated, not measured.
+
+## 6. Design choices
+
+The points below depart from the first plan of the circuit, for the reasons given.
+
+| Point | Choice | Reason |
+|---|---|---|
+| Core ports | ricfir_core has its own array return pin, vss_array | IT can be measured, and quad and switch ground currents stay out of the unit sources' common source |
+| tank | A vss port for the switch bodies and bias resistors | No global substrate net in the netlist |
+| Switch-cell latches | A transmission gate and an inverter (4 MOS), holding on the inverter's gate while clk is high | 23 MOS a switch cell and 506 in the core, which keeps the whole-circuit bench near 13 CPU minutes a corner |
+| Bench clock | First rise a quarter LO period after an LO zero crossing | The switches change about one LO period after the clk fall, so this puts the change between LO zero crossings at the quad gates |
+| vsw | Shunt regulator of a replica switch over a diode level, 3.2 mA from a PMOS source, 75 pF reservoir | The switch gates draw their charge from vsw when every tap switches on one edge |
