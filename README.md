@@ -108,5 +108,5 @@ The points below depart from the first plan of the circuit, for the reasons give
 | Core ports | ricfir_core has its own array return pin, vss_array | IT can be measured, and quad and switch ground currents stay out of the unit sources' common source |
 | tank | A vss port for the switch bodies and bias resistors | No global substrate net in the netlist |
 | Switch-cell latches | A transmission gate and an inverter (4 MOS), holding on the inverter's gate while clk is high | 23 MOS a switch cell and 506 in the core, which keeps the whole-circuit bench near 13 CPU minutes a corner |
-| Bench clock | First rise a quarter LO period after an LO zero crossing | The switches change about one LO period after the clk fall, so this puts the change between LO zero crossings at the quad gates |
+| Bench clock | First rise a quarter LO period after an LO zero crossing | The switches change 0.3 to 0.5 ns after the clk fall (rf and settling waveforms). The shift moved that change away from the LO zero crossings, and the nominal LO feedthrough fell by 8 to 14 dB at the three corners (rf bench before and after) |
 | vsw | Shunt regulator of a replica switch over a diode level, 3.2 mA from a PMOS source, 75 pF reservoir | The switch gates draw their charge from vsw when every tap switches on one edge |
