@@ -6,7 +6,6 @@ taps.sp: tap currents against their quantized coefficients, DC
 .include $ROOT/benches/inc/env.inc
 .include $ROOT/spice/ricfir_units.spice
 
-
 * ---------------------------------------------------------------------------
 * Supply, clock held low, every tap at +1
 * ---------------------------------------------------------------------------

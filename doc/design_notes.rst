@@ -37,7 +37,8 @@ signoff run), and with it the bias settles within 1.9 us at every corner.
 
 The vsw replica first used a minimum-length switch while the tap switches
 had moved to L = 0.5 um. vsw then sat 0.1 V high, and at the slow corner the
-PMOS source feeding vsw lost its headroom (vsw 1.05 V at VDD 1.14 V). The
+PMOS source feeding vsw lost its headroom (vsw 1.05 V at VDD 1.14 V, bias
+cell with one unit and switch as load, transient). The
 replica now has the tap switches' length and current density.
 
 1.4 Unit drain collapse when the whole array switches

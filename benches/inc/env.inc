@@ -11,9 +11,9 @@
 .param ts={8/flo}
 .param tco=430p
 
-* Clock rises a quarter LO period after an LO zero crossing, so that the
-* switches, which follow the clk fall by about one LO period, change
-* between LO zero crossings at the quad gates.
+* Clock rises a quarter LO period after an LO zero crossing. The switches
+* follow the clk fall by 0.3 to 0.5 ns, and this moves their change away
+* from the LO zero crossings at the quad gates.
 .param tphase={tlo/4}
 
 * ---------------------------------------------------------------------------
