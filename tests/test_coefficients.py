@@ -156,12 +156,12 @@ def test_schematic_netlists(tmp_path):
         k = int(index)
         assert (drain, gate, source, bulk) == (f"d{k}", "vb", "vss", "vss")
         assert parameters.split() == [
-            "w=12u", "l=2u", "ng=1", f"m={UNITS[k - 1]}",
-            "as=4.08p", "ad=4.08p", "ps=24.68u", "pd=24.68u"]
+            "w=24u", "l=4u", "ng=2", f"m={UNITS[k - 1]}",
+            "as=8.16p", "ad=4.56p", "ps=49.36u", "pd=24.76u"]
 
     caps = re.findall(r"^XC(\d+) (\S+) (\S+) cparasitic C=(\S+)f$", netlist, re.M)
     assert len(caps) == 20
     for index, plus, minus, value in caps:
         k = int(index)
         assert (plus, minus) == (f"d{k}", "vss")
-        assert float(value) == pytest.approx(10 + 0.5 * UNITS[k - 1])
+        assert float(value) == pytest.approx(30 + 1.0 * UNITS[k - 1])

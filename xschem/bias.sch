@@ -101,9 +101,9 @@ C {lab_pin.sym} 1460 230 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1460 260 0 1 {name=l38 lab=vdd}
 T {array reference, sets IT through the unit ratio} 1480 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=M6
-l=2u w=12u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
+l=4u w=24u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=4.08p ps=24.68u pd=24.68u}
+as=8.16p ad=4.56p ps=49.36u pd=24.76u}
 C {lab_pin.sym} 1820 230 0 1 {name=l39 lab=nb}
 C {lab_pin.sym} 1780 260 0 0 {name=l40 lab=nb}
 C {lab_pin.sym} 1820 290 0 1 {name=l41 lab=vss}

@@ -11,10 +11,12 @@
 .param ts={8/flo}
 .param tco=430p
 
-* Clock rises a quarter LO period after an LO zero crossing. The switches
-* follow the clk fall by 0.3 to 0.5 ns, and this moves their change away
-* from the LO zero crossings at the quad gates.
-.param tphase={tlo/4}
+* LO-to-clock phase in eighths of an LO period
+* At phase 2 the clock rises a quarter LO period after an LO zero crossing.
+* The switches follow the clk fall by 0.3 to 0.5 ns, and this moves their
+* change away from the LO zero crossings at the quad gates.
+.param phase=2
+.param tphase={phase*tlo/8}
 
 * ---------------------------------------------------------------------------
 * LO: 0 dBm available from 50 ohm a side, running from t = 0
