@@ -32,6 +32,7 @@ build/xschem/%.spice: xschem/%.sch
 	@if [ $* = ifswitch ]; then sed -i '/^\.subckt ifswitch /s/$$/ units=1/' $@; fi
 
 include mk/rtl.mk
+include mk/layout.mk
 
 # ----------------------------------------------------------------------------
 # Design targets
@@ -43,7 +44,7 @@ typ: all
 corners: all
 	for b in rf taps settling startup; do $(SIGNOFF) sim signoff/ricfir.toml $$b || exit 1; done
 
-layout acpr datasheet:
+acpr datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 # ----------------------------------------------------------------------------

@@ -159,9 +159,6 @@ def test_schematic_netlists(tmp_path):
             "w=24u", "l=4u", "ng=2", f"m={UNITS[k - 1]}",
             "as=8.16p", "ad=4.56p", "ps=49.36u", "pd=24.76u"]
 
-    caps = re.findall(r"^XC(\d+) (\S+) (\S+) cparasitic C=(\S+)f$", netlist, re.M)
-    assert len(caps) == 20
-    for index, plus, minus, value in caps:
-        k = int(index)
-        assert (plus, minus) == (f"d{k}", "vss")
-        assert float(value) == pytest.approx(30 + 1.0 * UNITS[k - 1])
+    # the drain wiring comes from the extracted layout
+    assert "cparasitic" not in netlist
+    assert len(re.findall(r"^X", netlist, re.M)) == 20

@@ -31,9 +31,6 @@ UNIT_FINGERS  = 2
 OUTER_DIFF    = 0.34e-6 # source extension of an end finger (kit z1)
 INNER_DIFF    = 0.38e-6 # shared diffusion between fingers (kit z2)
 
-WIRE_BASE_F   = 30e-15  # trunk from the array to its edge
-WIRE_UNIT_F   = 1e-15   # stub to each unit drain
-
 BENCH_SKIP    = 48      # codes that fill the delay line before the record
 BENCH_SAMPLES = 64
 
@@ -167,17 +164,17 @@ def junctions(width=UNIT_W, fingers=UNIT_FINGERS):
     }
 
 
-def wire_load(units):
-    return WIRE_BASE_F + WIRE_UNIT_F * units
-
-
 def spice_number(value, prefix):
     scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[prefix]
     return f"{round(value / scale, 6):g}{prefix}"
 
 
 def csarray_schematic(units=UNIT_COUNTS, command=""):
-    """Text of xschem/csarray.sch: one unit-source bank and wire load a tap."""
+    """Text of xschem/csarray.sch: one unit-source bank a tap.
+
+    The drain wiring is drawn in layout/csarray.tcl and its capacitance comes
+    from the extracted netlist, so the schematic carries no wire load.
+    """
     check_units(units)
     width = spice_number(UNIT_W, "u")
     length = spice_number(UNIT_L, "u")
@@ -198,6 +195,9 @@ def csarray_schematic(units=UNIT_COUNTS, command=""):
         f"T {{Unit source w={width} l={length} in {UNIT_FINGERS} fingers, 96 um^2"
         f" of gate so that the 2-unit taps hold 2 % at the slow corner. m = units"
         f" of the tap, {sum(units)} units in all.}} -440 -780 0 0 0.3 0.3 {{}}",
+        "T {Drain wiring is drawn by layout/csarray.tcl. Its capacitance comes from"
+        " the extracted netlist, so no wire load is estimated here.} -440 -750 0 0"
+        " 0.3 0.3 {}",
     ]
 
     # Ports
@@ -223,7 +223,6 @@ def csarray_schematic(units=UNIT_COUNTS, command=""):
         x = 300 * (k % 10)
         y = 400 * (k // 10)
         drain = names[k]
-        load = wire_load(count)
         lines += [
             f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {x} {y} 0 0 {{name=M{k + 1} "
             f"l={length} w={width} ng={UNIT_FINGERS} m={count} model=sg13_lv_nmos "
@@ -237,13 +236,6 @@ def csarray_schematic(units=UNIT_COUNTS, command=""):
             pin_label(x + 20, y, "vss", 1),
             pin_label(x + 20, y + 30, "vss", 1),
             f"T {{tap {k + 1}, {count} units}} {x - 40} {y + 60} 0 0 0.3 0.3 {{}}",
-            f"C {{sg13g2_pr/cap_cpara.sym}} {x + 160} {y} 0 0 {{name=C{k + 1} "
-            f"model=cparasitic C={spice_number(load, 'f')} spiceprefix=X}}",
-            pin_label(x + 160, y - 30, drain, 1),
-            pin_label(x + 160, y + 30, "vss", 1),
-            f"T {{wire est. {spice_number(WIRE_BASE_F, 'f')} + {count} x "
-            f"{spice_number(WIRE_UNIT_F, 'f')} = {spice_number(load, 'f')}}} "
-            f"{x + 100} {y + 90} 0 0 0.25 0.25 {{}}",
         ]
     return "\n".join(lines) + "\n"
 
