@@ -155,9 +155,19 @@ def test_carrier_threshold(tmp_path, carrier_dbm, found):
 # Band bins, sides and edges
 # ------------------------------------------------------------------------------
 
-def test_band_offsets_of_64_samples():
-    assert list(measure.band_offsets(BIN_64)) == list(range(6, 16))
+def test_band_weights_of_64_samples():
+    offsets, weights = measure.band_weights(BIN_64)
+    assert list(offsets) == list(range(5, 16))
+    assert weights[0] == pytest.approx(0.44820, abs=1e-4)    # 17.81 to 21.77 MHz
+    assert list(weights[1:-1]) == [1.0] * 9
+    assert weights[-1] == pytest.approx(0.65540, abs=1e-4)   # 57.40 to 61.36 MHz
+    assert np.sum(weights) * BIN_64 == pytest.approx(40e6)
     assert BIN_64 == pytest.approx(3.959e6, abs=1e3)
+
+
+@pytest.mark.parametrize("periods, resolved", [(9, False), (10, True), (16, True)])
+def test_band_needs_the_lo_bin_outside_it(periods, resolved):
+    assert measure.resolves_band(F_IF / periods) == resolved
 
 
 @pytest.mark.parametrize("side", [+1, -1])
@@ -172,21 +182,53 @@ def test_band_side_sign(tmp_path, side):
     assert figures["band_dbc"] == pytest.approx(-30, abs=0.05)
 
 
-@pytest.mark.parametrize("periods, offset, inside", [
-    (16, 5, False), (16, 6, True), (16, 15, True),
-    (32, 10, False), (32, 11, True), (32, 30, True), (32, 31, False),
+# A line on a bin centre counts by the share of its bin inside 20 to 60 MHz.
+@pytest.mark.parametrize("periods, offset, share", [
+    (16, 4, 0.0), (16, 5, 0.44820), (16, 6, 1.0), (16, 15, 0.65540),
+    (32, 9, 0.0), (32, 10, 0.39640), (32, 11, 1.0), (32, 30, 0.81080), (32, 31, 0.0),
 ])
 @pytest.mark.parametrize("side", [+1, -1])
-def test_band_edges(tmp_path, periods, offset, inside, side):
+def test_band_edges(tmp_path, periods, offset, share, side):
     bin_hz = F_IF / periods
     path = tone_record(tmp_path / "rf.txt", [
         (F_CARRIER, -10, 0.0), (F_LO, -60, 0.0),
         (F_CARRIER + side * offset * bin_hz, -40, 0.3)], duration=560e-9)
     band = rf(path, periods=periods)["band_dbc"]
-    if inside:
-        assert band == pytest.approx(-30, abs=0.05)
+    if share:
+        assert band == pytest.approx(-30 + 10 * np.log10(share), abs=0.05)
     else:
         assert band < -90
+
+
+def line_share(offset_hz, periods):
+    """Share of a line's power that a window of whole IF periods counts in
+    the band: the sinc^2 leakage of a rectangular window into each bin, times
+    the bin's overlap with 20 to 60 MHz."""
+    bin_hz = F_IF / periods
+    bins = np.arange(1, 4 * periods)
+    low = np.maximum((bins - 0.5) * bin_hz, 20e6)
+    high = np.minimum((bins + 0.5) * bin_hz, 60e6)
+    overlap = np.clip((high - low) / bin_hz, 0, 1)
+    return float(np.sum(overlap * np.sinc(bins - offset_hz / bin_hz) ** 2))
+
+
+# With bins near 1 MHz (64 IF periods) a line at 20.5 MHz is counted and one
+# at 61 MHz is not. The bench's 16 periods have 3.96 MHz bins, so both lines
+# sit in an edge bin and count by its share, which the centre rule made about
+# 6% and 65%.
+@pytest.mark.parametrize("periods, offset_hz, share", [
+    (64, 20.5e6, 0.8622), (64, 61e6, 0.0948),
+    (16, 20.5e6, 0.4634), (16, 61e6, 0.4522),
+])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_lines_near_the_band_edges(tmp_path, periods, offset_hz, share, side):
+    assert line_share(offset_hz, periods) == pytest.approx(share, abs=1e-4)
+    path = tone_record(tmp_path / "rf.txt", [
+        (F_CARRIER, -10, 0.0), (F_LO, -60, 0.0),
+        (F_CARRIER + side * offset_hz, -40, 0.3)],
+        duration=(periods + 6) / F_IF, step=20e-12)
+    band = rf(path, t0=3 / F_IF, periods=periods)["band_dbc"]
+    assert band == pytest.approx(-30 + 10 * np.log10(share), abs=0.05)
 
 
 def test_lo_bin_is_outside_the_band(tmp_path):
@@ -246,7 +288,9 @@ def fir_record(tmp_path_factory, tone_codes):
 def test_ideal_tap_against_itself(tmp_path, tone_codes):
     path = render_rf(tmp_path / "tap.txt", tone_codes, scale=0.2)
     record = measure.read_record(path, COLUMNS)
-    figures = measure.top_figures(record, tone_codes, 48, 64, 48 / F_S + 0.3e-9)
+    figures = measure.top_figures(record, tone_codes, 48, 64, 48 / F_S + 0.3e-9,
+                                  units=[1])
+    assert figures["window_offset_samples"] == pytest.approx(0, abs=0.02)
     # The lower and upper figures only cancel if IF fIF + df maps to carrier - df
     for name in ("oob_suppression_db", "oob_lower_db", "oob_upper_db"):
         assert figures[name] == pytest.approx(0, abs=0.1)
@@ -261,13 +305,15 @@ def test_rf_rendering_matches_design_figure(tmp_path, tone_codes, fir_record):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["oob_suppression_db",
-                                                       "carrier_dbm"]
+                                                       "carrier_dbm",
+                                                       "window_offset_samples"]
     assert all(FIGURE_LINE.match(line) for line in lines)
 
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
     assert figures["oob_suppression_db"] == pytest.approx(
         coefficients.DESIGN_SUPPRESSION_DB, abs=1.0)
     assert figures["carrier_dbm"] > -40
+    assert figures["window_offset_samples"] == pytest.approx(0, abs=0.02)
 
 
 def test_rf_rendering_per_side(tone_codes, fir_record):
@@ -303,13 +349,81 @@ def test_cli_fails_without_carrier(tmp_path):
 
 @pytest.mark.parametrize("skip, samples, fault", [
     (48, 62, "whole number of IF periods"),
-    (48, 4, "no bin of the noise band"),
+    (48, 4, "too few to resolve the noise band"),
+    (48, 36, "too few to resolve the noise band"),
     (100, 64, "need 164"),
 ])
 def test_top_window_errors(tone_codes, fir_record, skip, samples, fault):
     record = measure.read_record(fir_record, COLUMNS)
     with pytest.raises(measure.MeasureError, match=fault):
         measure.top_figures(record, tone_codes, skip, samples, 48 / F_S + 0.3e-9)
+
+
+# ------------------------------------------------------------------------------
+# Window offset against the ideal FIR output
+# ------------------------------------------------------------------------------
+
+# The rendering starts sample 48 at 0.3 ns + shift after 48 / fs, and the
+# window at 0.3 ns after it, so the output lags the window by shift samples.
+@pytest.fixture(scope="module")
+def long_codes():
+    return measure.read_codes(TONE_FILE)[:120]
+
+
+def shifted_record(path, codes, shift):
+    return measure.read_record(
+        render_rf(path, coefficients.fir_output(codes), delay=0.3e-9 + shift / F_S),
+        COLUMNS)
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.1, -0.1, 0.2, -0.2, 0.24, -0.24])
+def test_window_offset_is_measured(tmp_path, long_codes, shift):
+    record = shifted_record(tmp_path / "top.txt", long_codes, shift)
+    figures = measure.top_figures(record, long_codes, 48, 64, 48 / F_S + 0.3e-9)
+    assert figures["window_offset_samples"] == pytest.approx(shift, abs=0.02)
+    assert figures["oob_suppression_db"] == pytest.approx(
+        coefficients.DESIGN_SUPPRESSION_DB, abs=1.0)
+
+
+def reported_offset(message):
+    match = re.search(r"lags the code window by (-?\d+\.\d+) samples", message)
+    assert match, message
+    return float(match[1])
+
+
+@pytest.mark.parametrize("shift", [0.3, -0.3, 1.0, -1.0, 2.0])
+def test_window_off_by_more_than_a_quarter_sample_fails(tmp_path, long_codes, shift):
+    record = shifted_record(tmp_path / "top.txt", long_codes, shift)
+    with pytest.raises(measure.MeasureError, match="more than 0.25 sample") as error:
+        measure.top_figures(record, long_codes, 48, 64, 48 / F_S + 0.3e-9)
+    assert reported_offset(str(error.value)) == pytest.approx(shift, abs=0.02)
+
+
+@pytest.mark.parametrize("late", [+1, -1])
+def test_cli_fails_on_a_window_one_sample_out(tmp_path, long_codes, late):
+    codes_path = tmp_path / "codes.txt"
+    codes_path.write_text("# bench codes\n" + "\n".join(map(str, long_codes)) + "\n")
+    record = render_rf(tmp_path / "top.txt", coefficients.fir_output(long_codes))
+    t0 = (48 + late) / F_S + 0.3e-9
+    result = run_cli("top", str(record), "--codes", str(codes_path),
+                     "--skip", "48", "--samples", "64", "--t0", repr(t0))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert reported_offset(result.stderr) == pytest.approx(-late, abs=0.02)
+
+
+def test_output_that_is_not_the_fir_fails(tmp_path, long_codes):
+    path = render_rf(tmp_path / "tap.txt", long_codes, scale=0.2)
+    record = measure.read_record(path, COLUMNS)
+    with pytest.raises(measure.MeasureError, match="does not follow the ideal FIR"):
+        measure.top_figures(record, long_codes, 48, 64, 48 / F_S + 0.3e-9)
+
+
+def test_codes_with_nothing_near_the_carrier_fail(tmp_path):
+    tone = np.tile([1, 0, -1, 0], 30)
+    record = shifted_record(tmp_path / "top.txt", tone, 0.0)
+    with pytest.raises(measure.MeasureError, match="no line in the noise band"):
+        measure.top_figures(record, tone, 48, 64, 48 / F_S + 0.3e-9)
 
 
 # ------------------------------------------------------------------------------

@@ -27,6 +27,12 @@ NRZ_POINTS      = 64               # points per sample of a rendered NRZ wave
 CARRIER_HARMONIC = 31              # carrier = 31 fIF
 LO_HARMONIC      = 32              # LO      = 32 fIF
 
+MAX_WINDOW_OFFSET = 0.25           # samples, code window against the output
+MIN_COHERENCE     = 0.8            # of the cross spectrum that times the window
+OFFSET_TOLERANCE  = 1e-4           # samples, end of the delay iteration
+OFFSET_ITERATIONS = 20
+SEARCH_STEPS      = 64             # trial delays per sample
+
 PLUS  = "v(out_p)"
 MINUS = "v(out_n)"
 
@@ -228,23 +234,43 @@ def power_dbm(amplitude):
         return 10.0 * np.log10(watts / 1e-3)
 
 
-def band_offsets(bin_hz):
-    """Bin offsets whose centre lies 20 to 60 MHz from the carrier."""
+def band_weights(bin_hz):
+    """Bin offsets that overlap 20 to 60 MHz from the carrier, and the share
+    of each bin (its span is one bin wide about its centre) inside the band.
+
+    The weighting puts the band edges right for a spectrum that is smooth over
+    a bin, such as shaped noise. A line within a bin of an edge is split by
+    the rectangular window itself, and no weighting can place it.
+    """
     low, high = BAND_HZ
-    first = math.ceil(low / bin_hz - 1e-9)
-    last = math.floor(high / bin_hz + 1e-9)
-    return np.arange(first, last + 1)
+    first = math.floor(low / bin_hz + 0.5)
+    last = math.ceil(high / bin_hz - 0.5)
+    offsets = np.arange(max(first, 1), last + 1)
+    lower = np.maximum((offsets - 0.5) * bin_hz, low)
+    upper = np.minimum((offsets + 0.5) * bin_hz, high)
+    weights = np.clip((upper - lower) / bin_hz, 0.0, 1.0)
+    keep = weights > 1e-9
+    return offsets[keep], weights[keep]
+
+
+def resolves_band(bin_hz):
+    """True when the bin of the LO lies wholly outside the band.
+
+    Shorter windows would give the LO line a share of the upper band.
+    """
+    return F_IF - bin_hz / 2 >= BAND_HZ[1] * (1 - 1e-9)
 
 
 def band_power(amplitudes, center, bin_hz, side):
-    """Summed bin power (V^2 peak) of one side: +1 above the centre, -1 below."""
-    bins = center + side * band_offsets(bin_hz)
-    return float(np.sum(np.abs(amplitudes[bins]) ** 2))
+    """Weighted bin power (V^2 peak) of one side: +1 above the centre, -1 below."""
+    offsets, weights = band_weights(bin_hz)
+    bins = center + side * offsets
+    return float(np.sum(weights * np.abs(amplitudes[bins]) ** 2))
 
 
 def strongest_near(amplitudes, center, bin_hz):
     """Frequency offset (Hz) of the strongest line within 60 MHz of center."""
-    reach = band_offsets(bin_hz)[-1]
+    reach = band_weights(bin_hz)[0][-1]
     offsets = np.concatenate([np.arange(-reach, 0), np.arange(1, reach + 1)])
     magnitudes = np.abs(amplitudes[center + offsets])
     index = int(np.argmax(magnitudes))
@@ -275,10 +301,12 @@ def rf_spectrum(record, t0, periods, plus=PLUS, minus=MINUS):
 
 
 def rf_band(record, t0, periods, plus=PLUS, minus=MINUS):
-    """Figures of v(plus) - v(minus) and its (carrier, lower, upper) power.
+    """Figures of v(plus) - v(minus), its (carrier, lower, upper) power and
+    its spectrum.
 
-    A window shorter than 3 IF periods holds no bin of the noise band; the
-    band figures are then left out and the power triple is None.
+    A window shorter than 10 IF periods leaves part of the LO's bin in the
+    noise band; the band figures are then left out and the power triple is
+    None.
     """
     amplitudes = rf_spectrum(record, t0, periods, plus, minus)
     bin_hz = F_IF / periods
@@ -296,7 +324,7 @@ def rf_band(record, t0, periods, plus=PLUS, minus=MINUS):
     }
 
     band = None
-    if len(band_offsets(bin_hz)):
+    if resolves_band(bin_hz):
         check_carrier(amplitudes, carrier_bin, bin_hz, record.path, F_CARRIER)
         carrier = abs(amplitudes[carrier_bin]) ** 2
         lower = band_power(amplitudes, carrier_bin, bin_hz, -1)
@@ -307,13 +335,13 @@ def rf_band(record, t0, periods, plus=PLUS, minus=MINUS):
         band = (carrier, lower, upper)
 
     check_finite(figures, record.path)
-    return figures, band
+    return figures, band, amplitudes
 
 
 def rf_figures(record, t0, periods, plus=PLUS, minus=MINUS):
-    """Carrier (dBm), LO feedthrough (dBc) and, where the window holds the
+    """Carrier (dBm), LO feedthrough (dBc) and, where the window resolves the
     band, band noise per side and in total (dBc)."""
-    figures, _ = rf_band(record, t0, periods, plus, minus)
+    figures, _, _ = rf_band(record, t0, periods, plus, minus)
     return figures
 
 
@@ -361,31 +389,117 @@ def suppression(reference, measured):
     }
 
 
+def check_window(skip, samples, count, source):
+    if samples < 4 or samples % 4:
+        raise MeasureError(f"{samples} samples is not a whole number of IF periods")
+    if not resolves_band(F_IF / (samples // 4)):
+        raise MeasureError(f"{samples} samples are too few to resolve the noise "
+                           "band clear of the LO")
+    if skip < 0:
+        raise MeasureError(f"{source}: bad window, skip {skip}")
+    if skip + samples > count:
+        raise MeasureError(f"{source}: {count} codes, need {skip + samples} "
+                           f"(skip {skip} + samples {samples})")
+
+
 def ideal_tap(codes, skip, samples, source="codes"):
     codes = np.asarray(codes)
-    if skip < 0 or samples < 4:
-        raise MeasureError(f"{source}: bad window, skip {skip}, samples {samples}")
-    if skip + samples > len(codes):
-        raise MeasureError(f"{source}: {len(codes)} codes, need {skip + samples} "
-                           f"(skip {skip} + samples {samples})")
+    check_window(skip, samples, len(codes), source)
     carrier, lower, upper, amplitudes = nrz_band(codes[skip:skip + samples])
     check_carrier(amplitudes, samples // 4, F_IF / (samples // 4), source, F_IF)
     return carrier, lower, upper
 
 
-def top_figures(record, codes, skip, samples, t0, plus=PLUS, minus=MINUS,
-                codes_source="codes"):
-    """Out-of-band suppression of the RF output against one ideal tap."""
-    if samples % 4:
-        raise MeasureError(f"{samples} samples is not a whole number of IF periods")
-    if not len(band_offsets(F_IF / (samples // 4))):
-        raise MeasureError(f"{samples} samples hold no bin of the noise band")
-    reference = ideal_tap(codes, skip, samples, codes_source)
+# ------------------------------------------------------------------------------
+# Window offset against the ideal FIR output
+# ------------------------------------------------------------------------------
 
-    rf, measured = rf_band(record, t0, samples // 4, plus, minus)
+def held_spectrum(levels, start, samples, bins):
+    """Spectrum bins of levels held one sample each, seen through a window.
+
+    Level n is held from n - start to n - start + 1 in sample units, and the
+    window spans 0 to samples. start may be fractional. The bins match
+    spectrum() of the same wave on a fine grid.
+    """
+    levels = np.asarray(levels, dtype=float)
+    edges = np.arange(len(levels) + 1) - start
+    edges = np.clip(edges, 0.0, samples)
+    omega = 2j * np.pi * np.asarray(bins, dtype=float)[:, None] / samples
+    phases = np.exp(-omega * edges[None, :])
+    segments = (phases[:, :-1] - phases[:, 1:]) / omega
+    return 2.0 * segments @ levels / samples
+
+
+def window_offset(amplitudes, levels, skip, samples, source):
+    """Delay (samples) of the RF output behind levels held from the window start.
+
+    Levels are the ideal output at fs, indexed so that level skip should start
+    the window. An IF line at fIF + df lands at carrier - df with its phase
+    negated, so the product of each RF bin and its ideal IF bin turns by
+    2 pi delay / samples from one bin to the next. The delay is the peak of
+    their coherent sum over the noise band on both sides. The ideal is then
+    shifted by it and the search repeated until the shift stops moving, so
+    that the samples crossing the window edges are the true ones.
+
+    Bins nearer the carrier are left out. There the transistor output carries
+    slow bias drift of the carrier that the ideal has no part in.
+    """
+    periods = samples // 4
+    band = band_weights(F_IF / periods)[0]
+    offsets = np.concatenate([-band[::-1], band])
+    measured = amplitudes[CARRIER_HARMONIC * periods - offsets]
+    trials = np.arange(-samples * SEARCH_STEPS // 2, samples * SEARCH_STEPS // 2) / SEARCH_STEPS
+    turns = np.exp(-2j * np.pi * np.outer(trials, offsets) / samples)
+
+    delay = 0.0
+    for _ in range(OFFSET_ITERATIONS):
+        ideal = held_spectrum(levels, skip - delay, samples, periods + offsets)
+        if not np.sum(np.abs(ideal) ** 2) > 1e-12 * np.sum(np.abs(levels) ** 2):
+            raise MeasureError(f"{source}: the ideal output has no line in the "
+                               "noise band to time the window by")
+        cross = measured * ideal
+        sums = np.abs(turns @ cross)
+        peak = int(np.argmax(sums))
+        coherence = sums[peak] / np.sum(np.abs(cross))
+        if not coherence >= MIN_COHERENCE:
+            raise MeasureError(
+                f"{source}: the output does not follow the ideal FIR output in "
+                f"the noise band (coherence {coherence:.2f}, at least {MIN_COHERENCE})")
+
+        # parabola through the peak and its neighbours
+        before, at, after = sums[peak - 1], sums[peak], sums[(peak + 1) % len(sums)]
+        bend = before - 2 * at + after
+        fraction = 0.5 * (before - after) / bend if bend < 0 else 0.0
+        step = trials[peak] + fraction / SEARCH_STEPS
+        delay += step
+        if abs(step) < OFFSET_TOLERANCE:
+            return delay
+    raise MeasureError(f"{source}: the window offset did not settle in "
+                       f"{OFFSET_ITERATIONS} steps (last {delay:.3f} samples)")
+
+
+def top_figures(record, codes, skip, samples, t0, plus=PLUS, minus=MINUS,
+                codes_source="codes", units=None):
+    """Out-of-band suppression of the RF output against one ideal tap, and
+    the offset of the code window against the output of the FIR (the design's
+    unit counts unless units are given)."""
+    # coefficients imports this module, so it is imported here
+    from ricfir import coefficients
+
+    reference = ideal_tap(codes, skip, samples, codes_source)
+    rf, measured, amplitudes = rf_band(record, t0, samples // 4, plus, minus)
+
+    ideal = coefficients.fir_output(codes, coefficients.UNIT_COUNTS if units is None else units)
+    offset = window_offset(amplitudes, ideal, skip, samples, record.path)
+    if not abs(offset) <= MAX_WINDOW_OFFSET:
+        raise MeasureError(
+            f"{record.path}: the output lags the code window by {offset:.3f} "
+            f"samples, more than {MAX_WINDOW_OFFSET} sample either way")
+
     figures = suppression(reference, measured)
     figures["carrier_dbm"] = rf["carrier_dbm"]
     figures["lo_feedthrough_dbc"] = rf["lo_feedthrough_dbc"]
+    figures["window_offset_samples"] = offset
     check_finite(figures, record.path)
     return figures
 
@@ -429,7 +543,7 @@ def main(argv=None):
             codes = read_codes(args.codes)
             figures = top_figures(record, codes, args.skip, args.samples, args.t0,
                                   args.plus, args.minus, codes_source=args.codes)
-            names = ["oob_suppression_db", "carrier_dbm"]
+            names = ["oob_suppression_db", "carrier_dbm", "window_offset_samples"]
     except MeasureError as error:
         print(f"ricfir.measure: {error}", file=sys.stderr)
         return 1
