@@ -32,6 +32,7 @@ build/xschem/%.spice: xschem/%.sch
 	@if [ $* = ifswitch ]; then sed -i '/^\.subckt ifswitch /s/$$/ units=1/' $@; fi
 
 include mk/rtl.mk
+include mk/sweeps.mk
 
 # ----------------------------------------------------------------------------
 # Design targets
