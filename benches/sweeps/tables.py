@@ -268,7 +268,7 @@ def phase_tables(out, limits, phase):
             simple_table(header, rows), "",
             f"The window of one eighth of an LO period either side of phase {phase}"
             f" spans phases {edges[0]} to {edges[2]}.", "",
-            simple_table(window_header, window_rows), "",
+            simple_table(window_header, window_rows, left=2), "",
             f"Every row holds over the window: {'yes' if holds else 'no'}."]
     return "\n".join(text) + "\n", failures
 
