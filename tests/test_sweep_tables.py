@@ -29,7 +29,7 @@ def phase_sweep(out, settling, feedthrough, skip=()):
     """Runs of every phase: settling[phase] at both temperatures (85 C adds
     10 ps), feedthrough[phase] at every corner (slow and fast 5 dB lower)."""
     for phase in tables.PHASES:
-        for temp in tables.SETTLING_TEMPS:
+        for temp in (-30, 85):
             if ("settling", phase, temp) in skip:
                 continue
             value = settling[phase] + (0.01 if temp == 85 else 0.0)
@@ -134,6 +134,13 @@ def test_no_runs_at_all_fail(tmp_path, capsys):
     assert "no runs of settling" in capsys.readouterr().err
 
 
+def test_swept_values_come_from_the_rows():
+    assert tables.row_at(LIMITS, "settling.time_ns", "temp") == [-30, 85]
+    assert tables.row_at(LIMITS, "startup.time_us", "ramp_us") == [1, 100]
+    with pytest.raises(tables.TableError, match="no row of rf.carrier_dbm sweeps temp"):
+        tables.row_at(LIMITS, "rf.carrier_dbm", "temp")
+
+
 def test_bench_phase_must_be_found(tmp_path):
     assert tables.bench_phase(environment(tmp_path / "env.inc", 3)) == 3
     (tmp_path / "bad.inc").write_text(".param tphase={phase*tlo/8}\n")
@@ -183,7 +190,7 @@ def crossing_runs(out, settling_ns, skip=()):
         write_run(out / "rf", "rf", name, ["carrier_dbm = -5.0", "lo_feedthrough_dbc = -60.0"])
         write_run(out / "rf", "rf", name, ["it_ma = 10.0", "unit_vds_min_v = 0.2",
                                            "quad_vds_min_v = 0.15"], "run.log")
-        for ramp in tables.STARTUP_RAMPS:
+        for ramp in (1, 100):
             if ("startup", name, ramp) not in skip:
                 write_run(out / "startup", "startup", f"{name}_ramp_us_{ramp}",
                           [f"time_us = {ramp / 50:.2f}"], "run.log")

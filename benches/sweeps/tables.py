@@ -13,20 +13,17 @@ from pathlib import Path
 
 from ricfir import F_LO
 
-ROOT = Path(__file__).resolve().parent.parent.parent
-LIMITS = ROOT / "signoff" / "ricfir.limits.toml"
-ENVIRONMENT = ROOT / "benches" / "inc" / "env.inc"
-CROSSINGS = ROOT / "benches" / "sweeps" / "crossings.toml"
+ROOT           = Path(__file__).resolve().parent.parent.parent
+LIMITS         = ROOT / "signoff" / "ricfir.limits.toml"
+ENVIRONMENT    = ROOT / "benches" / "inc" / "env.inc"
+CROSSINGS      = ROOT / "benches" / "sweeps" / "crossings.toml"
 
-PHASES = range(8)
-LOCKED = ("tt", "slow", "fast")
-SETTLING_TEMPS = (-30, 85)
-
-STARTUP_RAMPS = (1, 100)
+PHASES         = range(8)             # eighths of an LO period
+LOCKED         = ("tt", "slow", "fast")
+SOLVER_DB_STEP = 0.5                  # dB that a solver change may move
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-RUN_KEYS = ("phase", "temp", "ramp_us", "vdd", "sample")
-SOLVER_DB_STEP = 0.5
+RUN_KEYS    = ("phase", "temp", "ramp_us", "vdd", "sample")
 
 
 class TableError(Exception):
@@ -38,7 +35,7 @@ class TableError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_limits(path=LIMITS):
-    """Row limits by figure: {figure: (row, min, max)}."""
+    """Rows by figure: {figure: (row, min, max, at)}."""
     try:
         with open(path, "rb") as stream:
             rows = tomllib.load(stream)["spec"]
@@ -48,7 +45,8 @@ def read_limits(path=LIMITS):
     for row in rows:
         if row.get("stretch"):
             continue
-        limits.setdefault(row["figure"], (row["name"], row.get("min"), row.get("max")))
+        limits.setdefault(row["figure"], (row["name"], row.get("min"), row.get("max"),
+                                          row.get("at", {})))
     return limits
 
 
@@ -66,7 +64,7 @@ def bench_phase(path=ENVIRONMENT):
 def misses(figure, value, limits):
     if figure not in limits:
         return False
-    _, low, high = limits[figure]
+    _, low, high, _ = limits[figure]
     return (low is not None and value < low) or (high is not None and value > high)
 
 
@@ -204,20 +202,29 @@ def worst(values, high):
 # Phase sweep
 # ----------------------------------------------------------------------------
 
+def row_at(limits, figure, key):
+    """The values that a row sweeps, such as tap_settling's temperatures."""
+    values = limits.get(figure, (None, None, None, {}))[3].get(key)
+    if not values:
+        raise TableError(f"no row of {figure} sweeps {key}")
+    return list(values) if isinstance(values, list) else [values]
+
+
 def phase_tables(out, limits, phase):
+    temps = row_at(limits, "settling.time_ns", "temp")
     settling = Runs(Path(out) / "settling", "settling", ["slow"])
     rf = Runs(Path(out) / "rf", "rf", LOCKED)
     failures = []
 
     header = (["Phase", "Shift (ps)"]
-              + [f"Settling {temp} C" for temp in SETTLING_TEMPS]
+              + [f"Settling {temp} C" for temp in temps]
               + [f"Carrier {corner}" for corner in LOCKED]
               + [f"LO {corner}" for corner in LOCKED])
     rows = []
     for step in PHASES:
         row = [str(step), f"{step * 1e12 / (8 * F_LO):.0f}"]
         row += [cell(settling.figure("time_ns", "slow", phase=step, temp=temp),
-                     "settling.time_ns", limits, 3, failures) for temp in SETTLING_TEMPS]
+                     "settling.time_ns", limits, 3, failures) for temp in temps]
         row += [cell(rf.figure("carrier_dbm", corner, phase=step),
                      "rf.carrier_dbm", limits, 2, failures) for corner in LOCKED]
         row += [cell(rf.figure("lo_feedthrough_dbc", corner, phase=step),
@@ -227,7 +234,7 @@ def phase_tables(out, limits, phase):
     # worst of each figure at a phase
     def settling_at(step):
         values = [settling.figure("time_ns", "slow", phase=step, temp=temp)
-                  for temp in SETTLING_TEMPS]
+                  for temp in temps]
         return None if None in values else max(values)
 
     def carrier_at(step):
@@ -248,7 +255,7 @@ def phase_tables(out, limits, phase):
     window_rows = []
     holds = True
     for title, figure, value_at, high, digits in figures:
-        _, low, top = limits[figure]
+        _, low, top, _ = limits[figure]
         limit = f"at most {top:g}" if top is not None else f"at least {low:g}"
         values = [value_at(step) for step in edges]
         row = [title, limit] + [cell(value, figure, limits, digits, failures)
@@ -299,6 +306,7 @@ def crossing_tables(out, limits, crossings):
     settling = Runs(sorted(Path(out).glob("settling_*")), "settling", names)
     startup = Runs(Path(out) / "startup", "startup", names)
     tap_row = limits["taps.worst_error_pct"][0]
+    ramps_us = row_at(limits, "startup.time_us", "ramp_us")
     failures = []
 
     header = ["Process", "VDD (V)", "Temp (C)", "Passives", "Carrier (dBm)", "LO (dBc)",
@@ -307,7 +315,7 @@ def crossing_tables(out, limits, crossings):
     rows = []
     for corner in crossings:
         name = corner["name"]
-        ramps = [startup.figure("time_us", name, ramp_us=ramp) for ramp in STARTUP_RAMPS]
+        ramps = [startup.figure("time_us", name, ramp_us=ramp) for ramp in ramps_us]
         rows.append([
             corner["process"], f"{corner['vdd']:.2f}", str(corner["temp"]),
             corner.get("res", "typ"),
