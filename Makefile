@@ -33,6 +33,7 @@ build/xschem/%.spice: xschem/%.sch
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/sweeps.mk
 
 # ----------------------------------------------------------------------------
 # Design targets
