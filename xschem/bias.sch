@@ -82,43 +82,38 @@ C {lab_pin.sym} 380 290 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 380 260 0 1 {name=l30 lab=vss}
 T {start-up kick into the PMOS gate} 400 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 260 0 0 {name=CP
-model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+model=cap_cmim w=30u l=30u m=8 spiceprefix=X}
 C {lab_pin.sym} 720 230 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 720 290 0 1 {name=l32 lab=pg}
-T {PMOS gate line held to VDD, 1.4 pF, for supply rejection} 760 305 0 0 0.2 0.2 {}
+T {PMOS gate line held to VDD, 11 pF: supply rejection, and a supply ramp alone must not start the core} 760 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 260 0 0 {name=CN
 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 230 0 1 {name=l33 lab=n1}
 C {lab_pin.sym} 1080 290 0 1 {name=l34 lab=vss}
 T {NMOS gate line held to vss, 1.4 pF} 1120 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 260 0 0 {name=M5
-l=1u w=5u ng=1 m=26 model=sg13_lv_pmos spiceprefix=X
+l=1u w=5u ng=1 m=104 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
-C {lab_pin.sym} 1460 290 0 1 {name=l35 lab=nb}
+C {lab_pin.sym} 1460 290 0 1 {name=l35 lab=vb}
 C {lab_pin.sym} 1420 260 0 0 {name=l36 lab=pg}
 C {lab_pin.sym} 1460 230 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1460 260 0 1 {name=l38 lab=vdd}
-T {array reference, sets IT through the unit ratio} 1480 305 0 0 0.2 0.2 {}
+T {array reference, IT is 270/16 of it} 1480 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=M6
-l=4u w=24u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X
+l=4u w=24u ng=2 m=16 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=8.16p ad=4.56p ps=49.36u pd=24.76u}
-C {lab_pin.sym} 1820 230 0 1 {name=l39 lab=nb}
-C {lab_pin.sym} 1780 260 0 0 {name=l40 lab=nb}
+C {lab_pin.sym} 1820 230 0 1 {name=l39 lab=vb}
+C {lab_pin.sym} 1780 260 0 0 {name=l40 lab=vb}
 C {lab_pin.sym} 1820 290 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1820 260 0 1 {name=l42 lab=vss}
-T {replica of 4 array units} 1840 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=RF
-w=1u l=8u m=1 b=0 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 0 490 0 1 {name=l43 lab=nb}
-C {lab_pin.sym} 0 550 0 1 {name=l44 lab=vb}
-T {vb filter 2 kohm into the array gate capacitance} 40 565 0 0 0.2 0.2 {}
+T {replica of 16 array units drives vb directly, 1/gm about 0.2 kohm at tt} 1840 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 520 0 0 {name=CF
 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 360 490 0 1 {name=l45 lab=vb}
 C {lab_pin.sym} 360 550 0 1 {name=l46 lab=vss}
-T {vb filter 1.4 pF, damps with RF} 400 565 0 0 0.2 0.2 {}
+T {vb decoupling at the replica, beside about 200 pF of array gate} 400 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 520 0 0 {name=M7
 l=1u w=5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -147,11 +142,15 @@ model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 490 0 1 {name=l57 lab=vq}
 C {lab_pin.sym} 1800 550 0 1 {name=l58 lab=vss}
 T {vq filter 0.6 pF, 2 ns} 1840 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RS
-w=0.5u l=19u m=1 b=0 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 0 750 0 1 {name=l59 lab=pg}
-C {lab_pin.sym} 0 810 0 1 {name=l60 lab=pgs}
-T {10 kohm: M9's own gate capacitance keeps vsw steps off pg} 40 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M15
+l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {lab_pin.sym} 20 810 0 1 {name=l59 lab=pgs}
+C {lab_pin.sym} -20 780 0 0 {name=l60 lab=pgs}
+C {lab_pin.sym} 20 750 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 20 780 0 1 {name=l90 lab=vdd}
+T {M9's own gate line at the core's current density, so vsw steps through CB never reach pg} 40 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 780 0 0 {name=M9
 l=1u w=5u ng=1 m=524 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -160,30 +159,30 @@ C {lab_pin.sym} 380 810 0 1 {name=l61 lab=vsw}
 C {lab_pin.sym} 340 780 0 0 {name=l62 lab=pgs}
 C {lab_pin.sym} 380 750 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 380 780 0 1 {name=l64 lab=vdd}
-T {vsw supply, 3.2 mA, recharges a full-array step in 0.3 ns} 400 825 0 0 0.2 0.2 {}
+T {vsw supply, 3.2 mA at tt, at least 150 mV of Vds at slow} 400 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 780 0 0 {name=M10
-l=0.5u w=1u ng=1 m=80 model=sg13_lv_nmos spiceprefix=X
+l=0.3u w=2.5u ng=1 m=80 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.85p ad=0.85p ps=5.68u pd=5.68u}
 C {lab_pin.sym} 740 750 0 1 {name=l65 lab=vsw}
 C {lab_pin.sym} 700 780 0 0 {name=l66 lab=vsw}
 C {lab_pin.sym} 740 810 0 1 {name=l67 lab=nl}
 C {lab_pin.sym} 740 780 0 1 {name=l68 lab=vss}
-T {replica switch, unit current density} 760 825 0 0 0.2 0.2 {}
+T {replica switch, unit current density: vsw is the drain level plus a switch Vgs} 760 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 780 0 0 {name=M11
-l=0.5u w=10u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X
+l=0.5u w=10u ng=1 m=80 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 1100 750 0 1 {name=l69 lab=nl}
 C {lab_pin.sym} 1060 780 0 0 {name=l70 lab=nl}
 C {lab_pin.sym} 1100 810 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1100 780 0 1 {name=l72 lab=vss}
-T {unit drain level, about 0.33 V} 1120 825 0 0 0.2 0.2 {}
+T {unit drain level, 0.31 to 0.37 V over the corners} 1120 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1440 780 0 0 {name=CS
-model=cap_cmim w=50u l=50u m=20 spiceprefix=X}
+model=cap_cmim w=50u l=50u m=10 spiceprefix=X}
 C {lab_pin.sym} 1440 750 0 1 {name=l73 lab=vsw}
 C {lab_pin.sym} 1440 810 0 1 {name=l74 lab=vss}
-T {vsw reservoir 37 pF, 4 % droop for a full-array step} 1480 825 0 0 0.2 0.2 {}
+T {vsw reservoir 39 pF, about 35 mV droop for a full-array step at slow} 1480 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 780 0 0 {name=M12
 l=1u w=5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -211,3 +210,17 @@ C {lab_pin.sym} 340 1040 0 0 {name=l84 lab=cm}
 C {lab_pin.sym} 380 1070 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 380 1040 0 1 {name=l86 lab=vss}
 T {LO tail headroom, vcm 0.9 V at tt} 400 1085 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 1040 0 0 {name=CB
+model=cap_cmim w=50u l=50u m=10 spiceprefix=X}
+C {lab_pin.sym} 720 1010 0 1 {name=l87 lab=vsw}
+C {lab_pin.sym} 720 1070 0 1 {name=l88 lab=pgs}
+T {39 pF from vsw to M9's gate: a vsw droop turns M9 up, so vsw recovers within a sample; M15's 1/gm sets a 0.5 us corner} 760 1085 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1040 0 0 {name=M16
+l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+C {lab_pin.sym} 1100 1010 0 1 {name=l91 lab=pgs}
+C {lab_pin.sym} 1060 1040 0 0 {name=l92 lab=n1}
+C {lab_pin.sym} 1100 1070 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 1100 1040 0 1 {name=l94 lab=vss}
+T {feeds M15 a quarter of the core current, 6 uA at tt} 1120 1085 0 0 0.2 0.2 {}

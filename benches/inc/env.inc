@@ -48,12 +48,3 @@ rload out_p out_n 100
 cp out_p vss 150f
 cn out_n vss 150f
 .ends out_load
-
-* ---------------------------------------------------------------------------
-* Switch input drive: a kit buffer's output resistance after 100 ps edges
-* ---------------------------------------------------------------------------
-
-* 3.7 kohm is the output resistance of sg13g2_buf_1 (see taps_logic.inc)
-.subckt sw_drive in out
-rbuf in out 3.7k
-.ends sw_drive

@@ -14,8 +14,9 @@ def main():
     run = os.environ["SIGNOFF_DIR"]
     with open(os.path.join(run, "settling_window.txt")) as window:
         t_fall = window.read().split()[0]
-    columns = [f"vmp{k}#branch" for k in range(TAPS)]
-    return settle.main([os.path.join(run, "settling.txt"), "--t-step", t_fall, "--columns", *columns])
+    columns = [f"tap{k}" for k in range(TAPS)]
+    return settle.main([os.path.join(run, "settling_step.txt"), os.path.join(run, "settling_held.txt"),
+                        "--t-step", t_fall, "--columns", *columns])
 
 
 if __name__ == "__main__":

@@ -7,11 +7,12 @@ import sys
 
 import numpy as np
 
-from ricfir import F_LO
+from ricfir import F_LO, F_S
 from ricfir.measure import MeasureError, read_record
 
-TOLERANCE = 0.01     # settled within 1 % of final
-FINAL_LO_PERIODS = 4  # final value: mean over the last LO periods
+TOLERANCE      = 0.01    # settled within 1 % of the held value
+HELD_PERIODS   = 2       # held value: mean over the last sample periods
+MAX_OFFSET_PCT = 0.1     # step record's end against the held value
 
 
 def lo_average(values, step):
@@ -27,18 +28,43 @@ def lo_average(values, step):
     return out
 
 
-def settling_time(time, current, t_step, tolerance=TOLERANCE):
-    """Time after t_step until the LO-averaged current stays within tolerance of its final value.
+def window_mean(time, values, t0, t1):
+    """Mean of values over [t0, t1], trapezoidal, with the ends interpolated."""
+    if not time[0] <= t0 < t1 <= time[-1]:
+        raise MeasureError(f"window {t0 * 1e9:.3f} to {t1 * 1e9:.3f} ns lies outside the "
+                           f"record ({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
+    inside = (time > t0) & (time < t1)
+    t = np.concatenate(([t0], time[inside], [t1]))
+    v = np.concatenate(([np.interp(t0, time, values)], values[inside],
+                        [np.interp(t1, time, values)]))
+    return np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t1 - t0)
 
-    The final value is the mean over the last FINAL_LO_PERIODS LO periods of the record.
-    """
+
+def end_mean(time, values, periods):
+    """Mean over the last whole sample periods of a record."""
+    return window_mean(time, values, time[-1] - periods / F_S, time[-1])
+
+
+def held_value(time, current, periods=HELD_PERIODS):
+    """Final value of a tap: its held current over the record's last sample periods."""
+    final = end_mean(time, current, periods)
+    if final == 0.0:
+        raise MeasureError("held current is zero, the tap never switched on")
+    return final
+
+
+def final_offset(time, current, final):
+    """Step record's last sample period against the held value, as a fraction."""
+    return end_mean(time, current, 1) / final - 1.0
+
+
+def settling_time(time, current, t_step, final, tolerance=TOLERANCE):
+    """Time after t_step until the LO-averaged current stays within tolerance of final."""
     step = (time[-1] - time[0]) / (len(time) - 1)
     if not time[0] <= t_step < time[-1]:
         raise MeasureError(f"step at {t_step * 1e9:.3f} ns lies outside the record")
-    tail = time >= time[-1] - FINAL_LO_PERIODS / F_LO
-    final = np.mean(current[tail])
     if final == 0.0:
-        raise MeasureError("final current is zero, the tap never switched")
+        raise MeasureError("final current is zero, the tap never switched on")
     average = lo_average(current, step)
     after = (time >= t_step) & ~np.isnan(average)
     error = np.abs(average[after] / final - 1.0)
@@ -52,28 +78,45 @@ def settling_time(time, current, t_step, tolerance=TOLERANCE):
     return time[after][outside[-1] + 1] - t_step
 
 
-def worst_settling(record, columns, t_step):
-    """Slowest column's settling time and its name."""
-    times = {name: settling_time(record.time, record[name], t_step) for name in columns}
-    name = max(times, key=times.get)
-    return times[name], name
+def worst_settling(step_record, held_record, columns, t_step):
+    """Slowest column's settling time and name, and the largest final offset."""
+    times = {}
+    offsets = {}
+    for name in columns:
+        final = held_value(held_record.time, held_record[name])
+        times[name] = settling_time(step_record.time, step_record[name], t_step, final)
+        offsets[name] = final_offset(step_record.time, step_record[name], final)
+    slowest = max(times, key=times.get)
+    offset = max(abs(value) for value in offsets.values())
+    return times[slowest], slowest, offset
 
 
 def parse_args(argv):
     parser = argparse.ArgumentParser(prog="python -m ricfir.settle")
-    parser.add_argument("record")
+    parser.add_argument("step_record", help="dump to +1 step of every tap")
+    parser.add_argument("held_record", help="every tap held at +1 from t = 0")
     parser.add_argument("--t-step", type=float, required=True, help="clk fall that switches the taps (s)")
     parser.add_argument("--columns", nargs="+", required=True)
+    parser.add_argument("--max-offset-pct", type=float, default=MAX_OFFSET_PCT,
+                        help="largest offset of the step record's end from the held value")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     args = parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        record = read_record(args.record, args.columns)
-        worst, name = worst_settling(record, args.columns, args.t_step)
+        step_record = read_record(args.step_record, args.columns)
+        held_record = read_record(args.held_record, args.columns)
+        worst, name, offset = worst_settling(step_record, held_record, args.columns, args.t_step)
     except MeasureError as error:
         print(f"ricfir.settle: {error}", file=sys.stderr)
+        return 1
+    print(f"final_offset_pct = {offset * 100:.4f}")
+    # A step record that ends away from the held value has not settled, so
+    # its settling time would be read against the wrong final.
+    if offset * 100 > args.max_offset_pct:
+        print(f"ricfir.settle: step record ends {offset * 100:.3f} % from the held value, "
+              f"more than {args.max_offset_pct} %", file=sys.stderr)
         return 1
     print(f"time_ns = {worst * 1e9:.4f}")
     print(f"slowest_column = {args.columns.index(name)}")
