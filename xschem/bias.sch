@@ -143,14 +143,14 @@ C {lab_pin.sym} 1800 490 0 1 {name=l57 lab=vq}
 C {lab_pin.sym} 1800 550 0 1 {name=l58 lab=vss}
 T {vq filter 0.6 pF, 2 ns} 1840 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M15
-l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+l=1u w=5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {lab_pin.sym} 20 810 0 1 {name=l59 lab=pgs}
 C {lab_pin.sym} -20 780 0 0 {name=l60 lab=pgs}
 C {lab_pin.sym} 20 750 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 20 780 0 1 {name=l90 lab=vdd}
-T {M9's own gate line at the core's current density, so vsw steps through CB never reach pg} 40 825 0 0 0.2 0.2 {}
+T {M9's own gate line, a copy of the core diode M3, so vsw steps through CB never reach pg} 40 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 780 0 0 {name=M9
 l=1u w=5u ng=1 m=524 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -214,13 +214,18 @@ C {sg13g2_pr/cap_cmim.sym} 720 1040 0 0 {name=CB
 model=cap_cmim w=50u l=50u m=10 spiceprefix=X}
 C {lab_pin.sym} 720 1010 0 1 {name=l87 lab=vsw}
 C {lab_pin.sym} 720 1070 0 1 {name=l88 lab=pgs}
-T {39 pF from vsw to M9's gate: a vsw droop turns M9 up, so vsw recovers within a sample; M15's 1/gm sets a 0.5 us corner} 760 1085 0 0 0.2 0.2 {}
+T {39 pF from vsw to M9's gate: a vsw droop turns M9 up, so vsw recovers within a sample; M15's 1/gm sets a 0.1 us corner} 760 1085 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1040 0 0 {name=M16
-l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+l=1u w=10u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 1100 1010 0 1 {name=l91 lab=pgs}
 C {lab_pin.sym} 1060 1040 0 0 {name=l92 lab=n1}
-C {lab_pin.sym} 1100 1070 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 1100 1070 0 1 {name=l93 lab=ns2}
 C {lab_pin.sym} 1100 1040 0 1 {name=l94 lab=vss}
-T {feeds M15 a quarter of the core current, 6 uA at tt} 1120 1085 0 0 0.2 0.2 {}
+T {copy of the core's M2 branch: same Vds, so M15 carries the core current exactly} 1120 1085 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 1040 0 0 {name=R2
+w=1u l=13u m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {lab_pin.sym} 1440 1010 0 1 {name=l95 lab=ns2}
+C {lab_pin.sym} 1440 1070 0 1 {name=l96 lab=vss}
+T {copy of the core resistor R1 under M16} 1480 1085 0 0 0.2 0.2 {}
