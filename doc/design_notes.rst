@@ -101,3 +101,240 @@ The row is met, by 2 ps. What limits it is a common disturbance of about
 charge from vsw, and a 0.5 % creep over the next few nanoseconds as vsw and
 vb recover. The weaker pull-up of attempt 7 also deepens the unit drain dip
 at each change of state, from 0.20 to 0.17 V at tt in the rf bench.
+
+1.6 Unit drain higher in the dump state
+---------------------------------------
+
+With the 24 um / 4 um units, operating points of the taps bench put the unit
+drain at 0.325 V with every tap at +1 and at 0.351 V at dump (tt), 0.346 and
+0.374 V at slow, 0.304 and 0.329 V at fast, and 0.258 and 0.297 V at ss,
+1.14 V, 85 C. The dump switch drained to VDD and saw 0.77 V of Vds against
+0.21 V for a signal switch, and DIBL moved the tap node with it. Because the
+units' Cgd couples every drain step into vb, this static step was the source
+of the code memory of 1.7.
+
+The dump current now returns to the dump node, which a fifth device in the
+quad cell (M5, three quad devices, diode-connected from VDD) holds at the
+quad-source level. Three devices rather than two were chosen because the
+LO-averaged ifp level lies 40 to 60 mV above the operating point without the
+LO, and a replica carrying the same current through twice the quad width sits
+at that operating point. The first replica had its gate on vq. The dump node
+swings by 0.35 V whenever the dumped current changes, and the replica's gate
+capacitance carried that onto vq (82 mV above VDD at the step, settling bench
+at ss, 1.14 V, 85 C). The gate now sits on VDD, which is the DC level of vq.
+
+Splitting the dump current equally into ifp and ifn was also considered. It
+would hold the three drain levels exactly equal, but it ties LO feedthrough
+to the matching of 540 half switches. An estimate from their threshold
+matching gives about -42 dBc at one sigma, too close to the row's -30 dBc at
+three sigma.
+
+The taps bench now prints the unit drain of tap 9 (31 units) and tap 0
+(2 units) with every tap at +1, at -1 and at dump. The table below gives the
+largest difference between the three states (operating points, schematic,
+no mismatch).
+
+======================  =========  =========  =========  ===============
+Figure                  tt         slow       fast       ss, 1.14 V, 85 C
+======================  =========  =========  =========  ===============
+Unit drain at +1        0.335 V    0.372 V    0.307 V    0.338 V
+Largest difference      2.2 mV     2.2 mV     2.4 mV     4.7 mV
+======================  =========  =========  =========  ===============
+
+With mismatch the difference of a 2-unit tap reaches 9.5 mV in 30 samples
+(taps bench, tt, slow and fast), because the three switches of that tap
+differ in threshold. The array-wide level that couples into vb stays within
+the nominal figures.
+
+1.7 Code memory on vb
+---------------------
+
+vb reached the array through a 2 kohm rppd from a 4-unit replica. An AC run
+of the taps bench at tt shows 197 pF of array gate on vb and 2.76 kohm at low
+frequency, a time constant near 0.5 us. RF is removed, the replica has 16
+units (M5 scaled to match, IT unchanged) and CF stays as local decoupling at
+the replica. A held run of 30 samples at ss, 1.14 V, 85 C shows the remaining
+time constant, 37 ns. The replica costs 0.5 mA more at tt.
+
+Both drain disturbances were measured in the settling bench at ss, 1.14 V,
+85 C (ngspice runs of the deck, 10 ps step), each against vb just before the
+step. Before the dump replica, vb dipped 3.6 mV at the step and was still
+1.0 mV low 7.5 ns later. With the replica the static step is gone, and what
+remains comes from the transient dip of the tap nodes during the change of
+state and from the vsw droop: vb dips 1.8 mV for a few hundred picoseconds,
+is 0.4 mV low 1 ns after the step and less than 0.02 mV low after 7 ns. The
+static step therefore dominated the memory; the transient dip sets the
+short disturbance that remains.
+
+1.8 Settling record against a held value
+----------------------------------------
+
+The settling bench took its final value from the end of its own record. It
+now runs a second transient with every tap at +1 from t = 0 and takes the
+held value as the mean of its last two sample periods. The bench prints how
+far the step record's last sample period lies from the held value
+(final_offset_pct), and gives no settling time when that exceeds 0.1 %.
+
+The first version ended the step record two samples after the step and the
+held record after three samples. At slow and 85 C the offset was 0.105 to
+0.112 %. A held run of 30 samples showed that vb still drifts by 0.05 %
+after the LO starts at t = 0, with the 37 ns time constant of 1.7, so the
+two records were read at different points of a drift that both share. Both
+records now have the same span, and the step record runs three samples past
+the step. The offset is 0.03 to 0.07 % (settling bench, slow, phases 1 to 3).
+
+1.9 vsw recovery after a full-array step
+----------------------------------------
+
+The 2.5 um switches draw about 7 fC a unit from vsw at each change of state
+(single switch cell, ideal vsw). With the 78 pF reservoir, vsw drooped 21 mV
+and recovered with the 4.6 ns time constant of the replica stack, and the
+step record ended 0.2 % below the held value. More reservoir does not help,
+because the recovery slows in proportion. The table below lists the attempts
+(settling deck at ss, 1.14 V, 85 C, phase 2, 10 ps step, ngspice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Droop
+     - Offset at the end
+   * - 1
+     - 78 pF to vss
+     - 21 mV
+     - -0.19 %
+   * - 2
+     - 234 pF to vss
+     - 8 mV
+     - -0.19 %
+   * - 3
+     - 78 pF and a 240 pF MOS capacitor to vss
+     - 7 mV
+     - -0.21 %
+   * - 4
+     - 78 pF, twice the vsw current
+     - 20 mV
+     - -0.08 %
+   * - 5
+     - 39 pF to vss and 39 pF from vsw to M9's gate
+     - 31 mV
+     - -0.05 %
+
+The switch cell changed between some of these runs, but every row carried
+the same 2.5 um switches.
+
+In attempt 5 a droop pulls M9's gate down with it, so M9 recharges vsw with
+its own transconductance. The loop is M9 and CB around the capacitance of
+vsw, with one pole. At 39 pF for CB the settling records show vsw recovering
+without overshoot; at 58 pF (20 pF to vss) vsw overshoots and tap 0 settled
+in 1.36 ns, and at 47 pF it settled in 1.26 ns at slow and -30 C.
+
+1.10 Start-up slowed by the vsw feedback capacitor
+--------------------------------------------------
+
+With CB on M9's gate, and that gate fed from pg through 10 kohm, the rise of
+vsw at power-up pulled the PMOS gate line of the whole bias. bias_startup
+read 6.1 us at tt and 9.1 us at slow for the 1 us ramp (signoff sim). M9's
+gate line now has its own diode, M15, fed by M16 and R2, a copy of the core's
+M2 and R1 branch. A first version fed M15 from a plain mirror of M1, whose
+drain sat 0.3 to 0.6 V higher. M9's gate then sat 18 to 46 mV below pg, and
+vsw rose by up to 84 mV (rf bench, every corner).
+
+Without RS, M9's 31 pF gate no longer hung on pg, and the planted fault
+startup_open was no longer caught: with the start-up branch open, the bias
+started on its own at every corner but slow with the 1 us ramp. CP on the
+PMOS gate line grew from 1.4 to 11 pF. With the fault applied to a copy, the
+bias now stays at 48 nA at slow after both ramps, and without it bias_startup
+reads at most 0.31 us (signoff sim, every corner, both ramps).
+
+tap_current moved from 0.84 / 1.14 / 0.63 % to 1.00 / 1.33 / 0.77 %
+(tt / slow / fast, mean plus 3 sigma of 30 samples, signoff sim) with the
+array and its drain level unchanged. The samples span much the same range
+(0.27 to 1.05 % against 0.33 to 1.01 % at slow), so the change is taken to
+come from the draws: the three devices added to the bias come before the
+array in every netlist and shift the draws of every array unit.
+
+1.11 vsw source out of headroom
+-------------------------------
+
+The 1 um / 0.5 um switches needed 0.70 V of Vgs at slow, so vsw sat at
+1.058 V and left M9 82 mV. The switch and its replica M10 are now
+2.5 um / 0.3 um a unit, which need about 0.6 V at slow. L = 0.3 um is where
+the threshold is lowest; 0.2 um gave a higher Vgs at slow. The table below
+gives the tries (taps bench operating points, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Switch, M11
+     - vsw at slow
+     - Unit drain at +1, fast
+   * - 1
+     - 2 um / 0.3 um, 64
+     - 1.003 V
+     - 0.323 V
+   * - 2
+     - 2 um / 0.3 um, 128
+     - 0.969 V
+     - 0.271 V
+   * - 3
+     - 3 um / 0.3 um, 64
+     - 0.967 V
+     - 0.327 V
+   * - 4
+     - 2.5 um / 0.3 um, 80
+     - 0.971 V
+     - 0.307 V
+
+Attempt 2 lowered vsw by lowering the whole drain level, which left the
+units at fast near the knee of their output curve. Attempt 4 was kept.
+
+1.12 Tap settling at 1.0 ns
+---------------------------
+
+With the new units the landed switch cell settled in 1.058 ns at slow and
+-30 C and 1.288 ns at 85 C (signoff sim, phase 2), over the 1.2 ns row. The
+dump replica and the stiffer vb removed the overshoot of the large taps, but
+the slowest tap stayed near 1.15 ns at 85 C. An ideal vsw gave 1.10 ns, so
+vsw was not the limit: the latch chain put the new switch gate at 50 % only
+390 ps after the clk fall, and the LO average adds a quarter of a nanosecond
+on top. The table below lists the attempts (settling deck at ss, 1.14 V,
+85 C, phase 2, 10 ps step, ngspice, unless a signoff run is named).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Slowest tap
+   * - 1
+     - Landed cell, new units (signoff sim, slow, -30 C / 85 C)
+     - 1.058 / 1.288 ns
+   * - 2
+     - Dump replica, 16-unit vb, 2.5 um switches; input inverter, latch,
+       buffer and driver
+     - 1.15 ns
+   * - 3
+     - Larger latch, buffer and clock inverter
+     - 1.15 ns
+   * - 4
+     - Ideal vsw source (diagnostic only)
+     - 1.10 ns
+   * - 5
+     - Clocked-inverter latch per path, driving the drivers directly; vsw
+       feedback capacitor of 1.9
+     - 0.89 ns
+   * - 6
+     - Final bias of 1.10 (signoff sim, slow, phases 1, 2 and 3)
+     - 0.89 to 1.05 ns
+
+The clocked inverter removes two stages: the switch gate crosses 50 % at
+320 ps. Its clock and input devices scale with the tap, so clk now carries
+about 0.5 pF more across the 20 cells (estimated from the gate area). The row holds at every phase with
+0.15 ns to spare, but the 1.0 ns aim is missed at phase 3 and 85 C
+(1.047 ns, tap 4). There the LO-averaged current of the large taps dips to
+-1.1 % about 1 ns after the clk fall, after the overshoot from the tap node
+recovering from its dip during the transfer (tap 9 falls to 0.25 V at
+85 C); at phases 1 and 2 the same dip stays inside 1 %.

@@ -182,7 +182,7 @@ C {sg13g2_pr/cap_cmim.sym} 1440 780 0 0 {name=CS
 model=cap_cmim w=50u l=50u m=10 spiceprefix=X}
 C {lab_pin.sym} 1440 750 0 1 {name=l73 lab=vsw}
 C {lab_pin.sym} 1440 810 0 1 {name=l74 lab=vss}
-T {vsw reservoir 39 pF, about 35 mV droop for a full-array step at slow} 1480 825 0 0 0.2 0.2 {}
+T {vsw reservoir 39 pF, about 30 mV droop for a full-array step at slow} 1480 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 780 0 0 {name=M12
 l=1u w=5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
