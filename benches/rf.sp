@@ -7,6 +7,10 @@ rf.sp: whole analog core, full-scale fs/4 tone on every tap
 .include $ROOT/benches/inc/switch_bank.inc
 .include $ROOT/spice/ricfir_core.spice
 
+* LO-to-clock phase at the worst edge for carrier and LO feedthrough of the window one
+* eighth of an LO period either side of the nominal phase (phase sweep).
+.param phase=1
+
 .param first=1
 .param settle=1
 .param t_meas={(first + 4*settle + 0.5)*ts + tphase}
@@ -45,6 +49,12 @@ xcore vdd 0 lo_p lo_n clk sp0 sp1 sp2 sp3 sp4 sp5 sp6 sp7 sp8 sp9 sp10 sp11 sp12
 + sp16 sp17 sp18 sp19 sn0 sn1 sn2 sn3 sn4 sn5 sn6 sn7 sn8 sn9 sn10 sn11 sn12 sn13 sn14 sn15 sn16
 + sn17 sn18 sn19 sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 sd15 sd16 sd17
 + sd18 sd19 tune1 tune0 out_p out_n va ricfir_core
+
+* LO feedthrough lies about 60 dB below the carrier at the nominal point,
+* and reltol=2e-3 reads it 3.7 dB high at tt (solver check in the design
+* notes). This deck alone takes the tighter setting, because it alone
+* resolves a line that small.
+.options reltol=1e-4
 
 .tran 20p {t_stop} 0 20p
 

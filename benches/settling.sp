@@ -7,6 +7,10 @@ settling.sp: dump to +1 step of every tap with the LO running
 .include $ROOT/benches/inc/switch_bank.inc
 .include $ROOT/spice/ricfir_units.spice
 
+* LO-to-clock phase at the worst edge for settling of the window one
+* eighth of an LO period either side of the nominal phase (phase sweep).
+.param phase=3
+
 * The step record dumps until sample step, then holds +1. The held record
 * has every tap at +1 from t = 0, and its last sample periods are the final
 * value that the step record is measured against. Both records have the same

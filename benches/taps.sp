@@ -42,8 +42,8 @@ set num_threads=1
 * Every tap at +1, at -1 and at dump
 * ---------------------------------------------------------------------------
 
-* In each state the gate of the selected switch must be at vsw and the
-* other two at ground, or no figure is printed.
+* In each state vb must lie inside the supply and the gate of the selected
+* switch must be at vsw and the other two at ground, or no figure is printed.
 let faults=0
 foreach state plus minus dump
   strcmp minus "$state" "minus"
@@ -57,6 +57,15 @@ foreach state plus minus dump
     alter vd dc=$&vdd
   end
   op
+
+* An operating point can come back with vb far outside the supply (seen
+* once with a mismatch draw of an earlier bias), so vb is checked first.
+  if v(vb) < 0.1
+    let faults=faults+1
+  end
+  if v(vb) > 0.9
+    let faults=faults+1
+  end
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
     let gp=v(xbank.xtap{$k}.xcell.gp)
     let gn=v(xbank.xtap{$k}.xcell.gn)

@@ -339,64 +339,110 @@ about 0.5 pF more across the 20 cells (estimated from the gate area). The row ho
 recovering from its dip during the transfer (tap 9 falls to 0.25 V at
 85 C); at phases 1 and 2 the same dip stays inside 1 %.
 
+1.13 Dummy units counted by LVS
+-------------------------------
+
+The first layout of the array tied the dummies' gates to the row's vb line
+and their drains and sources to vss. LVS of csarray counted them as a 21st
+device (signoff run of signoff/csarray.toml, lvs only), because a device
+with its gate on another net is not dropped as a shorted dummy. Each dummy's
+gate is now strapped to its own sources, so every terminal is on vss, and vb
+crosses the dummies on Metal2.
+
+1.14 Metal1 notch at the dummy gate strap
+-----------------------------------------
+
+The first strap from a dummy's source strip to its gate contact stopped in
+the middle of the contact's Metal1 and left a notch under 0.16 um, 300 M1.a
+errors in the kit's deck (signoff run of signoff/csarray.toml, drc only).
+The strap now ends flush with the top of the gate contact.
+
+1.15 Whole-circuit benches slowed by the extracted array
+--------------------------------------------------------
+
+The extraction of the array holds 690 devices: 540 fingers of the 270 units
+and 150 dummy fingers. Simulated as extracted, it made the rf bench 2.2 times
+slower at tt (about 120 s against 51 s, signoff sim, nominal), which would
+have put the top bench near 28 CPU minutes a corner against its budget of 15.
+The whole-circuit configuration now reads the extraction through
+layout/merge_parallel.py (``make extract``), which joins the fingers of one
+tap into a single device with m equal to their count and keeps every
+capacitor. One instance with m = n draws the same mismatch spread for the
+tap's total as n separate fingers, and the nominal rf run gave the same
+carrier (-4.42 dBm) and LO feedthrough (-63.96 dBc) with either netlist.
+csarray's own configuration still simulates the unmerged extraction.
+
+1.16 Operating point far outside the supply
+-------------------------------------------
+
+One of the 30 mismatch samples of the taps bench at the slow corner returned
+an operating point with vb at -8e12 V and IT at 37.9 mA, and the deck printed
+a tap error of 1.76 % from it (signoff sim, first merged extraction, before
+the vb filter resistor was removed). ngspice reported no convergence failure.
+The same sample with the unmerged extraction gave vb at 0.388 V. The taps
+deck now checks that vb lies between 0.1 and 0.9 V in each state and prints
+no figure otherwise. The bias no longer has the filter resistor whose model
+was warning about its voltage range in that run, and no later run has shown
+it again.
+
 2. Phase window
 ===============
 
 The sample clock comes from the testbench, and its phase to the LO is the
 testbench parameter ``phase``, in eighths of an LO period (61.7 ps a step).
-Every testbench runs at phase 2. The switches change 0.3 to 0.5 ns after the
-clk fall, so the phase decides where their change falls against the LO zero
+The nominal phase is 2. The switches change 0.3 to 0.5 ns after the clk
+fall, so the phase decides where their change falls against the LO zero
 crossings. A row must hold over at least one eighth of an LO period either
-side of the testbenches' phase, which is phases 1 to 3.
+side of the nominal phase, which is phases 1 to 3.
 
 ``make phase-sweep`` runs the settling testbench at the slow corner at -30 C
 and 85 C, and the rf testbench at the three locked corners without mismatch,
-at phases 0 to 7. It uses signoff/ricfir.toml on the schematic netlists
-(build/xschem/\*.spice with the SPICE levels in spice/), and
-benches/sweeps/tables.py wrote the tables below from its runs. The figures
-are from the schematic as it stood at commit 1b95617, before the rework of
-the bias, the switch cell and the settling testbench, and the sweep will be
-run again on the final design.
+at phases 0 to 7. It uses signoff/ricfir.toml, so the array is the merged
+extraction of build/layout/csarray.gds and every other cell is its
+schematic (build/xschem/\*.spice with the SPICE levels in spice/).
+benches/sweeps/tables.py wrote the tables below from those runs.
 
 The table below gives each figure at each phase. Figures that miss the limit
-of their row are marked (miss).
+of their row would be marked (miss).
 
 Settling is in ns, carrier power in dBm and LO feedthrough in dBc.
 
 =====  ==========  ==============  =============  ==========  ============  ============  =====  =======  =======
 Phase  Shift (ps)  Settling -30 C  Settling 85 C  Carrier tt  Carrier slow  Carrier fast  LO tt  LO slow  LO fast
 =====  ==========  ==============  =============  ==========  ============  ============  =====  =======  =======
-0               0           1.046   1.311 (miss)       -4.62         -7.43         -2.40  -53.6    -55.0    -53.5
-1              62           1.050   1.305 (miss)       -4.57         -7.48         -2.56  -56.6    -59.0    -52.9
-2             123           1.058   1.288 (miss)       -4.42         -7.55         -2.61  -64.3    -67.3    -55.1
-3             185           1.056   1.291 (miss)       -4.49         -7.53         -2.44  -68.0    -63.0    -65.7
-4             247           1.050   1.315 (miss)       -4.62         -7.43         -2.39  -57.3    -55.9    -59.2
-5             308           1.053   1.308 (miss)       -4.57         -7.48         -2.56  -56.6    -56.1    -61.4
-6             370           1.061   1.286 (miss)       -4.42         -7.55         -2.62  -60.7    -57.8    -60.4
-7             432           1.055   1.290 (miss)       -4.50         -7.55         -2.46  -60.6    -61.8    -69.0
+0               0           1.028          1.040       -4.24         -7.15         -2.42  -62.2    -70.5    -60.0
+1              62           1.002          1.014       -4.32         -7.18         -2.31  -64.1    -66.8    -59.7
+2             123           0.869          1.025       -4.43         -7.16         -2.42  -62.7    -64.6    -60.4
+3             185           1.023          1.059       -4.33         -7.17         -2.54  -63.2    -66.5    -61.2
+4             247           1.033          1.033       -4.23         -7.15         -2.42  -65.4    -65.0    -59.1
+5             308           0.996          1.008       -4.32         -7.18         -2.31  -65.1    -64.8    -59.8
+6             370           0.862          1.018       -4.43         -7.16         -2.42  -65.0    -66.7    -60.0
+7             432           1.028          1.064       -4.33         -7.17         -2.54  -66.1    -67.9    -58.4
 =====  ==========  ==============  =============  ==========  ============  ============  =====  =======  =======
 
 The window of one eighth of an LO period either side of phase 2 spans phases 1 to 3.
 
-==================================  ============  ============  ============  ============  ==========
-Figure                              Row limit          Phase 1       Phase 2       Phase 3  Worse edge
-==================================  ============  ============  ============  ============  ==========
-Settling, worse temperature (ns)    at most 1.2   1.305 (miss)  1.288 (miss)  1.291 (miss)     phase 1
-Carrier, worst corner (dBm)         at least -12         -7.48         -7.55         -7.53     phase 3
-LO feedthrough, worst corner (dBc)  at most -30          -52.9         -55.1         -63.0     phase 1
-==================================  ============  ============  ============  ============  ==========
+==================================  ============  =======  =======  =======  ==========
+Figure                              Row limit     Phase 1  Phase 2  Phase 3  Worse edge
+==================================  ============  =======  =======  =======  ==========
+Settling, worse temperature (ns)    at most 1.2     1.014    1.025    1.059     phase 3
+Carrier, worst corner (dBm)         at least -12    -7.18    -7.16    -7.17     phase 1
+LO feedthrough, worst corner (dBc)  at most -30     -59.7    -60.4    -61.2     phase 1
+==================================  ============  =======  =======  =======  ==========
 
-Every row holds over the window: no.
+Every row holds over the window: yes.
 
-Tap settling misses 1.2 ns at 85 C at every phase (1.286 to 1.315 ns), and
-at phase 2 itself (1.288 ns), so no phase window holds on this design. At
--30 C it stays between 1.046 and 1.061 ns. Phase 1 is the worse edge for
-both settling (1.305 ns at 85 C) and LO feedthrough (-52.9 dBc at the fast
-corner), so phase 1 is where CI should run rf and settling once a window
-holds. The carrier moves by less than 0.25 dB over the LO period at every
-corner, and LO feedthrough stays between -52.9 and -69.0 dBc. Carrier and
-settling repeat within 0.02 dB and 4 ps after four steps (half an LO period),
-and LO feedthrough does not.
+Every row holds at every phase, not only over the window. Settling stays
+between 0.86 and 1.06 ns, the carrier moves by less than 0.25 dB at each
+corner, and LO feedthrough stays between -58.4 and -70.5 dBc. Phase 3 is
+the worse edge of the window for settling (1.059 ns at 85 C) and phase 1 for
+the carrier and LO feedthrough, so the settling deck sets ``phase`` to 3 and
+the rf deck sets it to 1, and CI runs both there. The other decks stay at
+phase 2.
+
+The same sweep on the first landing's schematic missed 1.2 ns at 85 C at
+every phase (1.286 to 1.315 ns). The changes of sections 1.6 to 1.12 removed
+that miss.
 
 3. Crossed corners
 ==================
@@ -413,50 +459,51 @@ signoff/ricfir.toml and adds the corners. The runs are nominal, except that
 tap_current takes the locked row's 30 mismatch samples at every crossing and
 the table gives their mean plus 3 sigma. Settling runs at the crossing's own
 temperature, and the start-up time is the slower of the 1 us and 100 us
-ramps. Unit and quad Vds are the lowest in the rf window. The figures are
-from the schematic at commit 1b95617 (netlists as in section 2), written by
-benches/sweeps/tables.py, and will be run again on the final design.
+ramps. Unit and quad Vds are the lowest in the rf window. The netlists are
+those of section 2, and rf and settling run at the phases their decks set.
 
 The table below gives every figure at every crossing. A figure that misses
-the limit of its row is marked (miss), and a run that stops working would
-show no figure. tap_settling binds at the slow corner only, and the
+the limit of its row would be marked (miss), and a run that stops working
+would show no figure. tap_settling binds at the slow corner only, and the
 crossings are held to the same 1.2 ns.
 
 =======  =======  ========  ========  =============  ========  =============  =============  =============  =======  ============  ============
 Process  VDD (V)  Temp (C)  Passives  Carrier (dBm)  LO (dBc)  Tap error (%)  Settling (ns)  Start-up (us)  IT (mA)  Unit Vds (V)  Quad Vds (V)
 =======  =======  ========  ========  =============  ========  =============  =============  =============  =======  ============  ============
-ss          1.14        85       wcs          -5.02     -63.3           0.72   1.288 (miss)           3.11    10.83         0.211         0.210
-ff          1.14        85       bcs          -3.42     -58.0           0.77   1.423 (miss)           2.33    14.41         0.214         0.168
-ff          1.32       -30       bcs          -4.67     -59.7           1.04          0.893           2.18    10.72         0.176         0.132
-ss          1.14       -30       bcs          -5.83     -65.2           1.07          1.033           2.53     9.15         0.196         0.197
-ff          1.32        85       wcs          -3.94     -55.2           0.69          0.948           2.63    12.48         0.217         0.161
-sf          1.20        27       typ          -4.39     -62.8           0.83          0.898           2.59    10.85         0.224         0.169
-fs          1.20        27       typ          -4.48     -59.5           0.85          0.913           2.63    10.81         0.187         0.148
+ss          1.14        85       wcs          -4.75     -83.6           0.76          1.059           0.46    11.08         0.245         0.208
+ff          1.14        85       bcs          -3.22     -67.2           0.71          0.987           0.25    14.69         0.219         0.170
+ff          1.32       -30       bcs          -4.18     -63.3           1.12          0.855           0.00    10.76         0.222         0.130
+ss          1.14       -30       bcs          -5.51     -65.8           1.15          1.011           0.23     9.28         0.297         0.197
+ff          1.32        85       wcs          -3.58     -60.6           0.75          0.903           0.39    12.55         0.212         0.161
+sf          1.20        27       typ          -4.28     -66.0           0.91          0.759           0.01    10.92         0.265         0.168
+fs          1.20        27       typ          -4.41     -61.0           0.93          0.939           0.21    10.86         0.200         0.148
 =======  =======  ========  ========  =============  ========  =============  =============  =============  =======  ============  ============
 
-Every crossing ran and printed all its figures. Settling misses 1.2 ns at
-ss, 1.14 V, 85 C (1.288 ns, the slow corner's own 85 C case) and at ff,
-1.14 V, 85 C (1.423 ns, with IT at 14.4 mA and 0.168 V across the quad).
-The cause of the second miss was not traced. CI runs settling at the slow
-corner only, so no CI run covers it. Every other figure meets its row: the carrier is at
-least -5.83 dBm (ss, -30 C, bcs), LO feedthrough at most -55.2 dBc, the tap
-error at most 1.07 % and start-up at most 3.11 us. The lowest quad Vds is
-0.132 V, at ff, 1.32 V, -30 C.
+Every crossing ran, printed all its figures and met every row. The carrier
+is at least -5.51 dBm (ss, 1.14 V, -30 C, bcs), LO feedthrough at most
+-60.6 dBc, the tap error at most 1.15 % and settling at most 1.059 ns (ss,
+1.14 V, 85 C, the slow corner's own 85 C case). The lowest quad Vds is
+0.130 V at ff, 1.32 V, -30 C, where the quad carries its largest current at
+the lowest temperature. The carrier there is -4.18 dBm, 7.8 dB above its
+row.
 
+On the first landing's schematic settling missed 1.2 ns at ss, 1.14 V, 85 C
+(1.288 ns) and at ff, 1.14 V, 85 C (1.423 ns). Both now meet the row with
+the switch cell and bias of sections 1.6 to 1.12, so no crossing stays open.
 
 4. Solver setting
 =================
 
 CI runs ngspice with reltol=2e-3 and the default trapezoidal rule, set once
-under [spice] in signoff/ricfir.toml. ``make solver-check`` runs the rf and
+under [spice] in signoff/ricfir.toml, except where a deck says otherwise. ``make solver-check`` runs the rf and
 top testbenches at tt with that setting, and again from a scratch copy of
 the configuration (build/sweeps/solver/ricfir_tight.toml) that differs only
 in reltol=1e-4. A figure in dB that moves by more than 0.5 dB means that CI
 must take the tighter setting.
 
-The table below compares the two runs. The figures are from the schematic at
-commit 1b95617 (netlists as in section 2), written by
-benches/sweeps/tables.py, and will be run again on the final design.
+The table below compares the two runs. The figures are from the first
+landing's schematic with the resized units (the design before sections 1.6
+to 1.15), written by benches/sweeps/tables.py.
 
 ===================================  ===========  ===========  ==========
 Figure                               reltol 2e-3  reltol 1e-4  Difference
@@ -471,14 +518,26 @@ top.supply_mw (mW)                        23.420       23.414      -0.006
 
 Figures in dB that move by more than 0.5 dB: rf.lo_feedthrough_dbc.
 
-LO feedthrough moves by 2.0 dB, so CI must take reltol=1e-4. The line sits
-34 dB under its -30 dBc limit, where a small error in a nearly cancelled
-line shows as a large change in dB. The carrier, the out-of-band
-suppression, the window offset and the supply power move by at most
-0.09 dB, 0.011 sample and 0.006 mW. The tighter setting costs 1.9 times the CPU
-time of the rf testbench (103 s against 53 s) and 3.1 times that of the top
-testbench (2304 s against 749 s, wall time of a single-thread run), so the
-top testbench would take about 38 CPU minutes a corner.
+LO feedthrough moves by 2.0 dB, so the rf testbench takes reltol=1e-4. The
+line sits more than 30 dB under its -30 dBc limit, where a small error in a
+nearly cancelled line shows as a large change in dB. The carrier, the
+out-of-band suppression, the window offset and the supply power move by at
+most 0.09 dB, 0.011 sample and 0.006 mW, so the top testbench keeps CI's
+setting. The tighter setting costs 1.9 times the CPU time of the rf
+testbench and 3.1 times that of the top testbench (2304 s against 749 s,
+wall time of a single-thread run), which would put top near 38 CPU minutes a
+corner.
+
+The check was repeated on the final design for the rf testbench alone, at
+tt and phase 2 without mismatch (signoff sim of scratch copies of
+benches/rf.sp that differ only in their solver options, merged extraction
+of the array). LO feedthrough read -58.9 dBc at reltol=2e-3, -58.9 at 2e-4,
+-58.4 at 5e-4, -63.5 at 1.5e-4, -62.7 at 1e-4 (also with a 10 ps maximum
+step) and -63.2 at 5e-5, and -53.7 dBc with the gear rule at 1e-3, while the
+carrier stayed within 0.14 dB. The figure jumps between 2e-4 and 1.5e-4 and
+then holds within 0.8 dB, so the rf testbench takes the setting that the
+check names, reltol=1e-4, which benches/rf.sp sets with ``.options`` after
+the common setting. It takes about 115 CPU s a run against 66 s.
 
 5. Window of the top measurement
 ================================
@@ -524,31 +583,32 @@ traced. The estimate now uses the noise band alone, where the coherence is
 6. Cost of the sweeps
 =====================
 
-The phase sweep and the crossings must together stay under 60 CPU minutes.
-``make sweep-cost`` writes the table below from the CPU time that each
-target logs for its signoff sim runs (user and system time, with -j 2). The
-runs are those of sections 2 to 4.
+The phase sweep and the crossings were planned to stay under 60 CPU
+minutes together. ``make sweep-cost`` writes the table below from the CPU
+time that each target logs for its signoff sim runs (user and system time).
+The runs are those of sections 2 and 3, made with -j 6 on 8 cores, so each
+run is timed under load.
 
 =========  ========  =============  ====  =========  ===========
 Sweep      Bench     Runs in        Runs  CPU (min)  Per run (s)
 =========  ========  =============  ====  =========  ===========
-phase      settling  settling         16       37.9          142
-phase      rf        rf               24       17.1           43
-crossings  rf        rf                7        4.7           40
-crossings  taps      taps            210        7.8            2
-crossings  startup   startup          14        1.9            8
-crossings  settling  settling_hot      3        6.4          129
-crossings  settling  settling_cold     2        4.6          138
-crossings  settling  settling_room     2        4.9          146
-solver     rf, top   ci                2       13.2          395
-solver     rf, top   tight             2       39.3         1178
+phase      settling  settling         16       19.1           72
+phase      rf        rf               24       41.1          103
+crossings  rf        rf                7       12.9          110
+crossings  taps      taps            210       20.2            6
+crossings  startup   startup          14        2.4           10
+crossings  settling  settling_hot      3        3.2           64
+crossings  settling  settling_cold     2        2.8           83
+crossings  settling  settling_room     2        2.5           75
 =========  ========  =============  ====  =========  ===========
 
-The phase sweep and the crossings take 85.2 CPU minutes together, against 60.
+The phase sweep and the crossings take 104.2 CPU minutes together, against 60.
 
-The budget is missed by 25 minutes. The settling testbench takes 53.8 of the
-85.2 minutes (23 runs at 129 to 146 s each), and the rf testbench 21.8 (31
-runs at about 42 s). Its record of about 33 ns runs at a 5 ps maximum step
-throughout, including the 24 ns before the step in which vb and vsw settle.
-The budget holds if a settling run takes at most about 75 s. The solver
-check is outside the budget.
+The budget is missed by 44 minutes. The rf testbench takes 54 of the 104
+minutes (31 runs at about 105 s), twice its earlier cost since it runs at
+reltol=1e-4 (section 4), and the 210 mismatch runs of the taps testbench at
+the crossings take 20. Settling, which dominated the first trial at 142 s a
+run, now takes 64 to 83 s. Running the taps testbench nominally at the
+crossings would save about 19 minutes, but tap_current is a 3-sigma row and
+a nominal run says nothing of it. Both targets stay as they are, and the
+miss is listed in signoff/pending.

@@ -8,9 +8,11 @@ ricfir design review
 The plan was reviewed before design work, by calculation only, against the
 specification. Each finding below was worked as a failing case at the worst
 corner, fixed in the plan, and then carried into the circuit. A second
-review of the plan raised R12 and R13. The table gives
-the bench, row or test that covers each finding. Where the covering part is
-not built yet, the entry says so, and the part stands in signoff/pending.
+review of the plan raised R12 and R13. A review of the first landing (the
+whole circuit on the schematic at the three locked corners) read its
+netlists, benches and run logs and raised R14 to R19. The table gives the
+bench, row or test that covers each finding. Where the covering part is not
+built yet, the entry says so, and the part stands in signoff/pending.
 
 2. Findings
 ===========
@@ -109,8 +111,8 @@ The table lists the findings in the order they were raised.
      - Medium
      - Source mesh on wide upper metal fed from both sides, with the worst
        unit-to-unit source difference computed in the layout notes.
-     - Layout notes and tap_current on the extracted array (array not drawn
-       yet)
+     - Layout notes section 4 (43 uV at 16 mA); tap_current on the
+       extracted array
    * - R11
      - A fault that flips every odd tap cancels a symmetric carrier, so the
        model has no figure: a crash, not a catch.
@@ -141,3 +143,72 @@ The table lists the findings in the order they were raised.
        the LO running. The model predicts the fs/4 carrier from that gain,
        the weights and the timing, and is compared with the separate rf run.
      - model_agreement (model not built yet)
+   * - R14
+     - The taps bench at the slow corner, 30 mismatch samples: the
+       worst-of-taps error reached 2.30 % at mean plus 3 sigma. vb sits near
+       threshold there, so the 12 um / 2 um units ran at a gm/ID about 1.4
+       times the typical value they were sized for. CI ran the row at tt
+       only.
+     - High
+     - Units of 24 um / 4 um in two 12 um fingers, four times the gate area
+       at the same W/L, so gm/ID and headroom are unchanged and the 2-unit
+       taps hold 192 um^2. The locked row now runs 30 samples at tt, slow
+       and fast.
+     - tap_current at tt, slow and fast on the extracted array in the whole
+       circuit; tap_current of signoff/csarray.toml on the array alone
+   * - R15
+     - The unit drain sat 25 to 38 mV higher at dump than at +1, because the
+       dump switch drained to VDD, and the step coupled through Cgd into vb,
+       which recovered through a 2 kohm filter with a time constant near
+       100 ns. The settling bench took its final value from the end of its
+       own record, 1 to 1.5 % low at slow and 85 C.
+     - High
+     - The dump switches drain into a node held at the quad-source level by a
+       replica in the quad (three quad devices, diode-connected from VDD).
+       The vb filter resistor is gone and the vb replica has 16 units. The
+       settling bench compares its step record with a record held at +1
+       with the LO and clock running and prints no time when the two ends
+       differ by more than 0.1 %.
+     - taps bench drain_spread_mv (largest difference between the three
+       states); settling final_offset_pct; tap_settling
+   * - R16
+     - Settling and LO feedthrough depend on the LO-to-clock phase of the
+       bench. Over eight phases the landed schematic missed 1.2 ns at five
+       at slow and 85 C, and extraction adds drain wiring against a 2 ps
+       margin.
+     - High
+     - The phase is a bench parameter. ``make phase-sweep`` runs one LO
+       period in eight steps, and CI runs rf and settling at the worst edge
+       of a window of one eighth of an LO period either side of the nominal
+       phase. The schematic settles in 0.89 to 1.05 ns over that window.
+     - Phase sweep table (design notes section 2); tap_settling and
+       lo_feedthrough at the window edge
+   * - R17
+     - vsw sat at 1.054 to 1.061 V at slow and left its 524-finger PMOS
+       source about 80 mV of Vds, so vsw followed the supply.
+     - Medium
+     - Switches and their replica of 2.5 um / 0.3 um a unit need less Vgs, so
+       vsw sits at 0.96 V at slow and the source keeps 0.18 V. A capacitor
+       from vsw to the source's gate speeds up the recovery after a
+       full-array step, and the loop it closes has its own row.
+     - rf bench prints vsw_v and vsw_source_vds_v at every corner;
+       vsw_stability
+   * - R18
+     - The top measurement tied the code window to the output window only
+       because the circuit's delay happened to match the half-sample offset
+       of the window. Band edges were taken by bin centre, so the record
+       counted 21.8 to 61.4 MHz.
+     - Medium
+     - The transistor output is timed against the ideal FIR output in the
+       noise band, and the measurement prints the offset and fails above a
+       quarter sample. Edge bins count by their overlap with 20 to 60 MHz.
+     - tests/test_measure.py known-answer cases (20.5 and 61 MHz lines, a
+       window one sample off); top prints window_offset_samples
+   * - R19
+     - The 2-unit floor on the end taps limits the ideal suppression of the
+       coefficient set to 38.0 dB on long records at -3 dBFS, against 49.5 dB
+       unrounded and 44.2 dB rounded without the floor.
+     - Low
+     - Not changed: the limit is 20 dB. Signed end taps, or coefficients
+       optimised under the floor, are later work.
+     - Coefficient tests; main_function (38.3 to 38.4 dB on transistors)

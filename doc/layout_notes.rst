@@ -170,8 +170,10 @@ the smallest taps have the shortest wiring. The large taps carry up to
 to vb, which points to the unit itself (the drain contact strip runs beside
 both gates over its 12 um) and which the former estimate left out. The rest
 is mostly track and bus capacitance to the substrate. Per unit of tap current the large taps
-carry 4.3 fF a unit against 8 to 15 fF a unit for the 2-unit taps. The
-settling bench has not been run on the extracted array.
+carry 4.3 fF a unit against 8 to 15 fF a unit for the 2-unit taps. With
+this wiring the settling testbench of the whole circuit reads 0.86 to
+1.06 ns at the slow corner over a whole LO period of clock phases (design
+notes, section 2).
 
 Mirror taps (k and 21 - k) differ by up to 22 fF (taps 5 and 16), because
 the placement fills columns in order rather than in mirror pairs. Placing

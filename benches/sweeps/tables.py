@@ -34,13 +34,18 @@ class TableError(Exception):
 # Limits and bench phase
 # ----------------------------------------------------------------------------
 
-def read_limits(path=LIMITS):
-    """Rows by figure: {figure: (row, min, max, at)}."""
+def read_entries(path, key, what):
+    """The list under key of a TOML file, or TableError."""
     try:
         with open(path, "rb") as stream:
-            rows = tomllib.load(stream)["spec"]
+            return tomllib.load(stream)[key]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise TableError(f"{path}: cannot read the rows ({error})") from None
+        raise TableError(f"{path}: cannot read the {what} ({error})") from None
+
+
+def read_limits(path=LIMITS):
+    """Rows by figure: {figure: (row, min, max, at)}."""
+    rows = read_entries(path, "spec", "rows")
     limits = {}
     for row in rows:
         if row.get("stretch"):
@@ -286,11 +291,7 @@ def phase_tables(out, limits, phase):
 
 def read_crossings(path=CROSSINGS):
     """The crossed corners of a configuration, in its order."""
-    try:
-        with open(path, "rb") as stream:
-            corners = tomllib.load(stream)["corner"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise TableError(f"{path}: cannot read the corners ({error})") from None
+    corners = read_entries(path, "corner", "corners")
     for corner in corners:
         missing = {"name", "process", "vdd", "temp"} - set(corner)
         if missing:
