@@ -180,7 +180,8 @@ The table lists the findings in the order they were raised.
      - The phase is a bench parameter. ``make phase-sweep`` runs one LO
        period in eight steps, and CI runs rf and settling at the worst edge
        of a window of one eighth of an LO period either side of the nominal
-       phase. The schematic settles in 0.89 to 1.05 ns over that window.
+       phase: rf at phase 1 and settling at phase 3. With the extracted
+       array it settles in 0.87 to 1.06 ns over that window.
      - Phase sweep table (design notes section 2); tap_settling and
        lo_feedthrough at the window edge
    * - R17
@@ -211,4 +212,4 @@ The table lists the findings in the order they were raised.
      - Low
      - Not changed: the limit is 20 dB. Signed end taps, or coefficients
        optimised under the floor, are later work.
-     - Coefficient tests; main_function (38.3 to 38.4 dB on transistors)
+     - Coefficient tests; main_function (38.1 to 38.6 dB on transistors)
