@@ -123,16 +123,22 @@ def held_file(path, names, stop=20e-9):
     write(path, time, {name: current for name in names})
 
 
+def records(tmp_path, time, currents, held_names=None):
+    """Write step.txt and held.txt; the command line up to its columns."""
+    step = tmp_path / "step.txt"
+    hold = tmp_path / "held.txt"
+    write(step, time, currents)
+    held_file(hold, list(currents) if held_names is None else held_names)
+    return [str(step), str(hold), "--t-step", str(T_STEP), "--columns"]
+
+
 @pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
 def test_slowest_column_is_reported(tmp_path, capsys, order):
     time, fast = exponential(0.1e-9)
     _, slow = exponential(0.3e-9)
     currents = {"fast": fast, "slow": slow}
-    step = tmp_path / "step.txt"
-    hold = tmp_path / "held.txt"
-    write(step, time, {name: currents[name] for name in order})
-    held_file(hold, order)
-    assert main([str(step), str(hold), "--t-step", str(T_STEP), "--columns", *order]) == 0
+    command = records(tmp_path, time, {name: currents[name] for name in order})
+    assert main([*command, *order]) == 0
     lines = figures(capsys)
     assert float(lines["time_ns"]) == pytest.approx(0.3 * np.log(100.0), abs=0.2)
     assert order[int(lines["slowest_column"])] == "slow"
@@ -144,21 +150,14 @@ def test_largest_final_offset_is_reported(tmp_path, capsys, order):
     time, near = exponential(0.1e-9, final=1.0004 * FINAL)
     _, far = exponential(0.1e-9, final=0.9993 * FINAL)
     currents = {"near": near, "far": far}
-    step = tmp_path / "step.txt"
-    hold = tmp_path / "held.txt"
-    write(step, time, {name: currents[name] for name in order})
-    held_file(hold, order)
-    assert main([str(step), str(hold), "--t-step", str(T_STEP), "--columns", *order]) == 0
+    command = records(tmp_path, time, {name: currents[name] for name in order})
+    assert main([*command, *order]) == 0
     assert float(figures(capsys)["final_offset_pct"]) == pytest.approx(0.07, abs=0.002)
 
 
 def test_offset_over_the_limit_gives_no_time(tmp_path, capsys):
     time, current = exponential(0.1e-9, final=0.997 * FINAL)
-    step = tmp_path / "step.txt"
-    hold = tmp_path / "held.txt"
-    write(step, time, {"a": current})
-    held_file(hold, ["a"])
-    assert main([str(step), str(hold), "--t-step", str(T_STEP), "--columns", "a"]) == 1
+    assert main([*records(tmp_path, time, {"a": current}), "a"]) == 1
     lines = figures(capsys)
     assert float(lines["final_offset_pct"]) == pytest.approx(0.3, abs=0.01)
     assert "time_ns" not in lines
@@ -166,11 +165,8 @@ def test_offset_over_the_limit_gives_no_time(tmp_path, capsys):
 
 def test_missing_column_fails(tmp_path, capsys):
     time, fast = exponential(0.1e-9)
-    step = tmp_path / "step.txt"
-    hold = tmp_path / "held.txt"
-    write(step, time, {"a": fast})
-    held_file(hold, ["a", "b"])
-    assert main([str(step), str(hold), "--t-step", str(T_STEP), "--columns", "a", "b"]) == 1
+    command = records(tmp_path, time, {"a": fast}, held_names=["a", "b"])
+    assert main([*command, "a", "b"]) == 1
     assert "time_ns" not in capsys.readouterr().out
 
 
@@ -185,12 +181,10 @@ def test_missing_held_record_fails(tmp_path, capsys):
 
 def test_garbled_held_record_fails(tmp_path, capsys):
     time, fast = exponential(0.1e-9)
-    step = tmp_path / "step.txt"
+    command = records(tmp_path, time, {"a": fast})
     hold = tmp_path / "held.txt"
-    write(step, time, {"a": fast})
-    held_file(hold, ["a"])
     text = hold.read_text().splitlines()
     text[40] = text[40].split()[0] + " nan"
     hold.write_text("\n".join(text) + "\n")
-    assert main([str(step), str(hold), "--t-step", str(T_STEP), "--columns", "a"]) == 1
+    assert main([*command, "a"]) == 1
     assert "time_ns" not in capsys.readouterr().out
