@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 import ricfir
-from ricfir import F_S, modulator, wcdma
+from ricfir import F_IF, F_S, aclr, modulator, wcdma
 
 CHIP_RATE = 3.84e6
 ROLL_OFF = 0.22
@@ -24,6 +24,24 @@ def package_env():
     paths = [str(Path(ricfir.__file__).parent.parent), os.environ.get("PYTHONPATH", "")]
     return {**os.environ, "PYTHONPATH": os.pathsep.join(filter(None, paths)),
             "PYTHONDONTWRITEBYTECODE": "1"}
+
+
+def raised_cosine_99_bandwidth():
+    """99 % power bandwidth of a raised-cosine spectrum, by bisection on a fine grid."""
+    frequency = np.linspace(0, CHIP_RATE, 400001)
+    flat = (1 - ROLL_OFF) * CHIP_RATE / 2
+    shape = np.where(frequency <= flat, 1.0,
+                     0.5 * (1 + np.cos(np.pi * np.clip(frequency - flat, 0, ROLL_OFF * CHIP_RATE)
+                                       / (ROLL_OFF * CHIP_RATE))))
+    cumulative = np.cumsum(shape) / np.sum(shape)
+    return 2 * frequency[np.searchsorted(cumulative, 0.99)]
+
+
+def occupied_bandwidth(frequencies, power, share=0.99):
+    cumulative = np.cumsum(power) / np.sum(power)
+    low = np.interp((1 - share) / 2, cumulative, frequencies)
+    high = np.interp((1 + share) / 2, cumulative, frequencies)
+    return low, high
 
 
 # ------------------------------------------------------------------------------
@@ -60,6 +78,31 @@ def test_rms_level(dbfs, rms):
     assert np.sqrt(np.mean(samples ** 2)) == pytest.approx(rms, abs=1e-5)
 
 
+def test_occupied_bandwidth_and_centre():
+    frequencies, power, _, _ = aclr.spectrum(wcdma.signal(SAMPLES * 2, seed=2), F_S)
+    low, high = occupied_bandwidth(frequencies, power)
+    expected = raised_cosine_99_bandwidth()
+    assert 4.0e6 < expected < 4.3e6
+    assert high - low == pytest.approx(expected, rel=0.02)
+    assert (low + high) / 2 == pytest.approx(F_IF, abs=30e3)
+
+
+def test_half_power_at_half_the_chip_rate():
+    # the raised cosine is odd about its half-power point, so a band centred
+    # there holds half the power of an equal band at the centre
+    frequencies, power, _, _ = aclr.spectrum(wcdma.signal(SAMPLES * 2, seed=3), F_S)
+    offset = frequencies - F_IF
+    centre = power[np.abs(offset) < 0.3e6].sum()
+    for edge in (-CHIP_RATE / 2, CHIP_RATE / 2):
+        near = power[np.abs(offset - edge) < 0.3e6].sum()
+        assert near / centre == pytest.approx(0.5, abs=0.1)
+
+
+def test_nothing_leaks_into_the_adjacent_channels():
+    result = aclr.aclr(wcdma.signal(SAMPLES, seed=4), F_S, F_IF)
+    assert result["worst_dbc"] < -85
+
+
 def test_baseband_is_unit_power():
     envelope = wcdma.baseband(SAMPLES, seed=5)
     assert np.mean(np.abs(envelope) ** 2) == pytest.approx(1.0, rel=0.03)
@@ -93,6 +136,18 @@ def test_seed_is_reproducible_and_matters():
     first = wcdma.codes(2048, seed=11)
     assert np.array_equal(first, wcdma.codes(2048, seed=11))
     assert not np.array_equal(first, wcdma.codes(2048, seed=12))
+
+
+def test_codes_carry_the_signal_four_samples_late():
+    samples = wcdma.signal(SAMPLES, seed=7)
+    output = wcdma.codes(SAMPLES, seed=7).astype(float)
+    error = output[4:] - samples[:-4]
+    wrong = output[5:] - samples[:-5]
+    signal_power = aclr.aclr(samples, F_S, F_IF)["main_power"]
+    error_power = aclr.aclr(error, F_S, F_IF)["main_power"]
+    wrong_power = aclr.aclr(wrong, F_S, F_IF)["main_power"]
+    assert 10 * np.log10(error_power / signal_power) < -50
+    assert 10 * np.log10(wrong_power / signal_power) > -20
 
 
 def test_overload_is_reported():
