@@ -34,6 +34,7 @@ build/xschem/%.spice: xschem/%.sch
 include mk/rtl.mk
 include mk/layout.mk
 include mk/sweeps.mk
+include mk/datasheet.mk
 
 # ----------------------------------------------------------------------------
 # Design targets
@@ -45,7 +46,7 @@ typ: all
 corners: all
 	for b in rf taps settling startup; do $(SIGNOFF) sim signoff/ricfir.toml $$b || exit 1; done
 
-acpr datasheet:
+acpr:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 # ----------------------------------------------------------------------------

@@ -50,6 +50,13 @@ let it_dut_ma=idut[n-1]*1e3
 let ramp_end=ramp_end_s
 echo "it_ref_ma = $&it_ref_ma"
 echo "it_dut_ma = $&it_dut_ma"
+
+* record for the datasheet's start-up plot
+let vdd_ramp=v(vdd_dut)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt idut iref vdd_ramp
+
 * time of the last sample outside 2 %, after the ramp
 let last=-1
 let k=0

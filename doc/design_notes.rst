@@ -385,6 +385,25 @@ no figure otherwise. The bias no longer has the filter resistor whose model
 was warning about its voltage range in that run, and no later run has shown
 it again.
 
+1.17 Adjacent leakage of the cut pulse
+--------------------------------------
+
+The W-CDMA-like signal shapes its chips with a root-raised-cosine pulse
+evaluated at the sample instants. Cut at +-8 chips with no taper, the pulse
+alone put -55.6 dBc into the channels 5 MHz away, and cut at +-17 chips
+-69.4 dBc, close enough to the modulator's own figures to mask them
+(python/ricfir/aclr.py on 2^17 samples of the input at seed 1, pulse
+settings changed in a scratch session). The pulse is now cut at +-17 chips
+and tapered by a Kaiser window with beta 5, which reads -97.8 dBc.
+
+1.18 Start-up record for the datasheet
+--------------------------------------
+
+The start-up testbench printed its settling time and kept no record, so the
+datasheet could not plot the start-up at each corner without a second run.
+The deck now writes startup.txt (time, array current, reference current and
+the ramped supply) in its run folder.
+
 2. Phase window
 ===============
 
@@ -612,3 +631,34 @@ run, now takes 64 to 83 s. Running the taps testbench nominally at the
 crossings would save about 19 minutes, but tap_current is a 3-sigma row and
 a nominal run says nothing of it. Both targets stay as they are, and the
 miss is listed in signoff/pending.
+
+7. ACLR of the ideal DACs
+=========================
+
+The acpr rows judge the model, and the ideal DACs below give the figure
+that quantization noise alone allows. ``python -m ricfir.aclr`` feeds the
+W-CDMA-like signal at -9 dBFS rms through the modulator and measures the
+ACLR at 5 MHz of the codes through one ideal tap, and of the same codes
+through the ideal FIR of the design's unit counts. The table below gives
+the worse side of each at three seeds.
+
+=====================  =========  ==============  ======================
+Record                 Seed 1     Seed 2          Seed 3
+=====================  =========  ==============  ======================
+Samples                2^18       2^18            2^18
+Input signal (dBc)     -97.7      -97.6           -97.5
+One ideal tap (dBc)    -35.4      -35.6           -35.5
+Ideal FIR (dBc)        -39.5      -39.5           -39.6
+=====================  =========  ==============  ======================
+
+The unfiltered DAC misses the -36 dBc of the acpr row by about half a dB,
+because the noise transfer function (1 + z^-2)^2 rises as the fourth power
+of the offset and the adjacent channel reaches 6.9 MHz from fs/4. The FIR
+is 3.1 dB down at 5 MHz and gains about 4 dB, which leaves 3.5 dB against
+-36 dBc and misses the -40 dBc stretch row by about half a dB even when
+ideal. The quantization noise changes little with the level, so the ratio
+improves with it: at -6 dBFS rms the ideal FIR reads -41.6 dBc and one tap
+-37.5 dBc, and at -3 dBFS rms -41.3 and -37.3 dBc (seed 1, 2^17 samples).
+At -9 dBFS rms the stretch row needs another coefficient set or a higher
+modulator order, not a better circuit.
+

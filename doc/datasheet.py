@@ -1,0 +1,668 @@
+#!/usr/bin/env python3
+# ============================================================================
+# datasheet.py: results table and performance plots of the datasheet
+# ============================================================================
+
+import argparse
+import csv
+import importlib.util
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from ricfir import F_IF, F_S, aclr, coefficients, measure, settle, wcdma
+
+ROOT       = Path(__file__).resolve().parent.parent
+SIGNOFF    = ROOT / "build" / "signoff"
+SWEEPS     = ROOT / "build" / "sweeps"
+IMAGES     = ROOT / "doc" / "img"
+TABLE      = ROOT / "doc" / "datasheet_values.rst"
+PENDING    = ROOT / "signoff" / "pending"
+TONE_CODES = ROOT / "tests" / "cases" / "tone_m3dbfs.txt"
+GENERATOR  = "doc/datasheet.py"
+
+CONFIGS    = {"ricfir": "signoff/ricfir.toml", "csarray": "signoff/csarray.toml"}
+CORNERS    = ("tt", "slow", "fast")
+TAPS       = 20
+MAX_BYTES  = 200_000
+DPI        = 100
+SPAN_HZ    = 75e6      # spectrum plot, each side of the carrier
+ACLR_SPAN  = 12.5e6    # W-CDMA plot, each side of the carrier
+
+BAND_LOW, BAND_HIGH = measure.BAND_HZ
+SETTLING_ROW = "tap_settling"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Rows of the configurations
+# ----------------------------------------------------------------------------
+
+def read_toml(path):
+    try:
+        with open(ROOT / path, "rb") as stream:
+            return tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: cannot read ({error})") from None
+
+
+def config_tables(path):
+    """The configuration and every file it includes, outermost first."""
+    tables = [read_toml(path)]
+    include = tables[0].get("include")
+    for name in ([include] if isinstance(include, str) else include or []):
+        tables += config_tables(name)
+    return tables
+
+
+class Row:
+    def __init__(self, config, entry, corners):
+        self.config = config
+        self.name = entry["name"]
+        self.figure = entry["figure"]
+        self.bench = self.figure.split(".")[0]
+        self.low = entry.get("min")
+        self.high = entry.get("max")
+        self.unit = entry.get("unit", "")
+        self.about = entry.get("about", "")
+        self.stretch = bool(entry.get("stretch"))
+        self.corners = tuple(entry.get("corners", corners))
+        self.at = entry.get("at", {})
+        self.names = [self.name]
+
+    def limit(self):
+        unit = f" {self.unit}" if self.unit else ""
+        parts = []
+        if self.low is not None:
+            parts.append(f"at least {self.low:g}{unit}")
+        if self.high is not None:
+            parts.append(f"at most {self.high:g}{unit}")
+        return " and ".join(parts)
+
+    def worst(self, values):
+        return max(values) if self.high is not None else min(values)
+
+    def misses(self, value):
+        return ((self.low is not None and value < self.low)
+                or (self.high is not None and value > self.high))
+
+
+def read_rows():
+    rows = []
+    for config, path in CONFIGS.items():
+        tables = config_tables(path)
+        corners = [corner["name"] for table in tables for corner in table.get("corner", [])]
+        for table in tables:
+            rows += [Row(config, entry, corners) for entry in table.get("spec", [])]
+
+    # A stretch row shares its figure with a binding row, and a run may list
+    # the figure under either name.
+    for row in rows:
+        row.names += [other.name for other in rows if other is not row
+                      and other.config == row.config and other.figure == row.figure]
+    return rows
+
+
+def read_pending():
+    try:
+        lines = PENDING.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{PENDING}: cannot read ({error})") from None
+    pending = {}
+    for line in lines:
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            pending[key] = reason.strip()
+    return pending
+
+
+# ----------------------------------------------------------------------------
+# Figures of the runs
+# ----------------------------------------------------------------------------
+
+class Run:
+    """One signoff output folder that left spec/values.csv."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.name = folder.name
+        self.config = self.name.split(".")[0]
+        self.values_path = folder / "spec" / "values.csv"
+        self.time = self.values_path.stat().st_mtime
+        self.values = {}
+        with open(self.values_path, newline="") as stream:
+            for number, record in enumerate(csv.DictReader(stream), start=2):
+                try:
+                    value = float(record["value"])
+                    where = record["where"]
+                    netlist = record["netlist"]
+                except (KeyError, TypeError, ValueError):
+                    raise DatasheetError(f"{self.values_path}: line {number} cannot be "
+                                         "read") from None
+                if not math.isfinite(value):
+                    raise DatasheetError(f"{self.values_path}: line {number}: value "
+                                         f"{record['value']}")
+                corner = where.split(",")[0].split()[0]
+                self.values.setdefault(record["row"], []).append((corner, value, netlist))
+
+    def label(self):
+        return f"signoff run ({self.name})" if "." not in self.name else f"signoff sim ({self.name})"
+
+
+def read_runs(signoff=SIGNOFF):
+    paths = sorted(Path(signoff).glob("*/spec/values.csv"))
+    return [Run(path.parent.parent) for path in paths]
+
+
+def latest_run(runs, config, names):
+    """The newest run of config that holds a row of one of the names, or None."""
+    names = [names] if isinstance(names, str) else names
+    found = [run for run in runs if run.config == config
+             and any(name in run.values for name in names)]
+    return max(found, key=lambda run: run.time) if found else None
+
+
+def row_values(run, names):
+    names = [names] if isinstance(names, str) else names
+    return next(run.values[name] for name in names if name in run.values)
+
+
+class Result:
+    def __init__(self, row, run):
+        self.row = row
+        self.run = run
+        self.by_corner = {}
+        self.netlists = set()
+        if run is None:
+            return
+        for corner, value, netlist in row_values(run, row.names):
+            self.by_corner.setdefault(corner, []).append(value)
+            self.netlists.add(netlist)
+
+    def worst(self, corner):
+        values = self.by_corner.get(corner)
+        return self.row.worst(values) if values else None
+
+    def source(self):
+        if self.run is None:
+            return ""
+        if self.row.bench == "model":
+            return "model"
+        return ", ".join(sorted(self.netlists))
+
+    def status(self, pending):
+        values = [self.worst(corner) for corner in self.row.corners]
+        if any(value is not None and self.row.misses(value) for value in values):
+            state = "missed"
+        elif all(value is not None for value in values):
+            state = "met"
+        else:
+            state = "not run"
+        if self.row.stretch:
+            state += ", stretch"
+        key = f"{self.row.config}:spec:{self.row.name}"
+        if state.startswith(("missed", "not run")) and key in pending:
+            state += ", pending"
+        return state
+
+
+def digits(value):
+    magnitude = abs(value)
+    if magnitude >= 100:
+        return f"{value:.1f}"
+    if magnitude >= 10:
+        return f"{value:.2f}"
+    if magnitude >= 0.01:
+        return f"{value:.3g}" if magnitude < 1 else f"{value:.3f}"
+    return f"{value:.2g}"
+
+
+def cell(result, corner):
+    if corner not in result.row.corners:
+        return ""
+    value = result.worst(corner)
+    if value is None:
+        return "not run"
+    return digits(value) + (" (miss)" if result.row.misses(value) else "")
+
+
+# ----------------------------------------------------------------------------
+# rst output
+# ----------------------------------------------------------------------------
+
+def list_table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in [header] + rows:
+        for index, text in enumerate(row):
+            lines.append(f"   {'*' if index == 0 else ' '} - {text}" if text else
+                         f"   {'*' if index == 0 else ' '} -")
+    return "\n".join(lines)
+
+
+def results_table(rows, runs, pending):
+    header = ["Row", "Description", "Limit", "tt", "slow", "fast", "Status", "Netlist", "Run"]
+    table = []
+    for row in rows:
+        result = Result(row, latest_run(runs, row.config, row.names))
+        name = row.name if row.config == "ricfir" else f"{row.name} ({row.config})"
+        table.append([f"``{name}``", row.about, row.limit()]
+                     + [cell(result, corner) for corner in CORNERS]
+                     + [result.status(pending), result.source() or "none",
+                        result.run.label() if result.run else "none"])
+    return list_table(header, table, [12, 30, 9, 7, 7, 7, 8, 8, 12])
+
+
+def ideal_table():
+    figures = aclr.ideal_figures()
+    names = {"source": "W-CDMA-like input, before the modulator",
+             "one_tap": "Codes through one ideal tap (unfiltered DAC)",
+             "fir": "Codes through the ideal 20-tap FIR of the design's unit counts"}
+    rows = [[names[key], f"{figures[key]['lower_dbc']:.1f}", f"{figures[key]['upper_dbc']:.1f}",
+             f"{figures[key]['worst_dbc']:.1f}"] for key in ("source", "one_tap", "fir")]
+    return list_table(["Record", "Lower (dBc)", "Upper (dBc)", "Worst (dBc)"], rows, [52, 16, 16, 16])
+
+
+def write_table(rows, runs, pending, path=TABLE):
+    used = sorted({run.name for run in runs})
+    text = [
+        f".. Generated by {GENERATOR} from build/signoff/*/spec/values.csv; do not edit.",
+        "",
+        "The table below gives each row's worst figure at each corner, from the newest "
+        "run that holds the row. A blank corner is not part of the row. The netlist is "
+        "the one signoff reports for the run, which is schematic while any cell of the "
+        "run is a schematic. In every run of signoff/ricfir.toml the current-source "
+        "array is its extracted layout and the other cells are schematics, and in "
+        "signoff/csarray.toml the array is extracted alone. Model marks the real-number "
+        "model.",
+        "",
+        results_table(rows, runs, pending),
+        "",
+        "The table below gives the ACLR at 5 MHz of ideal DACs on the same W-CDMA-like "
+        f"codes at {wcdma.DBFS_RMS:g} dBFS rms ({aclr.IDEAL_SAMPLES} samples, seed "
+        f"{aclr.IDEAL_SEED}, ``python -m ricfir.aclr``). Lower and upper are on the IF "
+        "side and swap at RF.",
+        "",
+        ideal_table(),
+        "",
+        "The run folders read were: " + (", ".join(f"``{name}``" for name in used) if used
+                                         else "none") + ".",
+        "",
+    ]
+    path.write_text("\n".join(text))
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+def pyplot():
+    try:
+        import matplotlib
+    except ImportError:
+        raise DatasheetError("matplotlib is not installed (python3 -m pip install "
+                             "matplotlib)") from None
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def save(figure, images, name, source, note):
+    plt = pyplot()
+    figure.text(0.01, 0.01, f"{note}. Drawn by {GENERATOR} from {source}.", fontsize=7,
+                color="0.35")
+    path = Path(images) / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=DPI, metadata={
+        "Software": GENERATOR,
+        "Description": f"Generated by {GENERATOR} from {source}; do not edit",
+    })
+    plt.close(figure)
+    size = path.stat().st_size
+    if size > MAX_BYTES:
+        raise DatasheetError(f"{path}: {size} bytes, more than {MAX_BYTES}")
+    return path
+
+
+def relative(path):
+    try:
+        return str(Path(path).relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def run_for(runs, config, row_name, bench, remedy):
+    run = latest_run(runs, config, row_name)
+    if run is None:
+        raise DatasheetError(f"no run of the {bench} bench holds {row_name}: {remedy}")
+    return run
+
+
+def needed(path, remedy):
+    if not path.exists():
+        raise DatasheetError(f"{relative(path)} is missing: {remedy}")
+    return path
+
+
+def folders(run, bench, pattern):
+    """Run folders of a bench whose names match pattern, by its first group."""
+    root = run.folder / "spec" / bench
+    matches = {}
+    if root.is_dir():
+        for folder in root.iterdir():
+            match = re.fullmatch(pattern, folder.name)
+            if match and folder.is_dir():
+                matches[float(match[1])] = folder
+    return matches
+
+
+def tag(run, row_name):
+    netlists = {netlist for _, _, netlist in run.values[row_name]}
+    return ", ".join(sorted(netlists))
+
+
+def plot_top(runs, images):
+    remedy = "run signoff sim signoff/ricfir.toml top --corner tt, or signoff run"
+    run = run_for(runs, "ricfir", "main_function_typical", "top", remedy)
+    folder = run.folder / "spec" / "top" / "tt"
+    record_path = needed(folder / "top.txt", remedy)
+    window = needed(folder / "top_window.txt", remedy).read_text().split()
+    try:
+        t0, fill, samples = float(window[0]), round(float(window[1])), round(float(window[2]))
+        record = measure.read_record(record_path, [measure.PLUS, measure.MINUS])
+        codes = measure.read_codes(TONE_CODES)
+        _, _, amplitudes = measure.rf_band(record, t0, samples // 4)
+        *_, ideal = measure.nrz_band(codes[fill:fill + samples])
+    except (IndexError, ValueError, measure.MeasureError) as error:
+        raise DatasheetError(f"{relative(folder)}: {error}") from None
+
+    plt = pyplot()
+    periods = samples // 4
+    bin_hz = F_IF / periods
+    reach = int(SPAN_HZ / bin_hz)
+    offsets = np.arange(-reach, reach + 1)
+    carrier = measure.CARRIER_HARMONIC * periods
+    with np.errstate(divide="ignore"):
+        measured = 20 * np.log10(np.abs(amplitudes[carrier + offsets]) / abs(amplitudes[carrier]))
+        # An IF line at fIF + df lands at carrier - df. Past the LO the
+        # upper sideband of IF lines near DC shows, so the IF bin is mirrored.
+        reference = 20 * np.log10(np.abs(ideal[np.abs(periods - offsets)]) / abs(ideal[periods]))
+
+    figure, axes = plt.subplots(figsize=(7.5, 4.2))
+    for sign in (-1, 1):
+        axes.axvspan(sign * BAND_LOW / 1e6, sign * BAND_HIGH / 1e6, color="0.92", lw=0)
+    axes.plot(offsets * bin_hz / 1e6, reference, "x", color="0.45", ms=5,
+              label="ideal single tap, same codes, equal carrier")
+    axes.plot(offsets * bin_hz / 1e6, measured, "o", color="C0", ms=4,
+              label=f"transistors ({tag(run, 'main_function_typical')}), tt")
+    lo = offsets == measure.LO_HARMONIC * periods - carrier
+    axes.annotate("LO", (F_IF / 1e6, measured[lo][0]), xytext=(4, 4),
+                  textcoords="offset points", fontsize=8)
+    axes.set_xlabel("Offset from the carrier at 1963.656 MHz (MHz)")
+    axes.set_ylabel("Power of each bin (dBc)")
+    axes.set_ylim(-90, 5)
+    axes.set_xlim(-SPAN_HZ / 1e6, SPAN_HZ / 1e6)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="lower left")
+    axes.set_title(f"Output spectrum, whole circuit at tt, {samples} samples "
+                   f"({bin_hz / 1e6:.2f} MHz bins); shaded: 20 to 60 MHz", fontsize=9)
+    figure.subplots_adjust(bottom=0.17)
+    return save(figure, images, "datasheet_top_spectrum.png", relative(folder),
+                f"{tag(run, 'main_function_typical')}, tt, modulated -3 dBFS tone")
+
+
+def plot_model(runs, images):
+    remedy = "build the model bench and run signoff sim signoff/ricfir.toml model, or signoff run"
+    run = run_for(runs, "ricfir", "acpr", "model", remedy)
+    records = {}
+    for corner in CORNERS:
+        path = needed(run.folder / "spec" / "model" / corner / "model_wcdma.txt", remedy)
+        try:
+            records[corner] = aclr.read_envelope(path)
+        except ValueError as error:
+            raise DatasheetError(str(error)) from None
+
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(7.5, 4.2))
+    codes = wcdma.codes(aclr.IDEAL_SAMPLES + 2 * TAPS, aclr.IDEAL_SEED).astype(float)
+    ideal = coefficients.fir_output(codes)[2 * TAPS:]
+    frequencies, power, _, _ = aclr.spectrum(ideal, F_S)
+    main = aclr.aclr(ideal, F_S, F_IF)["main_power"]
+    bin_hz = frequencies[1] - frequencies[0]
+    near = np.abs(frequencies - F_IF) <= ACLR_SPAN
+    axes.plot(-(frequencies[near] - F_IF) / 1e6, 10 * np.log10(power[near] / main / bin_hz),
+              color="0.5", lw=0.8, label="ideal FIR, Python, same level")
+
+    for index, (corner, (rate, record)) in enumerate(records.items()):
+        try:
+            result = aclr.aclr(record, rate, -F_IF)
+            frequencies, power, _, _ = aclr.spectrum(record, rate)
+        except ValueError as error:
+            raise DatasheetError(f"model record at {corner}: {error}") from None
+        bin_hz = frequencies[1] - frequencies[0]
+        near = np.abs(frequencies + F_IF) <= ACLR_SPAN
+        axes.plot((frequencies[near] + F_IF) / 1e6,
+                  10 * np.log10(power[near] / result["main_power"] / bin_hz),
+                  color=f"C{index}", lw=0.8,
+                  label=f"model, {corner}, ACLR {result['worst_dbc']:.1f} dBc")
+
+    shape = np.linspace(-ACLR_SPAN, ACLR_SPAN, 2001)
+    for centre in (-aclr.OFFSET_HZ, 0.0, aclr.OFFSET_HZ):
+        axes.fill_between(shape / 1e6, -200, -200 + 400 * aclr.filter_power(shape - centre),
+                          color="0.85", alpha=0.5, lw=0)
+    axes.set_ylim(-140, -50)
+    axes.set_xlim(-ACLR_SPAN / 1e6, ACLR_SPAN / 1e6)
+    axes.set_xlabel("Offset from the carrier at 1963.656 MHz (MHz)")
+    axes.set_ylabel("Density against the channel power (dBc/Hz)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="upper right")
+    axes.set_title(f"W-CDMA-like signal at {wcdma.DBFS_RMS:g} dBFS rms; shaded: the RRC "
+                   "filters of the channel and its neighbours", fontsize=9)
+    figure.subplots_adjust(bottom=0.17)
+    return save(figure, images, "datasheet_model_wcdma.png", relative(run.folder / "spec" / "model"),
+                "model")
+
+
+def plot_settling(runs, images):
+    remedy = "run signoff sim signoff/ricfir.toml settling, or signoff run"
+    run = run_for(runs, "ricfir", SETTLING_ROW, "settling", remedy)
+    temps = folders(run, "settling", r"slow_temp_(-?[\d.]+)")
+    row = next(row for row in read_rows() if row.name == SETTLING_ROW and row.config == "ricfir")
+    wanted = [float(temp) for temp in row.at.get("temp", [])]
+    missing = [temp for temp in wanted if temp not in temps]
+    if not wanted or missing:
+        raise DatasheetError(f"{relative(run.folder)}: no settling run at slow and "
+                             f"{', '.join(f'{temp:g}' for temp in missing) or 'any'} C: {remedy}")
+    columns = [f"tap{k}" for k in range(TAPS)]
+
+    plt = pyplot()
+    figure, panels = plt.subplots(1, len(wanted), figsize=(7.5, 3.8), sharey=True)
+    for axes, temp in zip(np.atleast_1d(panels), wanted):
+        folder = temps[temp]
+        try:
+            step = measure.read_record(needed(folder / "settling_step.txt", remedy), columns)
+            held = measure.read_record(needed(folder / "settling_held.txt", remedy), columns)
+            t_fall = float(needed(folder / "settling_window.txt", remedy).read_text().split()[0])
+            for k, name in enumerate(columns):
+                final = settle.held_value(held.time, held[name])
+                error = (settle.lo_average(step[name], step.step) / final - 1) * 100
+                axes.plot((step.time - t_fall) * 1e9, error, lw=0.7,
+                          color=("C3" if coefficients.UNIT_COUNTS[k] == 2 else "C0"))
+        except (IndexError, ValueError, measure.MeasureError) as error:
+            raise DatasheetError(f"{relative(folder)}: {error}") from None
+        axes.axhspan(-1, 1, color="0.9", lw=0)
+        axes.axvline(1.2, color="0.3", ls="--", lw=0.8)
+        axes.set_xlim(-0.2, 3.0)
+        axes.set_ylim(-4, 4)
+        axes.set_xlabel("Time after the clk fall (ns)")
+        axes.set_title(f"slow corner, {temp:g} C", fontsize=9)
+        axes.grid(alpha=0.3)
+    np.atleast_1d(panels)[0].set_ylabel("LO-averaged tap current error (%)")
+    figure.suptitle("Dump to +1 step of every tap against its held current; "
+                    "red: 2-unit taps; band: 1 %; dashed: 1.2 ns", fontsize=9)
+    figure.subplots_adjust(bottom=0.2, top=0.86, wspace=0.08)
+    return save(figure, images, "datasheet_settling.png", relative(run.folder / "spec" / "settling"),
+                f"{tag(run, SETTLING_ROW)}, slow corner")
+
+
+def plot_startup(runs, images):
+    remedy = "run signoff sim signoff/ricfir.toml startup, or signoff run"
+    run = run_for(runs, "ricfir", "bias_startup", "startup", remedy)
+    row = next(row for row in read_rows() if row.name == "bias_startup")
+    ramps = [float(ramp) for ramp in row.at.get("ramp_us", [])]
+    if not ramps:
+        raise DatasheetError("bias_startup sweeps no ramp_us")
+
+    plt = pyplot()
+    figure, panels = plt.subplots(1, len(ramps), figsize=(7.5, 3.8))
+    for axes, ramp in zip(np.atleast_1d(panels), ramps):
+        for index, corner in enumerate(row.corners):
+            found = folders(run, "startup", re.escape(corner) + r"_ramp_us_([\d.]+)")
+            if ramp not in found:
+                raise DatasheetError(f"{relative(run.folder)}: no start-up run at {corner} "
+                                     f"with a {ramp:g} us ramp: {remedy}")
+            path = needed(found[ramp] / "startup.txt",
+                          "the run predates the start-up record; " + remedy)
+            try:
+                time, current, reference = read_startup(path)
+            except measure.MeasureError as error:
+                raise DatasheetError(str(error)) from None
+            axes.plot(time * 1e6, current * 1e3, color=f"C{index}", lw=1, label=f"{corner}")
+            axes.plot(time * 1e6, reference * 1e3, color=f"C{index}", lw=0.8, ls=":")
+        axes.axvline(ramp, color="0.3", ls="--", lw=0.8)
+        axes.set_xlabel("Time from the start of the supply ramp (us)")
+        axes.set_title(f"{ramp:g} us supply ramp", fontsize=9)
+        axes.grid(alpha=0.3)
+        axes.set_xlim(0, ramp + max(3.0, 0.2 * ramp))
+    np.atleast_1d(panels)[0].set_ylabel("Array current (mA)")
+    np.atleast_1d(panels)[0].legend(fontsize=8, loc="lower right")
+    figure.suptitle("Bias start-up loaded by the array; dotted: reference copy powered "
+                    "from t = 0; dashed: end of the ramp", fontsize=9)
+    figure.subplots_adjust(bottom=0.2, top=0.86, wspace=0.25)
+    return save(figure, images, "datasheet_startup.png", relative(run.folder / "spec" / "startup"),
+                f"{tag(run, 'bias_startup')}, every corner")
+
+
+def read_startup(path):
+    """Time, array current and reference current of a start-up record."""
+    text = Path(path).read_text().splitlines()
+    if not text or text[0].split()[:1] != ["time"]:
+        raise measure.MeasureError(f"{path}: no header starting with 'time'")
+    names = text[0].split()
+    try:
+        values = np.loadtxt(path, skiprows=1, ndmin=2)
+        current, reference = names.index("idut"), names.index("iref")
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    if values.shape[1] != len(names) or len(values) < 2:
+        raise measure.MeasureError(f"{path}: {values.shape[1]} columns under "
+                                   f"{len(names)} names")
+    return values[:, 0], values[:, current], values[:, reference]
+
+
+def sweep_tables():
+    """benches/sweeps/tables.py, which reads the sweep folders."""
+    path = ROOT / "benches" / "sweeps" / "tables.py"
+    spec = importlib.util.spec_from_file_location("sweep_tables", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def plot_phase(sweeps, images):
+    remedy = "run make phase-sweep"
+    tables = sweep_tables()
+    out = needed(Path(sweeps) / "phase", remedy)
+    limits = tables.read_limits()
+    try:
+        temps = tables.row_at(limits, "settling.time_ns", "temp")
+        settling = tables.Runs(out / "settling", "settling", ["slow"])
+        rf = tables.Runs(out / "rf", "rf", CORNERS)
+        nominal = tables.bench_phase()
+    except tables.TableError as error:
+        raise DatasheetError(f"{error}: {remedy}") from None
+
+    phases = list(tables.PHASES)
+    plt = pyplot()
+
+    def series(runs, name, corner, **settings):
+        values = [runs.figure(name, corner, phase=step, **settings) for step in phases]
+        if None in values:
+            raise DatasheetError(f"{relative(out)}: {name} at {corner} "
+                                 f"{settings or ''} missing at a phase: {remedy}")
+        return values
+
+    figure, panels = plt.subplots(1, 3, figsize=(7.5, 3.4))
+    for index, temp in enumerate(temps):
+        panels[0].plot(phases, series(settling, "time_ns", "slow", temp=temp), "o-",
+                       color=f"C{index}", ms=3, label=f"slow, {temp} C")
+    panels[0].axhline(1.2, color="0.3", ls="--", lw=0.8)
+    panels[0].set_ylabel("Tap settling (ns)")
+    for index, corner in enumerate(CORNERS):
+        panels[1].plot(phases, series(rf, "carrier_dbm", corner), "o-", color=f"C{index}",
+                       ms=3, label=corner)
+        panels[2].plot(phases, series(rf, "lo_feedthrough_dbc", corner), "o-",
+                       color=f"C{index}", ms=3, label=corner)
+    panels[1].set_ylabel("Carrier (dBm)")
+    panels[2].set_ylabel("LO feedthrough (dBc)")
+    for axes in panels:
+        axes.axvspan(nominal - 1, nominal + 1, color="0.9", lw=0)
+        axes.set_xlabel("Phase (LO period / 8)")
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.suptitle(f"LO-to-clock phase sweep, nominal phase {nominal}; "
+                    "shaded: the stated window; no mismatch", fontsize=9)
+    figure.subplots_adjust(bottom=0.22, top=0.86, wspace=0.5)
+    return save(figure, images, "datasheet_phase.png", relative(out), "schematic with the extracted array")
+
+
+PLOTS = {"top": plot_top, "model": plot_model, "settling": plot_settling,
+         "startup": plot_startup}
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="doc/datasheet.py",
+        description="Write the datasheet's results table and draw its plots from the runs.")
+    parser.add_argument("--signoff", default=str(SIGNOFF), help="signoff output folders")
+    parser.add_argument("--sweeps", default=str(SWEEPS), help="output of make phase-sweep")
+    parser.add_argument("--table", default=str(TABLE), help="rst file of the results tables")
+    parser.add_argument("--images", default=str(IMAGES), help="folder of the plots")
+    args = parser.parse_args(argv)
+
+    failures = []
+    try:
+        runs = read_runs(args.signoff)
+        write_table(read_rows(), runs, read_pending(), Path(args.table))
+        print(f"datasheet: wrote {relative(args.table)}")
+    except (DatasheetError, OSError, ValueError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+
+    for name, draw in PLOTS.items():
+        try:
+            print(f"datasheet: wrote {relative(draw(runs, args.images))}")
+        except DatasheetError as error:
+            failures.append(f"{name} plot: {error}")
+    try:
+        print(f"datasheet: wrote {relative(plot_phase(args.sweeps, args.images))}")
+    except DatasheetError as error:
+        failures.append(f"phase plot: {error}")
+
+    for failure in failures:
+        print(f"datasheet: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

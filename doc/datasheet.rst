@@ -1,0 +1,393 @@
+================
+ricfir datasheet
+================
+
+2 GHz bandpass sigma-delta RF DAC with an embedded 20-tap semi-digital FIR,
+IHP SG13G2, 1.2 V.
+
+1. Description
+==============
+
+ricfir converts a 3-level, fs/4 bandpass sigma-delta stream into a W-CDMA
+uplink carrier near 1.96 GHz. Each of its 20 taps is an integer number of
+matched NMOS unit current sources (270 units in all), steered into the
+positive or negative source of a double-balanced Gilbert quad or dumped. The
+tap currents add at the quad's sources, so the delayed and weighted codes
+form a semi-digital FIR that removes the modulator's out-of-band
+quantization noise before the mixer output. The quad drives a tunable LC
+tank with a lumped coil of Q 10, returned to VDD and loaded by 100 ohm
+differential.
+
+The current source, the IF switch and the quad share one 1.2 V stack. The
+switch drivers run from a reduced rail (vsw), so all three switches of a
+tap work as saturated cascodes, and the dumped current returns through a
+replica of the quad devices. The unit drain therefore sits at one level in
+every state. The LO and the fs = fLO/8 sample clock come from outside the
+block.
+
+The block diagram below shows the cells and the signals between them.
+
+::
+
+   code_x, code_y --> ricfir_taps (fs) --> sw_p, sw_n, sw_d [19:0]
+   clk (fs) ----------+-----------------------------------+
+                      v                                   v
+        ifswitch x20: latches open while clk is low, drivers on vsw
+                      ^ tap k drain         | +1 to ifp, -1 to ifn,
+   bias --vb--> csarray: 20 taps, 270 units | dump to the quad replica
+   (constant gm, start-up;                  v
+    vb vt vcm vq vsw)
+   lo_p, lo_n --> lobuf (CML) --AC--> quad (Gilbert) --> out_p, out_n
+                                                         tank to VDD, 100 ohm
+
+The table below lists the cells.
+
+=========  ==========================================================  ===========
+Cell       Contents                                                    View
+=========  ==========================================================  ===========
+bias       Weak-inversion constant-gm bias with start-up, rppd          schematic
+           resistor, outputs vb, vt, vcm, vq and vsw
+csarray    20 taps of 24 um / 4 um NMOS units, common centroid          drawn
+ifswitch   Clocked-inverter latches, drivers on vsw, three NMOS         schematic
+           switches, sized by the tap's unit count
+quad       Gilbert quad and the dump replica                            schematic
+lobuf      AC-coupled CML LO buffer with 100 ohm input termination      schematic
+tank       Lumped coil and a 2-bit switched cmim bank                   schematic
+=========  ==========================================================  ===========
+
+2. Pins
+=======
+
+The analog core (ricfir_core) has the pins below.
+
+==================  =========  ===============================================================
+Pin                 Direction  Description
+==================  =========  ===============================================================
+vdd                 supply     1.14 to 1.32 V
+vss                 ground     Bias, buffer, quad, switch and tank return
+vss_array           ground     Return of the current-source array, carries IT
+lo_p, lo_n          input      LO at 2027 MHz, 0 dBm available from 50 ohm a side, AC-coupled
+                               and terminated in 100 ohm differential
+clk                 input      Sample clock at fs, 0 to VDD. The switch latches are open
+                               while clk is low
+sw_p[19:0]          input      Tap k to +1 (into ifp), one-hot with sw_n and sw_d
+sw_n[19:0]          input      Tap k to -1 (into ifn)
+sw_d[19:0]          input      Tap k to dump
+tune1, tune0        input      Static tank code, tune1 is the MSB. Code 2 centres the carrier
+                               at tt
+out_p, out_n        output     RF output, 100 ohm differential, DC level at VDD through the
+                               coils
+==================  =========  ===============================================================
+
+The tap logic (ricfir_taps, SystemVerilog) has the pins below. Tap k
+receives the code delayed by 2k samples, with +1 and -1 swapped where k is
+odd, which applies the z^-1 to -z^-2 transform.
+
+==================  =========  ===============================================================
+Pin                 Direction  Description
+==================  =========  ===============================================================
+clk                 input      Sample clock, outputs registered on its rising edge
+rst_n               input      Asynchronous reset, active low. Every tap dumps while it is low
+code_x, code_y      input      Modulator code: (1, 0) is +1, (0, 1) is -1, 00 and 11 dump
+sw_p[19:0]          output     One-hot drive of the switch cells, one bit a tap
+sw_n[19:0]          output
+sw_d[19:0]          output
+==================  =========  ===============================================================
+
+3. Electrical characteristics
+=============================
+
+Every row holds over a supply of 1.14 to 1.32 V and a temperature of
+-30 to 85 C, represented by three corners:
+
+====  =======  ======  ===========  =================
+Name  Process  VDD     Temperature  Resistors and caps
+====  =======  ======  ===========  =================
+tt    tt       1.20 V  27 C         typical
+slow  ss       1.14 V  -30 C        wcs
+fast  ff       1.32 V  85 C         bcs
+====  =======  ======  ===========  =================
+
+The stimulus is an fs/4 IF tone with the LO at 2027 MHz and the output into
+100 ohm differential with 150 fF a side. The W-CDMA-like signal is QPSK at
+3.84 Mchip/s with root-raised-cosine pulses (roll-off 0.22) at -9 dBFS rms,
+used on the model only. ACLR is measured as the root-raised-cosine weighted
+power in 3.84 MHz at 5 MHz either side of the channel against the channel's
+own, as 3GPP TS 25.101, section 6.6.2.2 defines it (python/ricfir/aclr.py,
+Blackman-Harris segments with 50 % overlap, resolution at most a tenth of
+the 845 kHz roll-off band).
+
+.. include:: datasheet_values.rst
+
+4. Typical performance curves
+=============================
+
+The plots below are drawn by doc/datasheet.py from the records that the
+runs keep in their folders. Each names its netlist, corner and run folder
+under the plot.
+
+4.1 Output spectrum
+-------------------
+
+The output of the whole circuit at tt with ricfir_taps in the loop and the
+modulated -3 dBFS tone, against the same codes through one ideal tap scaled
+to the same carrier. The shaded bands are the 20 to 60 MHz noise bands of
+the out-of-band rows.
+
+.. image:: img/datasheet_top_spectrum.png
+   :width: 650
+
+4.2 W-CDMA-like spectrum
+------------------------
+
+The model's output envelope about the LO with the W-CDMA-like signal at
+every corner, with the ideal FIR on the same kind of codes for comparison.
+
+.. image:: img/datasheet_model_wcdma.png
+   :width: 650
+
+4.3 Tap settling
+----------------
+
+The LO-averaged current of every tap after a dump to +1 step at the slow
+corner, against the current held at +1 with the LO and clock running.
+
+.. image:: img/datasheet_settling.png
+   :width: 650
+
+4.4 Bias start-up
+-----------------
+
+The array current after a supply ramp at every corner, against a second
+bias powered from t = 0.
+
+.. image:: img/datasheet_startup.png
+   :width: 650
+
+4.5 LO-to-clock phase
+---------------------
+
+Settling, carrier and LO feedthrough over one LO period of clock phase,
+without mismatch.
+
+.. image:: img/datasheet_phase.png
+   :width: 650
+
+5. Operation
+============
+
+5.1 Frequency plan
+------------------
+
+The carrier is the lower sideband of the LO and lies in the 1920 to
+1980 MHz uplink band. The table below gives the plan.
+
+===================  ============
+Quantity             Frequency
+===================  ============
+fLO                  2027.000 MHz
+fs = fLO/8           253.375 MHz
+fIF = fs/4           63.344 MHz
+Carrier, fLO - fIF   1963.656 MHz
+Image, fLO + fIF     2090.344 MHz
+===================  ============
+
+The LO line sits 63.344 MHz above the carrier, outside the 20 to 60 MHz
+band of the out-of-band rows.
+
+5.2 Sample clock phase
+----------------------
+
+The switches change 0.3 to 0.5 ns after the clk fall, depending on the
+corner, so the phase of clk to the LO decides where the change falls
+against the LO zero crossings. The testbenches set this phase in eighths of
+an LO period (61.7 ps a step) with the parameter phase, nominally 2. Every
+row holds from phase 1 to phase 3, one eighth of an LO period either side
+of the nominal phase, and the sweep of section 4.5 found every row held at
+all eight phases (ricfir design notes, section 2). CI runs the rf testbench
+at phase 1 and the settling testbench at phase 3, the edges of that window
+where each figure is worst.
+
+5.3 Start-up and reset
+----------------------
+
+The bias starts on its own after the supply ramp, and its start-up branch
+turns off once the core conducts. The rows hold for ramps of 1 us and
+100 us. While rst_n is low every tap dumps, so the array current flows and
+the output carries no code. The switch latches are transparent while clk
+is low, so with clk held low the DC state of every switch is set by its
+inputs. The LO should run before the first code is sent, as in every
+testbench.
+
+5.4 Coefficients
+----------------
+
+Tap k (k = 0 to 19) holds the unit count below, the Kaiser-windowed
+(beta 3) design of python/ricfir/coefficients.py rounded to whole units
+with at least 2 units a tap.
+
+========  ======================================
+Taps      Units
+========  ======================================
+0 to 9    2, 2, 2, 4, 8, 14, 19, 24, 29, 31
+10 to 19  31, 29, 24, 19, 14, 8, 4, 2, 2, 2
+========  ======================================
+
+6. Changes from the 1.8 V reference design
+==========================================
+
+ricfir carries the RF DAC of A CMOS Sigma-Delta Digital Intermediate
+Frequency to Radio Frequency Transmitter (sections 4.1 to 4.5) to 1.2 V
+sg13_lv devices. The table below lists what changed and why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 28 30
+
+   * - Item
+     - 1.8 V reference design
+     - ricfir
+     - Reason
+   * - Supply
+     - 1.8 V
+     - 1.2 V (1.14 to 1.32 V)
+     - Thin-oxide devices
+   * - Coefficient sets
+     - Two (W-CDMA and WLAN), selected by the array gates
+     - One, 270 units
+     - Specification
+   * - Unit source
+     - Length three times the minimum, for output resistance
+     - 24 um / 4 um in two fingers, 96 um2 of gate
+     - Matching binds first: the 2-unit taps must hold 2 % at 3 sigma at the
+       slow corner, where gm/ID is highest (design review R14)
+   * - vb
+     - Series 3.6 kohm into the array gates, 4 pF to ground
+     - Driven straight from a 16-unit replica, no series resistor
+     - A series resistor into 197 pF of array gate kept a memory of the
+       code history (ricfir design notes, section 1.7)
+   * - Quad gates
+     - Driven from the LO buffer
+     - AC-coupled and biased at VDD
+     - Headroom at 1.14 V at the LO zero crossing (design review R2)
+   * - IF switch drive
+     - Full-swing logic
+     - Reduced rail vsw, switches saturated
+     - One unit drain level at 1.14 V
+   * - Dump path
+     - Third switch of each cell
+     - Third switch into a node held at the quad-source level by a replica
+       of three quad devices
+     - The unit drain moved with the dump switch's Vds and coupled into vb
+       (ricfir design notes, section 1.6)
+   * - Retiming
+     - Pseudo-NMOS flip-flops
+     - One clocked-inverter latch per path in each switch cell, open while
+       clk is low
+     - A defined DC state without reset, the transistor count of the core,
+       and settling (design review R5 and R8, ricfir design notes,
+       section 1.12)
+   * - Code 11
+     - Not transmitted
+     - Dump
+     - Specification
+   * - Sample clock
+     - On-chip LO/8 divider
+     - From outside the block
+     - Specification
+   * - Bias resistor
+     - Off chip
+     - rppd on chip, bias core in weak inversion
+     - Halves the current spread over the corners (design review R1)
+   * - Output
+     - 100 ohm, 2:1 balun to 50 ohm off chip
+     - 100 ohm differential
+     - Specification
+   * - Core current
+     - About 67 mA at 1.8 V
+     - The supply_power row of section 3
+     - No VGA and one stack
+   * - RF VGA
+     - 10 dB steps with current bleeding
+     - Not built
+     - Later work
+
+7. Layout
+=========
+
+Only the current-source array is drawn. It is a common-centroid grid of
+13 by 21 units in a ring of dummies, 257 um by 256 um, drawn by
+layout/csarray.tcl in Magic. Every tap's centroid lies on the array centre,
+the drains leave at the top and bottom edges, and the sources join a mesh
+on the top metals fed from both sides. The csarray layout notes give the
+placement, the drain wiring of each tap and the source drop computed from
+the geometry. Its extraction (capacitance only) replaces the schematic of
+the array in every whole-circuit testbench.
+
+.. image:: img/csarray_layout.png
+   :width: 500
+
+8. Verification
+===============
+
+signoff runs every bench at the three corners of section 3, with 10
+mismatch samples for LO feedthrough and 30 for the tap current, and holds
+each figure to the locked limit. The array alone has its own configuration
+with DRC, LVS and the tap current of the extracted array. The table of
+section 3 names the run behind every figure.
+
+The planted faults below are patches that a test applies to a copy of the
+design.
+
+==================  ================================================  ========================
+Fault               Slip                                              Caught by
+==================  ================================================  ========================
+startup_open        Start-up branch of the bias left unconnected      bias_startup
+unit_on_wrong_tap   One unit's drain strapped to the next tap         LVS of csarray
+crossed_tap         One tap's sw_p and sw_n crossed in the core       oob_noise (not built)
+missing_odd_sign    Odd-tap swap left out of ricfir_taps              logic_bench (not built)
+==================  ================================================  ========================
+
+The following were not run:
+
+* the real-number model, so oob_noise, acpr, acpr_stretch and
+  model_agreement have no figure and crossed_tap is not planted;
+* the logic's self-checking bench, its Icarus reset bench and its
+  OpenROAD flow, so the logic rows have no figure (pytest checks the reset
+  meanwhile);
+* density and antenna rules on the array;
+* any noise analysis, because devices are silent in an ngspice transient;
+* layout of any cell but the array.
+
+The phase sweep and seven crossed corners (ss and ff at 1.14 V and 85 C,
+ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs
+passives, sf and fs at 27 C) run outside CI, nominally except the tap
+current. Their tables are in the ricfir design notes, sections 2 and 3.
+
+9. Limitations
+==============
+
+* The settling aim of 1.0 ns on the schematic is missed at phase 3 and
+  85 C, where the large taps dip by about 1 % after the transfer. The row's
+  1.2 ns holds (ricfir design notes, section 1.12).
+* On the W-CDMA-like codes at -9 dBFS rms an ideal single-tap DAC reads
+  about -35.4 dBc of ACLR and the ideal FIR about -39.5 dBc (the ideal
+  table of section 3), so the -40 dBc stretch row is out of reach of this
+  coefficient set even without circuit errors (ricfir design notes,
+  section 7). The 2-unit floor on the end taps also limits the ideal
+  out-of-band suppression to about 38 dB (design review R19).
+* LO feedthrough is judged on 10 mismatch samples a corner with no trim,
+  which says little of its tail beyond those samples. In the rf testbench
+  it also moves by about 5 dB with the solver tolerance (ricfir design
+  notes, section 4), so the figure is an estimate good to a few dB.
+* The out-of-band figures hold quantization noise only. Device noise and
+  clock jitter are not simulated.
+* The unit drain dips below the 0.23 V allowed for Vdsat for about 100 ps
+  at each change of state (ricfir design notes, section 1.4).
+* With mismatch, the drain level of a 2-unit tap differs by up to 9.5 mV
+  between its three states (ricfir design notes, section 1.6).
+* The RF VGA is not built.
+* Density and antenna rules were not run on the array, and no other cell
+  is drawn.
+* The phase sweep and the crossed corners take 104 CPU minutes against
+  the 60 planned (ricfir design notes, section 6).

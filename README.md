@@ -37,6 +37,8 @@ The table below gives every row of the specification with the run that made its 
 | oob_noise, acpr, acpr_stretch, model_agreement | 20 dB, -36 dBc, -40 dBc, 1 dB | none | | model | not built |
 | logic_bench, logic_reset, logic_setup_*, logic_hold_*, logic_routing | | none | | logic bench and flow | not built |
 
+On the W-CDMA-like codes at -9 dBFS rms, an ideal single-tap DAC reads -35.4 dBc of ACLR at 5 MHz and the ideal FIR of the same unit counts -39.5 dBc (`python -m ricfir.aclr`, 2^17 samples at seed 1), which bounds what the model can show on the acpr rows (doc/design_notes.rst section 7).
+
 The coefficient design alone gives 38.6 dB of out-of-band suppression on the same 64-sample record (ideal Python model, `python -m ricfir.coefficients --codes tests/cases/tone_m3dbfs.txt`), so the transistors lose at most 0.5 dB of it at every corner. The top measurement times the transistor output against the ideal FIR output and fails above a quarter sample; it read 0.09 to 0.11 sample.
 
 The rf, taps and vsw benches also print the operating margins, given below for the nominal runs of the same CI run. The lowest unit Vds is a dip of about 100 ps at each change of state. The drain spread is the largest difference of a tap's drain level between the +1, -1 and dump states.
@@ -68,8 +70,9 @@ The targets below serve design work. None of them runs in CI.
 | `make crossings` | rf, taps, settling and startup at seven crossed corners |
 | `make solver-check` | rf and top at tt with reltol=1e-4 against the CI setting |
 | `make sweep-cost` | CPU time of the sweeps above |
+| `make datasheet` | Writes doc/datasheet_values.rst and the plots under doc/img/ from the runs that signoff left under build/signoff and from the phase sweep; fails and names the run to make where one is missing |
 
-`make acpr` and `make datasheet` stop with a message until their parts exist. CI runs `.ci/run`, which installs the Python packages, builds everything and runs `make check`.
+`make acpr` stops with a message until the model exists. CI runs `.ci/run`, which installs the Python packages, builds everything and runs `make check`.
 
 ## 3. Tools
 
@@ -84,7 +87,8 @@ The project needs the tools below, all present on the machine image; `.ci/run` f
 | Icarus Verilog 13 | The logic in the whole-circuit bench (its .vvp must match ngspice's libvvp) and the logic tests |
 | KLayout (Python module) | The layout picture, `make layout-png` only |
 | IHP SG13G2 kit | Under `$PDK_ROOT/ihp-sg13g2` |
-| Python 3 with numpy and pytest | Modulator, coefficient design, measurements and tests (`pip install -e .`) |
+| Python 3 with numpy and pytest | Modulator, coefficient design, W-CDMA-like signal, measurements and tests (`pip install -e .`) |
+| matplotlib | The datasheet's plots, `make datasheet` only (`pip install -e .[doc]`). It is not on the machine image, and CI does not install it because nothing in CI draws |
 
 ## 4. Tree
 
@@ -95,10 +99,10 @@ The project needs the tools below, all present on the machine image; `.ci/run` f
 | layout/ | csarray.tcl (the array), merge_parallel.py (fingers of the extraction merged by tap), png.py (the picture) |
 | rtl/ | ricfir_taps.sv, the delay line and 3-level decoder |
 | benches/ | ngspice decks rf, taps, settling, startup, vsw, top and array, their post scripts, the shared sources and loads, and sweeps/ (crossed corners and the tables of the sweeps) |
-| python/ricfir/ | Modulator, coefficient design, spectral and settling measurements |
+| python/ricfir/ | Modulator, coefficient design, W-CDMA-like signal, spectral, ACLR and settling measurements |
 | signoff/ | ricfir.toml (the whole circuit), csarray.toml (the drawn array), the locked limits and the pending list |
 | tests/ | pytest files, cases/ (the modulated tone), faults/ (planted faults) |
-| doc/ | Design review, design notes, layout notes and the layout picture |
+| doc/ | Datasheet (datasheet.rst, with its results table datasheet_values.rst and plots written by datasheet.py), design review, design notes, layout notes and the layout picture |
 
 The coil has no model in the kit, so spice/coil.spice is read with the tank's netlist (the tank's `schematic` entry in signoff/ricfir.toml lists both files). signoff resolves each cell's subcircuits from its own files, other cells or the kit, and refused the coil when it was only given through `spice.include`.
 
