@@ -18,7 +18,7 @@ from ricfir import F_IF, F_S, aclr, coefficients, measure, settle, wcdma
 
 ROOT       = Path(__file__).resolve().parent.parent
 SIGNOFF    = ROOT / "build" / "signoff"
-SWEEPS     = ROOT / "build" / "sweeps"
+PHASE_DATA = ROOT / "doc" / "data" / "phase_sweep.csv"
 IMAGES     = ROOT / "doc" / "img"
 TABLE      = ROOT / "doc" / "datasheet_values.rst"
 PENDING    = ROOT / "signoff" / "pending"
@@ -575,39 +575,51 @@ def sweep_tables():
     return module
 
 
-def plot_phase(sweeps, images):
+def read_phase_data(path):
+    """{(bench, corner, temp, figure): {phase: value}} from the committed sweep data."""
+    remedy = "run make phase-sweep"
+    path = needed(Path(path), remedy)
+    series = {}
+    with open(path, newline="") as stream:
+        lines = [line for line in stream if not line.startswith("#")]
+    for record in csv.DictReader(lines):
+        try:
+            key = (record["bench"], record["corner"], record["temp"], record["figure"])
+            series.setdefault(key, {})[int(record["phase"])] = float(record["value"])
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"{relative(path)}: unreadable line {record}: {remedy}") from None
+    return path, series
+
+
+def plot_phase(data, images):
     remedy = "run make phase-sweep"
     tables = sweep_tables()
-    out = needed(Path(sweeps) / "phase", remedy)
-    limits = tables.read_limits()
+    path, series = read_phase_data(data)
     try:
-        temps = tables.row_at(limits, "settling.time_ns", "temp")
-        settling = tables.Runs(out / "settling", "settling", ["slow"])
-        rf = tables.Runs(out / "rf", "rf", CORNERS)
+        temps = tables.row_at(tables.read_limits(), "settling.time_ns", "temp")
         nominal = tables.bench_phase()
     except tables.TableError as error:
         raise DatasheetError(f"{error}: {remedy}") from None
-
     phases = list(tables.PHASES)
     plt = pyplot()
 
-    def series(runs, name, corner, **settings):
-        values = [runs.figure(name, corner, phase=step, **settings) for step in phases]
-        if None in values:
-            raise DatasheetError(f"{relative(out)}: {name} at {corner} "
-                                 f"{settings or ''} missing at a phase: {remedy}")
-        return values
+    def values(bench, corner, temp, name):
+        found = series.get((bench, corner, temp, name), {})
+        if sorted(found) != phases:
+            raise DatasheetError(f"{relative(path)}: {bench}.{name} at {corner} {temp} "
+                                 f"missing at a phase: {remedy}")
+        return [found[step] for step in phases]
 
     figure, panels = plt.subplots(1, 3, figsize=(7.5, 3.4))
     for index, temp in enumerate(temps):
-        panels[0].plot(phases, series(settling, "time_ns", "slow", temp=temp), "o-",
+        panels[0].plot(phases, values("settling", "slow", f"{temp:g}", "time_ns"), "o-",
                        color=f"C{index}", ms=3, label=f"slow, {temp} C")
     panels[0].axhline(1.2, color="0.3", ls="--", lw=0.8)
     panels[0].set_ylabel("Tap settling (ns)")
     for index, corner in enumerate(CORNERS):
-        panels[1].plot(phases, series(rf, "carrier_dbm", corner), "o-", color=f"C{index}",
-                       ms=3, label=corner)
-        panels[2].plot(phases, series(rf, "lo_feedthrough_dbc", corner), "o-",
+        panels[1].plot(phases, values("rf", corner, "", "carrier_dbm"), "o-",
+                       color=f"C{index}", ms=3, label=corner)
+        panels[2].plot(phases, values("rf", corner, "", "lo_feedthrough_dbc"), "o-",
                        color=f"C{index}", ms=3, label=corner)
     panels[1].set_ylabel("Carrier (dBm)")
     panels[2].set_ylabel("LO feedthrough (dBc)")
@@ -619,7 +631,8 @@ def plot_phase(sweeps, images):
     figure.suptitle(f"LO-to-clock phase sweep, nominal phase {nominal}; "
                     "shaded: the stated window; no mismatch", fontsize=9)
     figure.subplots_adjust(bottom=0.22, top=0.86, wspace=0.5)
-    return save(figure, images, "datasheet_phase.png", relative(out), "schematic with the extracted array")
+    return save(figure, images, "datasheet_phase.png", relative(path),
+                "schematic with the extracted array")
 
 
 PLOTS = {"top": plot_top, "model": plot_model, "settling": plot_settling,
@@ -635,7 +648,8 @@ def main(argv=None):
         prog="doc/datasheet.py",
         description="Write the datasheet's results table and draw its plots from the runs.")
     parser.add_argument("--signoff", default=str(SIGNOFF), help="signoff output folders")
-    parser.add_argument("--sweeps", default=str(SWEEPS), help="output of make phase-sweep")
+    parser.add_argument("--phase-data", default=str(PHASE_DATA),
+                        help="figures of make phase-sweep")
     parser.add_argument("--table", default=str(TABLE), help="rst file of the results tables")
     parser.add_argument("--images", default=str(IMAGES), help="folder of the plots")
     args = parser.parse_args(argv)
@@ -655,7 +669,7 @@ def main(argv=None):
         except DatasheetError as error:
             failures.append(f"{name} plot: {error}")
     try:
-        print(f"datasheet: wrote {relative(plot_phase(args.sweeps, args.images))}")
+        print(f"datasheet: wrote {relative(plot_phase(args.phase_data, args.images))}")
     except DatasheetError as error:
         failures.append(f"phase plot: {error}")
 

@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 
 # The generator reads the runs that signoff left under build/signoff and the
-# phase sweep under build/sweeps. It builds nothing and runs no simulation,
-# and it fails, naming the run to make, where a plot has no run to draw from.
+# phase sweep's figures in doc/data/phase_sweep.csv, which make phase-sweep
+# writes. It builds nothing and runs no simulation, and it fails, naming the
+# run to make, where a plot has no run to draw from.
 # The plots need matplotlib (pip install -e .[doc]).
 DATASHEET := doc/datasheet.py
 

@@ -8,6 +8,10 @@ JOBS        ?= 2
 PHASES      ?= 0,1,2,3,4,5,6,7
 SWEEPS      ?= build/sweeps
 SWEEP_TABLE := $(PYTHON) benches/sweeps/tables.py
+
+# The phase sweep's figures are committed for the datasheet's plot, because
+# the sweep takes an hour and runs outside CI.
+PHASE_DATA  := doc/data/phase_sweep.csv
 CROSSINGS   := benches/sweeps/crossings.toml
 SIM          = /usr/bin/time -a -o $(COST) -f "%U %S %C" $(SIGNOFF) sim -j $(JOBS)
 
@@ -30,6 +34,8 @@ phase-sweep: all
 	$(SIM) signoff/ricfir.toml rf --samples 0 --at phase=$(PHASES) \
 	  --out $(SWEEPS)/phase/rf $(KEEP_GOING)
 	$(SWEEP_TABLE) phase $(SWEEPS)/phase > $(SWEEPS)/phase.rst
+	@mkdir -p $(dir $(PHASE_DATA))
+	$(SWEEP_TABLE) phase-data $(SWEEPS)/phase > $(PHASE_DATA)
 	@cat $(SWEEPS)/phase.rst
 
 # ----------------------------------------------------------------------------
