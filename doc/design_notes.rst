@@ -385,6 +385,31 @@ no figure otherwise. The bias no longer has the filter resistor whose model
 was warning about its voltage range in that run, and no later run has shown
 it again.
 
+1.17 Clock-tree root over the fanout limit
+------------------------------------------
+
+The first flow run of ricfir_taps, with CTS_BUF_DISTANCE at 100 um, built a
+tree of one sg13g2_buf_4 at the root driving 16 leaf buffers, against the
+Liberty fanout limit of 8 (one max_fanout violation in the finish report).
+The 98 registers span less than 100 um, so no buffer was placed between the
+root and the leaves. CTS_BUF_DISTANCE is now 50 um, which puts a third
+buffer level in every clock path and leaves no fanout, slew or capacitance
+violation (make flow).
+
+1.18 Routed clock-to-output far above the Liberty figure
+--------------------------------------------------------
+
+The benches delayed the logic's outputs by 430 ps, the CLK to Q delay of one
+flip-flop in the kit's slow Liberty. The routed block at the slow corner
+(1.08 V, 125 C, 5 % late derate, 80 fF on each output) gives 1.005 to
+1.072 ns from the clk port to the outputs, because the clock tree adds
+0.49 ns ahead of the registers and the output buffer (sg13g2_buf_4 on most
+outputs) 0.26 ns after them (flow bench, signoff sim). tco in env.inc and
+taps_logic.inc is now 1.08 ns, and the flow bench fails when either falls
+below the routed figure. The outputs still arrive 0.9 ns ahead of the clk
+fall that opens the switch cells' latches, so the switch cells still take
+each new state at the clk fall.
+
 2. Phase window
 ===============
 

@@ -88,8 +88,8 @@ The table lists the findings in the order they were raised.
      - Maximum output delay 2.75 ns, a minimum output delay for the latches'
        hold, set_load on the outputs. The benches delay the logic's outputs
        by a nonzero clock-to-output.
-     - top bench tco of 430 ps; logic_setup_slow and logic_hold_fast (flow
-       not built yet)
+     - top bench tco of 1.08 ns, no shorter than the routed slow figure
+       (logic_tco_covered); logic_setup_slow and logic_hold_fast
    * - R8
      - Three kit flip-flops in each switch cell put over 2,000 MOS in the
        core and push CI past its time limit.

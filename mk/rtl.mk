@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# rtl.mk : build rules for the tap logic and its bench codes
+# rtl.mk : tap logic build, bench codes, bench and flow
 # ----------------------------------------------------------------------------
 
 # The .vvp runs in ngspice's own libvvp, which refuses the output of any
@@ -17,7 +17,7 @@ TONE_FIRST_RISE ?= 15.7868n
 TONE_PERIOD     ?= 3.9467n
 TONE_SAMPLES    ?= 112
 
-.PHONY: rtl tone-codes
+.PHONY: rtl tone-codes logic flow
 
 rtl: $(TAPS_VVP)
 
@@ -32,3 +32,14 @@ $(TONE_CODES): benches/tone_codes.py tests/cases/tone_m3dbfs.txt
 	$(PYTHON) benches/tone_codes.py --codes tests/cases/tone_m3dbfs.txt \
 	    --first-rise $(TONE_FIRST_RISE) --period $(TONE_PERIOD) \
 	    --samples $(TONE_SAMPLES) --out $@
+
+# ----------------------------------------------------------------------------
+# Logic bench and flow
+# ----------------------------------------------------------------------------
+
+# Both run from scratch in build/logic and build/flow.
+logic:
+	$(PYTHON) benches/logic/run.py
+
+flow:
+	$(PYTHON) flow/run.py

@@ -9,7 +9,10 @@
 .param flo=2027meg
 .param tlo={1/flo}
 .param ts={8/flo}
-.param tco=430p
+
+* Routed slow-corner clock-to-output of the tap logic, 1.072 ns in the flow
+* bench (tco_slow_max_ns), rounded up
+.param tco=1.08n
 
 * LO-to-clock phase in eighths of an LO period
 * At phase 2 the clock rises a quarter LO period after an LO zero crossing.

@@ -8,13 +8,15 @@
 + sw_n11 sw_n12 sw_n13 sw_n14 sw_n15 sw_n16 sw_n17 sw_n18 sw_n19 sw_d0 sw_d1
 + sw_d2 sw_d3 sw_d4 sw_d5 sw_d6 sw_d7 sw_d8 sw_d9 sw_d10 sw_d11 sw_d12 sw_d13
 + sw_d14 sw_d15 sw_d16 sw_d17 sw_d18 sw_d19 vss
-+ vhigh=1.2 tco=430p
++ vhigh=1.2 tco=1.08n
 
-* tco is the CLK to Q delay of sg13g2_dfrbp_1 in the kit's slow Liberty
-* (1.08 V, 125 C, slower than the project's slow corner, which has no Liberty)
-* at 96.6 ps clock slew and 23.4 fF load: 429 ps rising, 398 ps falling.
-* The slew is the table point just above the bench's 60 ps clock edges, and
-* 23.4 fF stands for one buffer input with its wiring.
+* tco is the routed clock-to-output of ricfir_taps at the slow corner, the
+* flow bench's tco_slow_max_ns: 1.072 ns (sw_n[12]) from the clk port to the
+* output port, with the 5 % late derate and 80 fF on each output, in the run
+* of python3 flow/run.py (make flow). It is rounded up to 1.08 ns. Its slow
+* corner is the kit's slow Liberty (1.08 V, 125 C), slower than the
+* project's slow corner, which has no Liberty. The flow bench fails if tco
+* here or in env.inc falls below its routed figure.
 
 * ---- Inputs ------------------------------------------------------------------
 .model taps_in adc_bridge(in_low={vhigh/2} in_high={vhigh/2}
