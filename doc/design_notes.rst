@@ -408,7 +408,10 @@ outputs) 0.26 ns after them (flow bench, signoff sim). tco in env.inc and
 taps_logic.inc is now 1.08 ns, and the flow bench fails when either falls
 below the routed figure. The outputs still arrive 0.9 ns ahead of the clk
 fall that opens the switch cells' latches, so the switch cells still take
-each new state at the clk fall.
+each new state at the clk fall. The top bench at tt gave 38.108 dB of
+out-of-band suppression with the new tco (signoff sim), against 38.1 dB in
+the CI run before the change. rf and settling also read tco and were not
+run again.
 
 2. Phase window
 ===============

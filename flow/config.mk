@@ -27,15 +27,16 @@ export MAKE_TRACKS      = $(FLOW_DIR)make_tracks.tcl
 export FASTROUTE_TCL    = $(FLOW_DIR)fastroute.tcl
 
 # ---- Clock tree and repair -------------------------------------------------
-# Liberty limits fanout to 8, which binds the tree's leaves too.
+# Liberty limits fanout to 8, on the clock too. At a buffer distance of
+# 100 um the root drove all 16 leaf buffers.
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 50
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.05
 export TNS_END_PERCENT    = 100
 
-# ---- Fill --------------------------------------------------------------------
-# Decap cells are left out because they break DRC when placed this late.
+# ---- Fill ------------------------------------------------------------------
+# Fill cells alone, without the decap cells of the platform's list
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # The flow's own make lvs fails as installed, so the run stops at finish and
