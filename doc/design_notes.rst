@@ -404,6 +404,35 @@ datasheet could not plot the start-up at each corner without a second run.
 The deck now writes startup.txt (time, array current, reference current and
 the ramped supply) in its run folder.
 
+1.19 Clock-tree root over the fanout limit
+------------------------------------------
+
+The first flow run of ricfir_taps, with CTS_BUF_DISTANCE at 100 um, built a
+tree of one sg13g2_buf_4 at the root driving 16 leaf buffers, against the
+Liberty fanout limit of 8 (one max_fanout violation in the finish report).
+The 98 registers span less than 100 um, so no buffer was placed between the
+root and the leaves. CTS_BUF_DISTANCE is now 50 um, which puts a third
+buffer level in every clock path and leaves no fanout, slew or capacitance
+violation (make flow).
+
+1.20 Routed clock-to-output far above the Liberty figure
+--------------------------------------------------------
+
+The benches delayed the logic's outputs by 430 ps, the CLK to Q delay of one
+flip-flop in the kit's slow Liberty. The routed block at the slow corner
+(1.08 V, 125 C, 5 % late derate, 80 fF on each output) gives 1.005 to
+1.072 ns from the clk port to the outputs, because the clock tree adds
+0.49 ns ahead of the registers and the output buffer (sg13g2_buf_4 on most
+outputs) 0.26 ns after them (flow bench, signoff sim). tco in env.inc and
+taps_logic.inc is now 1.10 ns, which leaves 28 ps for a change of the
+route, and the flow bench's row logic_tco_covered fails when either falls
+below the routed figure. The outputs still arrive 0.87 ns ahead of the clk
+fall that opens the switch cells' latches, so the switch cells still take
+each new state at the clk fall. The top bench at tt gave 38.108 dB of
+out-of-band suppression with tco at 1.08 ns (signoff sim), against 38.1 dB
+in the CI run before the change. Every bench runs with 1.10 ns in the CI
+run of section 1 of the README.
+
 2. Phase window
 ===============
 
