@@ -513,6 +513,10 @@ the table gives their mean plus 3 sigma. Settling runs at the crossing's own
 temperature, and the start-up time is the slower of the 1 us and 100 us
 ramps. Unit and quad Vds are the lowest in the rf window. The netlists are
 those of section 2, and rf and settling run at the phases their decks set.
+The runs below were made with the logic's clock-to-output at 1.10 ns
+(section 1.20). Against the first run, made with 430 ps, only LO
+feedthrough moved by more than 0.01 (by up to 5.3 dB, still 30 dB inside
+its row).
 
 The table below gives every figure at every crossing. A figure that misses
 the limit of its row would be marked (miss), and a run that stops working
@@ -522,18 +526,18 @@ crossings are held to the same 1.2 ns.
 =======  =======  ========  ========  =============  ========  =============  =============  =============  =======  ============  ============
 Process  VDD (V)  Temp (C)  Passives  Carrier (dBm)  LO (dBc)  Tap error (%)  Settling (ns)  Start-up (us)  IT (mA)  Unit Vds (V)  Quad Vds (V)
 =======  =======  ========  ========  =============  ========  =============  =============  =============  =======  ============  ============
-ss          1.14        85       wcs          -4.75     -83.6           0.76          1.059           0.46    11.08         0.245         0.208
-ff          1.14        85       bcs          -3.22     -67.2           0.71          0.987           0.25    14.69         0.219         0.170
-ff          1.32       -30       bcs          -4.18     -63.3           1.12          0.855           0.00    10.76         0.222         0.130
-ss          1.14       -30       bcs          -5.51     -65.8           1.15          1.011           0.23     9.28         0.297         0.197
-ff          1.32        85       wcs          -3.58     -60.6           0.75          0.903           0.39    12.55         0.212         0.161
-sf          1.20        27       typ          -4.28     -66.0           0.91          0.759           0.01    10.92         0.265         0.168
-fs          1.20        27       typ          -4.41     -61.0           0.93          0.939           0.21    10.86         0.200         0.148
+ss          1.14        85       wcs          -4.75     -80.8           0.76          1.059           0.46    11.08         0.245         0.208
+ff          1.14        85       bcs          -3.22     -61.9           0.71          0.987           0.25    14.69         0.219         0.170
+ff          1.32       -30       bcs          -4.18     -63.4           1.12          0.855           0.00    10.76         0.222         0.130
+ss          1.14       -30       bcs          -5.51     -67.6           1.15          1.011           0.23     9.28         0.297         0.196
+ff          1.32        85       wcs          -3.58     -61.3           0.75          0.903           0.39    12.55         0.212         0.160
+sf          1.20        27       typ          -4.28     -68.8           0.91          0.759           0.01    10.92         0.265         0.168
+fs          1.20        27       typ          -4.41     -60.8           0.93          0.939           0.21    10.86         0.200         0.148
 =======  =======  ========  ========  =============  ========  =============  =============  =============  =======  ============  ============
 
 Every crossing ran, printed all its figures and met every row. The carrier
 is at least -5.51 dBm (ss, 1.14 V, -30 C, bcs), LO feedthrough at most
--60.6 dBc, the tap error at most 1.15 % and settling at most 1.059 ns (ss,
+-60.8 dBc, the tap error at most 1.15 % and settling at most 1.059 ns (ss,
 1.14 V, 85 C, the slow corner's own 85 C case). The lowest quad Vds is
 0.130 V at ff, 1.32 V, -30 C, where the quad carries its largest current at
 the lowest temperature. The carrier there is -4.18 dBm, 7.8 dB above its
@@ -638,29 +642,29 @@ traced. The estimate now uses the noise band alone, where the coherence is
 The phase sweep and the crossings were planned to stay under 60 CPU
 minutes together. ``make sweep-cost`` writes the table below from the CPU
 time that each target logs for its signoff sim runs (user and system time).
-The runs are those of sections 2 and 3, made with -j 6 on 8 cores, so each
+The runs are those of sections 2 and 3, made with -j 4 (phase) and -j 5
+(crossings) on 8 cores while other simulations shared the machine, so each
 run is timed under load.
 
 =========  ========  =============  ====  =========  ===========
 Sweep      Bench     Runs in        Runs  CPU (min)  Per run (s)
 =========  ========  =============  ====  =========  ===========
-phase      settling  settling         16       19.1           72
-phase      rf        rf               24       41.1          103
-crossings  rf        rf                7       12.9          110
-crossings  taps      taps            210       20.2            6
-crossings  startup   startup          14        2.4           10
-crossings  settling  settling_hot      3        3.2           64
+phase      settling  settling         16       18.2           68
+phase      rf        rf               24       35.8           89
+crossings  rf        rf                7       10.6           91
+crossings  taps      taps            210       20.0            6
+crossings  startup   startup          14        2.6           11
+crossings  settling  settling_hot      3        4.0           80
 crossings  settling  settling_cold     2        2.8           83
-crossings  settling  settling_room     2        2.5           75
+crossings  settling  settling_room     2        3.0           90
 =========  ========  =============  ====  =========  ===========
 
-The phase sweep and the crossings take 104.2 CPU minutes together, against 60.
+The phase sweep and the crossings take 97.1 CPU minutes together, against 60.
 
-The budget is missed by 44 minutes. The rf testbench takes 54 of the 104
-minutes (31 runs at about 105 s), twice its earlier cost since it runs at
+The budget is missed by 37 minutes. The rf testbench takes 46 of the 97
+minutes (31 runs at about 90 s), twice its earlier cost since it runs at
 reltol=1e-4 (section 4), and the 210 mismatch runs of the taps testbench at
-the crossings take 20. Settling, which dominated the first trial at 142 s a
-run, now takes 64 to 83 s. Running the taps testbench nominally at the
+the crossings take 20. Running the taps testbench nominally at the
 crossings would save about 19 minutes, but tap_current is a 3-sigma row and
 a nominal run says nothing of it. Both targets stay as they are, and the
 miss is listed in signoff/pending.
