@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+# ============================================================================
+# run.py: block runs of ricfir_core, then the real-number DAC model
+# ============================================================================
+
+import os
+import re
+import resource
+import shlex
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ricfir import F_IF, F_S, dacmodel, measure, modulator
+
+ROOT = Path.cwd()
+BENCH = ROOT / "benches" / "model"
+CORE = ROOT / "spice" / "ricfir_core.spice"
+SOURCES = [ROOT / "rtl" / "ricfir_taps.sv", ROOT / "model" / "ricfir_dac.sv",
+           ROOT / "model" / "ricfir_model_tb.sv"]
+
+FILL         = 48        # codes that fill the delay line before a window
+TONE_SEED    = 1         # seed of tests/cases/tone_m3dbfs.txt
+TONE_DBFS    = -3.0
+WCDMA_SEED   = 1
+WCDMA_DBFS   = -9.0
+SAMPLES      = 2 ** 14
+DECIMATE     = 4         # model points averaged into one written point
+
+# ngspice goes on after many errors, so its log is searched as well.
+LOG_FAULTS = re.compile(r"^\s*error\b|timestep too small|simulation interrupted|"
+                        r"no such vector|bad syntax|singular matrix", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def run(command, cwd, log):
+    with open(log, "w") as stream:
+        result = subprocess.run(command, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"{shlex.join(map(str, command))} exited with "
+                         f"{result.returncode}, see {log}")
+    return Path(log).read_text(errors="replace")
+
+
+def spice(name, folder, variables):
+    """Write deck name with the run's paths filled in, run it, check its log."""
+    text = (BENCH / f"{name}.sp").read_text()
+    for key, value in variables.items():
+        text = re.sub(r"\$" + key + r"\b", str(value), text)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = run(["ngspice", "-b", deck.name], folder, folder / f"{name}.log")
+    fault = LOG_FAULTS.search(log)
+    if fault:
+        line = log[fault.start():].splitlines()[0].strip()
+        raise BenchError(f"{name}.sp: '{line}' in {name}.log")
+
+
+def instrument(folder, netlist):
+    """Copy of the core with ammeters at the quad pins, and its includes."""
+    text = CORE.read_text()
+    ports = dacmodel.subckt_ports(Path(netlist).read_text(), dacmodel.QUAD_CELL)
+    (folder / CORE.name).write_text(dacmodel.instrument_core(text, ports))
+    for match in re.finditer(r"^\s*\.include\s+(\S+)", text, re.M | re.I):
+        name = match[1].strip("'\"")
+        if not os.path.isabs(name):
+            shutil.copy(CORE.parent / name, folder / name)
+
+
+def model(folder, vvp, name, codes, decimate):
+    path = folder / f"{name}_codes.txt"
+    path.write_text("".join(f"{int(code)}\n" for code in codes))
+    out = folder / f"{name}_envelope.txt"
+    log = run(["vvp", "-n", str(vvp), f"+codes={path}", f"+out={out}",
+               f"+decimate={decimate}"], folder, folder / f"{name}_model.log")
+    if f"{len(codes)} codes" not in log:
+        raise BenchError(f"model did not read the {len(codes)} codes of {name}")
+    return dacmodel.read_envelope(out)
+
+
+# ----------------------------------------------------------------------------
+# Parameters from the block runs
+# ----------------------------------------------------------------------------
+
+def parameters(folder):
+    states = dacmodel.read_table(folder / "model_states.txt",
+                                 ["i_ifp", "i_ifn", "v_ifp", "v_ifn"],
+                                 rows=dacmodel.STATE_ROWS)
+    shift = dacmodel.read_table(folder / "model_shift.txt", ["i_ifp", "v_ifp"], rows=3)
+    tank_table = dacmodel.read_table(folder / "model_tank.txt", ["z_re", "z_im"])
+    held = dacmodel.read_table(folder / "model_held.txt",
+                               ["out_p", "out_n", "clk", "i_ifp", "i_ifn"])
+    windows = [float(value) for value in (folder / "model_held_window.txt").read_text().split()]
+    if len(windows) != 6:
+        raise BenchError("model_held_window.txt does not hold six values")
+
+    weights, levels = dacmodel.tap_weights(states)
+    source = dacmodel.source_table(states)
+    conductance = dacmodel.output_conductance(shift)
+    tank = dacmodel.tank(tank_table["scale"], tank_table["z_re"] + 1j * tank_table["z_im"])
+    pole = dacmodel.envelope_pole(tank["resonance_hz"], tank["q"])
+    timing = dacmodel.held_parameters(held, windows)
+    values = dacmodel.model_parameters(weights, levels, conductance, source, timing, pole)
+    return values, tank, pole, timing
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def figures(folder, vvp, values, tank, pole, timing, samples):
+    result = {}
+    per_sample = dacmodel.STEPS // DECIMATE
+    units = values["weights"] / np.mean(np.abs(values["weights"]))
+
+    # full-scale tone: model against the transistors
+    codes = np.tile([1, 0, -1, 0], (FILL + 16) // 4)
+    decimate, first, envelope = model(folder, vvp, "full_scale", codes, 1)
+    window = dacmodel.envelope_window(envelope, first, decimate, FILL + 0.5, 4)
+    result["carrier_dbm"] = dacmodel.carrier_dbm(window, 1)
+    t0 = float((folder / "model_tone_window.txt").read_text().split()[0])
+    record = measure.read_record(folder / "model_tone.txt", [measure.PLUS, measure.MINUS])
+    transistors = measure.rf_figures(record, t0, 1)
+    result["transistor_carrier_dbm"] = transistors["carrier_dbm"]
+    result["carrier_error_db"] = abs(result["carrier_dbm"] - transistors["carrier_dbm"])
+
+    # modulated tone against one ideal tap
+    codes = modulator.tone(TONE_DBFS, FILL + samples + 4, TONE_SEED)
+    decimate, first, envelope = model(folder, vvp, "tone", codes, DECIMATE)
+    window = dacmodel.envelope_window(envelope, first, decimate, FILL + 0.5, samples)
+    tone = dacmodel.suppression_figures(window, codes, FILL, samples, units)
+    result["oob_suppression_db"] = tone["oob_suppression_db"]
+    result["oob_lower_db"] = tone["oob_lower_db"]
+    result["oob_upper_db"] = tone["oob_upper_db"]
+    result["window_offset_samples"] = tone["window_offset_samples"]
+
+    # W-CDMA-like signal
+    from ricfir import aclr, wcdma
+    codes = wcdma.codes(FILL + samples + 4, WCDMA_SEED, dbfs_rms=WCDMA_DBFS)
+    decimate, first, envelope = model(folder, vvp, "wcdma", codes, DECIMATE)
+    window = dacmodel.envelope_window(envelope, first, decimate, FILL + 0.5, samples)
+    rate = F_S * per_sample
+    try:
+        ratios = aclr.aclr(window, rate, -F_IF)
+    except ValueError as error:
+        raise BenchError(f"ACLR: {error}") from None
+    result["acpr_dbc"] = float(ratios["worst_dbc"])
+    result["acpr_lower_dbc"] = float(ratios["lower_dbc"])
+    result["acpr_upper_dbc"] = float(ratios["upper_dbc"])
+    time = (FILL + 0.5 + (np.arange(len(window)) + (DECIMATE - 1) / 2 / DECIMATE) / per_sample) / F_S
+    np.savetxt(folder / "model_wcdma.txt", np.column_stack([time, window.real, window.imag]),
+               fmt="%.9e", header="time_s envelope_re_v envelope_im_v (about fLO, model)")
+
+    # block figures behind the model
+    ratio = tank["z_carrier"] / tank["z_lo"]
+    one_pole = dacmodel.envelope_response(pole, -F_IF)
+    feed = abs(values["feed"]) ** 2 / (2 * measure.LOAD_OHMS)
+    result["it_ma"] = float(np.sum(np.abs(values["weights"])) * 1e3)
+    result["held_if_ma"] = timing["held_a"] * 1e3
+    result["output_conductance_pct_per_v"] = values["conductance"] * 100
+    result["switch_delay_ns"] = timing["delay_s"] * 1e9
+    result["held_drift_pct"] = timing["drift"] * 100
+    result["conversion_gain_ohm"] = abs(values["gain"])
+    result["lo_feedthrough_dbc"] = 10 * np.log10(feed / 1e-3) - result["carrier_dbm"]
+    result["tank_resonance_mhz"] = tank["resonance_hz"] / 1e6
+    result["tank_q"] = tank["q"]
+    result["tank_error_db"] = 20 * np.log10(abs(one_pole) / abs(ratio))
+    return result
+
+
+ORDER = ["oob_suppression_db", "acpr_dbc", "carrier_error_db", "carrier_dbm",
+         "transistor_carrier_dbm", "acpr_lower_dbc", "acpr_upper_dbc", "oob_lower_db",
+         "oob_upper_db", "window_offset_samples", "it_ma", "held_if_ma",
+         "output_conductance_pct_per_v", "switch_delay_ns", "held_drift_pct", "conversion_gain_ohm",
+         "lo_feedthrough_dbc", "tank_resonance_mhz", "tank_q", "tank_error_db"]
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    samples = int(os.environ.get("SIGNOFF_SAMPLES_WCDMA", SAMPLES))
+    if samples < SAMPLES or samples % 4:
+        print(f"model: {samples} samples, need a multiple of 4 and at least {SAMPLES}",
+              file=sys.stderr)
+        return 1
+
+    try:
+        instrument(folder, netlist)
+        variables = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist,
+                     "SIGNOFF_DIR": folder, "ROOT": ROOT}
+        for deck in ("static", "held", "tone"):
+            spice(deck, folder, variables)
+
+        values, tank, pole, timing = parameters(folder)
+        command = "benches/model/run.py at corner " + os.environ.get("SIGNOFF_CORNER", "?")
+        dacmodel.write_parameters(folder / "ricfir_dac_params.svh", values, command)
+        vvp = folder / "ricfir_model.vvp"
+        run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(vvp)]
+            + [str(path) for path in SOURCES], folder, folder / "iverilog.log")
+
+        result = figures(folder, vvp, values, tank, pole, timing, samples)
+    except (BenchError, dacmodel.ModelError, measure.MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name in ORDER:
+        print(f"{name} = {result[name]:.4f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model: {usage.ru_utime + usage.ru_stime:.0f} CPU s in simulators", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

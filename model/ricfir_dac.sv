@@ -1,0 +1,146 @@
+// ----------------------------------------------------------------------------
+// ricfir_dac.sv : real-number model of the ricfir analog core
+// ----------------------------------------------------------------------------
+`timescale 1ps / 1ps
+
+module ricfir_dac #(
+  parameter int TAPS    = 20,
+  parameter int STEPS   = 32,
+  parameter int SHAPE   = 96,
+  parameter int HISTORY = 3,
+  parameter int LEVELS  = 128
+) (
+  input logic            clk,
+  input logic            tick,
+  input logic [TAPS-1:0] sw_p,
+  input logic [TAPS-1:0] sw_n,
+  input logic [TAPS-1:0] sw_d
+);
+
+  // ==========================================================================
+  // Parameters from the block runs at the corner
+  // ==========================================================================
+
+  real weight [TAPS];              // A, current into ifp minus ifn, tap at +1
+  real level  [TAPS];              // V, quad-source level of that run
+  real conductance;                // 1/V, output conductance per ampere
+  int  levels;                     // entries of the level table in use
+  real source_current [LEVELS];    // A, rising
+  real source_level   [LEVELS];    // V, quad-source level at that current
+  real shape [SHAPE];              // step reached at point j after the clk fall
+  real gain_re, gain_im;           // V/A, envelope at fLO per ampere of IF
+  real feed_re, feed_im;           // V, LO feedthrough
+  real pole_re, pole_im;           // tank envelope pole over one point
+
+  initial begin
+    `include "ricfir_dac_params.svh"
+  end
+
+  // ==========================================================================
+  // Tap currents at the clk fall
+  // ==========================================================================
+
+  function automatic real quad_source(input real current);
+    int i;
+    if (current <= source_current[0])
+      return source_level[0];
+    for (i = 1; i < levels - 1 && current > source_current[i]; i++);
+    if (current >= source_current[i])
+      return source_level[i];
+    return source_level[i-1] + (source_level[i] - source_level[i-1])
+           * (current - source_current[i-1]) / (source_current[i] - source_current[i-1]);
+  endfunction
+
+  // The taps' output conductance moves each side's current with its own
+  // quad-source level, against the level at which each weight was taken.
+  function automatic real loaded(input real current, input real moment);
+    loaded = current + conductance * (current * quad_source(current) - moment);
+  endfunction
+
+  // step holds the change of the settled IF current at the latest fall
+  // (index 0) and the HISTORY - 1 falls before it. settled is the current
+  // before those, whose steps are complete.
+  real step [HISTORY];
+  real settled, target;
+  int  since;
+
+  initial begin
+    for (int m = 0; m < HISTORY; m++)
+      step[m] = 0.0;
+    settled = 0.0;
+    target = 0.0;
+    since = SHAPE;
+  end
+
+  always @(negedge clk) begin : latch
+    real plus, minus, plus_moment, minus_moment, current, next;
+
+    // each tap adds its weight to the side it feeds
+    plus = 0.0;
+    minus = 0.0;
+    plus_moment = 0.0;
+    minus_moment = 0.0;
+    for (int k = 0; k < TAPS; k++) begin
+      current = 0.0;
+      if (sw_p[k] && !sw_n[k])
+        current = weight[k];
+      else if (sw_n[k] && !sw_p[k])
+        current = -weight[k];
+      if (current > 0.0) begin
+        plus += current;
+        plus_moment += current * level[k];
+      end else if (current < 0.0) begin
+        minus -= current;
+        minus_moment -= current * level[k];
+      end
+    end
+    next = loaded(plus, plus_moment) - loaded(minus, minus_moment);
+
+    // retire the oldest step, push the new one
+    settled += step[HISTORY-1];
+    for (int m = HISTORY - 1; m > 0; m--)
+      step[m] = step[m-1];
+    step[0] = next - target;
+    target = next;
+    since = 0;
+  end
+
+  // ==========================================================================
+  // Output at each point
+  // ==========================================================================
+
+  real if_current, envelope_re, envelope_im, out_re, out_im;
+
+  initial begin
+    envelope_re = 0.0;
+    envelope_im = 0.0;
+    out_re = 0.0;
+    out_im = 0.0;
+  end
+
+  always @(posedge tick) begin : point
+    real re, im;
+    int  j;
+
+    // IF current into the quad sources, each step on its settling shape
+    if_current = settled;
+    for (int m = 0; m < HISTORY; m++) begin
+      j = since + m * STEPS;
+      if_current += step[m] * ((j < SHAPE) ? shape[j] : 1.0);
+    end
+
+    // tank envelope about fLO, one complex pole, unity at fLO
+    re = pole_re * envelope_re - pole_im * envelope_im + (1.0 - pole_re) * if_current;
+    im = pole_re * envelope_im + pole_im * envelope_re - pole_im * if_current;
+    envelope_re = re;
+    envelope_im = im;
+
+    // switching quad and LO feedthrough
+    out_re = gain_re * envelope_re - gain_im * envelope_im + feed_re;
+    out_im = gain_re * envelope_im + gain_im * envelope_re + feed_im;
+
+    if (since < SHAPE)
+      since++;
+  end
+
+endmodule

@@ -1,0 +1,489 @@
+# ==============================================================================
+# dacmodel.py  Parameters and figures of the real-number DAC model
+# ==============================================================================
+
+import math
+import re
+
+import numpy as np
+
+from ricfir import F_CARRIER, F_IF, F_LO, F_S, measure
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+TAPS          = 20
+STEPS         = 32                 # model points per sample
+QUAD_CELL     = "quad"
+METERED_PINS  = ("ifp", "ifn", "dump")
+METER_PREFIX  = "vmeter_"
+
+SHAPE_SAMPLES = 3                  # span of the settling table after the clk fall
+TIMING_SAMPLES = 256               # samples that time the window against the FIR
+MIN_CURRENT   = 1e-6               # A, least held IF current taken as alive
+
+
+class ModelError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Ammeters at the quad pins of the core
+# ------------------------------------------------------------------------------
+
+def logical_lines(text):
+    """SPICE lines with their '+' continuations joined, as (first, last, text)
+    with zero-based physical line numbers."""
+    physical = text.splitlines()
+    joined = []
+    for number, line in enumerate(physical):
+        if line.startswith("+") and joined:
+            first, _, body = joined[-1]
+            joined[-1] = (first, number, body + " " + line[1:])
+        else:
+            joined.append((number, number, line))
+    return physical, joined
+
+
+def subckt_ports(text, name):
+    """Ports of .subckt name in a netlist."""
+    _, lines = logical_lines(text)
+    for _, _, line in lines:
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
+            return [field for field in fields[2:] if "=" not in field]
+    raise ModelError(f"no .subckt {name} in the netlist")
+
+
+def instrument_core(text, quad_ports, pins=METERED_PINS):
+    """Core netlist with a 0 V source between each named quad pin and its net.
+
+    The nets are read from the quad's own instance line. Current into the
+    quad pin is i(v.xcore.vmeter_PIN) for an instance xcore of the core.
+    """
+    physical, lines = logical_lines(text)
+    missing = [pin for pin in pins if pin not in quad_ports]
+    if missing:
+        raise ModelError(f"quad has no port {', '.join(missing)}")
+
+    found = []
+    for first, last, line in lines:
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        plain = [field for field in fields[1:] if "=" not in field]
+        if plain and plain[-1].lower() == QUAD_CELL:
+            found.append((first, last, fields))
+    if len(found) != 1:
+        raise ModelError(f"{len(found)} instances of {QUAD_CELL} in the core, expected 1")
+
+    first, last, fields = found[0]
+    nets = fields[1:1 + len(quad_ports)]
+    if len(nets) != len(quad_ports) or fields[1 + len(quad_ports)].lower() != QUAD_CELL:
+        raise ModelError(f"instance {fields[0]} has {len(fields) - 2} nets, "
+                         f"{QUAD_CELL} has {len(quad_ports)} ports")
+
+    meters = []
+    for pin in pins:
+        index = quad_ports.index(pin)
+        meters.append(f"{METER_PREFIX}{pin} {nets[index]} meter_{pin} 0")
+        nets[index] = f"meter_{pin}"
+    instance = " ".join([fields[0]] + nets + fields[1 + len(quad_ports):])
+
+    result = physical[:first] + [instance] + meters + physical[last + 1:]
+    return "\n".join(result) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# ngspice tables
+# ------------------------------------------------------------------------------
+
+def read_table(path, columns, rows=None):
+    """Columns of an ngspice wrdata file written with wr_singlescale and
+    wr_vecnames: a header naming the columns, the scale first."""
+    try:
+        with open(path) as stream:
+            lines = [line for line in stream.read().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise ModelError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: cannot read ({error})") from None
+    if len(lines) < 2:
+        raise ModelError(f"{path}: {max(len(lines) - 1, 0)} data rows")
+
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        values = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise ModelError(f"{path}: a data row is not numbers") from None
+    if values.ndim != 2 or values.shape[1] != len(names):
+        raise ModelError(f"{path}: rows do not have the {len(names)} columns of the header")
+    if not np.isfinite(values).all():
+        raise ModelError(f"{path}: a value is not finite")
+    if rows is not None and len(values) != rows:
+        raise ModelError(f"{path}: {len(values)} rows, expected {rows}")
+
+    table = {"scale": values[:, 0]}
+    for name in columns:
+        if name.lower() not in names[1:]:
+            raise ModelError(f"{path}: no column {name} in '{' '.join(names)}'")
+        table[name] = values[:, names.index(name.lower())]
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Tap weights, output conductance and quad-source level
+# ------------------------------------------------------------------------------
+
+# Rows of the state sweep: every tap at dump, tap k alone at +1 (k = 0..19),
+# then taps 0 to k at +1.
+STATE_ROWS = 1 + 2 * TAPS
+
+
+def tap_weights(states):
+    """Signed weight (A) of each tap, current into ifp minus into ifn with
+    that tap alone at +1, and the quad-source level (V) on the side it fed."""
+    check_sweep(states, STATE_ROWS, "state")
+    rows = slice(1, 1 + TAPS)
+    weights = states["i_ifp"][rows] - states["i_ifn"][rows]
+    levels = np.where(weights >= 0, states["v_ifp"][rows], states["v_ifn"][rows])
+    if not np.all(np.abs(weights) > MIN_CURRENT):
+        dead = [k for k in range(TAPS) if not abs(weights[k]) > MIN_CURRENT]
+        raise ModelError(f"taps {dead} carry no current at +1")
+    return weights, levels
+
+
+def source_table(states):
+    """Quad-source level against the current drawn from that pin, from every
+    state and both pins, rising in current. Equal currents are merged."""
+    check_sweep(states, STATE_ROWS, "state")
+    current = np.concatenate([states["i_ifp"], states["i_ifn"]])
+    level = np.concatenate([states["v_ifp"], states["v_ifn"]])
+    keep = current > MIN_CURRENT
+    if np.count_nonzero(keep) < 2:
+        raise ModelError("fewer than two states draw current from a quad pin")
+    order = np.argsort(current[keep], kind="stable")
+    current, level = current[keep][order], level[keep][order]
+
+    merged_current, merged_level = [current[0]], [[level[0]]]
+    for value, volts in zip(current[1:], level[1:]):
+        if value - merged_current[-1] <= 1e-6 * value:
+            merged_level[-1].append(volts)
+        else:
+            merged_current.append(value)
+            merged_level.append([volts])
+    return np.array(merged_current), np.array([np.mean(group) for group in merged_level])
+
+
+def output_conductance(shift):
+    """Output conductance per ampere (1/V) of every tap at +1, from the tap
+    side of ifp moved by -s, 0 and +s."""
+    check_sweep(shift, 3, "shift")
+    step = shift["scale"][2] - shift["scale"][0]
+    if not step > 0 or not np.isclose(shift["scale"][1], 0.0, atol=1e-3 * step):
+        raise ModelError(f"shift sweep {shift['scale']} is not -s, 0, +s")
+    current = shift["i_ifp"][1]
+    if not current > MIN_CURRENT:
+        raise ModelError(f"every tap at +1 draws {current:.3g} A from ifp")
+    return (shift["i_ifp"][2] - shift["i_ifp"][0]) / step / current
+
+
+def check_sweep(table, rows, name):
+    if len(table["scale"]) != rows:
+        raise ModelError(f"{name} sweep has {len(table['scale'])} rows, expected {rows}")
+    if not np.all(np.diff(table["scale"]) > 0):
+        raise ModelError(f"{name} sweep is not rising")
+
+
+# ------------------------------------------------------------------------------
+# Tank
+# ------------------------------------------------------------------------------
+
+def tank(frequency, impedance):
+    """Resonance (Hz) where the differential impedance is real, Q from the
+    phase slope there, and the impedance at the carrier and at fLO."""
+    phase = np.unwrap(np.angle(impedance))
+    crossings = np.nonzero(np.diff(np.sign(phase)) < 0)[0]
+    if len(crossings) != 1:
+        raise ModelError(f"tank phase crosses zero downward {len(crossings)} times "
+                         f"from {frequency[0] / 1e9:.2f} to {frequency[-1] / 1e9:.2f} GHz")
+    i = crossings[0]
+    resonance = frequency[i] - phase[i] * (frequency[i + 1] - frequency[i]) / (phase[i + 1] - phase[i])
+    slope = (phase[i + 1] - phase[i]) / (frequency[i + 1] - frequency[i])
+    q = -resonance * slope / 2
+    if not q > 0:
+        raise ModelError(f"tank Q of {q:.3g} from the phase slope")
+
+    def at(f):
+        if not frequency[0] <= f <= frequency[-1]:
+            raise ModelError(f"AC run does not reach {f / 1e6:.1f} MHz")
+        return complex(np.interp(f, frequency, impedance.real),
+                       np.interp(f, frequency, impedance.imag))
+
+    return {"resonance_hz": float(resonance), "q": float(q),
+            "z_carrier": at(F_CARRIER), "z_lo": at(F_LO)}
+
+
+def envelope_pole(resonance, q):
+    """Pole (1/s) of the tank's envelope about fLO for a one-pole tank,
+    Z(f) = R / (1 + 2jQ (f - f0) / f0)."""
+    return complex(-math.pi * resonance / q, 2 * math.pi * (resonance - F_LO))
+
+
+def envelope_response(pole, offset):
+    """Envelope gain at fLO + offset, unity at fLO."""
+    return -pole / (2j * math.pi * offset - pole)
+
+
+# ------------------------------------------------------------------------------
+# Held record: switch timing, conversion gain, LO feedthrough
+# ------------------------------------------------------------------------------
+
+def falls(time, clock, threshold):
+    """Times where the clock falls through threshold, by interpolation."""
+    above = clock - threshold
+    index = np.nonzero((above[:-1] > 0) & (above[1:] <= 0))[0]
+    fraction = above[index] / (above[index] - above[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def lo_phasor(time, values, start, stop):
+    """Peak phasor at fLO of values over whole LO periods from start to stop,
+    on e^(j wLO t). The record must be uniform with a whole number of points
+    per LO period."""
+    step = time[1] - time[0]
+    per_period = round(1.0 / (F_LO * step))
+    if not math.isclose(per_period * step * F_LO, 1.0, rel_tol=1e-6):
+        raise ModelError(f"record step {step * 1e12:.3f} ps is not a whole "
+                         "fraction of the LO period")
+    first = int(round((start - time[0]) / step))
+    count = int(round((stop - start) * F_LO)) * per_period
+    if first < 0 or first + count > len(time) or count == 0:
+        raise ModelError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies "
+                         "outside the record")
+    span = slice(first, first + count)
+    return complex(2 * np.mean(values[span] * np.exp(-2j * math.pi * F_LO * time[span])))
+
+
+def lo_mean(time, values):
+    """Mean over one LO period centred on each point, ends trimmed."""
+    step = time[1] - time[0]
+    per_period = round(1.0 / (F_LO * step))
+    kernel = np.ones(per_period + 1)
+    kernel[0] = kernel[-1] = 0.5
+    kernel /= per_period
+    half = per_period // 2
+    if per_period % 2:
+        raise ModelError("need an even number of points per LO period")
+    return time[half:-half], np.convolve(values, kernel, mode="valid")
+
+
+def held_parameters(record, windows):
+    """Switch timing, conversion gain and LO feedthrough from the held run.
+
+    record holds time, out_p, out_n, clk, i_ifp, i_ifn on a grid of a whole
+    fraction of the LO period. windows holds the +1 window, the -1 window and
+    the start of the dump-to-+1 step. The model's time origin is put a sample
+    and a half before the first clk fall after that start, so that model clk
+    falls lie at half samples.
+    """
+    time = record["scale"]
+    plus_start, plus_stop, minus_start, minus_stop, step_start, vdd = windows
+    sample = 1.0 / F_S
+    dt = sample / STEPS
+
+    edges = falls(time, record["clk"], vdd / 2)
+    after = edges[edges > step_start]
+    if len(after) == 0:
+        raise ModelError("no clk fall after the step")
+    fall = after[0]
+    origin = fall - 1.5 * sample
+
+    differential = record["out_p"] - record["out_n"]
+    if_current = record["i_ifp"] - record["i_ifn"]
+    v_plus = lo_phasor(time - origin, differential, plus_start - origin, plus_stop - origin)
+    v_minus = lo_phasor(time - origin, differential, minus_start - origin, minus_stop - origin)
+    inside = lambda a, b: (time >= a) & (time < b)
+    x_plus = float(np.mean(if_current[inside(plus_start, plus_stop)]))
+    x_minus = float(np.mean(if_current[inside(minus_start, minus_stop)]))
+    x_before = float(np.mean(if_current[inside(plus_start - sample, plus_start)]))
+    x_dump = float(np.mean(if_current[inside(fall - sample, fall)]))
+    if not x_plus > MIN_CURRENT or not x_minus < -MIN_CURRENT:
+        raise ModelError(f"held IF current {x_plus:.3g} A at +1 and {x_minus:.3g} A at -1")
+
+    held = (x_plus - x_minus) / 2
+    gain = (v_plus - v_minus) / 2 / held
+    feed = (v_plus + v_minus) / 2
+
+    # step shape on the LO mean, so that LO ripple stays out of the IF current
+    centres, means = lo_mean(time, if_current)
+    points = fall + np.arange(SHAPE_SAMPLES * STEPS) * dt
+    if points[-1] > centres[-1] or points[-1] > plus_stop:
+        raise ModelError("the +1 record ends before the step shape")
+    shape = (np.interp(points, centres, means) - x_dump) / (x_plus - x_dump)
+
+    half = np.nonzero(shape >= 0.5)[0]
+    if len(half) == 0:
+        raise ModelError("the step never reaches half its final value")
+    j = half[0]
+    delay = (j - 1 + (0.5 - shape[j - 1]) / (shape[j] - shape[j - 1])) * dt if j > 0 else 0.0
+
+    return {"gain": complex(gain), "feed": complex(feed), "held_a": held,
+            "drift": (x_plus - x_before) / x_plus,
+            "shape": shape, "delay_s": delay, "fall_s": fall, "origin_s": origin}
+
+
+# ------------------------------------------------------------------------------
+# Parameter file of the SystemVerilog model
+# ------------------------------------------------------------------------------
+
+MAX_LEVELS = 128   # size of the model's quad-source table
+
+
+def model_parameters(weights, levels, conductance, source, held, pole):
+    """Everything the model reads, in its own units: the tank pole is taken
+    over one model point."""
+    dt = 1.0 / (F_S * STEPS)
+    currents, volts = source
+    if len(currents) > MAX_LEVELS:
+        raise ModelError(f"{len(currents)} quad-source levels, the model holds {MAX_LEVELS}")
+    point_pole = complex(np.exp(pole * dt))
+    return {
+        "weights": np.asarray(weights, dtype=float),
+        "levels": np.asarray(levels, dtype=float),
+        "conductance": float(conductance),
+        "source_current": np.asarray(currents, dtype=float),
+        "source_level": np.asarray(volts, dtype=float),
+        "shape": np.asarray(held["shape"], dtype=float),
+        "gain": complex(held["gain"]),
+        "feed": complex(held["feed"]),
+        "pole": point_pole,
+    }
+
+
+def write_parameters(path, parameters, command):
+    """Assignments for the model's initial block."""
+    lines = [f"// generated by {command}; do not edit"]
+    for k, (weight, level) in enumerate(zip(parameters["weights"], parameters["levels"])):
+        lines.append(f"weight[{k}] = {weight:.12e};")
+        lines.append(f"level[{k}] = {level:.12e};")
+    lines.append(f"conductance = {parameters['conductance']:.12e};")
+    lines.append(f"levels = {len(parameters['source_current'])};")
+    for i, (current, volts) in enumerate(zip(parameters["source_current"],
+                                             parameters["source_level"])):
+        lines.append(f"source_current[{i}] = {current:.12e};")
+        lines.append(f"source_level[{i}] = {volts:.12e};")
+    if len(parameters["shape"]) != SHAPE_SAMPLES * STEPS:
+        raise ModelError(f"step shape of {len(parameters['shape'])} points, "
+                         f"expected {SHAPE_SAMPLES * STEPS}")
+    for j, value in enumerate(parameters["shape"]):
+        lines.append(f"shape[{j}] = {value:.12e};")
+    for name in ("gain", "feed", "pole"):
+        value = parameters[name]
+        lines.append(f"{name}_re = {value.real:.12e};")
+        lines.append(f"{name}_im = {value.imag:.12e};")
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Model output
+# ------------------------------------------------------------------------------
+
+def read_envelope(path):
+    """Envelope about fLO written by the model bench: (decimate, first point
+    index, complex values). Point i lies i/STEPS samples after code 0's rise;
+    each value is the mean of decimate points."""
+    try:
+        with open(path) as stream:
+            header = stream.readline()
+            body = stream.read()
+    except FileNotFoundError:
+        raise ModelError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path}: cannot read ({error})") from None
+    match = re.fullmatch(r"# lead (\d+) steps (\d+) decimate (\d+)\s*", header)
+    if not match or int(match[2]) != STEPS:
+        raise ModelError(f"{path}: header '{header.strip()}' is not the model's")
+    decimate = int(match[3])
+    try:
+        values = np.array(body.split(), dtype=float)
+    except ValueError:
+        raise ModelError(f"{path}: a row is not numbers") from None
+    if len(values) == 0 or len(values) % 3:
+        raise ModelError(f"{path}: rows are not index, real, imaginary")
+    values = values.reshape(-1, 3)
+    if not np.isfinite(values).all():
+        raise ModelError(f"{path}: a value is not finite")
+    index = values[:, 0].astype(np.int64)
+    if np.any(np.diff(index) != decimate):
+        raise ModelError(f"{path}: points are not consecutive")
+    return decimate, int(index[0]), values[:, 1] + 1j * values[:, 2]
+
+
+def envelope_window(envelope, first_index, decimate, start_sample, samples):
+    """Envelope values over samples sample periods from start_sample (a
+    fraction of a sample allowed), on the record's own points."""
+    per_sample = STEPS // decimate
+    offset = (start_sample * STEPS - first_index) / decimate
+    begin = int(round(offset))
+    if not math.isclose(begin, offset, abs_tol=1e-9):
+        raise ModelError(f"window start {start_sample} samples is not on a record point")
+    count = samples * per_sample
+    if begin < 0 or begin + count > len(envelope):
+        raise ModelError(f"record of {len(envelope)} points is too short for "
+                         f"{samples} samples from sample {start_sample}")
+    return envelope[begin:begin + count]
+
+
+def rf_amplitudes(window, periods):
+    """Peak RF amplitudes on the bins of measure.spectrum() for a window of
+    whole IF periods: bin LO_HARMONIC * periods + m holds the envelope's
+    line at m bins from fLO."""
+    count = len(window)
+    lines = np.fft.fft(window) / count
+    lo_bin = measure.LO_HARMONIC * periods
+    reach = min(count // 2, lo_bin)
+    amplitudes = np.zeros(lo_bin + reach, dtype=complex)
+    offsets = np.arange(-reach, reach)
+    amplitudes[lo_bin + offsets] = lines[offsets]
+    return amplitudes
+
+
+def carrier_dbm(window, periods):
+    amplitudes = rf_amplitudes(window, periods)
+    return float(measure.power_dbm(amplitudes[measure.CARRIER_HARMONIC * periods]))
+
+
+def suppression_figures(window, codes, skip, samples, units, source="model"):
+    """Out-of-band suppression of the model's envelope against one ideal tap
+    fed the same codes, with the window offset against the ideal FIR output,
+    as measure.top_figures() takes them on a transistor record."""
+    from ricfir import coefficients
+
+    periods = samples // 4
+    reference = measure.ideal_tap(codes, skip, samples, source)
+    amplitudes = rf_amplitudes(window, periods)
+    bin_hz = F_IF / periods
+    carrier_bin = measure.CARRIER_HARMONIC * periods
+    measure.check_carrier(amplitudes, carrier_bin, bin_hz, source, F_CARRIER)
+    carrier = abs(amplitudes[carrier_bin]) ** 2
+    lower = measure.band_power(amplitudes, carrier_bin, bin_hz, -1)
+    upper = measure.band_power(amplitudes, carrier_bin, bin_hz, +1)
+
+    # The delay search grows with the square of the record, so the window is
+    # timed on its first TIMING_SAMPLES samples.
+    timed = min(samples, TIMING_SAMPLES)
+    part = window[:len(window) * timed // samples]
+    ideal = coefficients.fir_output(codes, units)
+    offset = measure.window_offset(rf_amplitudes(part, timed // 4), ideal, skip, timed, source)
+    if not abs(offset) <= measure.MAX_WINDOW_OFFSET:
+        raise ModelError(f"{source}: the output lags the code window by {offset:.3f} "
+                         f"samples, more than {measure.MAX_WINDOW_OFFSET} either way")
+
+    figures = measure.suppression(reference, (carrier, lower, upper))
+    figures["carrier_dbm"] = float(measure.power_dbm(amplitudes[carrier_bin]))
+    figures["window_offset_samples"] = offset
+    measure.check_finite(figures, source)
+    return figures
