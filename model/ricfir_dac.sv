@@ -13,8 +13,7 @@ module ricfir_dac #(
   input logic            clk,
   input logic            tick,
   input logic [TAPS-1:0] sw_p,
-  input logic [TAPS-1:0] sw_n,
-  input logic [TAPS-1:0] sw_d
+  input logic [TAPS-1:0] sw_n
 );
 
   // ==========================================================================

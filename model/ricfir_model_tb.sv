@@ -18,7 +18,7 @@ module ricfir_model_tb;
   );
 
   ricfir_dac #(.TAPS(TAPS), .STEPS(STEPS)) dac (
-    .clk(clk), .tick(tick), .sw_p(sw_p), .sw_n(sw_n), .sw_d(sw_d)
+    .clk(clk), .tick(tick), .sw_p(sw_p), .sw_n(sw_n)
   );
 
   // ==========================================================================

@@ -13,8 +13,9 @@ held.sp: every tap stepped from dump to +1, then to -1, with the LO running
 .param phase=1
 
 * Every tap dumps until rise first, holds +1 until rise flip, then holds -1.
-* The +1 record is read over the sample before rise flip, the -1 record over
-* the last sample.
+* The +1 record is read over the sample that ends at the clk fall after rise
+* flip, the -1 record over the last sample. The step shape spans the three
+* samples from the first clk fall to the start of the +1 window.
 .param first=1
 .param flip=5
 .param hold=3

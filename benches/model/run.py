@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ricfir import F_IF, F_S, dacmodel, measure, modulator
+from ricfir import F_IF, F_S, aclr, dacmodel, measure, modulator, wcdma
 
 ROOT = Path.cwd()
 BENCH = ROOT / "benches" / "model"
@@ -118,70 +118,77 @@ def parameters(folder):
 # Figures
 # ----------------------------------------------------------------------------
 
-def figures(folder, vvp, values, tank, pole, timing, samples):
-    result = {}
-    per_sample = dacmodel.STEPS // DECIMATE
-    units = values["weights"] / np.mean(np.abs(values["weights"]))
-
-    # full-scale tone: model against the transistors
+def full_scale(folder, vvp):
+    """Carrier of the full-scale tone on the model and on the transistors."""
     codes = np.tile([1, 0, -1, 0], (FILL + 16) // 4)
     decimate, first, envelope = model(folder, vvp, "full_scale", codes, 1)
     window = dacmodel.envelope_window(envelope, first, decimate, FILL + 0.5, 4)
-    result["carrier_dbm"] = dacmodel.carrier_dbm(window, 1)
+    model_dbm = dacmodel.carrier_dbm(window, 1)
+
     t0 = float((folder / "model_tone_window.txt").read_text().split()[0])
     record = measure.read_record(folder / "model_tone.txt", [measure.PLUS, measure.MINUS])
-    transistors = measure.rf_figures(record, t0, 1)
-    result["transistor_carrier_dbm"] = transistors["carrier_dbm"]
-    result["carrier_error_db"] = abs(result["carrier_dbm"] - transistors["carrier_dbm"])
+    transistor_dbm = measure.rf_figures(record, t0, 1)["carrier_dbm"]
+    return {"carrier_dbm": model_dbm, "transistor_carrier_dbm": transistor_dbm,
+            "carrier_error_db": abs(model_dbm - transistor_dbm)}
 
-    # modulated tone against one ideal tap
-    codes = modulator.tone(TONE_DBFS, FILL + samples + 4, TONE_SEED)
+
+def modulated_tone(folder, vvp, weights):
+    """Out-of-band suppression of the modulated tone against one ideal tap.
+
+    The window is timed against the FIR of the measured weights, so that a
+    tap of the wrong sign still gives a figure.
+    """
+    codes = modulator.tone(TONE_DBFS, FILL + SAMPLES + 4, TONE_SEED)
     decimate, first, envelope = model(folder, vvp, "tone", codes, DECIMATE)
-    window = dacmodel.envelope_window(envelope, first, decimate, FILL + 0.5, samples)
-    tone = dacmodel.suppression_figures(window, codes, FILL, samples, units)
-    result["oob_suppression_db"] = tone["oob_suppression_db"]
-    result["oob_lower_db"] = tone["oob_lower_db"]
-    result["oob_upper_db"] = tone["oob_upper_db"]
-    result["window_offset_samples"] = tone["window_offset_samples"]
+    window = dacmodel.envelope_window(envelope, first, decimate, FILL + 0.5, SAMPLES)
+    units = weights / np.mean(np.abs(weights))
+    figures = dacmodel.suppression_figures(window, codes, FILL, SAMPLES, units)
+    return {name: figures[name] for name in
+            ("oob_suppression_db", "oob_lower_db", "oob_upper_db", "window_offset_samples")}
 
-    # W-CDMA-like signal
-    from ricfir import aclr, wcdma
+
+def wcdma_signal(folder, vvp, samples):
+    """ACLR of the W-CDMA-like signal, and its envelope for the datasheet."""
     codes = wcdma.codes(FILL + samples + 4, WCDMA_SEED, dbfs_rms=WCDMA_DBFS)
     decimate, first, envelope = model(folder, vvp, "wcdma", codes, DECIMATE)
     window = dacmodel.envelope_window(envelope, first, decimate, FILL + 0.5, samples)
-    rate = F_S * per_sample
+    per_sample = dacmodel.STEPS // decimate
     try:
-        ratios = aclr.aclr(window, rate, -F_IF)
+        ratios = aclr.aclr(window, F_S * per_sample, -F_IF)
     except ValueError as error:
         raise BenchError(f"ACLR: {error}") from None
-    result["acpr_dbc"] = float(ratios["worst_dbc"])
-    result["acpr_lower_dbc"] = float(ratios["lower_dbc"])
-    result["acpr_upper_dbc"] = float(ratios["upper_dbc"])
-    time = (FILL + 0.5 + (np.arange(len(window)) + (DECIMATE - 1) / 2 / DECIMATE) / per_sample) / F_S
-    np.savetxt(folder / "model_wcdma.txt", np.column_stack([time, window.real, window.imag]),
-               fmt="%.9e", header="time_s envelope_re_v envelope_im_v (about fLO, model)")
 
-    # block figures behind the model
+    # each written point is the mean of decimate model points
+    centre = (decimate - 1) / 2 / dacmodel.STEPS
+    time = (FILL + 0.5 + centre + np.arange(len(window)) / per_sample) / F_S
+    np.savetxt(folder / "model_wcdma.txt", np.column_stack([time, window.real, window.imag]),
+               fmt="%.12e", header="time_s envelope_re_v envelope_im_v (envelope about fLO, model)")
+    return {"acpr_dbc": float(ratios["worst_dbc"]), "acpr_lower_dbc": float(ratios["lower_dbc"]),
+            "acpr_upper_dbc": float(ratios["upper_dbc"])}
+
+
+def block_figures(values, tank, pole, timing, carrier_dbm):
     ratio = tank["z_carrier"] / tank["z_lo"]
     one_pole = dacmodel.envelope_response(pole, -F_IF)
-    feed = abs(values["feed"]) ** 2 / (2 * measure.LOAD_OHMS)
-    result["it_ma"] = float(np.sum(np.abs(values["weights"])) * 1e3)
-    result["held_if_ma"] = timing["held_a"] * 1e3
-    result["output_conductance_pct_per_v"] = values["conductance"] * 100
-    result["switch_delay_ns"] = timing["delay_s"] * 1e9
-    result["held_drift_pct"] = timing["drift"] * 100
-    result["conversion_gain_ohm"] = abs(values["gain"])
-    result["lo_feedthrough_dbc"] = 10 * np.log10(feed / 1e-3) - result["carrier_dbm"]
-    result["tank_resonance_mhz"] = tank["resonance_hz"] / 1e6
-    result["tank_q"] = tank["q"]
-    result["tank_error_db"] = 20 * np.log10(abs(one_pole) / abs(ratio))
-    return result
+    feed_w = abs(values["feed"]) ** 2 / (2 * measure.LOAD_OHMS)
+    return {
+        "it_ma":                        float(np.sum(np.abs(values["weights"])) * 1e3),
+        "held_if_ma":                   timing["held_a"] * 1e3,
+        "held_drift_pct":               timing["drift"] * 100,
+        "output_conductance_pct_per_v": values["conductance"] * 100,
+        "switch_delay_ns":              timing["delay_s"] * 1e9,
+        "conversion_gain_ohm":          abs(values["gain"]),
+        "lo_feedthrough_dbc":           10 * np.log10(feed_w / 1e-3) - carrier_dbm,
+        "tank_resonance_mhz":           tank["resonance_hz"] / 1e6,
+        "tank_q":                       tank["q"],
+        "tank_error_db":                20 * np.log10(abs(one_pole) / abs(ratio)),
+    }
 
 
 ORDER = ["oob_suppression_db", "acpr_dbc", "carrier_error_db", "carrier_dbm",
          "transistor_carrier_dbm", "acpr_lower_dbc", "acpr_upper_dbc", "oob_lower_db",
          "oob_upper_db", "window_offset_samples", "it_ma", "held_if_ma",
-         "output_conductance_pct_per_v", "switch_delay_ns", "held_drift_pct", "conversion_gain_ohm",
+         "held_drift_pct", "output_conductance_pct_per_v", "switch_delay_ns", "conversion_gain_ohm",
          "lo_feedthrough_dbc", "tank_resonance_mhz", "tank_q", "tank_error_db"]
 
 
@@ -193,10 +200,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    samples = int(os.environ.get("SIGNOFF_SAMPLES_WCDMA", SAMPLES))
-    if samples < SAMPLES or samples % 4:
-        print(f"model: {samples} samples, need a multiple of 4 and at least {SAMPLES}",
-              file=sys.stderr)
+    wcdma_samples = float(os.environ.get("SIGNOFF_WCDMA_SAMPLES", SAMPLES))
+    if wcdma_samples != int(wcdma_samples) or wcdma_samples < SAMPLES or wcdma_samples % 4:
+        print(f"model: wcdma_samples={wcdma_samples:g}, need a multiple of 4 and at "
+              f"least {SAMPLES}", file=sys.stderr)
         return 1
 
     try:
@@ -213,7 +220,10 @@ def main():
         run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(vvp)]
             + [str(path) for path in SOURCES], folder, folder / "iverilog.log")
 
-        result = figures(folder, vvp, values, tank, pole, timing, samples)
+        result = full_scale(folder, vvp)
+        result.update(modulated_tone(folder, vvp, values["weights"]))
+        result.update(wcdma_signal(folder, vvp, int(wcdma_samples)))
+        result.update(block_figures(values, tank, pole, timing, result["carrier_dbm"]))
     except (BenchError, dacmodel.ModelError, measure.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

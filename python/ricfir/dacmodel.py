@@ -113,12 +113,13 @@ def read_table(path, columns, rows=None):
         raise ModelError(f"{path}: {max(len(lines) - 1, 0)} data rows")
 
     names = [name.lower() for name in lines[0].split()]
+    fields = [line.split() for line in lines[1:]]
+    if any(len(row) != len(names) for row in fields):
+        raise ModelError(f"{path}: rows do not have the {len(names)} columns of the header")
     try:
-        values = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+        values = np.array([[float(field) for field in row] for row in fields])
     except ValueError:
         raise ModelError(f"{path}: a data row is not numbers") from None
-    if values.ndim != 2 or values.shape[1] != len(names):
-        raise ModelError(f"{path}: rows do not have the {len(names)} columns of the header")
     if not np.isfinite(values).all():
         raise ModelError(f"{path}: a value is not finite")
     if rows is not None and len(values) != rows:
@@ -204,7 +205,7 @@ def tank(frequency, impedance):
     """Resonance (Hz) where the differential impedance is real, Q from the
     phase slope there, and the impedance at the carrier and at fLO."""
     phase = np.unwrap(np.angle(impedance))
-    crossings = np.nonzero(np.diff(np.sign(phase)) < 0)[0]
+    crossings = np.nonzero((phase[:-1] > 0) & (phase[1:] <= 0))[0]
     if len(crossings) != 1:
         raise ModelError(f"tank phase crosses zero downward {len(crossings)} times "
                          f"from {frequency[0] / 1e9:.2f} to {frequency[-1] / 1e9:.2f} GHz")

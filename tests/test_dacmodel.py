@@ -1,0 +1,457 @@
+# ==============================================================================
+# test_dacmodel.py  Parameter arithmetic and figures of the DAC model
+# ==============================================================================
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ricfir import F_CARRIER, F_IF, F_LO, F_S, coefficients, dacmodel, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+UNITS = np.array(coefficients.UNIT_COUNTS, dtype=float)
+SAMPLE = 1.0 / F_S
+DT = SAMPLE / dacmodel.STEPS
+
+# ------------------------------------------------------------------------------
+# Ammeters at the quad pins
+# ------------------------------------------------------------------------------
+
+CORE = """* core
+.subckt core vdd a b
+xsw1 vdd a b ifp ifn dump sw
+xquad ifp ifn
++ gate_p gate_n out_p out_n vss vdd dump quad
+xtank vdd out_p out_n tank
+.ends core
+"""
+QUAD_PORTS = ["ifp", "ifn", "lo_p", "lo_n", "out_p", "out_n", "vss", "vdd", "dump"]
+
+
+def test_instrument_core_meters_the_quad_nets():
+    text = dacmodel.instrument_core(CORE, QUAD_PORTS)
+    lines = text.splitlines()
+    assert "xquad meter_ifp meter_ifn gate_p gate_n out_p out_n vss vdd meter_dump quad" in lines
+    assert "vmeter_ifp ifp meter_ifp 0" in lines
+    assert "vmeter_ifn ifn meter_ifn 0" in lines
+    assert "vmeter_dump dump meter_dump 0" in lines
+    assert "xsw1 vdd a b ifp ifn dump sw" in lines
+    assert len(lines) == len(CORE.splitlines()) - 1 + 3
+
+
+def test_instrument_core_takes_nets_from_the_instance():
+    crossed = CORE.replace("xquad ifp ifn", "xquad ifn ifp")
+    lines = dacmodel.instrument_core(crossed, QUAD_PORTS).splitlines()
+    assert "vmeter_ifp ifn meter_ifp 0" in lines
+    assert "vmeter_ifn ifp meter_ifn 0" in lines
+
+
+def test_instrument_core_needs_one_quad():
+    with pytest.raises(dacmodel.ModelError, match="0 instances"):
+        dacmodel.instrument_core(CORE.replace(" quad\n", " quad2\n"), QUAD_PORTS)
+    doubled = CORE.replace("xtank", "xquad2 a b c d e f g h i quad\nxtank")
+    with pytest.raises(dacmodel.ModelError, match="2 instances"):
+        dacmodel.instrument_core(doubled, QUAD_PORTS)
+    with pytest.raises(dacmodel.ModelError, match="no port"):
+        dacmodel.instrument_core(CORE, [port for port in QUAD_PORTS if port != "dump"])
+
+
+def test_subckt_ports():
+    netlist = ".subckt other a b\n.ends\n.subckt quad ifp ifn\n+ lo_p lo_n m=1\n.ends\n"
+    assert dacmodel.subckt_ports(netlist, "quad") == ["ifp", "ifn", "lo_p", "lo_n"]
+    with pytest.raises(dacmodel.ModelError):
+        dacmodel.subckt_ports(netlist, "tank")
+
+
+# ------------------------------------------------------------------------------
+# DC sweeps
+# ------------------------------------------------------------------------------
+
+def write_table(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def states_rows(weights, per_volt=0.0):
+    """A state sweep with ifp at 0.9 V less 20 ohm times its current."""
+    rows = []
+    for sel in range(dacmodel.STATE_ROWS):
+        if sel == 0:
+            on = []
+        elif sel <= dacmodel.TAPS:
+            on = [sel - 1]
+        else:
+            on = list(range(sel - dacmodel.TAPS))
+        plus = sum(weights[k] for k in on if weights[k] > 0)
+        minus = -sum(weights[k] for k in on if weights[k] < 0)
+        rows.append([sel, plus + 1e-10, minus + 1e-10, 0.9 - 20 * plus, 0.9 - 20 * minus])
+    return rows
+
+
+def read_states(tmp_path, weights):
+    path = tmp_path / "states.txt"
+    write_table(path, ["v-sweep", "i_ifp", "i_ifn", "v_ifp", "v_ifn"], states_rows(weights))
+    return dacmodel.read_table(path, ["i_ifp", "i_ifn", "v_ifp", "v_ifn"], rows=dacmodel.STATE_ROWS)
+
+
+def test_tap_weights_are_signed(tmp_path):
+    weights = UNITS * 40e-6
+    weights[9] = -weights[9]
+    found, levels = dacmodel.tap_weights(read_states(tmp_path, weights))
+    assert np.allclose(found, weights, rtol=1e-6)
+    assert found[9] < 0 and found[10] > 0
+    assert math.isclose(levels[9], 0.9 - 20 * 31 * 40e-6)
+    assert math.isclose(levels[0], 0.9 - 20 * 2 * 40e-6)
+
+
+def test_dead_tap_fails(tmp_path):
+    weights = UNITS * 40e-6
+    weights[4] = 0.0
+    with pytest.raises(dacmodel.ModelError, match=r"taps \[4\]"):
+        dacmodel.tap_weights(read_states(tmp_path, weights))
+
+
+def test_source_table_rises_and_merges(tmp_path):
+    currents, levels = dacmodel.source_table(read_states(tmp_path, UNITS * 40e-6))
+    assert np.all(np.diff(currents) > 0)
+    assert np.allclose(levels, 0.9 - 20 * currents)
+    assert math.isclose(currents[0], 2 * 40e-6, rel_tol=1e-5)
+    assert math.isclose(currents[-1], 270 * 40e-6, rel_tol=1e-5)
+    assert len(currents) == len(np.unique(np.round(currents / 1e-9)))
+
+
+def test_output_conductance(tmp_path):
+    path = tmp_path / "shift.txt"
+    rows = [[-0.02, 10e-3 * (1 - 0.02 * 0.016), 0.60],
+            [0.0, 10e-3, 0.62],
+            [0.02, 10e-3 * (1 + 0.02 * 0.016), 0.64]]
+    write_table(path, ["v-sweep", "i_ifp", "v_ifp"], rows)
+    shift = dacmodel.read_table(path, ["i_ifp", "v_ifp"], rows=3)
+    assert math.isclose(dacmodel.output_conductance(shift), 0.016, rel_tol=1e-9)
+
+    rows[1][0] = 0.01
+    write_table(path, ["v-sweep", "i_ifp", "v_ifp"], rows)
+    with pytest.raises(dacmodel.ModelError, match="not -s, 0, \\+s"):
+        dacmodel.output_conductance(dacmodel.read_table(path, ["i_ifp", "v_ifp"], rows=3))
+
+
+def test_read_table_refuses_bad_files(tmp_path):
+    path = tmp_path / "table.txt"
+    with pytest.raises(dacmodel.ModelError, match="no such file"):
+        dacmodel.read_table(path, ["a"])
+    path.write_text("v-sweep a\n0 1\n1 x\n")
+    with pytest.raises(dacmodel.ModelError, match="not numbers"):
+        dacmodel.read_table(path, ["a"])
+    path.write_text("v-sweep a\n0 1\n1\n")
+    with pytest.raises(dacmodel.ModelError, match="columns"):
+        dacmodel.read_table(path, ["a"])
+    path.write_text("v-sweep a\n0 1\n1 nan\n")
+    with pytest.raises(dacmodel.ModelError, match="not finite"):
+        dacmodel.read_table(path, ["a"])
+    path.write_text("v-sweep a\n0 1\n1 2\n")
+    with pytest.raises(dacmodel.ModelError, match="no column b"):
+        dacmodel.read_table(path, ["b"])
+    with pytest.raises(dacmodel.ModelError, match="2 rows, expected 3"):
+        dacmodel.read_table(path, ["a"], rows=3)
+
+
+# ------------------------------------------------------------------------------
+# Tank
+# ------------------------------------------------------------------------------
+
+def parallel_rlc(frequency, resonance, q, resistance=80.0):
+    return resistance / (1 + 1j * q * (frequency / resonance - resonance / frequency))
+
+
+def test_tank_resonance_and_q():
+    frequency = np.linspace(1e9, 3e9, 401)
+    tank = dacmodel.tank(frequency, parallel_rlc(frequency, 1.96e9, 0.9))
+    assert math.isclose(tank["resonance_hz"], 1.96e9, rel_tol=1e-4)
+    assert math.isclose(tank["q"], 0.9, rel_tol=2e-3)
+    assert abs(tank["z_lo"] - parallel_rlc(F_LO, 1.96e9, 0.9)) < 0.05
+
+
+def test_tank_needs_one_resonance():
+    frequency = np.linspace(1e9, 1.5e9, 101)
+    with pytest.raises(dacmodel.ModelError, match="0 times"):
+        dacmodel.tank(frequency, parallel_rlc(frequency, 1.96e9, 0.9))
+
+
+def test_envelope_pole_is_the_one_pole_tank():
+    resonance, q = 1.96e9, 0.9
+    pole = dacmodel.envelope_pole(resonance, q)
+
+    def one_pole(f):
+        return 1 / (1 + 2j * q * (f - resonance) / resonance)
+
+    assert dacmodel.envelope_response(pole, 0.0) == pytest.approx(1.0)
+    for offset in (-F_IF, 25e6, 150e6):
+        expected = one_pole(F_LO + offset) / one_pole(F_LO)
+        assert dacmodel.envelope_response(pole, offset) == pytest.approx(expected, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Held record and the factors of a hard-switched quad
+# ------------------------------------------------------------------------------
+
+Z_LOAD = 45.0
+FEED = 2e-3 * np.exp(0.7j)
+CLOCK_SHIFT = 53e-12
+DELAY = 300e-12
+HELD_IF = 10e-3
+
+
+def square(phase):
+    """A switching quad's square wave, +-1, to its 7th harmonic, so that a
+    sampled record keeps its fundamental at exactly 4/pi."""
+    return sum(4 / np.pi / k * (-1) ** (k // 2) * np.cos(k * phase) for k in (1, 3, 5, 7))
+
+
+def held_record(tmp_path):
+    """A quad that switches hard at fLO into Z_LOAD, with every tap stepped
+    from dump to +1 after the fall at 1.5 samples, then to -1 after the fall
+    at 5.5 samples. The model's origin lies a sample and a half before the
+    first fall, here at CLOCK_SHIFT."""
+    step = 1.0 / (F_LO * 32)
+    time = np.arange(int(round(8.5 * SAMPLE / step)) + 1) * step
+    phase = ((time - CLOCK_SHIFT) / SAMPLE) % 1.0
+    clock = np.clip((0.25 - np.abs(phase - 0.25)) / (20e-12 / SAMPLE) + 0.5, 0, 1) * 1.2
+
+    def edge(at):
+        return np.clip((time - at) / 100e-12 + 0.5, 0.0, 1.0)
+
+    rise = 1.5 * SAMPLE + CLOCK_SHIFT + DELAY
+    fall = 5.5 * SAMPLE + CLOCK_SHIFT + DELAY
+    current = HELD_IF * (edge(rise) - 2 * edge(fall))
+    lo = 2 * np.pi * F_LO * (time - CLOCK_SHIFT)
+    output = Z_LOAD * current * square(lo) + np.real(FEED * np.exp(1j * lo))
+
+    names = ["time", "out_p", "out_n", "clk", "i_ifp", "i_ifn"]
+    write_table(tmp_path / "held.txt", names,
+                np.column_stack([time, output, 0 * time, clock,
+                                 np.maximum(current, 0), np.maximum(-current, 0)]))
+    record = dacmodel.read_table(tmp_path / "held.txt", names[1:])
+    windows = (4.5 * SAMPLE, 5.5 * SAMPLE, 7.5 * SAMPLE, 8.5 * SAMPLE, 1.1 * SAMPLE, 1.2)
+    return record, windows
+
+
+def test_held_gain_is_four_over_pi_of_the_load(tmp_path):
+    held = dacmodel.held_parameters(*held_record(tmp_path))
+    assert held["gain"] == pytest.approx(4 / np.pi * Z_LOAD, rel=2e-3)
+    assert held["feed"] == pytest.approx(FEED, abs=2e-3 * abs(FEED))
+    assert held["held_a"] == pytest.approx(HELD_IF, rel=1e-6)
+    assert held["origin_s"] == pytest.approx(CLOCK_SHIFT, abs=1e-12)
+
+
+def test_held_timing(tmp_path):
+    held = dacmodel.held_parameters(*held_record(tmp_path))
+    assert held["delay_s"] == pytest.approx(DELAY, abs=2e-12)
+    shape = held["shape"]
+    assert len(shape) == dacmodel.SHAPE_SAMPLES * dacmodel.STEPS
+    assert shape[0] == pytest.approx(0.0, abs=1e-3)
+    assert np.allclose(shape[8:], 1.0, atol=1e-9)
+    assert np.all(np.diff(shape) >= -1e-12)
+
+
+def test_held_record_must_switch(tmp_path):
+    record, windows = held_record(tmp_path)
+    record["i_ifp"] = 0 * record["i_ifp"]
+    with pytest.raises(dacmodel.ModelError, match="held IF current"):
+        dacmodel.held_parameters(record, windows)
+
+
+def test_lo_phasor_known_line_and_grid():
+    step = 1.0 / (F_LO * 32)
+    time = np.arange(3200) * step
+    values = 0.3 * np.cos(2 * np.pi * F_LO * time + 0.4) + 0.1
+    phasor = dacmodel.lo_phasor(time, values, 10 / F_LO, 60 / F_LO)
+    assert phasor == pytest.approx(0.3 * np.exp(0.4j), rel=1e-9)
+    with pytest.raises(dacmodel.ModelError, match="whole fraction"):
+        dacmodel.lo_phasor(np.arange(3200) * 20e-12, values, 0.0, 10 / F_LO)
+    with pytest.raises(dacmodel.ModelError, match="outside"):
+        dacmodel.lo_phasor(time, values, 90 / F_LO, 110 / F_LO)
+
+
+def test_carrier_of_an_if_tone_is_two_over_pi():
+    """The gain taken with a held IF current carries an IF tone of peak I1 to
+    a carrier of (2/pi) I1 Z, as on the RF waveform of the same quad."""
+    gain = 4 / np.pi * Z_LOAD
+    amplitude = 8e-3
+
+    # model side: the envelope is the gain times the IF current
+    time = np.arange(4 * dacmodel.STEPS) * DT
+    window = gain * amplitude * np.cos(2 * np.pi * F_IF * time)
+    model_dbm = dacmodel.carrier_dbm(window, 1)
+
+    # RF side: the IF current through a hard-switched quad
+    step = 1.0 / (F_LO * 64)
+    rf_time = np.arange(int(round(1.2 / F_IF / step))) * step
+    rf = Z_LOAD * amplitude * np.cos(2 * np.pi * F_IF * rf_time) * square(2 * np.pi * F_LO * rf_time)
+    record = measure.Record("rf", rf_time, {measure.PLUS: rf, measure.MINUS: 0 * rf})
+    rf_dbm = measure.rf_figures(record, 0.0, 1)["carrier_dbm"]
+
+    expected = 10 * np.log10((2 / np.pi * amplitude * Z_LOAD) ** 2 / (2 * measure.LOAD_OHMS) / 1e-3)
+    assert model_dbm == pytest.approx(expected, abs=1e-9)
+    assert rf_dbm == pytest.approx(expected, abs=0.02)
+
+
+def test_rf_amplitudes_put_the_lower_sideband_on_the_carrier():
+    time = np.arange(16 * dacmodel.STEPS) * DT
+    window = 0.2 * np.exp(-2j * np.pi * F_IF * time + 0.3j) + 0.05 * np.exp(2j * np.pi * F_IF * time)
+    amplitudes = dacmodel.rf_amplitudes(window, 4)
+    assert amplitudes[measure.CARRIER_HARMONIC * 4] == pytest.approx(0.2 * np.exp(0.3j))
+    assert amplitudes[measure.LO_HARMONIC * 4 + 4] == pytest.approx(0.05)
+    assert abs(amplitudes[measure.LO_HARMONIC * 4]) < 1e-12
+
+
+# ------------------------------------------------------------------------------
+# Suppression on the envelope
+# ------------------------------------------------------------------------------
+
+def nrz_envelope(codes, weights, samples, skip=48, delay_points=8, per_sample=8):
+    """Envelope of the FIR output held over each sample, from the fall after
+    rise skip, each level starting delay_points model points after its fall."""
+    output = coefficients.fir_output(codes, weights)
+    points = np.arange(samples * dacmodel.STEPS) + dacmodel.STEPS // 2
+    index = skip + (points - delay_points - dacmodel.STEPS // 2) // dacmodel.STEPS
+    fine = output[index] * (40 + 25j)
+    return fine.reshape(-1, dacmodel.STEPS // per_sample).mean(axis=1)
+
+
+@pytest.fixture(scope="module")
+def tone_codes():
+    return measure.read_codes(ROOT / "tests" / "cases" / "tone_m3dbfs.txt")
+
+
+def test_suppression_matches_the_coefficient_design(tone_codes):
+    samples = 1024
+    window = nrz_envelope(tone_codes, UNITS, samples)
+    figures = dacmodel.suppression_figures(window, tone_codes, 48, samples, UNITS)
+    ideal = coefficients.suppression_db(tone_codes, skip=48, samples=samples)
+    assert figures["oob_suppression_db"] == pytest.approx(ideal, abs=0.1)
+    # each record point is the mean of four model points, 1.5 points late
+    assert figures["window_offset_samples"] == pytest.approx((8 - 1.5) / 32, abs=0.03)
+
+
+def test_crossed_tap_loses_the_suppression(tone_codes):
+    samples = 1024
+    crossed = UNITS.copy()
+    crossed[9] = -crossed[9]
+    window = nrz_envelope(tone_codes, crossed, samples)
+    figures = dacmodel.suppression_figures(window, tone_codes, 48, samples, crossed)
+    assert 8 < figures["oob_suppression_db"] < 14
+
+
+def test_suppression_refuses_a_late_window(tone_codes):
+    samples = 256
+    window = nrz_envelope(tone_codes, UNITS, samples, delay_points=16)
+    with pytest.raises(dacmodel.ModelError, match="lags"):
+        dacmodel.suppression_figures(window, tone_codes, 48, samples, UNITS)
+
+
+# ------------------------------------------------------------------------------
+# Model records and parameter file
+# ------------------------------------------------------------------------------
+
+def test_read_envelope_and_window(tmp_path):
+    path = tmp_path / "envelope.txt"
+    rows = [f"{index} {index * 0.5:.6e} {-index:.6e}" for index in range(-128, 2048, 4)]
+    path.write_text("# lead 4 steps 32 decimate 4\n" + "\n".join(rows) + "\n")
+    decimate, first, envelope = dacmodel.read_envelope(path)
+    assert (decimate, first) == (4, -128)
+    window = dacmodel.envelope_window(envelope, first, decimate, 2.5, 4)
+    assert len(window) == 32 and window[0] == pytest.approx(40 - 80j)
+    with pytest.raises(dacmodel.ModelError, match="not on a record point"):
+        dacmodel.envelope_window(envelope, first, decimate, 2.51, 4)
+    with pytest.raises(dacmodel.ModelError, match="too short"):
+        dacmodel.envelope_window(envelope, first, decimate, 60.5, 4)
+
+
+def test_read_envelope_refuses_bad_files(tmp_path):
+    path = tmp_path / "envelope.txt"
+    with pytest.raises(dacmodel.ModelError, match="no such file"):
+        dacmodel.read_envelope(path)
+    path.write_text("0 1 2\n4 1 2\n")
+    with pytest.raises(dacmodel.ModelError, match="header"):
+        dacmodel.read_envelope(path)
+    path.write_text("# lead 4 steps 32 decimate 4\n0 1 2\n8 1 2\n")
+    with pytest.raises(dacmodel.ModelError, match="consecutive"):
+        dacmodel.read_envelope(path)
+    path.write_text("# lead 4 steps 32 decimate 4\n0 1 2\n4 1\n")
+    with pytest.raises(dacmodel.ModelError, match="index, real, imaginary"):
+        dacmodel.read_envelope(path)
+
+
+def ideal_parameters(weights, **changes):
+    parameters = {
+        "weights": np.asarray(weights, dtype=float),
+        "levels": np.full(len(weights), 0.8),
+        "conductance": 0.0,
+        "source_current": np.array([1e-6, 1.0]),
+        "source_level": np.array([0.8, 0.8]),
+        "shape": np.where(np.arange(dacmodel.SHAPE_SAMPLES * dacmodel.STEPS) >= 1, 1.0, 0.0),
+        "gain": 1.0 + 0j,
+        "feed": 0j,
+        "pole": 0j,
+    }
+    parameters.update(changes)
+    return parameters
+
+
+def test_write_parameters(tmp_path):
+    path = tmp_path / "params.svh"
+    dacmodel.write_parameters(path, ideal_parameters(UNITS), "test")
+    lines = path.read_text().splitlines()
+    assert lines[0] == "// generated by test; do not edit"
+    assert "weight[9] = 3.100000000000e+01;" in lines
+    assert "levels = 2;" in lines
+    assert "pole_im = 0.000000000000e+00;" in lines
+    with pytest.raises(dacmodel.ModelError, match="step shape"):
+        dacmodel.write_parameters(path, ideal_parameters(UNITS, shape=np.ones(10)), "test")
+
+
+# ------------------------------------------------------------------------------
+# The SystemVerilog model in Icarus
+# ------------------------------------------------------------------------------
+
+def run_model(tmp_path, parameters, codes):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed")
+    dacmodel.write_parameters(tmp_path / "ricfir_dac_params.svh", parameters, "test")
+    sources = [ROOT / "rtl" / "ricfir_taps.sv", ROOT / "model" / "ricfir_dac.sv",
+               ROOT / "model" / "ricfir_model_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(tmp_path / "model.vvp")]
+                   + [str(path) for path in sources], check=True)
+    (tmp_path / "codes.txt").write_text("".join(f"{code}\n" for code in codes))
+    subprocess.run(["vvp", "-n", str(tmp_path / "model.vvp"), f"+codes={tmp_path / 'codes.txt'}",
+                    f"+out={tmp_path / 'out.txt'}"], check=True, capture_output=True)
+    return dacmodel.read_envelope(tmp_path / "out.txt")
+
+
+def test_model_follows_the_fir_after_the_clk_fall(tmp_path, tone_codes):
+    codes = tone_codes[:120]
+    weights = UNITS * 1e-5
+    weights[9] = -weights[9]
+    decimate, first, envelope = run_model(tmp_path, ideal_parameters(weights), codes)
+    window = dacmodel.envelope_window(envelope, first, decimate, 48.5, 64).reshape(64, 32)
+    expected = coefficients.fir_output(codes, weights)
+    assert np.allclose(window[:, 1:].real, expected[48:112, None], atol=1e-12)
+    assert np.allclose(window[:, 0].real, expected[47:111], atol=1e-12)
+    assert np.allclose(window.imag, 0.0, atol=1e-15)
+
+
+def test_model_gain_pole_and_output_conductance(tmp_path):
+    codes = np.ones(64, dtype=int)
+    weights = UNITS * 1e-5
+    gain, feed = 3.0 - 4.0j, 0.01 + 0.02j
+    parameters = ideal_parameters(weights, gain=gain, feed=feed, pole=0.5 + 0.3j,
+                                  levels=np.full(20, 0.9), conductance=0.01)
+    decimate, first, envelope = run_model(tmp_path, parameters, codes)
+
+    # taps see 0.1 V less than at their weight runs, so 0.1 % less current
+    held = np.sum(weights * (-1.0) ** np.arange(20)) * (1 - 0.01 * 0.1)
+    assert envelope[-1] == pytest.approx(gain * held + feed, rel=1e-9)
