@@ -35,6 +35,7 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/sweeps.mk
 include mk/datasheet.mk
+include mk/model.mk
 
 # ----------------------------------------------------------------------------
 # Design targets
@@ -45,9 +46,6 @@ typ: all
 
 corners: all
 	for b in rf taps settling startup; do $(SIGNOFF) sim signoff/ricfir.toml $$b || exit 1; done
-
-acpr:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -404,6 +404,77 @@ datasheet could not plot the start-up at each corner without a second run.
 The deck now writes startup.txt (time, array current, reference current and
 the ramped supply) in its run folder.
 
+1.19 Operating points of the model fell back to gmin stepping
+--------------------------------------------------------------
+
+The model bench first took its tap weights from one operating point for
+each state of the switch inputs, changed by ``alter`` in the control block.
+Each of the 43 points fell back to gmin stepping and took about a second,
+40 s in all at tt (ngspice, schematic cells, merged extraction). The states
+are now numbered, the switch inputs are behavioural sources of that number,
+and one DC sweep steps through them, so that each point starts from the
+last. The DC and AC runs together take 9 s.
+
+ngspice 45 has no current probe inside a subcircuit: ``.probe`` on an
+instance below the top level is ignored with a warning. The bench therefore
+writes a copy of ricfir_core.spice in its run folder with 0 V sources
+between the quad's ifp, ifn and dump pins and the nets that the instance
+line names there.
+
+1.20 A failed sweep left the previous sweep's vectors
+-----------------------------------------------------
+
+The output-resistance sweep first gave its start value as an expression,
+which ngspice refused as bad syntax. The control block went on, and
+``wrdata`` wrote the vectors of the state sweep before it under the new
+file's name. The start value is now computed with ``let``, the bench fails
+on any error line in every ngspice log, and each table is read with its
+expected number of rows and a check of its sweep values.
+
+1.21 Code and clock edge in the same time step
+----------------------------------------------
+
+The first model testbench set each code and raised clk in the same Icarus
+time step. The logic's decoder is a continuous assignment, so the registers
+sometimes sampled the previous code, and the modulated tone read 36.5 dB of
+suppression against 37.9 dB for the ideal FIR on the same 2^14 samples
+(build/scratch runs at tt, one ideal step, no output conductance, no tank).
+Each code now changes at the clk fall half a sample before the rise that
+registers it, as in the whole-circuit testbench, and the model reads
+37.9 dB. A test of the model in Icarus checks every point of a 64-sample
+window against the FIR output.
+
+1.22 Model too slow in Icarus
+-----------------------------
+
+The first model shaped the current of each side of the quad and its
+output-conductance term at every one of the 32 points of a sample. It took
+110 us a point, 58 s for a 2^14-sample record. The tap sums and the
+output-conductance correction are now taken once a sample, at the clk fall,
+and only the settled IF current steps through the settling shape at each
+point. Writing the record then cost more than computing it, so every four
+points are written as their mean. A 2^14-sample record now takes 18 s of
+CPU time, 34 us a point (vvp alone at the fast corner, while two other
+simulations shared the machine).
+
+1.23 Step shape read into the next transition
+---------------------------------------------
+
+The step shape spans three samples after the clk fall and is read from the
+IF current averaged over one LO period. In the first held record the +1
+state ended at the clk fall that closed the shape, and the average of the
+last shape point reached 0.25 ns into the -1 transition, which starts at
+once after the fall. That point read 1.023. The +1 state now lasts one
+sample longer, and the +1 window is read after the shape.
+
+1.24 Window timing on a long record
+-----------------------------------
+
+The window offset of ricfir.measure searches 64 trial delays a sample over
+the whole record, which for 2^14 samples needs a 40 GiB matrix. The model
+times its window on the first 256 samples, and takes the suppression over
+all of them.
+
 2. Phase window
 ===============
 
@@ -662,3 +733,136 @@ improves with it: at -6 dBFS rms the ideal FIR reads -41.6 dBc and one tap
 At -9 dBFS rms the stretch row needs another coefficient set or a higher
 modulator order, not a better circuit.
 
+
+8. Real-number model
+====================
+
+The model (model/ricfir_dac.sv) runs in Icarus around the unchanged
+ricfir_taps, and model/ricfir_model_tb.sv feeds it a code file and writes
+its output. At each clk fall every tap adds its signed weight to the quad
+source that it feeds. Each side's sum is corrected for the taps' output
+conductance against the quad-source level that the sum sets, and each
+change of the IF current (ifp less ifn) follows the measured settling shape
+over 32 points a sample. The output is the complex envelope about fLO. It
+is the IF current through a one-pole model of the tank, unity at fLO, times
+the conversion gain, plus the LO feedthrough phasor. A hard-switched quad
+turns a held IF current I into a line of (4/pi) I Z at fLO and an IF tone
+of peak I1 into (2/pi) I1 Z at the carrier, so the gain taken at fLO
+carries the carrier's factor without a separate one.
+
+The command bench ``model`` (benches/model/run.py) takes every parameter
+from runs of ricfir_core at the corner, through a copy of the core with 0 V
+sources between the quad's ifp, ifn and dump pins and their nets. It writes
+the parameters to ricfir_dac_params.svh in its run folder. The table below
+lists the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Run
+   * - Tap weights, and the quad-source level of each weight
+     - DC sweep, clk low, LO static, one tap at +1 at a time (static.sp)
+   * - Quad-source level against its current
+     - Same sweep, taps 0 to k at +1
+   * - Output conductance
+     - Every tap at +1, tap side of ifp moved by -20, 0 and +20 mV
+   * - Tank resonance and Q
+     - AC run, differential current into the outputs, every tap at +1
+   * - Switch timing
+     - Transient, every tap from dump to +1 with LO and clock running, IF
+       current averaged over one LO period at 96 points from the clk fall
+       (held.sp)
+   * - Conversion gain and LO feedthrough
+     - Same run, fLO phasors over one sample held at +1 and one at -1
+   * - Transistor carrier for model_agreement
+     - The rf bench's stimulus, phase and window, at CI's reltol (tone.sp)
+
+The model's figures use the -3 dBFS tone of the modulator at seed 1 (the
+committed record extended to 2^14 samples) and the W-CDMA-like signal at
+seed 1, 2^14 samples each after 48 samples of fill. The table below gives
+the figures of ``signoff sim signoff/ricfir.toml model`` at each corner
+(schematic cells, merged extraction of the array).
+
+==================================  =======  =======  =======
+Figure                              tt       slow     fast
+==================================  =======  =======  =======
+oob_suppression_db (dB)               37.92    37.92    37.91
+acpr_dbc, worse side (dBc)           -39.90   -39.92   -39.91
+carrier_dbm, model (dBm)              -4.29    -7.13    -2.38
+Carrier on transistors (dBm)          -4.34    -7.20    -2.33
+carrier_error_db (dB)                 0.047    0.070    0.053
+Sum of tap weights (mA)               10.97     7.56    15.70
+Output conductance (%/V)               1.64     2.72     1.47
+Switch delay, clk fall to 50 % (ns)   0.262    0.356    0.199
+Conversion gain (ohm)                  55.4     57.8     48.4
+Tank resonance (MHz)                   1960     1891     2035
+Tank Q                                 0.90     0.95     0.84
+One-pole tank at the carrier (dB)     0.045    0.049    0.043
+CPU in simulators (s)                   144      163      147
+==================================  =======  =======  =======
+
+Most of the carrier error is the one-pole tank. The loaded tank has a Q
+near 1, and the one pole from its resonance and phase slope puts the
+carrier 0.045 dB higher against fLO than the AC run does. The whole bench
+took 475 CPU s for the three corners, with a top run sharing the machine.
+
+The slow drift of vb (section 1.8) gets no term of its own. A held run of
+30 samples at tt, outside the bench, dumped every tap for ten samples and
+then stepped them all to +1. While dumped, the array current held within
+0.0002 % from the LO start on. After the step the LO-averaged IF current
+crept up by 0.026 % over nine samples, 0.019 % of it in the first, and then
+held within 0.001 %. The step shape spans three samples and so carries most
+of the creep. The bench prints how far the +1 window, the sample after the
+shape, lies from the shape's last sample: -0.001, -0.003 and +0.009 % at
+tt, slow and fast.
+
+The fault crossed_tap crosses sw_p and sw_n of tap 9 in ricfir_core.spice.
+The DC sweep then reads tap 9's weight as -1.26 mA, and the model gives
+10.5 dB of suppression against 37.9 dB (signoff sim of a patched copy at
+tt), where the ideal FIR with that tap negated gives 10.5 dB. The
+transistor and model carriers of that copy lie 0.015 dB apart. The faults
+check of signoff, run on a scratch configuration with ``--only faults``,
+failed oob_noise at all three corners with 10.51 to 10.52 dB. Its clean
+baseline, which reruns every row, was stopped before it finished.
+
+``make acpr`` runs the bench at every corner with a W-CDMA-like record of
+2^17 samples. The table below gives its figures.
+
+======  =======  ======================  ===========  ===========
+Corner  Samples  ACLR, worse side (dBc)  Lower (dBc)  Upper (dBc)
+======  =======  ======================  ===========  ===========
+tt       131072                  -39.44       -39.89       -39.44
+slow     131072                  -39.45       -39.90       -39.45
+fast     131072                  -39.44       -39.89       -39.44
+======  =======  ======================  ===========  ===========
+
+The model stays within 0.1 dB of the ideal FIR of section 7, so the acpr
+row holds by 3.4 dB and the stretch row misses by 0.6 dB at every corner.
+The 2^14-sample bench averages three spectra and reads about 0.5 dB better
+than the long record. The three corners took 940 CPU s.
+
+``make model-check`` runs the model and the top bench at tt on the same
+64-sample windows of three records, the committed -3 dBFS tone and tones at
+-6 dBFS (seed 2) and -1 dBFS (seed 3) written by the modulator into
+tests/cases. The table below compares each with the ideal FIR of the same
+window.
+
+===========  =========  =====  ===========  =============  ===================
+Record       Ideal FIR  Model  Transistors  Model - ideal  Transistors - ideal
+===========  =========  =====  ===========  =============  ===================
+tone_m3dbfs      38.58  38.59        38.13          +0.00                -0.46
+tone_m6dbfs      41.93  42.02         none          +0.09                 none
+tone_m1dbfs      36.59  36.60        37.65          +0.01                +1.06
+===========  =========  =====  ===========  =============  ===================
+
+The model follows the ideal FIR within 0.1 dB, and the transistors depart
+from it by -0.5 and +1.1 dB. On the -6 dBFS record the top bench gives no
+figure, because its output follows the ideal FIR in the noise band with a
+coherence of only 0.65 against the 0.8 that the window timing asks for.
+Read without that check, the same record gives 38.9 dB, 3.0 dB under the
+ideal. The transistors therefore add band content near 40 dB under an
+unfiltered DAC that does not come from the FIR, and the model has no part
+in it. Tap-to-tap differences of switch timing would do this, because each
+tap's own code is unfiltered and the model gives every tap one shape, but
+this was not traced. The check took 37.5 CPU minutes.

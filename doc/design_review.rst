@@ -53,7 +53,7 @@ The table lists the findings in the order they were raised.
      - Medium
      - Budget +-0.25 V at the gates and 0.8 of the hard-switched gain. The
        model takes its conversion gain from a run of the whole core.
-     - carrier_power; model_agreement (model not built yet)
+     - carrier_power; model_agreement
    * - R4
      - Each +-1 sample puts a full +-IT square wave at fLO on the outputs,
        +-0.2 V to +-0.4 V a node. A dump path at another drain voltage makes
@@ -119,7 +119,8 @@ The table lists the findings in the order they were raised.
      - Medium
      - Fault crossed_tap instead: one tap's sw_p and sw_n crossed in the
        core. The model takes signed tap weights from DC runs of the core.
-     - Fault crossed_tap on oob_noise (model not built yet)
+     - Fault crossed_tap on oob_noise: 10.5 dB against 37.9 dB at tt
+       (signoff sim of a patched copy)
    * - R12
      - At ss, 1.14 V, 85 C, which the specified ranges allow, IT rises with
        T/R while mobility falls, so overdrives grow and the units may leave
@@ -142,7 +143,8 @@ The table lists the findings in the order they were raised.
      - The conversion gain comes from a run with every tap held at +1 and
        the LO running. The model predicts the fs/4 carrier from that gain,
        the weights and the timing, and is compared with the separate rf run.
-     - model_agreement (model not built yet)
+     - model_agreement. Benches share no results, so the model bench runs
+       the rf bench's stimulus, phase and window on the transistors itself
    * - R14
      - The taps bench at the slow corner, 30 mismatch samples: the
        worst-of-taps error reached 2.30 % at mean plus 3 sigma. vb sits near

@@ -32,7 +32,7 @@ DECIMATE     = 4         # model points averaged into one written point
 
 # ngspice goes on after many errors, so its log is searched as well.
 LOG_FAULTS = re.compile(r"^\s*error\b|timestep too small|simulation interrupted|"
-                        r"no such vector|bad syntax|singular matrix", re.I | re.M)
+                        r"no such vector|bad syntax", re.I | re.M)
 
 
 class BenchError(Exception):

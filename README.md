@@ -19,7 +19,7 @@ The carrier is the lower sideband, fLO - fs/4 = 1963.656 MHz, for fLO = 2027.000
 
 ## 1. Results
 
-The table below gives every row of the specification with the run that made its figure. The transistor figures come from the `signoff run signoff/ricfir.toml` and `signoff run signoff/csarray.toml` that `.ci/run` made on a clean clone of this landing. In the whole circuit the current-source array is its extracted layout (Magic, capacitance only, each tap's fingers merged, section 6) and every other cell is its xschem schematic with junction areas and estimated wire loads. signoff's table calls these rows "met on the schematic" because the other cells are not drawn. The model is not built yet.
+The table below gives every row of the specification with the run that made its figure. The transistor figures come from the `signoff run signoff/ricfir.toml` and `signoff run signoff/csarray.toml` that `.ci/run` made on a clean clone of this landing. In the whole circuit the current-source array is its extracted layout (Magic, capacitance only, each tap's fingers merged, section 6) and every other cell is its xschem schematic with junction areas and estimated wire loads. signoff's table calls these rows "met on the schematic" because the other cells are not drawn. The model rows have not yet been through a CI run: their figures come from `signoff sim signoff/ricfir.toml model` at each corner, on the same netlists.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -34,7 +34,10 @@ The table below gives every row of the specification with the run that made its 
 | main_function | ≥ 20 dB | 38.1 / 38.6 / 38.3 dB | tt / slow / fast | extracted array with ricfir_taps in d_cosim, top bench | met |
 | vsw_stability (the project's own) | ≤ 10 % | 0.0 % overshoot, monotonic recovery in 2.5 to 3.5 ns | tt / slow / fast | schematic, vsw bench | met |
 | csarray DRC, LVS | 0 errors, match | 0 errors (density and antenna rules not run), match; fault unit_on_wrong_tap caught | | drawn array | met |
-| oob_noise, acpr, acpr_stretch, model_agreement | 20 dB, -36 dBc, -40 dBc, 1 dB | none | | model | not built |
+| oob_noise | ≥ 20 dB | 37.92 / 37.92 / 37.91 dB | tt / slow / fast | model, signoff sim | met |
+| acpr | ≤ -36 dBc | -39.90 / -39.92 / -39.91 dBc (2^14 samples); -39.44 / -39.45 / -39.44 dBc with 2^17 (`make acpr`) | tt / slow / fast | model, signoff sim | met |
+| acpr_stretch | ≤ -40 dBc | as acpr | tt / slow / fast | model, signoff sim | missed by 0.1 to 0.6 dB (stretch, gates nothing) |
+| model_agreement | ≤ 1 dB | 0.047 / 0.070 / 0.053 dB | tt / slow / fast | model against the rf stimulus on transistors | met |
 | logic_bench, logic_reset, logic_setup_*, logic_hold_*, logic_routing | | none | | logic bench and flow | not built |
 
 On the W-CDMA-like codes at -9 dBFS rms, an ideal single-tap DAC reads -35.4 dBc of ACLR at 5 MHz and the ideal FIR of the same unit counts -39.5 dBc (`python -m ricfir.aclr`, 2^17 samples at seed 1), which bounds what the model can show on the acpr rows (doc/design_notes.rst section 7).
@@ -70,9 +73,11 @@ The targets below serve design work. None of them runs in CI.
 | `make crossings` | rf, taps, settling and startup at seven crossed corners |
 | `make solver-check` | rf and top at tt with reltol=1e-4 against the CI setting |
 | `make sweep-cost` | CPU time of the sweeps above |
+| `make acpr` | The model bench at every corner with a 2^17-sample W-CDMA-like record, and a table of its ACLR (build/model/acpr.rst) |
+| `make model-check` | The model and the top bench at tt on three code records, against the ideal FIR of each (build/model/check.rst, about 40 CPU minutes) |
 | `make datasheet` | Writes doc/datasheet_values.rst and the plots under doc/img/ from the runs that signoff left under build/signoff and from the phase sweep; fails and names the run to make where one is missing |
 
-`make acpr` stops with a message until the model exists. CI runs `.ci/run`, which installs the Python packages, builds everything and runs `make check`.
+CI runs `.ci/run`, which installs the Python packages, builds everything and runs `make check`.
 
 ## 3. Tools
 
@@ -98,10 +103,11 @@ The project needs the tools below, all present on the machine image; `.ci/run` f
 | spice/ | ricfir_core.spice above the leaves, the lumped coil, and the tap unit counts and unit geometry (written by `python -m ricfir.coefficients --write-units`) |
 | layout/ | csarray.tcl (the array), merge_parallel.py (fingers of the extraction merged by tap), png.py (the picture) |
 | rtl/ | ricfir_taps.sv, the delay line and 3-level decoder |
-| benches/ | ngspice decks rf, taps, settling, startup, vsw, top and array, their post scripts, the shared sources and loads, and sweeps/ (crossed corners and the tables of the sweeps) |
-| python/ricfir/ | Modulator, coefficient design, W-CDMA-like signal, spectral, ACLR and settling measurements |
+| model/ | ricfir_dac.sv, the real-number model of the analog core, and ricfir_model_tb.sv, which runs it on a code file |
+| benches/ | ngspice decks rf, taps, settling, startup, vsw, top and array, their post scripts, the shared sources and loads, sweeps/ (crossed corners and the tables of the sweeps) and model/ (the model bench's decks, its command and its tables) |
+| python/ricfir/ | Modulator, coefficient design, W-CDMA-like signal, spectral, ACLR and settling measurements, and the model's parameters and figures (dacmodel.py) |
 | signoff/ | ricfir.toml (the whole circuit), csarray.toml (the drawn array), the locked limits and the pending list |
-| tests/ | pytest files, cases/ (the modulated tone), faults/ (planted faults) |
+| tests/ | pytest files, cases/ (the modulated tones), faults/ (planted faults) |
 | doc/ | Datasheet (datasheet.rst, with its results table datasheet_values.rst and plots written by datasheet.py), design review, design notes, layout notes and the layout picture |
 
 The coil has no model in the kit, so spice/coil.spice is read with the tank's netlist (the tank's `schematic` entry in signoff/ricfir.toml lists both files). signoff resolves each cell's subcircuits from its own files, other cells or the kit, and refused the coil when it was only given through `spice.include`.
@@ -130,6 +136,8 @@ The CPU time of each bench, from the `.ci/run` on a clean clone that made the fi
 | fault startup_open | bias_startup at every corner | | 34 s of wall time |
 
 The whole run took 120 CPU minutes (user time of `.ci/run`), and `make check` took 25 minutes of wall time on 8 cores. pytest takes about 20 s. On a 2-core machine the same run should take about 65 minutes; that figure is estimated from the CPU time, not measured. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost.
+
+The model bench and the fault crossed_tap were not in that run. `signoff sim signoff/ricfir.toml model` took 475 CPU s for the three corners (144 to 163 s a corner in the simulators), and the fault reruns the bench at every corner, so together they should add about 16 CPU minutes; that figure is estimated from the sim runs, not measured in CI.
 
 Outside CI, the phase sweep and the crossings take 104 CPU minutes together, against the 60 that were planned; doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending.
 
