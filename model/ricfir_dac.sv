@@ -64,6 +64,8 @@ module ricfir_dac #(
   int  since;
 
   initial begin
+    if (HISTORY * STEPS < SHAPE)
+      $fatal(1, "ricfir_dac: %0d falls of history do not span the %0d-point shape", HISTORY, SHAPE);
     for (int m = 0; m < HISTORY; m++)
       step[m] = 0.0;
     settled = 0.0;
