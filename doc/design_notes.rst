@@ -794,7 +794,7 @@ Carrier on transistors (dBm)          -4.34    -7.20    -2.33
 carrier_error_db (dB)                 0.047    0.070    0.053
 Sum of tap weights (mA)               10.97     7.56    15.70
 Output conductance (%/V)               1.64     2.72     1.47
-Switch delay, clk fall to 50 % (ns)   0.262    0.356    0.199
+Delay, clk fall to 50 % (ns)          0.262    0.356    0.199
 Conversion gain (ohm)                  55.4     57.8     48.4
 Tank resonance (MHz)                   1960     1891     2035
 Tank Q                                 0.90     0.95     0.84
