@@ -336,28 +336,35 @@ each figure to the locked limit. The array alone has its own configuration
 with DRC, LVS and the tap current of the extracted array. The table of
 section 3 names the run behind every figure.
 
+The logic has a self-checking testbench against a reference model written
+apart from the RTL (directed sequences and 12,000 random codes), a reset
+test in Icarus that counts unknown outputs, and a run of the stock ORFS
+flow with the kit's slow and fast Liberty and a 5 % derate. The flow's own
+LVS step is left out because it fails as installed.
+
 The planted faults below are patches that a test applies to a copy of the
 design.
 
-==================  ================================================  ========================
+==================  ================================================  ==============================
 Fault               Slip                                              Caught by
-==================  ================================================  ========================
+==================  ================================================  ==============================
 startup_open        Start-up branch of the bias left unconnected      bias_startup
 unit_on_wrong_tap   One unit's drain strapped to the next tap         LVS of csarray
-crossed_tap         One tap's sw_p and sw_n crossed in the core       oob_noise (not built)
-missing_odd_sign    Odd-tap swap left out of ricfir_taps              logic_bench (not built)
-==================  ================================================  ========================
+crossed_tap         sw_p and sw_n of tap 9 crossed in the core        oob_noise (10.5 dB on the model)
+missing_odd_sign    Odd-tap swap left out of ricfir_taps              logic_bench
+==================  ================================================  ==============================
 
-The following were not run:
+The model is checked beyond its carrier by ``make model-check`` at tt,
+outside CI, on three code records (ricfir design notes, section 8). The
+following were not run:
 
-* the real-number model, so oob_noise, acpr, acpr_stretch and
-  model_agreement have no figure and crossed_tap is not planted;
-* the logic's self-checking bench, its Icarus reset bench and its
-  OpenROAD flow, so the logic rows have no figure (pytest checks the reset
-  meanwhile);
 * density and antenna rules on the array;
 * any noise analysis, because devices are silent in an ngspice transient;
-* layout of any cell but the array.
+* layout of any cell but the array, and LVS of the routed logic;
+* the whole circuit on the -6 dBFS record of the model check to a figure,
+  because its output follows the ideal FIR in the noise band with a
+  coherence of only 0.65, under the 0.8 that the top measurement asks for
+  to time its window.
 
 The phase sweep and seven crossed corners (ss and ff at 1.14 V and 85 C,
 ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs
@@ -389,5 +396,13 @@ current. Their tables are in the ricfir design notes, sections 2 and 3.
 * The RF VGA is not built.
 * Density and antenna rules were not run on the array, and no other cell
   is drawn.
-* The phase sweep and the crossed corners take 104 CPU minutes against
+* The phase sweep and the crossed corners take 97 CPU minutes against
   the 60 planned (ricfir design notes, section 6).
+* The model gives every tap one settling shape and no code-dependent
+  switching charge. On the -3 and -1 dBFS records of the model check it
+  follows the ideal FIR within 0.1 dB and the transistors within 0.5 and
+  1.1 dB. On the -6 dBFS record the transistors, read without the window
+  timing check, give 38.9 dB against 41.9 dB for the ideal FIR and 42.0 dB
+  for the model, so the model is optimistic by about 3 dB at low signal
+  levels (ricfir design notes, section 8). Every figure stays above the
+  20 dB of the out-of-band rows.

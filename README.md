@@ -19,40 +19,46 @@ The carrier is the lower sideband, fLO - fs/4 = 1963.656 MHz, for fLO = 2027.000
 
 ## 1. Results
 
-The table below gives every row of the specification with the run that made its figure. The transistor figures come from the `signoff run signoff/ricfir.toml` and `signoff run signoff/csarray.toml` that `.ci/run` made on a clean clone of this landing. In the whole circuit the current-source array is its extracted layout (Magic, capacitance only, each tap's fingers merged, section 6) and every other cell is its xschem schematic with junction areas and estimated wire loads. signoff's table calls these rows "met on the schematic" because the other cells are not drawn. The model rows have not yet been through a CI run: their figures come from `signoff sim signoff/ricfir.toml model` at each corner, on the same netlists.
+The table below gives every row of the specification with the run that made its figure. Every figure comes from the `signoff run signoff/ricfir.toml` and `signoff run signoff/csarray.toml` that `.ci/run` made on a clean clone of commit 0bbc8f2 with an empty HOME. Both ended in SIGNOFF PASS. In the whole circuit the current-source array is its extracted layout (Magic, capacitance only, each tap's fingers merged, section 6) and every other cell is its xschem schematic with junction areas and estimated wire loads. signoff's table calls these rows "met on the schematic" because the other cells are not drawn. The model rows judge the real-number model, whose parameters come from runs of the same netlists at the same corner. The RF VGA of the specification is not built, and it stands in signoff/pending.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | carrier_power | ≥ -12 dBm | -4.32 / -7.18 / -2.31 dBm | tt / slow / fast, LO-to-clock phase 1 | extracted array, rf bench | met |
-| lo_feedthrough | ≤ -30 dBc | -49.1 / -50.6 / -47.6 dBc, worst of 10 samples | tt / slow / fast, phase 1 | extracted array, rf bench | met |
+| lo_feedthrough | ≤ -30 dBc | -49.1 / -50.8 / -47.7 dBc, worst of 10 samples | tt / slow / fast, phase 1 | extracted array, rf bench | met |
 | tap_current | ≤ 2 % | 0.92 / 1.25 / 0.70 % (mean + 3 sigma of 30) | tt / slow / fast | extracted array in the whole circuit, taps bench | met |
 | tap_current (array alone) | ≤ 2 % | 0.80 / 1.02 / 0.63 % (mean + 3 sigma of 30) | tt / slow / fast | extracted array, array bench of csarray.toml | met |
 | tap_settling | ≤ 1.2 ns | 1.023 / 1.059 ns | slow at -30 / 85 C, phase 3 | extracted array, settling bench | met |
 | supply_power | ≤ 30 mW | 24.5 mW | tt | extracted array, top bench | met |
 | bias_startup | ≤ 5 us | 0.01 / 0.31 / 0.17 us after a 1 us ramp, 0 after 100 us | tt / slow / fast | schematic, startup bench | met |
 | main_function_typical | ≥ 20 dB | 38.1 dB | tt | extracted array with ricfir_taps in d_cosim, top bench | met |
-| main_function | ≥ 20 dB | 38.1 / 38.6 / 38.3 dB | tt / slow / fast | extracted array with ricfir_taps in d_cosim, top bench | met |
+| main_function | ≥ 20 dB | 38.1 / 38.7 / 38.4 dB | tt / slow / fast | extracted array with ricfir_taps in d_cosim, top bench | met |
+| oob_noise | ≥ 20 dB | 37.92 / 37.92 / 37.91 dB | tt / slow / fast | model, model bench | met |
+| acpr | ≤ -36 dBc | -39.90 / -39.92 / -39.91 dBc (2^14 samples) | tt / slow / fast | model, model bench | met |
+| acpr_stretch | ≤ -40 dBc | as acpr | tt / slow / fast | model, model bench | missed by 0.1 dB (stretch, gates nothing) |
+| model_agreement | ≤ 1 dB | 0.056 / 0.080 / 0.044 dB | tt / slow / fast | model against the rf stimulus on transistors | met |
+| logic_bench | 0 failures | 0 (247,000 tap checks, 12,000 random codes) | once | RTL in Icarus, logic bench | met |
+| logic_reset | 0 unknown | 0 | once | RTL in Icarus, logic bench | met |
+| logic_setup_slow, logic_hold_slow | ≥ 0 ns | 0.125, 0.260 ns | slow Liberty, 5 % derate | routed, flow bench | met |
+| logic_setup_fast, logic_hold_fast | ≥ 0 ns | 0.738, 0.107 ns | fast Liberty, 5 % derate | routed, flow bench | met |
+| logic_routing | 0 | 0 violations | once | routed, flow bench | met |
 | vsw_stability (the project's own) | ≤ 10 % | 0.0 % overshoot, monotonic recovery in 2.5 to 3.5 ns | tt / slow / fast | schematic, vsw bench | met |
-| csarray DRC, LVS | 0 errors, match | 0 errors (density and antenna rules not run), match; fault unit_on_wrong_tap caught | | drawn array | met |
-| oob_noise | ≥ 20 dB | 37.92 / 37.92 / 37.91 dB | tt / slow / fast | model, signoff sim | met |
-| acpr | ≤ -36 dBc | -39.90 / -39.92 / -39.91 dBc (2^14 samples); -39.44 / -39.45 / -39.44 dBc with 2^17 (`make acpr`) | tt / slow / fast | model, signoff sim | met |
-| acpr_stretch | ≤ -40 dBc | as acpr | tt / slow / fast | model, signoff sim | missed by 0.1 to 0.6 dB (stretch, gates nothing) |
-| model_agreement | ≤ 1 dB | 0.047 / 0.070 / 0.053 dB | tt / slow / fast | model against the rf stimulus on transistors | met |
-| logic_bench, logic_reset, logic_setup_*, logic_hold_*, logic_routing | | none | | logic bench and flow | not built |
+| logic_tco_covered (the project's own) | ≥ 0 ns | 0.028 ns (bench tco 1.10 ns against 1.072 ns routed) | slow Liberty | routed, flow bench | met |
+| csarray DRC, LVS | 0 errors, match | 0 errors (density and antenna rules not run), match | | drawn array | met |
+| Planted faults | caught | startup_open (bias_startup), unit_on_wrong_tap (LVS), crossed_tap (oob_noise, 10.5 dB), missing_odd_sign (logic_bench) | | | caught |
 
-On the W-CDMA-like codes at -9 dBFS rms, an ideal single-tap DAC reads -35.4 dBc of ACLR at 5 MHz and the ideal FIR of the same unit counts -39.5 dBc (`python -m ricfir.aclr`, 2^17 samples at seed 1), which bounds what the model can show on the acpr rows (doc/design_notes.rst section 7).
+`make acpr` runs the model on 2^17 samples and reads -39.44 / -39.45 / -39.44 dBc, within 0.1 dB of the ideal FIR. On the same W-CDMA-like codes at -9 dBFS rms an ideal single-tap DAC reads -35.4 dBc and the ideal FIR of the same unit counts -39.5 dBc (`python -m ricfir.aclr`, 2^17 samples at seed 1), so the stretch row is out of reach of this coefficient set, not of the circuit (doc/design_notes.rst sections 7 and 8).
 
-The coefficient design alone gives 38.6 dB of out-of-band suppression on the same 64-sample record (ideal Python model, `python -m ricfir.coefficients --codes tests/cases/tone_m3dbfs.txt`), so the transistors lose at most 0.5 dB of it at every corner. The top measurement times the transistor output against the ideal FIR output and fails above a quarter sample; it read 0.09 to 0.11 sample.
+The coefficient design alone gives 38.6 dB of out-of-band suppression on the 64-sample record of the top bench (ideal Python model, `python -m ricfir.coefficients --codes tests/cases/tone_m3dbfs.txt`), so the transistors lose at most 0.5 dB of it at every corner. The top measurement times the transistor output against the ideal FIR output and fails above a quarter sample; it read 0.08 to 0.12 sample. `make model-check` compares the model and the transistors on two more records (-6 and -1 dBFS) outside CI; on the -6 dBFS record the transistors give about 3 dB less suppression than the model, which the datasheet states as a limitation (doc/design_notes.rst section 8).
 
-The rf, taps and vsw benches also print the operating margins, given below for the nominal runs of the same CI run. The lowest unit Vds is a dip of about 100 ps at each change of state. The drain spread is the largest difference of a tap's drain level between the +1, -1 and dump states.
+The rf and vsw benches also print the operating margins, given below for the nominal runs of the same CI run. The lowest unit Vds is a dip of about 100 ps at each change of state.
 
-| Corner | IT | Lowest unit Vds | Lowest quad Vds | Lowest ifp, ifn | Drain spread | vsw | vsw source Vds | Top carrier |
-|---|---|---|---|---|---|---|---|---|
-| tt (1.20 V, 27 C) | 10.9 mA | 0.235 V | 0.157 V | 0.63 V | 2.6 mV | 0.872 V | 0.328 V | -6.9 dBm |
-| slow (ss, 1.14 V, -30 C) | 7.50 mA | 0.303 V | 0.218 V | 0.55 V | 2.3 mV | 0.957 V | 0.183 V | -9.6 dBm |
-| fast (ff, 1.32 V, 85 C) | 15.6 mA | 0.225 V | 0.165 V | 0.75 V | 3.1 mV | 0.806 V | 0.514 V | -4.3 dBm |
+| Corner | IT | Lowest unit Vds | Lowest quad Vds | Lowest ifp, ifn | vsw | vsw source Vds | Top carrier |
+|---|---|---|---|---|---|---|---|
+| tt (1.20 V, 27 C) | 10.9 mA | 0.235 V | 0.157 V | 0.63 V | 0.872 V | 0.328 V | -6.9 dBm |
+| slow (ss, 1.14 V, -30 C) | 7.50 mA | 0.303 V | 0.218 V | 0.55 V | 0.957 V | 0.183 V | -9.6 dBm |
+| fast (ff, 1.32 V, 85 C) | 15.6 mA | 0.225 V | 0.165 V | 0.75 V | 0.806 V | 0.514 V | -4.3 dBm |
 
-Every row also holds over a whole LO period of LO-to-clock phases and at seven crossings of the specified ranges (ss and ff at 1.14 V and 85 C, ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs passives, sf and fs at 27 C). Those runs are outside CI, and their tables are in doc/design_notes.rst, sections 2 and 3.
+Every transistor row also holds over a whole LO period of LO-to-clock phases and at seven crossings of the specified ranges (ss and ff at 1.14 V and 85 C, ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs passives, sf and fs at 27 C). Those runs are outside CI, and their tables are in doc/design_notes.rst, sections 2 and 3. The datasheet, doc/datasheet.rst, gives the same figures with their curves.
 
 ## 2. Using it
 
@@ -66,6 +72,8 @@ The targets below serve design work. None of them runs in CI.
 | Target | What it does |
 |---|---|
 | `make corners` | rf, taps, settling and startup benches at their corners |
+| `make logic` | The logic's self-checking testbench and reset test in Icarus |
+| `make flow` | ricfir_taps through the stock ORFS flow, with the slack at the slow and fast corners |
 | `make layout` | Draws the array with layout/csarray.tcl into build/layout/csarray.gds |
 | `make extract` | Extracts the array and merges each tap's fingers for the whole-circuit benches |
 | `make layout-png` | Redraws doc/img/csarray_layout.png from the GDS |
@@ -73,11 +81,11 @@ The targets below serve design work. None of them runs in CI.
 | `make crossings` | rf, taps, settling and startup at seven crossed corners |
 | `make solver-check` | rf and top at tt with reltol=1e-4 against the CI setting |
 | `make sweep-cost` | CPU time of the sweeps above |
-| `make acpr` | The model bench at every corner with a 2^17-sample W-CDMA-like record, and a table of its ACLR (build/model/acpr.rst) |
+| `make acpr` | The model bench at every corner with a 2^17-sample W-CDMA-like record, and a table of its ACLR (build/model/acpr.rst, about 16 CPU minutes) |
 | `make model-check` | The model and the top bench at tt on three code records, against the ideal FIR of each (build/model/check.rst, about 40 CPU minutes) |
-| `make datasheet` | Writes doc/datasheet_values.rst and the plots under doc/img/ from the runs that signoff left under build/signoff and from the phase sweep; fails and names the run to make where one is missing |
+| `make datasheet` | Writes doc/datasheet_values.rst and the plots under doc/img/ from the runs that signoff left under build/signoff (after `make check`) and from the phase sweep's figures in doc/data/phase_sweep.csv; fails and names the run to make where one is missing |
 
-CI runs `.ci/run`, which installs the Python packages, builds everything and runs `make check`.
+CI runs `.ci/run`, which installs the Python packages (with matplotlib, so that `make datasheet` works on the same checkout afterwards), builds everything and runs `make check`.
 
 ## 3. Tools
 
@@ -89,11 +97,12 @@ The project needs the tools below, all present on the machine image; `.ci/run` f
 | ngspice 45 | Simulation, with the kit's OSDI models and d_cosim |
 | xschem | Netlists of the leaf cells |
 | Magic | Draws the array from the kit's device generators |
-| Icarus Verilog 13 | The logic in the whole-circuit bench (its .vvp must match ngspice's libvvp) and the logic tests |
+| Icarus Verilog 13 | The logic in the whole-circuit bench (its .vvp must match ngspice's libvvp), the logic's testbench and reset test, the real-number model and the logic tests |
+| OpenROAD, Yosys and OpenROAD-flow-scripts | The stock ihp-sg13g2 flow of ricfir_taps, from `$FLOW_HOME` (the flow bench) |
 | KLayout (Python module) | The layout picture, `make layout-png` only |
 | IHP SG13G2 kit | Under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3 with numpy and pytest | Modulator, coefficient design, W-CDMA-like signal, measurements and tests (`pip install -e .`) |
-| matplotlib | The datasheet's plots, `make datasheet` only (`pip install -e .[doc]`). It is not on the machine image, and CI does not install it because nothing in CI draws |
+| matplotlib | The datasheet's plots, `make datasheet` only (`pip install -e .[doc]`). It is not on the machine image, and `.ci/run` installs it |
 
 ## 4. Tree
 
@@ -104,11 +113,12 @@ The project needs the tools below, all present on the machine image; `.ci/run` f
 | layout/ | csarray.tcl (the array), merge_parallel.py (fingers of the extraction merged by tap), png.py (the picture) |
 | rtl/ | ricfir_taps.sv, the delay line and 3-level decoder |
 | model/ | ricfir_dac.sv, the real-number model of the analog core, and ricfir_model_tb.sv, which runs it on a code file |
-| benches/ | ngspice decks rf, taps, settling, startup, vsw, top and array, their post scripts, the shared sources and loads, sweeps/ (crossed corners and the tables of the sweeps) and model/ (the model bench's decks, its command and its tables) |
+| benches/ | ngspice decks rf, taps, settling, startup, vsw, top and array, their post scripts, the shared sources and loads, sweeps/ (crossed corners and the tables of the sweeps), model/ (the model bench's decks, its command and its tables) and logic/ (the logic's testbench, reset test and their command) |
+| flow/ | The ORFS configuration, SDC and report script of ricfir_taps, and run.py, the flow bench |
 | python/ricfir/ | Modulator, coefficient design, W-CDMA-like signal, spectral, ACLR and settling measurements, and the model's parameters and figures (dacmodel.py) |
 | signoff/ | ricfir.toml (the whole circuit), csarray.toml (the drawn array), the locked limits and the pending list |
 | tests/ | pytest files, cases/ (the modulated tones), faults/ (planted faults) |
-| doc/ | Datasheet (datasheet.rst, with its results table datasheet_values.rst and plots written by datasheet.py), design review, design notes, layout notes and the layout picture |
+| doc/ | Datasheet (datasheet.rst, with its results table datasheet_values.rst and plots written by datasheet.py from the runs and from data/phase_sweep.csv, which make phase-sweep writes), design review, design notes, layout notes and the layout picture |
 
 The coil has no model in the kit, so spice/coil.spice is read with the tank's netlist (the tank's `schematic` entry in signoff/ricfir.toml lists both files). signoff resolves each cell's subcircuits from its own files, other cells or the kit, and refused the coil when it was only given through `spice.include`.
 
@@ -122,24 +132,25 @@ The picture is drawn from build/layout/csarray.gds by layout/png.py.
 
 ## 6. Cost
 
-The CPU time of each bench, from the `.ci/run` on a clean clone that made the figures above (8 parallel jobs on 8 cores, one ngspice thread a run, so each run is timed under full load):
+The time of each bench, from the `.ci/run` on a clean clone that made the figures above. Each run's time is the span from the first to the last file of its run folder, with 8 runs sharing 8 cores. A run uses one thread (the flow two), so that span is close to its CPU time.
 
-| Bench | Runs in `signoff run` | CPU time a run | Total |
+| Bench | Runs in `signoff run` | Time a run | Total |
 |---|---|---|---|
-| top | 3 corners | 13.5 to 14.2 min | 41.4 min |
-| rf | 3 corners, 30 mismatch samples | 87 to 144 s | 59.1 min |
-| taps | 3 corners, 30 mismatch samples | 4 to 11 s | 8.9 min |
-| settling | 2 temperatures at slow | 80 to 86 s | 2.8 min |
-| startup | 3 corners, 2 ramps | 4 to 19 s | 1.1 min |
-| vsw | 3 corners | 7 to 8 s | 0.4 min |
-| csarray.toml | DRC, LVS, extraction, 90 array runs, fault unit_on_wrong_tap | about 1 s an array run | 5.7 min (timed alone with -j 2) |
-| fault startup_open | bias_startup at every corner | | 34 s of wall time |
+| top | 3 corners | 10.2 to 10.9 min | 32.0 min |
+| rf | 3 corners, 30 mismatch samples | 76 to 122 s | 49.4 min |
+| taps | 3 corners, 30 mismatch samples | 3 to 8 s | 6.3 min |
+| model | 3 corners | 112 to 142 s | 6.2 min |
+| settling | 2 temperatures at slow | 55 to 59 s | 1.9 min |
+| flow | once, two threads | 106 s | 1.8 min |
+| startup | 3 corners, 2 ramps | 2 to 12 s | 0.7 min |
+| vsw | 3 corners | 5 to 6 s | 0.3 min |
+| logic | once | 5 s | 0.1 min |
+| faults startup_open, crossed_tap, missing_odd_sign | their rows at every corner (crossed_tap reruns the model bench) | | 312 s of wall time together |
+| csarray.toml | DRC, LVS, extraction, 90 array runs, fault unit_on_wrong_tap | about 1 s an array run | 94 s of wall time |
 
-The whole run took 120 CPU minutes (user time of `.ci/run`), and `make check` took 25 minutes of wall time on 8 cores. pytest takes about 20 s. On a 2-core machine the same run should take about 65 minutes; that figure is estimated from the CPU time, not measured. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost.
+The whole run took 114 CPU minutes (user and system time of `.ci/run`), and `make check` took 25 minutes of wall time on 8 cores. pytest takes about 35 s. On a 2-core machine the same run should take about 60 minutes; that figure is estimated from the CPU time, not measured. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost.
 
-The model bench and the fault crossed_tap were not in that run. `signoff sim signoff/ricfir.toml model` took 475 CPU s for the three corners (144 to 163 s a corner in the simulators), and the fault reruns the bench at every corner, so together they should add about 16 CPU minutes; that figure is estimated from the sim runs, not measured in CI.
-
-Outside CI, the phase sweep and the crossings take 104 CPU minutes together, against the 60 that were planned; doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending.
+Outside CI, the phase sweep and the crossings take 97 CPU minutes together, against the 60 that were planned; doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending. `make acpr` takes about 16 CPU minutes and `make model-check` about 38.
 
 ## 7. Design choices
 
@@ -157,3 +168,5 @@ The points below depart from the first plan of the circuit, for the reasons give
 | LO-to-clock phase | Bench parameter in eighths of an LO period; rf runs at phase 1 and settling at phase 3 | The edges of the window one eighth of an LO period either side of the nominal phase 2 where each figure is worst (phase sweep) |
 | Solver | reltol=2e-3 for every bench but rf, which sets reltol=1e-4 | LO feedthrough moved by 2.0 to 3.7 dB between the two settings; no other figure moved by more than 0.1 dB, and top would take 3.1 times as long |
 | Extracted array | Each tap's 2n fingers merged into one device with m = 2n for the whole-circuit benches | The 690-device extraction made the rf bench 2.2 times slower. One instance with m = n draws the same mismatch spread for a tap's total, and the nominal rf figures were identical. csarray.toml simulates the unmerged extraction |
+| Logic clock-to-output in the benches | 1.10 ns, from the flow's routed slow-corner figure of 1.072 ns | The clock tree and the output buffers add 0.75 ns to the flip-flop's own 0.43 ns. The outputs still arrive 0.87 ns before the clk fall that opens the switch cells' latches, and the flow bench fails if the benches' figure falls below the routed one |
+| Model's view of the IF current | The model bench writes a copy of ricfir_core.spice with 0 V sources at the quad's ifp, ifn and dump pins | ngspice ignores `.probe` on an instance inside a subcircuit. The copy keeps every other line of the file, so a wiring slip in the core reaches the model's tap weights |
