@@ -117,6 +117,10 @@ own, as 3GPP TS 25.101, section 6.6.2.2 defines it (python/ricfir/aclr.py,
 Blackman-Harris segments with 50 % overlap, resolution at most a tenth of
 the 845 kHz roll-off band).
 
+The figures below come from the signoff runs of signoff/ricfir.toml and
+signoff/csarray.toml that CI made on a clean clone of commit 0bbc8f2, both
+of which ended in SIGNOFF PASS.
+
 .. include:: datasheet_values.rst
 
 4. Typical performance curves
@@ -385,8 +389,8 @@ current. Their tables are in the ricfir design notes, sections 2 and 3.
   out-of-band suppression to about 38 dB (design review R19).
 * LO feedthrough is judged on 10 mismatch samples a corner with no trim,
   which says little of its tail beyond those samples. In the rf testbench
-  it also moves by about 5 dB with the solver tolerance (ricfir design
-  notes, section 4), so the figure is an estimate good to a few dB.
+  it also moved by 2.0 to 3.8 dB between reltol 2e-3 and 1e-4 (ricfir
+  design notes, section 4), so the figure is an estimate good to a few dB.
 * The out-of-band figures hold quantization noise only. Device noise and
   clock jitter are not simulated.
 * The unit drain dips below the 0.23 V allowed for Vdsat for about 100 ps
