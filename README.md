@@ -170,3 +170,4 @@ The points below depart from the first plan of the circuit, for the reasons give
 | Extracted array | Each tap's 2n fingers merged into one device with m = 2n for the whole-circuit benches | The 690-device extraction made the rf bench 2.2 times slower. One instance with m = n draws the same mismatch spread for a tap's total, and the nominal rf figures were identical. csarray.toml simulates the unmerged extraction |
 | Logic clock-to-output in the benches | 1.10 ns, from the flow's routed slow-corner figure of 1.072 ns | The clock tree and the output buffers add 0.75 ns to the flip-flop's own 0.43 ns. The outputs still arrive 0.87 ns before the clk fall that opens the switch cells' latches, and the flow bench fails if the benches' figure falls below the routed one |
 | Model's view of the IF current | The model bench writes a copy of ricfir_core.spice with 0 V sources at the quad's ifp, ifn and dump pins | ngspice ignores `.probe` on an instance inside a subcircuit. The copy keeps every other line of the file, so a wiring slip in the core reaches the model's tap weights |
+| Logic's minimum output delay | -0.15 ns in the SDC, so the outputs hold until 0.15 ns after the clk rise, against the 0.25 ns of the first timing budget | The switch cell's latch closes fully when its own clkb falls, 56 ps after the clk rise (ngspice, ifswitch of 31 units at ss, 1.14 V, -30 C), and 0.15 ns covers that and the clk wire across the array. The hold slack at the fast corner is 0.107 ns with this setting |
