@@ -903,3 +903,17 @@ unfiltered DAC that does not come from the FIR, and the model has no part
 in it. Tap-to-tap differences of switch timing would do this, because each
 tap's own code is unfiltered and the model gives every tap one shape, but
 this was not traced. The check took 37.5 CPU minutes.
+
+A scratch comparison of the three top records, bin by bin over the noise
+band, with the ideal FIR of the same codes at the measured delay, gives a
+coherence of 0.98 and 0.99 on the -3 and -1 dBFS records, where every
+transistor bin follows the ideal within about 2 dB down to 75 dB under the
+carrier. On the -6 dBFS record the transistor bins lie 41 to 58 dB under
+the carrier with no fixed phase to the ideal, whose bins lie 41 to 73 dB
+under it. The error is therefore of the size of the FIR's residual noise on
+that record alone. It is not a floor that the other records share, and the
+fraction of dump codes (0.47 against 0.42 and 0.38) and of dump-to-signal
+changes (0.43 against 0.47 and 0.40) do not set that record apart. The
+codes that the top bench fed were read back from its code file and match
+the record. The mechanism stays open, and the datasheet states the
+difference as a limitation of the model.
