@@ -844,7 +844,12 @@ near 1, and the one pole from its resonance and phase slope puts the
 carrier 0.045 dB higher against fLO than the AC run does. The whole bench
 took 475 CPU s for the three corners, with a top run sharing the machine.
 
-The slow drift of vb (section 1.8) gets no term of its own. A held run of
+The slow drift of vb (section 1.8) gets no term of its own. The memory of
+the code history that R15 of the design review describes went with the
+series resistor on vb (section 1.7). What section 1.8 still shows is a
+drift of 0.05 % that follows the LO start at t = 0, a start-up transient
+that the model's records, which stand for steady operation, do not
+contain. A held run of
 30 samples at tt, outside the bench, dumped every tap for ten samples and
 then stepped them all to +1. While dumped, the array current held within
 0.0002 % from the LO start on. After the step the LO-averaged IF current
