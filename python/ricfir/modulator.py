@@ -88,18 +88,24 @@ def tone_amplitude(dbfs):
     return 10.0 ** (dbfs / 20.0)
 
 
-def tone(dbfs, samples, seed, settle=SETTLE_SAMPLES):
-    """Codes of an fs/4 sine at dbfs (full scale = amplitude 1), in steady state."""
-    n = np.arange(settle + samples)
-    signal = tone_amplitude(dbfs) * np.sin(np.pi * n / 2 + TONE_PHASE)
+def stable_codes(signal, seed, level):
+    """Codes of signal, raising UnstableError where the loop left its range.
+    level names the input in the message."""
     codes, quantizer_input = modulate(signal, seed)
 
     peak = np.max(np.abs(quantizer_input))
     if not np.isfinite(peak) or peak > STABLE_LIMIT:
         raise UnstableError(
-            f"modulator unstable at {dbfs} dBFS: quantizer input reached {peak:.2f}")
+            f"modulator unstable at {level}: quantizer input reached {peak:.2f}")
 
-    return codes[settle:]
+    return codes
+
+
+def tone(dbfs, samples, seed, settle=SETTLE_SAMPLES):
+    """Codes of an fs/4 sine at dbfs (full scale = amplitude 1), in steady state."""
+    n = np.arange(settle + samples)
+    signal = tone_amplitude(dbfs) * np.sin(np.pi * n / 2 + TONE_PHASE)
+    return stable_codes(signal, seed, f"{dbfs} dBFS")[settle:]
 
 
 def write_codes(path, codes, command):

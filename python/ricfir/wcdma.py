@@ -144,14 +144,7 @@ def codes(samples, seed, dbfs_rms=DBFS_RMS, settle=modulator.SETTLE_SAMPLES):
     Code n carries signal n - 4 (the modulator's STF is z^-4).
     """
     real = full_signal(samples, seed, dbfs_rms, settle)
-    output, quantizer_input = modulator.modulate(real, seed)
-
-    peak = np.max(np.abs(quantizer_input))
-    if not np.isfinite(peak) or peak > modulator.STABLE_LIMIT:
-        raise modulator.UnstableError(
-            f"modulator unstable at {dbfs_rms} dBFS rms: quantizer input reached {peak:.2f}")
-
-    return output[settle:]
+    return modulator.stable_codes(real, seed, f"{dbfs_rms} dBFS rms")[settle:]
 
 
 # ------------------------------------------------------------------------------
