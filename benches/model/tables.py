@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -16,8 +17,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run as bench
 from ricfir import coefficients, dacmodel, measure
 
+# The sweeps' tables script shares its name with this one, so it is loaded by path.
+_spec = importlib.util.spec_from_file_location(
+    "sweep_tables", Path(__file__).resolve().parents[1] / "sweeps" / "tables.py")
+sweep_tables = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(sweep_tables)
+
 CORNERS     = ("tt", "slow", "fast")
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 TOP_SKIP    = coefficients.BENCH_SKIP
 TOP_SAMPLES = coefficients.BENCH_SAMPLES
 TOP_ROW     = "main_function_typical"
@@ -27,18 +33,10 @@ class TableError(Exception):
     pass
 
 
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(str(cell).ljust(width) if index == 0 else str(cell).rjust(width)
-                                   for index, (cell, width) in enumerate(zip(cells, widths)))
-    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
-
-
 def figures(log):
     found = {}
     for text in Path(log).read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(text)
+        match = sweep_tables.FIGURE_LINE.match(text)
         if match:
             found[match[1]] = float(match[2])
     return found
@@ -73,8 +71,8 @@ def acpr_table(out):
         if missing:
             raise TableError(f"{folder}: no {', '.join(missing)} in command.log")
         records = len(np.loadtxt(folder / "wcdma_codes.txt", dtype=int)) - bench.FILL - 4
-        rows.append([corner, records] + [form.format(found[name]) for name, _, form in ACPR_FIGURES])
-    return rst_table(["Corner", "Samples"] + [title for _, title, _ in ACPR_FIGURES], rows)
+        rows.append([corner, str(records)] + [form.format(found[name]) for name, _, form in ACPR_FIGURES])
+    return sweep_tables.simple_table(["Corner", "Samples"] + [title for _, title, _ in ACPR_FIGURES], rows)
 
 
 # ----------------------------------------------------------------------------
@@ -124,7 +122,7 @@ def check_table(model_out, records):
             top_cells = [f"{top_db:.2f}", f"{top_db - ideal_db:+.2f}", f"{model_db - top_db:+.2f}"]
         rows.append([name, f"{ideal_db:.2f}", f"{model_db:.2f}", top_cells[0],
                      f"{model_db - ideal_db:+.2f}"] + top_cells[1:])
-    table = rst_table(["Record", "Ideal FIR", "Model", "Transistors", "Model - ideal",
+    table = sweep_tables.simple_table(["Record", "Ideal FIR", "Model", "Transistors", "Model - ideal",
                        "Transistors - ideal", "Model - transistors"], rows)
     return table, missing
 
