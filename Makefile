@@ -2,7 +2,7 @@
 # Makefile: builds and checks ricfir from source
 # ============================================================================
 
-CELLS     := bias csarray ifswitch quad lobuf tank
+CELLS     := bias csarray ifswitch quad lobuf tank vga
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 PYTHON    ?= python3

@@ -43,7 +43,8 @@ vt0 tune0 0 0
 * Bias, array, switch cells, quad; the tank and load close the quad
 * ---------------------------------------------------------------------------
 
-xbias vdd 0 vb vt vcm vq vsw bias
+* The VGA's reference leg (ivga) returns to ground, as into its mirror.
+xbias vdd 0 vb vt vcm vq vsw 0 bias
 xarray t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 vb 0 csarray
 xbank vdd 0 vsw clk p0 n0 d0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 ifp ifn dump switch_bank

@@ -12,7 +12,8 @@
 * ---------------------------------------------------------------------------
 
 vramp vdd_dut 0 pwl(0 0 {ramp_us*1u} {vdd})
-xdut vdd_dut 0 vb_dut vt_dut vcm_dut vq_dut vsw_dut bias
+* The VGA's reference leg (ivga) returns to ground, as into its mirror.
+xdut vdd_dut 0 vb_dut vt_dut vcm_dut vq_dut vsw_dut 0 bias
 xarr_dut da_dut da_dut da_dut da_dut da_dut da_dut da_dut da_dut da_dut da_dut
 + da_dut da_dut da_dut da_dut da_dut da_dut da_dut da_dut da_dut da_dut vb_dut 0 csarray
 vit_dut vdrain da_dut 0
@@ -22,7 +23,7 @@ vit_dut vdrain da_dut 0
 * ---------------------------------------------------------------------------
 
 vsup vdd_ref 0 {vdd}
-xref vdd_ref 0 vb_ref vt_ref vcm_ref vq_ref vsw_ref bias
+xref vdd_ref 0 vb_ref vt_ref vcm_ref vq_ref vsw_ref 0 bias
 xarr_ref da_ref da_ref da_ref da_ref da_ref da_ref da_ref da_ref da_ref da_ref
 + da_ref da_ref da_ref da_ref da_ref da_ref da_ref da_ref da_ref da_ref vb_ref 0 csarray
 vit_ref vdrain da_ref 0

@@ -18,7 +18,8 @@ vsw.sp: recovery of vsw after a full-array charge step
 * ---------------------------------------------------------------------------
 
 vsup vdd 0 {vdd}
-xbias vdd 0 vb vt vcm vq vsw bias
+* The VGA's reference leg (ivga) returns to ground, as into its mirror.
+xbias vdd 0 vb vt vcm vq vsw 0 bias
 xarray d d d d d d d d d d d d d d d d d d d d vb 0 csarray
 vdrain d 0 0.33
 rvt vt 0 1meg

@@ -8,12 +8,13 @@
 + sw_p9 sw_p10 sw_p11 sw_p12 sw_p13 sw_p14 sw_p15 sw_p16 sw_p17 sw_p18 sw_p19 sw_n0 sw_n1 sw_n2
 + sw_n3 sw_n4 sw_n5 sw_n6 sw_n7 sw_n8 sw_n9 sw_n10 sw_n11 sw_n12 sw_n13 sw_n14 sw_n15 sw_n16 sw_n17
 + sw_n18 sw_n19 sw_d0 sw_d1 sw_d2 sw_d3 sw_d4 sw_d5 sw_d6 sw_d7 sw_d8 sw_d9 sw_d10 sw_d11 sw_d12
-+ sw_d13 sw_d14 sw_d15 sw_d16 sw_d17 sw_d18 sw_d19 tune1 tune0 out_p out_n vss_array
++ sw_d13 sw_d14 sw_d15 sw_d16 sw_d17 sw_d18 sw_d19 tune1 tune0 out_p out_n vss_array ivga
 
 * bias and current-source array
 * The array returns through its own pin, vss_array, so that quad and switch
-* ground currents never flow in the unit sources' common source.
-xbias vdd vss vb vt vcm vq vsw bias
+* ground currents never flow in the unit sources' common source. ivga is the
+* VGA's reference, a mirror leg of the bias core.
+xbias vdd vss vb vt vcm vq vsw ivga bias
 xarray tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9
 + tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 vb vss_array csarray
 

@@ -13,6 +13,7 @@ C {opin.sym} -360 90 0 0 {name=p3 lab=vt}
 C {opin.sym} -360 120 0 0 {name=p4 lab=vcm}
 C {opin.sym} -360 150 0 0 {name=p5 lab=vq}
 C {opin.sym} -360 180 0 0 {name=p6 lab=vsw}
+C {opin.sym} -360 210 0 0 {name=p7 lab=ivga}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=1u w=10u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -229,3 +230,12 @@ w=1u l=13u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 1440 1010 0 1 {name=l95 lab=ns2}
 C {lab_pin.sym} 1440 1070 0 1 {name=l96 lab=vss}
 T {copy of the core resistor R1 under M16} 1480 1085 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1040 0 0 {name=M17
+l=1u w=5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {lab_pin.sym} 1820 1070 0 1 {name=l97 lab=ivga}
+C {lab_pin.sym} 1780 1040 0 0 {name=l98 lab=pg}
+C {lab_pin.sym} 1820 1010 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 1820 1040 0 1 {name=l100 lab=vdd}
+T {VGA reference, about 100 uA at tt, sunk by the VGA's own mirror} 1840 1085 0 0 0.2 0.2 {}
