@@ -504,6 +504,37 @@ the whole record, which for 2^14 samples needs a 40 GiB matrix. The model
 times its window on the first 256 samples, and takes the suppression over
 all of them.
 
+1.27 One bleed node a side at 2 GHz
+-----------------------------------
+
+The plan's VGA had one cascode a side on the input pair's drain and bleed
+groups beside it, so that a share of 0.01 reached the output at code 4. The
+bleed devices then hold 99 times the cascode's width on one node. An AC run
+of the cell with its five drain nodes joined and the cascodes always on
+(cascode of 100 um or 300 um a side, the same pair, tails and divider,
+tt, slow and fast) gave steps of 5.4 to 9.5 dB and a code-0 gain 12 to 17 dB
+lower than the split cell. The node's capacitance (several pF at 2 GHz)
+takes a share of the signal current, and the share changes with the code
+because the current density, and so gm/ID, changes a hundredfold between
+code 0 and code 4. The node's DC level also rose by 0.2 V from code 0 to
+code 4. The pair is now split into five groups of input units, each with its
+own drain node, cascode and bleed device of one size. Exactly one of the
+two is on at every code, so every node carries the same current density and
+capacitance, and the share is the routed units over all units. The same AC
+run on the split cell gave every step within 0.12 dB of 10 dB at the three
+corners.
+
+1.28 Mismatch draws moved by the VGA's reference leg
+----------------------------------------------------
+
+tap_current at tt read 1.10 % on the taps bench (30 samples) after the bias
+cell gained the VGA's reference leg M17, against 0.92 % before. The same run
+with M17's drain tied to vdd, so that it carries no current, read the same
+1.096 %. M17 adds a mismatch draw ahead of the array's devices, which moves
+every later draw, so the 30 samples are a different set. The circuit is
+unchanged, and the row holds with the same margin class (signoff sim of the
+taps bench at tt before and after).
+
 2. Phase window
 ===============
 

@@ -10,9 +10,14 @@ specification. Each finding below was worked as a failing case at the worst
 corner, fixed in the plan, and then carried into the circuit. A second
 review of the plan raised R12 and R13. A review of the first landing (the
 whole circuit on the schematic at the three locked corners) read its
-netlists, benches and run logs and raised R14 to R19. The table gives the
-bench, row or test that covers each finding. Where the covering part is not
-built yet, the entry says so, and the part stands in signoff/pending.
+netlists, benches and run logs and raised R14 to R19. A review of the
+second and third landings ran the clean-clone check, recomputed the top
+spectra and ran records the project had not used, and raised R20 to R24.
+The plan of the RF VGA was reviewed twice by calculation, as a draft (V1 to
+V5) and against the measured DAC (V6 to V10). V11 was found while the VGA
+was designed and is kept here with the review's findings. The table gives
+the bench, row or test that covers each finding. Where the covering part is
+not built yet, the entry says so, and the part stands in signoff/pending.
 
 2. Findings
 ===========
@@ -215,3 +220,138 @@ The table lists the findings in the order they were raised.
      - Not changed: the limit is 20 dB. Signed end taps, or coefficients
        optimised under the floor, are later work.
      - Coefficient tests; main_function (38.1 to 38.6 dB on transistors)
+   * - R20
+     - The level-dependent loss stays on the extracted design. On records
+       the project had not used, at tt, the transistors give 36.0 dB against
+       40.7 dB for the ideal FIR at -6 dBFS, while -1 dBFS follows the ideal.
+       The excess lies 4 to 28 MHz from the carrier and follows the
+       low-frequency fluctuation of the quad's common-mode current. acpr and
+       oob_noise are judged on a model that lacks the mechanism.
+     - Medium
+     - Open. The mechanism is to be traced by runs that change one thing at
+       a time, then removed in the circuit or given to the model.
+     - Not covered in this landing: signoff/pending row model-level-loss;
+       make model-check (three records) in the design notes section 8
+   * - R21
+     - acpr_stretch misses, -39.4 dBc on 2^17 samples against -40 dBc,
+       because the noise transfer function (1 + z^-2)^2 puts both notch
+       pairs at fs/4.
+     - Low (stretch row)
+     - Open. One notch pair is to move toward the adjacent channels, and
+       ACLR at 10 MHz and EVM are to join the model's figures.
+     - acpr_stretch, printed and gating nothing; signoff/pending row
+       acpr-stretch with its figure
+   * - R22
+     - The model's ACLR on 2^14 samples reads about 0.5 dB better than on
+       2^17 samples, a spread as large as the stretch row's margin.
+     - Low
+     - Open. A record long enough that two seeds agree within 0.3 dB.
+     - make acpr on 2^17 samples (README); signoff/pending row acpr-stretch
+   * - R23
+     - The output's spurs were in no document. The image at fLO + fIF is
+       as large as the carrier and the sampling image at fLO - 3 fIF is about
+       9 dB under it with the full-scale tone, and the output peaks at 2.22
+       times the carrier amplitude.
+     - Medium
+     - The rf bench prints both spurs against the carrier at the IP's
+       output, and the datasheet gives them with the LO in a spur table.
+     - rf.image_dbc and rf.sampling_image_dbc at every corner; datasheet
+       spur table
+   * - R24
+     - The datasheet's plots and signoff's values tagged the settling and top
+       runs "schematic", though both simulate the extracted array.
+     - Low
+     - Every run that simulates the extracted array is tagged "schematic
+       cells, extracted array".
+     - Datasheet captions and results table
+   * - V1
+     - The VGA's top step needs 2.97 mA peak a side at tt against 2.5 mA
+       tails, so a first sizing compresses 3.0 to 3.7 dB below the DAC's
+       carrier.
+     - High
+     - Tails sized on the output's burst peak (see V6).
+     - vga_compression on the DAC's own full-scale waveform
+   * - V2
+     - A switched degeneration cannot reach -30 dB at 2 GHz, because the
+       tails' source capacitance caps the half-circuit impedance near
+       365 ohm, about 7.9 dB a step at most.
+     - High
+     - The degeneration is fixed and sets linearity only. The steps come
+       from current bleeding.
+     - vga_step
+   * - V3
+     - With heavy degeneration the sources follow the gates, and at slow
+       the tail's Vds falls to 0.06 V at the trough.
+     - High
+     - Light degeneration (20 ohm against 2/gm of about 36 ohm) and a
+       headroom table for every code at slow and fast.
+     - Headroom table in the design notes section 9; vga_large prints the
+       node minima at every corner; vga_step at every corner
+   * - V4
+     - A switch in the degeneration adds its on-resistance to 2/gm and makes
+       the first step 9.07 dB.
+     - Medium
+     - No switch in the signal path's degeneration. The steps are ratios of
+       unit counts.
+     - vga_step
+   * - V5
+     - A share of 0.1 made as the difference 0.55 - 0.45 of a cross-coupled
+       pair magnifies a width error sixfold, +-1.5 dB at 3 sigma.
+     - Medium
+     - Division to a dump: the output's share is the routed units over all
+       units.
+     - vga_step, 10 mismatch samples at tt, slow and fast
+   * - V6
+     - The DAC's output peaks at 2.22 times the carrier amplitude, because
+       each +-1 sample is a full +-IT square wave at fLO and the image passes
+       with the carrier. Class-A tails sized on the carrier clip the bursts,
+       carrier_power fails at slow, and a small-signal model reads 3 dB
+       high. A single-tone bench never sees this.
+     - High
+     - Tails of 6.1 mA a side at tt, so the nominal burst peak stays near
+       three quarters of the tail at every corner, and compression measured
+       on the DAC's own waveform raised by 3 dB.
+     - carrier_power and model_agreement on ricfir at code 0;
+       vga_compression
+   * - V7
+     - With V6's tails the whole chain needs about 38 mW at tt against the
+       30 mW row.
+     - High
+     - The row keeps its scope, ricfir_core. The VGA has its own supply pin
+       vdd_rf and a 15 mW budget, and the chain's total is printed.
+     - supply_power on ricfir_core; vga_large.supply_mw; top.chain_mw
+   * - V8
+     - At 1.14 V the VGA's stack leaves about 0.19 V against the 0.37 V that
+       the DAC's swing at its gates needs, so the tail enters triode.
+     - High
+     - A capacitive divider (1.0 pF over the gate capacitance) cuts the
+       swing at the gates, and the pair sits on a replica-set gate bias.
+     - Headroom table in the design notes section 9; vga_step;
+       vga_compression
+   * - V9
+     - The tails follow T/R while the pair's gm follows sqrt(mu I), so a
+       switched degeneration step centred at tt reads 11.1 dB at slow and
+       9.5 dB at fast.
+     - Medium
+     - Every step is a ratio of unit counts, which neither gm nor rppd moves.
+     - vga_step at tt, slow and fast
+   * - V10
+     - A transient VGA bench with 33 mismatch runs and a larger top bench put
+       CI near 193 CPU minutes against 170.
+     - Low
+     - Steps by AC analysis, compression by transient on the nominal sample
+       only.
+     - README cost table
+   * - V11
+     - The plan's one cascode node a side with bleed devices beside it fails
+       at 2 GHz. A share of 0.01 needs 99 times the cascode's width on that
+       node, whose capacitance then takes a share of the current that
+       changes with the code. An AC run of the cell with the five drain
+       nodes joined and the cascodes always on gave steps of 5.4 to 9.5 dB
+       and a code-0 gain 12 to 17 dB lower.
+     - High
+     - The pair is split into five groups of 5, 11, 34, 108 and 342 units,
+       each with its own drain node, cascode and bleed device of one size,
+       so every node carries the same current density at every code.
+     - vga_step; design notes section 1.27
+
