@@ -140,6 +140,31 @@ def test_lo_is_above_the_carrier(tmp_path, lo_dbc, other_side_dbc):
     assert rf(path)["lo_feedthrough_dbc"] == pytest.approx(lo_dbc, abs=0.05)
 
 
+# Unequal lines on both sides of the LO, in both orders: the image sits at
+# fLO + fIF and the sampling image at fLO - 3 fIF, never at their mirrors.
+@pytest.mark.parametrize("image_dbc, sampling_dbc", [(-0.2, -9.4), (-9.4, -0.2)])
+@pytest.mark.parametrize("periods", [1, 16])
+def test_image_and_sampling_image(tmp_path, image_dbc, sampling_dbc, periods):
+    path = tone_record(tmp_path / "rf.txt", [
+        (F_CARRIER, -8, 0.1), (F_LO, -60, 1.1),
+        (F_LO + F_IF, -8 + image_dbc, 2.1),
+        (F_LO - 3 * F_IF, -8 + sampling_dbc, 0.9),
+        (F_LO + 3 * F_IF, -8 - 25, 0.4)])
+    figures = rf(path, 20e-9, periods)
+    assert figures["carrier_dbm"] == pytest.approx(-8, abs=0.02)
+    assert figures["image_dbc"] == pytest.approx(image_dbc, abs=0.05)
+    assert figures["sampling_image_dbc"] == pytest.approx(sampling_dbc, abs=0.05)
+
+
+def test_image_amplitude_error_shows(tmp_path):
+    path = tone_record(tmp_path / "rf.txt", [
+        (F_CARRIER, -8, 0.0), (F_LO + F_IF, -8 + 20 * np.log10(2), 0.5),
+        (F_LO - 3 * F_IF, -8 - 20 * np.log10(2), 0.5)])
+    figures = rf(path, 20e-9, 4)
+    assert figures["image_dbc"] == pytest.approx(6.02, abs=0.05)
+    assert figures["sampling_image_dbc"] == pytest.approx(-6.02, abs=0.05)
+
+
 @pytest.mark.parametrize("carrier_dbm, found", [(-39.0, True), (-41.0, False)])
 def test_carrier_threshold(tmp_path, carrier_dbm, found):
     path = tone_record(tmp_path / "rf.txt", [
@@ -328,15 +353,80 @@ def test_rf_rendering_per_side(tone_codes, fir_record):
     assert expected["oob_lower_db"] != pytest.approx(expected["oob_upper_db"], abs=1)
 
 
-def test_rf_cli_prints_two_figures(tmp_path):
-    path = tone_record(tmp_path / "rf.txt", [(F_CARRIER, -10, 0.0), (F_LO, -50, 0.0)])
+def test_rf_cli_prints_four_figures(tmp_path):
+    path = tone_record(tmp_path / "rf.txt", [
+        (F_CARRIER, -10, 0.0), (F_LO, -50, 0.0),
+        (F_LO + F_IF, -12, 0.3), (F_LO - 3 * F_IF, -19, 0.6)])
     result = run_cli("rf", str(path), "--t0", "20e-9", "--periods", "16")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["carrier_dbm",
-                                                       "lo_feedthrough_dbc"]
+                                                       "lo_feedthrough_dbc",
+                                                       "image_dbc",
+                                                       "sampling_image_dbc"]
     assert all(FIGURE_LINE.match(line) for line in lines)
-    assert float(lines[0].split(" = ")[1]) == pytest.approx(-10, abs=0.02)
+    values = [float(line.split(" = ")[1]) for line in lines]
+    assert values == pytest.approx([-10, -40, -2, -9], abs=0.05)
+
+
+def rf_bench_run(folder, output, dac, duration=60e-9, step=STEP):
+    """Run folder of the rf bench: its record of the output and DAC tank,
+    each a list of (frequency, dBm, phase) tones, and its window file."""
+    time = np.arange(int(round(duration / step)) + 1) * step
+
+    def differential(tones):
+        return sum(amplitude_of(dbm) * np.cos(2 * np.pi * frequency * time + phase)
+                   for frequency, dbm, phase in tones)
+
+    out, tank = differential(output), differential(dac)
+    write_record(folder / "rf.txt", time, {
+        "v(out_p)": 0.6 + out / 2, "v(out_n)": 0.6 - out / 2,
+        "v(dac_p)": 1.1 + tank / 2, "v(dac_n)": 1.1 - tank / 2})
+    (folder / "rf_window.txt").write_text("2.0e-08 3.5787e-08\n")
+
+
+def run_rf_post(folder):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / "rf.py")],
+                          capture_output=True, text=True, timeout=120, cwd=ROOT,
+                          env={**package_env(), "SIGNOFF_DIR": str(folder)})
+
+
+def test_rf_post_reads_the_output_and_the_dac_tank(tmp_path):
+    rf_bench_run(tmp_path,
+                 [(F_CARRIER, -7, 0.2), (F_LO, -47, 0.0), (F_LO + F_IF, -7.5, 1.0),
+                  (F_LO - 3 * F_IF, -16.5, 2.0)],
+                 [(F_CARRIER, -4, 0.5), (F_LO, -60, 0.0), (F_LO + F_IF, -3, 1.0)])
+    result = run_rf_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert all(FIGURE_LINE.match(line) for line in lines)
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    assert list(figures) == ["carrier_dbm", "lo_feedthrough_dbc", "image_dbc",
+                             "sampling_image_dbc", "dac_carrier_dbm"]
+    assert figures["carrier_dbm"] == pytest.approx(-7, abs=0.02)
+    assert figures["lo_feedthrough_dbc"] == pytest.approx(-40, abs=0.05)
+    assert figures["image_dbc"] == pytest.approx(-0.5, abs=0.05)
+    assert figures["sampling_image_dbc"] == pytest.approx(-9.5, abs=0.05)
+    assert figures["dac_carrier_dbm"] == pytest.approx(-4, abs=0.02)
+
+
+@pytest.mark.parametrize("fault", ["no dac column", "garbled", "no window"])
+def test_rf_post_fails_without_a_whole_record(tmp_path, fault):
+    rf_bench_run(tmp_path, [(F_CARRIER, -7, 0.0)], [(F_CARRIER, -4, 0.0)])
+    record = tmp_path / "rf.txt"
+    lines = record.read_text().splitlines()
+    if fault == "no dac column":
+        record.write_text(lines[0].replace("v(dac_n)", "v(dac_x)") + "\n"
+                          + "\n".join(lines[1:]) + "\n")
+    elif fault == "garbled":
+        lines[200] = lines[200][:30]
+        record.write_text("\n".join(lines) + "\n")
+    else:
+        (tmp_path / "rf_window.txt").unlink()
+    result = run_rf_post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.startswith("rf: ")
 
 
 def test_cli_fails_without_carrier(tmp_path):

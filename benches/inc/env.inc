@@ -22,6 +22,15 @@
 .param tphase={phase*tlo/8}
 
 * ---------------------------------------------------------------------------
+* Tank tune codes of the IP, tune1 and tune_rf1 the MSB
+* ---------------------------------------------------------------------------
+
+* The highest output carrier of the rf bench at tt for either tank. The VGA
+* input pulls the DAC tank low, so that tank sits at the end of its range.
+.param tune_dac=0
+.param tune_rf=1
+
+* ---------------------------------------------------------------------------
 * LO: 0 dBm available from 50 ohm a side, running from t = 0
 * ---------------------------------------------------------------------------
 
@@ -51,3 +60,20 @@ rload out_p out_n 100
 cp out_p vss 150f
 cn out_n vss 150f
 .ends out_load
+
+* ---------------------------------------------------------------------------
+* Static control pins: tune code on two pins, VGA gain code on four
+* ---------------------------------------------------------------------------
+
+.subckt tune_pins tune1 tune0 vss vhigh=1.2 code=2
+vt1 tune1 vss {vhigh*floor(code/2)}
+vt0 tune0 vss {vhigh*(code - 2*floor(code/2))}
+.ends tune_pins
+
+* Thermometer code: vga_code0 is high from step 1 on, vga_code3 at step 4 alone.
+.subckt gain_pins code3 code2 code1 code0 vss vhigh=1.2 step=0
+vc3 code3 vss {vhigh*(step > 3)}
+vc2 code2 vss {vhigh*(step > 2)}
+vc1 code1 vss {vhigh*(step > 1)}
+vc0 code0 vss {vhigh*(step > 0)}
+.ends gain_pins

@@ -24,8 +24,10 @@ MAX_STEP        = 1.0 / (8 * F_LO) # coarsest record step accepted
 GRID_MULTIPLE   = 64               # resampling points per IF period come in these
 NRZ_POINTS      = 64               # points per sample of a rendered NRZ wave
 
-CARRIER_HARMONIC = 31              # carrier = 31 fIF
-LO_HARMONIC      = 32              # LO      = 32 fIF
+CARRIER_HARMONIC        = 31       # carrier        = fLO - fIF
+LO_HARMONIC             = 32       # LO             = fLO
+IMAGE_HARMONIC          = 33       # image          = fLO + fIF
+SAMPLING_IMAGE_HARMONIC = 29       # sampling image = fLO - 3 fIF
 
 MAX_WINDOW_OFFSET = 0.25           # samples, code window against the output
 MIN_COHERENCE     = 0.8            # of the cross spectrum that times the window
@@ -311,16 +313,20 @@ def rf_band(record, t0, periods, plus=PLUS, minus=MINUS):
     amplitudes = rf_spectrum(record, t0, periods, plus, minus)
     bin_hz = F_IF / periods
     carrier_bin = CARRIER_HARMONIC * periods
-    lo_bin = LO_HARMONIC * periods
 
     carrier_dbm = float(power_dbm(amplitudes[carrier_bin]))
     if not carrier_dbm > MIN_CARRIER_DBM:
         raise MeasureError(
             f"{record.path}: no carrier above {MIN_CARRIER_DBM:.0f} dBm at "
             f"{F_CARRIER / 1e6:.3f} MHz ({carrier_dbm:.1f} dBm)")
+    def dbc(harmonic):
+        return float(power_dbm(amplitudes[harmonic * periods])) - carrier_dbm
+
     figures = {
         "carrier_dbm":        carrier_dbm,
-        "lo_feedthrough_dbc": float(power_dbm(amplitudes[lo_bin])) - carrier_dbm,
+        "lo_feedthrough_dbc": dbc(LO_HARMONIC),
+        "image_dbc":          dbc(IMAGE_HARMONIC),
+        "sampling_image_dbc": dbc(SAMPLING_IMAGE_HARMONIC),
     }
 
     band = None
@@ -339,8 +345,9 @@ def rf_band(record, t0, periods, plus=PLUS, minus=MINUS):
 
 
 def rf_figures(record, t0, periods, plus=PLUS, minus=MINUS):
-    """Carrier (dBm), LO feedthrough (dBc) and, where the window resolves the
-    band, band noise per side and in total (dBc)."""
+    """Carrier (dBm), LO feedthrough, image and sampling image (dBc) and,
+    where the window resolves the band, band noise per side and in total
+    (dBc)."""
     figures, _, _ = rf_band(record, t0, periods, plus, minus)
     return figures
 
@@ -514,7 +521,7 @@ def parse_args(argv):
         description="Measure the RF DAC output from an ngspice wrdata record.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    rf = commands.add_parser("rf", help="carrier power and LO feedthrough")
+    rf = commands.add_parser("rf", help="carrier power, LO feedthrough and images")
     rf.add_argument("record")
     rf.add_argument("--t0", type=float, required=True, help="window start (s)")
     rf.add_argument("--periods", type=int, required=True, help="IF periods")
@@ -538,7 +545,7 @@ def main(argv=None):
         record = read_record(args.record, [args.plus, args.minus])
         if args.command == "rf":
             figures = rf_figures(record, args.t0, args.periods, args.plus, args.minus)
-            names = ["carrier_dbm", "lo_feedthrough_dbc"]
+            names = ["carrier_dbm", "lo_feedthrough_dbc", "image_dbc", "sampling_image_dbc"]
         else:
             codes = read_codes(args.codes)
             figures = top_figures(record, codes, args.skip, args.samples, args.t0,
