@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// ricfir_dac.sv : real-number model of the ricfir analog core
+// ricfir_dac.sv : real-number model of the ricfir analog chain
 // ----------------------------------------------------------------------------
 `timescale 1ps / 1ps
 
@@ -27,9 +27,10 @@ module ricfir_dac #(
   real source_current [LEVELS];    // A, rising
   real source_level   [LEVELS];    // V, quad-source level at that current
   real shape [SHAPE];              // step reached at point j after the clk fall
-  real gain_re, gain_im;           // V/A, envelope at fLO per ampere of IF
-  real feed_re, feed_im;           // V, LO feedthrough
-  real pole_re, pole_im;           // tank envelope pole over one point
+  real gain_re, gain_im;           // V/A, DAC tank envelope per ampere of IF
+  real feed_re, feed_im;           // V, LO feedthrough at the DAC tank
+  real pole_re, pole_im;           // DAC tank envelope pole over one point
+  real vga_re, vga_im;             // VGA gain at the carrier, top step
 
   initial begin
     `include "ricfir_dac_params.svh"
@@ -110,11 +111,13 @@ module ricfir_dac #(
   // Output at each point
   // ==========================================================================
 
-  real if_current, envelope_re, envelope_im, out_re, out_im;
+  real if_current, envelope_re, envelope_im, dac_re, dac_im, out_re, out_im;
 
   initial begin
     envelope_re = 0.0;
     envelope_im = 0.0;
+    dac_re = 0.0;
+    dac_im = 0.0;
     out_re = 0.0;
     out_im = 0.0;
   end
@@ -136,9 +139,13 @@ module ricfir_dac #(
     envelope_re = re;
     envelope_im = im;
 
-    // switching quad and LO feedthrough
-    out_re = gain_re * envelope_re - gain_im * envelope_im + feed_re;
-    out_im = gain_re * envelope_im + gain_im * envelope_re + feed_im;
+    // switching quad and LO feedthrough at the DAC tank
+    dac_re = gain_re * envelope_re - gain_im * envelope_im + feed_re;
+    dac_im = gain_re * envelope_im + gain_im * envelope_re + feed_im;
+
+    // VGA, its small-signal gain at the carrier
+    out_re = vga_re * dac_re - vga_im * dac_im;
+    out_im = vga_re * dac_im + vga_im * dac_re;
 
     if (since < SHAPE)
       since++;

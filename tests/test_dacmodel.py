@@ -195,6 +195,33 @@ def test_envelope_pole_is_the_one_pole_tank():
 
 
 # ------------------------------------------------------------------------------
+# VGA gain at the carrier
+# ------------------------------------------------------------------------------
+
+def vga_response(frequency, gain=2.0 * np.exp(-2.2j), resonance=1.9e9, q=1.1):
+    """A gain stage into a one-pole tank, gain at resonance."""
+    return gain / (1 + 2j * q * (frequency - resonance) / resonance)
+
+
+def test_vga_gain_at_the_carrier():
+    frequency = np.linspace(1e9, 3e9, 401)
+    value = dacmodel.vga_gain(frequency, vga_response(frequency))
+    assert value == pytest.approx(vga_response(F_CARRIER), rel=2e-4)
+    assert value != pytest.approx(vga_response(F_LO + F_IF), rel=0.01)
+    halved = dacmodel.vga_gain(frequency, vga_response(frequency) / 2)
+    assert 20 * np.log10(abs(value / halved)) == pytest.approx(6.02, abs=0.01)
+
+
+def test_vga_gain_needs_the_carrier_and_an_output():
+    frequency = np.linspace(1e9, 1.9e9, 101)
+    with pytest.raises(dacmodel.ModelError, match="does not reach"):
+        dacmodel.vga_gain(frequency, vga_response(frequency))
+    frequency = np.linspace(1e9, 3e9, 401)
+    with pytest.raises(dacmodel.ModelError, match="VGA gain of"):
+        dacmodel.vga_gain(frequency, 1e-5 * vga_response(frequency))
+
+
+# ------------------------------------------------------------------------------
 # Held record and the factors of a hard-switched quad
 # ------------------------------------------------------------------------------
 
@@ -230,7 +257,7 @@ def held_record(tmp_path):
     lo = 2 * np.pi * F_LO * (time - CLOCK_SHIFT)
     output = Z_LOAD * current * square(lo) + np.real(FEED * np.exp(1j * lo))
 
-    names = ["time", "out_p", "out_n", "clk", "i_ifp", "i_ifn"]
+    names = ["time", "dac_p", "dac_n", "clk", "i_ifp", "i_ifn"]
     write_table(tmp_path / "held.txt", names,
                 np.column_stack([time, output, 0 * time, clock,
                                  np.maximum(current, 0), np.maximum(-current, 0)]))
@@ -397,6 +424,7 @@ def ideal_parameters(weights, **changes):
         "gain": 1.0 + 0j,
         "feed": 0j,
         "pole": 0j,
+        "vga": 1.0 + 0j,
     }
     parameters.update(changes)
     return parameters
@@ -410,6 +438,7 @@ def test_write_parameters(tmp_path):
     assert "weight[9] = 3.100000000000e+01;" in lines
     assert "levels = 2;" in lines
     assert "pole_im = 0.000000000000e+00;" in lines
+    assert "vga_re = 1.000000000000e+00;" in lines
     with pytest.raises(dacmodel.ModelError, match="step shape"):
         dacmodel.write_parameters(path, ideal_parameters(UNITS, shape=np.ones(10)), "test")
 
@@ -447,11 +476,11 @@ def test_model_follows_the_fir_after_the_clk_fall(tmp_path, tone_codes):
 def test_model_gain_pole_and_output_conductance(tmp_path):
     codes = np.ones(64, dtype=int)
     weights = UNITS * 1e-5
-    gain, feed = 3.0 - 4.0j, 0.01 + 0.02j
+    gain, feed, vga = 3.0 - 4.0j, 0.01 + 0.02j, 0.6 + 0.8j
     parameters = ideal_parameters(weights, gain=gain, feed=feed, pole=0.5 + 0.3j,
-                                  levels=np.full(20, 0.9), conductance=0.01)
+                                  levels=np.full(20, 0.9), conductance=0.01, vga=vga)
     decimate, first, envelope = run_model(tmp_path, parameters, codes)
 
     # taps see 0.1 V less than at their weight runs, so 0.1 % less current
     held = np.sum(weights * (-1.0) ** np.arange(20)) * (1 - 0.01 * 0.1)
-    assert envelope[-1] == pytest.approx(gain * held + feed, rel=1e-9)
+    assert envelope[-1] == pytest.approx(vga * (gain * held + feed), rel=1e-9)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# run.py: block runs of ricfir_core, then the real-number DAC model
+# run.py: block runs of ricfir, then the real-number DAC model
 # ============================================================================
 
 import os
@@ -19,6 +19,7 @@ from ricfir import F_IF, F_S, aclr, dacmodel, measure, modulator, wcdma
 ROOT = Path.cwd()
 BENCH = ROOT / "benches" / "model"
 CORE = ROOT / "spice" / "ricfir_core.spice"
+TOP = ROOT / "spice" / "ricfir.spice"
 SOURCES = [ROOT / "rtl" / "ricfir_taps.sv", ROOT / "model" / "ricfir_dac.sv",
            ROOT / "model" / "ricfir_model_tb.sv"]
 
@@ -29,6 +30,7 @@ WCDMA_SEED   = 1
 WCDMA_DBFS   = -9.0
 SAMPLES      = 2 ** 14
 DECIMATE     = 4         # model points averaged into one written point
+DAC_NODES    = ("v(dac_p)", "v(dac_n)")
 
 # ngspice goes on after many errors, so its log is searched as well.
 LOG_FAULTS = re.compile(r"^\s*error\b|timestep too small|simulation interrupted|"
@@ -67,14 +69,17 @@ def spice(name, folder, variables):
 
 
 def instrument(folder, netlist):
-    """Copy of the core with ammeters at the quad pins, and its includes."""
+    """Copy of the core with ammeters at the quad pins, and of the top level
+    around it, with their includes. The top level then reads the copy."""
     text = CORE.read_text()
     ports = dacmodel.subckt_ports(Path(netlist).read_text(), dacmodel.QUAD_CELL)
     (folder / CORE.name).write_text(dacmodel.instrument_core(text, ports))
-    for match in re.finditer(r"^\s*\.include\s+(\S+)", text, re.M | re.I):
-        name = match[1].strip("'\"")
-        if not os.path.isabs(name):
-            shutil.copy(CORE.parent / name, folder / name)
+    shutil.copy(TOP, folder / TOP.name)
+    for source in (CORE, TOP):
+        for match in re.finditer(r"^\s*\.include\s+(\S+)", source.read_text(), re.M | re.I):
+            name = match[1].strip("'\"")
+            if not os.path.isabs(name) and name != CORE.name:
+                shutil.copy(source.parent / name, folder / name)
 
 
 def model(folder, vvp, name, codes, decimate):
@@ -97,9 +102,9 @@ def parameters(folder):
                                  ["i_ifp", "i_ifn", "v_ifp", "v_ifn"],
                                  rows=dacmodel.STATE_ROWS)
     shift = dacmodel.read_table(folder / "model_shift.txt", ["i_ifp", "v_ifp"], rows=3)
-    tank_table = dacmodel.read_table(folder / "model_tank.txt", ["z_re", "z_im"])
+    tank_table = dacmodel.read_table(folder / "model_tank.txt", ["z_re", "z_im", "g_re", "g_im"])
     held = dacmodel.read_table(folder / "model_held.txt",
-                               ["out_p", "out_n", "clk", "i_ifp", "i_ifn"])
+                               ["dac_p", "dac_n", "clk", "i_ifp", "i_ifn"])
     windows = [float(value) for value in (folder / "model_held_window.txt").read_text().split()]
     if len(windows) != 6:
         raise BenchError("model_held_window.txt does not hold six values")
@@ -108,9 +113,10 @@ def parameters(folder):
     source = dacmodel.source_table(states)
     conductance = dacmodel.output_conductance(shift)
     tank = dacmodel.tank(tank_table["scale"], tank_table["z_re"] + 1j * tank_table["z_im"])
+    vga = dacmodel.vga_gain(tank_table["scale"], tank_table["g_re"] + 1j * tank_table["g_im"])
     pole = dacmodel.envelope_pole(tank["resonance_hz"], tank["q"])
     timing = dacmodel.held_parameters(held, windows)
-    values = dacmodel.model_parameters(weights, levels, conductance, source, timing, pole)
+    values = dacmodel.model_parameters(weights, levels, conductance, source, timing, pole, vga)
     return values, tank, pole, timing
 
 
@@ -118,18 +124,28 @@ def parameters(folder):
 # Figures
 # ----------------------------------------------------------------------------
 
-def full_scale(folder, vvp):
-    """Carrier of the full-scale tone on the model and on the transistors."""
+def full_scale(folder, vvp, vga):
+    """Carrier of the full-scale tone on the model and on the transistors,
+    at the output and at the DAC tank.
+
+    The DAC tank figures tell the DAC's part of the error from the VGA's
+    large-signal loss, which the model's small-signal VGA gain leaves out.
+    """
     codes = np.tile([1, 0, -1, 0], (FILL + 16) // 4)
     decimate, first, envelope = model(folder, vvp, "full_scale", codes, 1)
     window = dacmodel.envelope_window(envelope, first, decimate, FILL + 0.5, 4)
     model_dbm = dacmodel.carrier_dbm(window, 1)
+    model_dac_dbm = dacmodel.carrier_dbm(window / vga, 1)
 
     t0 = float((folder / "model_tone_window.txt").read_text().split()[0])
-    record = measure.read_record(folder / "model_tone.txt", [measure.PLUS, measure.MINUS])
+    record = measure.read_record(folder / "model_tone.txt",
+                                 [measure.PLUS, measure.MINUS] + list(DAC_NODES))
     transistor_dbm = measure.rf_figures(record, t0, 1)["carrier_dbm"]
+    transistor_dac_dbm = measure.rf_figures(record, t0, 1, *DAC_NODES)["carrier_dbm"]
     return {"carrier_dbm": model_dbm, "transistor_carrier_dbm": transistor_dbm,
-            "carrier_error_db": abs(model_dbm - transistor_dbm)}
+            "carrier_error_db": abs(model_dbm - transistor_dbm),
+            "dac_carrier_error_db": abs(model_dac_dbm - transistor_dac_dbm),
+            "transistor_vga_gain_db": transistor_dbm - transistor_dac_dbm}
 
 
 def modulated_tone(folder, vvp, weights):
@@ -170,7 +186,7 @@ def wcdma_signal(folder, vvp, samples):
 def block_figures(values, tank, pole, timing, carrier_dbm):
     ratio = tank["z_carrier"] / tank["z_lo"]
     one_pole = dacmodel.envelope_response(pole, -F_IF)
-    feed_w = abs(values["feed"]) ** 2 / (2 * measure.LOAD_OHMS)
+    feed_w = abs(values["vga"] * values["feed"]) ** 2 / (2 * measure.LOAD_OHMS)
     return {
         "it_ma":                        float(np.sum(np.abs(values["weights"])) * 1e3),
         "held_if_ma":                   timing["held_a"] * 1e3,
@@ -182,14 +198,16 @@ def block_figures(values, tank, pole, timing, carrier_dbm):
         "tank_resonance_mhz":           tank["resonance_hz"] / 1e6,
         "tank_q":                       tank["q"],
         "tank_error_db":                20 * np.log10(abs(one_pole) / abs(ratio)),
+        "vga_gain_db":                  20 * np.log10(abs(values["vga"])),
     }
 
 
 ORDER = ["oob_suppression_db", "acpr_dbc", "carrier_error_db", "carrier_dbm",
-         "transistor_carrier_dbm", "acpr_lower_dbc", "acpr_upper_dbc", "oob_lower_db",
-         "oob_upper_db", "window_offset_samples", "it_ma", "held_if_ma",
-         "held_drift_pct", "output_conductance_pct_per_v", "switch_delay_ns", "conversion_gain_ohm",
-         "lo_feedthrough_dbc", "tank_resonance_mhz", "tank_q", "tank_error_db"]
+         "transistor_carrier_dbm", "dac_carrier_error_db", "transistor_vga_gain_db",
+         "acpr_lower_dbc", "acpr_upper_dbc", "oob_lower_db", "oob_upper_db",
+         "window_offset_samples", "it_ma", "held_if_ma", "held_drift_pct",
+         "output_conductance_pct_per_v", "switch_delay_ns", "conversion_gain_ohm",
+         "lo_feedthrough_dbc", "tank_resonance_mhz", "tank_q", "tank_error_db", "vga_gain_db"]
 
 
 # ----------------------------------------------------------------------------
@@ -220,7 +238,7 @@ def main():
         run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(vvp)]
             + [str(path) for path in SOURCES], folder, folder / "iverilog.log")
 
-        result = full_scale(folder, vvp)
+        result = full_scale(folder, vvp, values["vga"])
         result.update(modulated_tone(folder, vvp, values["weights"]))
         result.update(wcdma_signal(folder, vvp, int(wcdma_samples)))
         result.update(block_figures(values, tank, pole, timing, result["carrier_dbm"]))

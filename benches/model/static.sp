@@ -1,31 +1,35 @@
-static.sp: tap weights, output resistance, quad-source level and tank of ricfir_core
+static.sp: tap weights, output resistance, quad-source level, tank and VGA of ricfir
 * ============================================================================
-* static.sp: DC and AC runs of ricfir_core for the DAC model
+* static.sp: DC and AC runs of ricfir for the DAC model
 * ============================================================================
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/inc/env.inc
-.include $SIGNOFF_DIR/ricfir_core.spice
+.include $SIGNOFF_DIR/ricfir.spice
 
 .param shift=20m
 .csparam shift={shift}
 
 * ---------------------------------------------------------------------------
-* Supply, clock held low, LO static, load, tank tune
+* Supplies, clock held low, LO static, control pins, load
 * ---------------------------------------------------------------------------
 
 * With clk low the latches are transparent, so the inputs set every switch.
 vsup vdd 0 {vdd}
+vrf vdd_rf 0 {vdd}
 vclk c0 0 0
 rclk c0 clk 50
 xlo lo_p lo_n 0 lo_source
+xtune tune1 tune0 0 tune_pins vhigh={vdd} code={tune_dac}
+xtune_rf tune_rf1 tune_rf0 0 tune_pins vhigh={vdd} code={tune_rf}
+xgain vga_code3 vga_code2 vga_code1 vga_code0 0 gain_pins vhigh={vdd} step=0
 xload out_p out_n 0 out_load
-vt1 tune1 0 {vdd}
-vt0 tune0 0 0
 
-* Differential test current for the AC run, none at DC
-itest out_n out_p dc 0 ac 1
+* Differential test current into the DAC tank for the AC run, none at DC.
+* The tank nodes are internal to ricfir, so the source reaches them by
+* their hierarchical names.
+itest xdut.dac_n xdut.dac_p dc 0 ac 1
 
 * ---------------------------------------------------------------------------
 * Switch inputs from the state number sel
@@ -79,10 +83,10 @@ bd17 d17 0 v={vdd}*(1 - plus(v(sel), 17))
 bd18 d18 0 v={vdd}*(1 - plus(v(sel), 18))
 bd19 d19 0 v={vdd}*(1 - plus(v(sel), 19))
 
-xcore vdd 0 lo_p lo_n clk p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 nsw nsw nsw nsw
-+ nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw d0 d1 d2 d3 d4 d5 d6 d7
-+ d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
-+ tune1 tune0 out_p out_n 0 ricfir_core
+xdut vdd vdd_rf 0 lo_p lo_n clk p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17
++ p18 p19 nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw nsw
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19
++ tune1 tune0 tune_rf1 tune_rf0 vga_code3 vga_code2 vga_code1 vga_code0 out_p out_n 0 ricfir
 
 .control
 set num_threads=1
@@ -95,10 +99,10 @@ set wr_vecnames
 
 * Currents are taken out of the quad pins, toward the taps.
 dc vsel 0 40 1
-let i_ifp=-v.xcore.vmeter_ifp#branch
-let i_ifn=-v.xcore.vmeter_ifn#branch
-let v_ifp=v(xcore.ifp)
-let v_ifn=v(xcore.ifn)
+let i_ifp=-v.xdut.xcore.vmeter_ifp#branch
+let i_ifn=-v.xdut.xcore.vmeter_ifn#branch
+let v_ifp=v(xdut.xcore.ifp)
+let v_ifn=v(xdut.xcore.ifn)
 wrdata model_states.txt i_ifp i_ifn v_ifp v_ifn
 
 * ---------------------------------------------------------------------------
@@ -107,20 +111,23 @@ wrdata model_states.txt i_ifp i_ifn v_ifp v_ifn
 
 alter vsel dc=40
 let low=-shift
-dc v.xcore.vmeter_ifp $&low $&shift $&shift
-let i_ifp=-v.xcore.vmeter_ifp#branch
-let v_ifp=v(xcore.ifp)
+dc v.xdut.xcore.vmeter_ifp $&low $&shift $&shift
+let i_ifp=-v.xdut.xcore.vmeter_ifp#branch
+let v_ifp=v(xdut.xcore.ifp)
 wrdata model_shift.txt i_ifp v_ifp
 
 * ---------------------------------------------------------------------------
-* Tank and quad outputs, every tap at +1
+* DAC tank as the quad and VGA load it, and the VGA's gain, every tap at +1
 * ---------------------------------------------------------------------------
 
-alter v.xcore.vmeter_ifp dc=0
+alter v.xdut.xcore.vmeter_ifp dc=0
 ac lin 401 1g 3g
-let z=v(out_p) - v(out_n)
+let z=v(xdut.dac_p) - v(xdut.dac_n)
+let g=(v(out_p) - v(out_n))/z
 let z_re=real(z)
 let z_im=imag(z)
-wrdata model_tank.txt z_re z_im
+let g_re=real(g)
+let g_im=imag(g)
+wrdata model_tank.txt z_re z_im g_re g_im
 .endc
 .end

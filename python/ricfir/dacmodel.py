@@ -238,6 +238,25 @@ def envelope_response(pole, offset):
 
 
 # ------------------------------------------------------------------------------
+# VGA
+# ------------------------------------------------------------------------------
+
+MIN_VGA_GAIN = 1e-3                # least VGA gain taken as alive
+
+
+def vga_gain(frequency, gain):
+    """Complex gain of the VGA at the carrier, output over the DAC tank, from
+    an AC run that drives the tank with a current."""
+    if not frequency[0] <= F_CARRIER <= frequency[-1]:
+        raise ModelError(f"AC run does not reach {F_CARRIER / 1e6:.1f} MHz")
+    value = complex(np.interp(F_CARRIER, frequency, gain.real),
+                    np.interp(F_CARRIER, frequency, gain.imag))
+    if not abs(value) > MIN_VGA_GAIN:
+        raise ModelError(f"VGA gain of {abs(value):.3g} at the carrier")
+    return value
+
+
+# ------------------------------------------------------------------------------
 # Held record: switch timing, conversion gain, LO feedthrough
 # ------------------------------------------------------------------------------
 
@@ -283,11 +302,11 @@ def lo_mean(time, values):
 def held_parameters(record, windows):
     """Switch timing, conversion gain and LO feedthrough from the held run.
 
-    record holds time, out_p, out_n, clk, i_ifp, i_ifn on a grid of a whole
-    fraction of the LO period. windows holds the +1 window, the -1 window and
-    the start of the dump-to-+1 step. The model's time origin is put a sample
-    and a half before the first clk fall after that start, so that model clk
-    falls lie at half samples.
+    record holds time, dac_p, dac_n (the DAC tank), clk, i_ifp, i_ifn on a
+    grid of a whole fraction of the LO period. windows holds the +1 window,
+    the -1 window and the start of the dump-to-+1 step. The model's time
+    origin is put a sample and a half before the first clk fall after that
+    start, so that model clk falls lie at half samples.
     """
     time = record["scale"]
     plus_start, plus_stop, minus_start, minus_stop, step_start, vdd = windows
@@ -301,7 +320,7 @@ def held_parameters(record, windows):
     fall = after[0]
     origin = fall - 1.5 * sample
 
-    differential = record["out_p"] - record["out_n"]
+    differential = record["dac_p"] - record["dac_n"]
     if_current = record["i_ifp"] - record["i_ifn"]
     v_plus = lo_phasor(time - origin, differential, plus_start - origin, plus_stop - origin)
     v_minus = lo_phasor(time - origin, differential, minus_start - origin, minus_stop - origin)
@@ -342,7 +361,7 @@ def held_parameters(record, windows):
 MAX_LEVELS = 128   # size of the model's quad-source table
 
 
-def model_parameters(weights, levels, conductance, source, held, pole):
+def model_parameters(weights, levels, conductance, source, held, pole, vga):
     """Everything the model reads, in its own units: the tank pole is taken
     over one model point."""
     dt = 1.0 / (F_S * STEPS)
@@ -360,6 +379,7 @@ def model_parameters(weights, levels, conductance, source, held, pole):
         "gain": complex(held["gain"]),
         "feed": complex(held["feed"]),
         "pole": point_pole,
+        "vga": complex(vga),
     }
 
 
@@ -380,7 +400,7 @@ def write_parameters(path, parameters, command):
                          f"expected {SHAPE_SAMPLES * STEPS}")
     for j, value in enumerate(parameters["shape"]):
         lines.append(f"shape[{j}] = {value:.12e};")
-    for name in ("gain", "feed", "pole"):
+    for name in ("gain", "feed", "pole", "vga"):
         value = parameters[name]
         lines.append(f"{name}_re = {value.real:.12e};")
         lines.append(f"{name}_im = {value.imag:.12e};")
