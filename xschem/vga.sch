@@ -23,12 +23,12 @@ C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=in_p}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=in_n}
 T {on-chip 100 ohm load of the DAC tank} 40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=C1P
-model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+model=cap_cmim w=27u l=27u m=1 spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 1 {name=l3 lab=in_p}
 C {lab_pin.sym} 360 30 0 1 {name=l4 lab=gate_p}
-T {1.0 pF over the gate, about 1.8x down at the carrier} 400 45 0 0 0.2 0.2 {}
+T {1.1 pF over the gate, 1.9x down at the carrier; sets gain against compression} 400 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C1N
-model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+model=cap_cmim w=27u l=27u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l5 lab=in_n}
 C {lab_pin.sym} 720 30 0 1 {name=l6 lab=gate_n}
 T {} 760 45 0 0 0.2 0.2 {}
@@ -43,10 +43,10 @@ C {lab_pin.sym} 1440 -30 0 1 {name=l9 lab=vgb}
 C {lab_pin.sym} 1440 30 0 1 {name=l10 lab=gate_n}
 T {} 1480 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RD
-w=10u l=0.5u m=1 b=0 model=rppd body=vss spiceprefix=X}
+w=12.5u l=0.5u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 230 0 1 {name=l11 lab=src_p}
 C {lab_pin.sym} 0 290 0 1 {name=l12 lab=src_n}
-T {20 ohm between the sources, half of 2/gm} 40 305 0 0 0.2 0.2 {}
+T {16 ohm between the sources, about half of 2/gm} 40 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 260 0 0 {name=MTP
 l=1u w=10u ng=1 m=488 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -55,7 +55,7 @@ C {lab_pin.sym} 380 230 0 1 {name=l13 lab=src_p}
 C {lab_pin.sym} 340 260 0 0 {name=l14 lab=ivga}
 C {lab_pin.sym} 380 290 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 380 260 0 1 {name=l16 lab=vss}
-T {6.1 mA a side at tt, 61x MREF; burst peak 0.75 of it} 400 305 0 0 0.2 0.2 {}
+T {61x MREF, 5.9 mA a side at tt; m held by the 15 mW budget} 400 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=MTN
 l=1u w=10u ng=1 m=488 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -93,36 +93,36 @@ C {lab_pin.sym} 380 550 0 1 {name=l31 lab=src_n}
 C {lab_pin.sym} 380 520 0 1 {name=l32 lab=vss}
 T {} 400 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MCP0
-l=0.13u w=0.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 740 490 0 1 {name=l33 lab=out_n}
 C {lab_pin.sym} 700 520 0 0 {name=l34 lab=vdd_rf}
 C {lab_pin.sym} 740 550 0 1 {name=l35 lab=xp0}
 C {lab_pin.sym} 740 520 0 1 {name=l36 lab=vss}
-T {cascode at 20 uA/um, minimum length for the node pole} 760 565 0 0 0.2 0.2 {}
+T {cascode at 10 uA/um for a low Vgs, which the input Vds needs at the burst trough} 760 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 520 0 0 {name=MCN0
-l=0.13u w=0.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1100 490 0 1 {name=l37 lab=out_p}
 C {lab_pin.sym} 1060 520 0 0 {name=l38 lab=vdd_rf}
 C {lab_pin.sym} 1100 550 0 1 {name=l39 lab=xn0}
 C {lab_pin.sym} 1100 520 0 1 {name=l40 lab=vss}
 T {} 1120 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 520 0 0 {name=MDP0
-l=0.13u w=0.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1460 490 0 1 {name=l41 lab=vdd_rf}
 C {lab_pin.sym} 1420 520 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 1460 550 0 1 {name=l43 lab=xp0}
 C {lab_pin.sym} 1460 520 0 1 {name=l44 lab=vss}
 T {dummy bleed, never on: same node load as the other groups} 1480 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 520 0 0 {name=MDN0
-l=0.13u w=0.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1820 490 0 1 {name=l45 lab=vdd_rf}
 C {lab_pin.sym} 1780 520 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 1820 550 0 1 {name=l47 lab=xn0}
@@ -147,36 +147,36 @@ C {lab_pin.sym} 380 810 0 1 {name=l55 lab=src_n}
 C {lab_pin.sym} 380 780 0 1 {name=l56 lab=vss}
 T {} 400 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 780 0 0 {name=MCP1
-l=0.13u w=0.6u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 740 750 0 1 {name=l57 lab=out_n}
 C {lab_pin.sym} 700 780 0 0 {name=l58 lab=code3_b}
 C {lab_pin.sym} 740 810 0 1 {name=l59 lab=xp1}
 C {lab_pin.sym} 740 780 0 1 {name=l60 lab=vss}
 T {cascode, off while its group bleeds} 760 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 780 0 0 {name=MCN1
-l=0.13u w=0.6u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1100 750 0 1 {name=l61 lab=out_p}
 C {lab_pin.sym} 1060 780 0 0 {name=l62 lab=code3_b}
 C {lab_pin.sym} 1100 810 0 1 {name=l63 lab=xn1}
 C {lab_pin.sym} 1100 780 0 1 {name=l64 lab=vss}
 T {} 1120 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 780 0 0 {name=MDP1
-l=0.13u w=0.6u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1460 750 0 1 {name=l65 lab=vdd_rf}
 C {lab_pin.sym} 1420 780 0 0 {name=l66 lab=vga_code3}
 C {lab_pin.sym} 1460 810 0 1 {name=l67 lab=xp1}
 C {lab_pin.sym} 1460 780 0 1 {name=l68 lab=vss}
 T {bleed to vdd_rf, same size as its cascode} 1480 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 780 0 0 {name=MDN1
-l=0.13u w=0.6u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1820 750 0 1 {name=l69 lab=vdd_rf}
 C {lab_pin.sym} 1780 780 0 0 {name=l70 lab=vga_code3}
 C {lab_pin.sym} 1820 810 0 1 {name=l71 lab=xn1}
@@ -201,36 +201,36 @@ C {lab_pin.sym} 380 1070 0 1 {name=l79 lab=src_n}
 C {lab_pin.sym} 380 1040 0 1 {name=l80 lab=vss}
 T {} 400 1085 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1040 0 0 {name=MCP2
-l=0.13u w=0.6u ng=1 m=34 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=34 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 740 1010 0 1 {name=l81 lab=out_n}
 C {lab_pin.sym} 700 1040 0 0 {name=l82 lab=code2_b}
 C {lab_pin.sym} 740 1070 0 1 {name=l83 lab=xp2}
 C {lab_pin.sym} 740 1040 0 1 {name=l84 lab=vss}
 T {cascode, off while its group bleeds} 760 1085 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1040 0 0 {name=MCN2
-l=0.13u w=0.6u ng=1 m=34 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=34 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1100 1010 0 1 {name=l85 lab=out_p}
 C {lab_pin.sym} 1060 1040 0 0 {name=l86 lab=code2_b}
 C {lab_pin.sym} 1100 1070 0 1 {name=l87 lab=xn2}
 C {lab_pin.sym} 1100 1040 0 1 {name=l88 lab=vss}
 T {} 1120 1085 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1040 0 0 {name=MDP2
-l=0.13u w=0.6u ng=1 m=34 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=34 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1460 1010 0 1 {name=l89 lab=vdd_rf}
 C {lab_pin.sym} 1420 1040 0 0 {name=l90 lab=vga_code2}
 C {lab_pin.sym} 1460 1070 0 1 {name=l91 lab=xp2}
 C {lab_pin.sym} 1460 1040 0 1 {name=l92 lab=vss}
 T {bleed to vdd_rf, same size as its cascode} 1480 1085 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1040 0 0 {name=MDN2
-l=0.13u w=0.6u ng=1 m=34 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=34 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1820 1010 0 1 {name=l93 lab=vdd_rf}
 C {lab_pin.sym} 1780 1040 0 0 {name=l94 lab=vga_code2}
 C {lab_pin.sym} 1820 1070 0 1 {name=l95 lab=xn2}
@@ -255,36 +255,36 @@ C {lab_pin.sym} 380 1330 0 1 {name=l103 lab=src_n}
 C {lab_pin.sym} 380 1300 0 1 {name=l104 lab=vss}
 T {} 400 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1300 0 0 {name=MCP3
-l=0.13u w=0.6u ng=1 m=108 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=108 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 740 1270 0 1 {name=l105 lab=out_n}
 C {lab_pin.sym} 700 1300 0 0 {name=l106 lab=code1_b}
 C {lab_pin.sym} 740 1330 0 1 {name=l107 lab=xp3}
 C {lab_pin.sym} 740 1300 0 1 {name=l108 lab=vss}
 T {cascode, off while its group bleeds} 760 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1300 0 0 {name=MCN3
-l=0.13u w=0.6u ng=1 m=108 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=108 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1100 1270 0 1 {name=l109 lab=out_p}
 C {lab_pin.sym} 1060 1300 0 0 {name=l110 lab=code1_b}
 C {lab_pin.sym} 1100 1330 0 1 {name=l111 lab=xn3}
 C {lab_pin.sym} 1100 1300 0 1 {name=l112 lab=vss}
 T {} 1120 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1300 0 0 {name=MDP3
-l=0.13u w=0.6u ng=1 m=108 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=108 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1460 1270 0 1 {name=l113 lab=vdd_rf}
 C {lab_pin.sym} 1420 1300 0 0 {name=l114 lab=vga_code1}
 C {lab_pin.sym} 1460 1330 0 1 {name=l115 lab=xp3}
 C {lab_pin.sym} 1460 1300 0 1 {name=l116 lab=vss}
 T {bleed to vdd_rf, same size as its cascode} 1480 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=MDN3
-l=0.13u w=0.6u ng=1 m=108 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=108 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1820 1270 0 1 {name=l117 lab=vdd_rf}
 C {lab_pin.sym} 1780 1300 0 0 {name=l118 lab=vga_code1}
 C {lab_pin.sym} 1820 1330 0 1 {name=l119 lab=xn3}
@@ -309,36 +309,36 @@ C {lab_pin.sym} 380 1590 0 1 {name=l127 lab=src_n}
 C {lab_pin.sym} 380 1560 0 1 {name=l128 lab=vss}
 T {} 400 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1560 0 0 {name=MCP4
-l=0.13u w=0.6u ng=1 m=342 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=342 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 740 1530 0 1 {name=l129 lab=out_n}
 C {lab_pin.sym} 700 1560 0 0 {name=l130 lab=code0_b}
 C {lab_pin.sym} 740 1590 0 1 {name=l131 lab=xp4}
 C {lab_pin.sym} 740 1560 0 1 {name=l132 lab=vss}
 T {cascode, off while its group bleeds} 760 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1560 0 0 {name=MCN4
-l=0.13u w=0.6u ng=1 m=342 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=342 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1100 1530 0 1 {name=l133 lab=out_p}
 C {lab_pin.sym} 1060 1560 0 0 {name=l134 lab=code0_b}
 C {lab_pin.sym} 1100 1590 0 1 {name=l135 lab=xn4}
 C {lab_pin.sym} 1100 1560 0 1 {name=l136 lab=vss}
 T {} 1120 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1560 0 0 {name=MDP4
-l=0.13u w=0.6u ng=1 m=342 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=342 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1460 1530 0 1 {name=l137 lab=vdd_rf}
 C {lab_pin.sym} 1420 1560 0 0 {name=l138 lab=vga_code0}
 C {lab_pin.sym} 1460 1590 0 1 {name=l139 lab=xp4}
 C {lab_pin.sym} 1460 1560 0 1 {name=l140 lab=vss}
 T {bleed to vdd_rf, same size as its cascode} 1480 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1560 0 0 {name=MDN4
-l=0.13u w=0.6u ng=1 m=342 model=sg13_lv_nmos spiceprefix=X
+l=0.13u w=1.2u ng=1 m=342 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1820 1530 0 1 {name=l141 lab=vdd_rf}
 C {lab_pin.sym} 1780 1560 0 0 {name=l142 lab=vga_code0}
 C {lab_pin.sym} 1820 1590 0 1 {name=l143 lab=xn4}
