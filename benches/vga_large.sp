@@ -1,0 +1,170 @@
+vga_large.sp: RF VGA at code 0 on the DAC's full-scale waveform, transient
+* ============================================================================
+* vga_large.sp: RF VGA compression on the DAC's own waveform
+* ============================================================================
+
+.include $ROOT/benches/inc/env.inc
+
+.param tif={4*ts}
+.param t_meas={4*tif}
+.param periods=2
+.param t_stop={t_meas + periods*tif}
+.param edge=100p
+.csparam t_meas={t_meas}
+.csparam t_end={t_stop}
+.csparam periods={periods}
+.csparam vdd_v={vdd}
+
+* ---------------------------------------------------------------------------
+* Supplies, bias, array at the unit drain level
+* ---------------------------------------------------------------------------
+
+vsup vdd 0 {vdd}
+vrf vdd_rf 0 {vdd}
+xbias vdd 0 vb vt vcm vq vsw ivga bias
+rvt vt 0 1meg
+xarray d d d d d d d d d d d d d d d d d d d d vb 0 csarray
+vdrain d 0 0.33
+
+vc3 vga_code3 0 0
+vc2 vga_code2 0 0
+vc1 vga_code1 0 0
+vc0 vga_code0 0 0
+
+* The DAC tank carries no quad here and stays at code 2. The output tank
+* takes the IP's code, where the cascode drains load it.
+xtune tune1 tune0 0 tune_pins vhigh={vdd} code=2
+xtune_rf tune_rf1 tune_rf0 0 tune_pins vhigh={vdd} code={tune_rf}
+
+* ---------------------------------------------------------------------------
+* DAC output: IT steered by the code and the LO, 100 ps edges
+* ---------------------------------------------------------------------------
+
+* The sample edges sit a quarter LO period from the LO edges, as the
+* nominal LO-to-clock phase puts them.
+vlo lo 0 pulse(0 1 0 {edge} {edge} {tlo/2-edge} {tlo})
+vplus plus 0 pulse(0 1 {tphase} {edge} {edge} {ts-edge} {tif})
+vminus minus 0 pulse(0 1 {tphase+2*ts} {edge} {edge} {ts-edge} {tif})
+vscale scale 0 1
+
+* These two sources stand for the quad. They draw the array current that
+* the held array sinks at this corner, so IT follows the corner's bias.
+bqp in_p 0 i=-i(vdrain)*v(scale)*(v(plus)*v(lo)+v(minus)*(1-v(lo)))
+bqn in_n 0 i=-i(vdrain)*v(scale)*(v(plus)*(1-v(lo))+v(minus)*v(lo))
+
+* ---------------------------------------------------------------------------
+* DAC tank, VGA at code 0, output tank and load
+* ---------------------------------------------------------------------------
+
+xdac vdd in_p in_n tune1 tune0 0 tank
+xvga vdd_rf 0 in_p in_n out_p out_n vga_code3 vga_code2 vga_code1 vga_code0 ivga vga
+xtank_rf vdd_rf out_p out_n tune_rf1 tune_rf0 0 tank
+xload out_p out_n 0 out_load
+
+.tran 10p {t_stop} 0 10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save in_p in_n out_p out_n vdrain#branch vrf#branch
+save xvga.gate_p xvga.gate_n xvga.src_p xvga.src_n
+foreach k 0 1 2 3 4
+  save xvga.xp$k xvga.xn$k
+end
+
+* ---------------------------------------------------------------------------
+* Operating point of the stack
+* ---------------------------------------------------------------------------
+
+op
+let tail_op=v(xvga.src_p)
+let input_op=v(xvga.xp4)-v(xvga.src_p)
+let cascode_op=v(out_n)-v(xvga.xp4)
+let gate_op=v(xvga.gate_p)
+echo "tail_vds_op_v = $&tail_op"
+echo "input_vds_op_v = $&input_op"
+echo "cascode_vds_op_v = $&cascode_op"
+echo "gate_op_v = $&gate_op"
+
+* ---------------------------------------------------------------------------
+* Nominal drive: supply, IT and headroom over the window
+* ---------------------------------------------------------------------------
+
+run
+let t0=t_meas
+let t1=t_end
+let it=-vdrain#branch
+meas tran it_avg avg it from=$&t0 to=$&t1
+let it_ma=it_avg*1e3
+echo "it_ma = $&it_ma"
+let irf=-vrf#branch
+meas tran irf_avg avg irf from=$&t0 to=$&t1
+let supply_mw=irf_avg*vdd_v*1e3
+echo "supply_mw = $&supply_mw"
+
+* tails: source to ground
+let tail_p=xvga.src_p
+let tail_n=xvga.src_n
+meas tran tail_p_min min tail_p from=$&t0 to=$&t1
+meas tran tail_n_min min tail_n from=$&t0 to=$&t1
+let tail_min=tail_p_min
+if tail_n_min < tail_min
+  let tail_min=tail_n_min
+end
+echo "tail_vds_min_v = $&tail_min"
+
+* input groups: drain to source; cascodes: output to group drain
+* Every group is routed at code 0. The p groups drive out_n.
+let input_min=10
+let cascode_min=10
+foreach k 0 1 2 3 4
+  let input_p=v(xvga.xp{$k})-v(xvga.src_p)
+  let input_n=v(xvga.xn{$k})-v(xvga.src_n)
+  let cascode_p=v(out_n)-v(xvga.xp{$k})
+  let cascode_n=v(out_p)-v(xvga.xn{$k})
+  meas tran low_input_p min input_p from=$&t0 to=$&t1
+  meas tran low_input_n min input_n from=$&t0 to=$&t1
+  meas tran low_cascode_p min cascode_p from=$&t0 to=$&t1
+  meas tran low_cascode_n min cascode_n from=$&t0 to=$&t1
+  if low_input_p < input_min
+    let input_min=low_input_p
+  end
+  if low_input_n < input_min
+    let input_min=low_input_n
+  end
+  if low_cascode_p < cascode_min
+    let cascode_min=low_cascode_p
+  end
+  if low_cascode_n < cascode_min
+    let cascode_min=low_cascode_n
+  end
+end
+echo "input_vds_min_v = $&input_min"
+echo "cascode_vds_min_v = $&cascode_min"
+let gate_p=xvga.gate_p
+let gate_n=xvga.gate_n
+meas tran gate_p_max max gate_p from=$&t0 to=$&t1
+meas tran gate_n_max max gate_n from=$&t0 to=$&t1
+let gate_max=gate_p_max
+if gate_n_max > gate_max
+  let gate_max=gate_n_max
+end
+echo "gate_max_v = $&gate_max"
+
+* record for the post script
+echo $&t0 $&periods > vga_large_window.txt
+linearize in_p in_n out_p out_n
+wrdata vga_nominal.txt in_p in_n out_p out_n
+
+* ---------------------------------------------------------------------------
+* Drive 3 dB larger
+* ---------------------------------------------------------------------------
+
+alter vscale dc=1.4125
+run
+linearize in_p in_n out_p out_n
+wrdata vga_large.txt in_p in_n out_p out_n
+.endc
+.end
