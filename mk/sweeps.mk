@@ -39,7 +39,7 @@ phase-sweep: all
 	@cat $(SWEEPS)/phase.rst
 
 # ----------------------------------------------------------------------------
-# Crossed corners, nominal except the 30 samples of tap_current
+# Crossed corners, nominal except the samples of tap_current and vga_step
 # ----------------------------------------------------------------------------
 
 # tap_settling sweeps temperature at its corner, so each crossing is pinned
@@ -64,6 +64,10 @@ crossings: all
 	  --out $(SWEEPS)/crossings/settling_cold $(KEEP_GOING)
 	$(SIM) $(CROSSINGS) settling --corner $(ROOM_CROSSINGS) --at temp=27 \
 	  --out $(SWEEPS)/crossings/settling_room $(KEEP_GOING)
+	$(SIM) $(CROSSINGS) vga --corner $(ALL_CROSSINGS) \
+	  --out $(SWEEPS)/crossings/vga $(KEEP_GOING)
+	$(SIM) $(CROSSINGS) vga_large --corner $(ALL_CROSSINGS) \
+	  --out $(SWEEPS)/crossings/vga_large $(KEEP_GOING)
 	$(SWEEP_TABLE) crossings $(SWEEPS)/crossings > $(SWEEPS)/crossings.rst
 	@cat $(SWEEPS)/crossings.rst
 

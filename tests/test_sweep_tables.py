@@ -182,12 +182,16 @@ def test_crossing_without_a_temperature_fails(tmp_path):
         tables.read_crossings(tmp_path / "bad.toml")
 
 
-def crossing_runs(out, settling_ns, skip=()):
+STEP_ERRORS = [0.21, 0.34, 0.18, 0.47, 0.25, 0.30, 0.12, 0.29, 0.40, 0.22]
+
+
+def crossing_runs(out, settling_ns, skip=(), compression=(0.85, 0.62)):
     corners = [{"name": "hot", "process": "ss", "vdd": 1.14, "temp": 85, "res": "wcs"},
                {"name": "cold", "process": "ff", "vdd": 1.32, "temp": -30}]
-    for corner, settling in zip(corners, settling_ns):
+    for index, (corner, settling) in enumerate(zip(corners, settling_ns)):
         name = corner["name"]
-        write_run(out / "rf", "rf", name, ["carrier_dbm = -5.0", "lo_feedthrough_dbc = -60.0"])
+        write_run(out / "rf", "rf", name, ["carrier_dbm = -5.0", "lo_feedthrough_dbc = -60.0",
+                                           f"dac_carrier_dbm = {-4.1 - index:.2f}"])
         write_run(out / "rf", "rf", name, ["it_ma = 10.0", "unit_vds_min_v = 0.2",
                                            "quad_vds_min_v = 0.15"], "run.log")
         for ramp in (1, 100):
@@ -196,6 +200,16 @@ def crossing_runs(out, settling_ns, skip=()):
                           [f"time_us = {ramp / 50:.2f}"], "run.log")
         write_run(out / f"settling_{name}", "settling", f"{name}_temp_{corner['temp']}.0",
                   [f"time_ns = {settling}"])
+
+        # cold's step errors are hot's less 0.1 dB
+        for sample, error in enumerate(STEP_ERRORS, start=1):
+            if ("vga", name, sample) not in skip:
+                write_run(out / "vga", "vga", f"{name}_sample_{sample}",
+                          ["gain0_db = -1.26", f"step_error_db = {error - 0.1 * index:.3f}"],
+                          "run.log")
+        write_run(out / "vga_large", "vga_large", name,
+                  [f"compression_db = {compression[index]:.3f}",
+                   f"carrier_dbm = {-6.9 + index:.3f}"])
     (out / "taps" / "spec").mkdir(parents=True)
     (out / "taps" / "spec" / "values.csv").write_text(
         "row,where,value,unit,netlist\n"
@@ -205,14 +219,19 @@ def crossing_runs(out, settling_ns, skip=()):
     return corners
 
 
+def table_lines(text, process):
+    """Lines of a process in the chain table, then in the VGA table."""
+    return [line for line in text.splitlines() if line.startswith(process + " ")]
+
+
 @pytest.mark.parametrize("settling_ns, missed", [((1.3, 1.0), "hot"), ((1.0, 1.3), "cold")])
 def test_crossing_table_marks_the_miss(tmp_path, settling_ns, missed):
     corners = crossing_runs(tmp_path, settling_ns)
     text, failures = tables.crossing_tables(tmp_path, LIMITS, corners)
     assert failures == []
     process = {"hot": "ss", "cold": "ff"}[missed]
-    lines = [line for line in text.splitlines() if line.startswith(process + " ")]
-    assert len(lines) == 1 and "1.300 (miss)" in lines[0]
+    chain, _ = table_lines(text, process)
+    assert "1.300 (miss)" in chain
     assert text.count("(miss)") == 1
     assert "2.00" in text        # start-up takes the slower ramp
 
@@ -222,6 +241,92 @@ def test_crossing_that_stops_working_fails(tmp_path):
     text, failures = tables.crossing_tables(tmp_path, LIMITS, corners)
     assert failures == ["startup.time_us"]
     assert "no figure" in text
+
+
+def test_crossing_table_carries_the_vga_figures(tmp_path):
+    corners = crossing_runs(tmp_path, (1.0, 1.0))
+    text, failures = tables.crossing_tables(tmp_path, LIMITS, corners)
+    assert failures == []
+    assert "worst of 10 mismatch samples" in text
+
+    hot_chain, hot_vga = table_lines(text, "ss")
+    cold_chain, cold_vga = table_lines(text, "ff")
+    assert hot_chain.split()[4:7] == ["-5.00", "-4.10", "-60.0"]
+    assert cold_chain.split()[4:7] == ["-5.00", "-5.10", "-60.0"]
+    assert hot_vga.split()[4:] == ["0.470", "0.850", "-6.90"]
+    assert cold_vga.split()[4:] == ["0.370", "0.620", "-5.90"]
+
+
+@pytest.mark.parametrize("compression, marked", [((1.2, 0.62), "1.200 (miss)"),
+                                                 ((0.85, 1.05), "1.050 (miss)")])
+def test_compression_over_its_row_is_marked(tmp_path, compression, marked):
+    corners = crossing_runs(tmp_path, (1.0, 1.0), compression=compression)
+    text, failures = tables.crossing_tables(tmp_path, LIMITS, corners)
+    assert failures == []
+    assert text.count("(miss)") == 1 and marked in text
+
+
+def test_step_error_over_its_row_is_marked(tmp_path):
+    corners = crossing_runs(tmp_path, (1.0, 1.0))
+    write_run(tmp_path / "vga", "vga", "cold_sample_4", ["step_error_db = 1.15"], "run.log")
+    text, failures = tables.crossing_tables(tmp_path, LIMITS, corners)
+    assert failures == []
+    _, cold_vga = table_lines(text, "ff")
+    assert "1.150 (miss)" in cold_vga
+    assert text.count("(miss)") == 1
+
+
+@pytest.mark.parametrize("bench, folder, lines, figure", [
+    ("vga", "hot_sample_7", ["gain0_db = -1.26"], "vga.step_error_db"),
+    ("vga", "cold_sample_10", ["step_error_db = nan"], "vga.step_error_db"),
+    ("vga_large", "cold", ["carrier_dbm = -5.9"], "vga_large.compression_db"),
+    ("vga_large", "hot", ["compression_db = 0.8x", "carrier_dbm = -6.9"],
+     "vga_large.compression_db"),
+    ("rf", "hot", ["carrier_dbm = -5.0", "lo_feedthrough_dbc = -60.0"], "rf.dac_carrier_dbm"),
+])
+def test_crossing_figure_that_is_missing_fails(tmp_path, bench, folder, lines, figure):
+    corners = crossing_runs(tmp_path, (1.0, 1.0))
+    log = "run.log" if bench == "vga" else "post.log"
+    write_run(tmp_path / bench, bench, folder, lines, log)
+    text, failures = tables.crossing_tables(tmp_path, LIMITS, corners)
+    assert failures == [figure]
+    assert "no figure" in text
+
+
+def test_vga_sample_that_never_ran_fails(tmp_path):
+    corners = crossing_runs(tmp_path, (1.0, 1.0), skip={("vga", "hot", 10)})
+    text, failures = tables.crossing_tables(tmp_path, LIMITS, corners)
+    assert failures == ["vga.step_error_db"]
+    _, hot_vga = table_lines(text, "ss")
+    assert "no figure" in hot_vga
+
+
+def test_crossings_without_vga_runs_fail(tmp_path):
+    corners = crossing_runs(tmp_path, (1.0, 1.0))
+    for folder in sorted((tmp_path / "vga_large").rglob("*"), reverse=True):
+        folder.unlink() if folder.is_file() else folder.rmdir()
+    with pytest.raises(tables.TableError, match="no runs of vga_large"):
+        tables.crossing_tables(tmp_path, LIMITS, corners)
+
+
+def test_rows_come_from_the_configuration_and_its_limits():
+    assert LIMITS["vga_large.compression_db"].high == 1
+    assert LIMITS["vga.step_error_db"].high == 1
+    assert LIMITS["vga.step_error_db"].samples == 10
+    assert LIMITS["rf.carrier_dbm"].low == -12
+    assert "rf.dac_carrier_dbm" not in LIMITS
+
+
+def test_configuration_that_includes_itself_fails(tmp_path):
+    (tmp_path / "loop.toml").write_text(f'include = "{tmp_path}/loop.toml"\n')
+    with pytest.raises(tables.TableError, match="included twice"):
+        tables.read_limits(tmp_path / "loop.toml")
+
+
+def test_configuration_without_rows_fails(tmp_path):
+    (tmp_path / "empty.toml").write_text('kind = "models"\n')
+    with pytest.raises(tables.TableError, match="no \\[\\[spec\\]\\] rows"):
+        tables.read_limits(tmp_path / "empty.toml")
 
 
 def test_sampled_row_takes_its_upper_bound(tmp_path):
@@ -236,6 +341,13 @@ def test_sampled_row_takes_its_upper_bound(tmp_path):
     assert runs.statistic("tap_current", "ss_1v14_85c", True) == 0.72
     assert runs.statistic("tap_current", "ss_1v14_85c", False) == 0.12
     assert runs.statistic("tap_current", "fs_1v20_27c", True) is None
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "vga_step,ss_1v14_85c sample 1,0.27,dB,schematic\n"
+        "vga_step,ss_1v14_85c sample 2,0.25,dB,schematic\n")
+    runs = tables.Runs(tmp_path, "taps", names)
+    assert runs.statistic("vga_step", "ss_1v14_85c", True) == 0.27
+    assert runs.statistic("vga_step", "ss_1v14", True) is None
     failures = []
     assert tables.cell(2.5, "taps.worst_error_pct", LIMITS, 2, failures) == "2.50 (miss)"
     assert tables.cell(None, "taps.worst_error_pct", LIMITS, 2, failures) == "no figure"

@@ -9,12 +9,13 @@ import math
 import re
 import sys
 import tomllib
+from collections import namedtuple
 from pathlib import Path
 
 from ricfir import F_LO
 
 ROOT           = Path(__file__).resolve().parent.parent.parent
-LIMITS         = ROOT / "signoff" / "ricfir.limits.toml"
+CONFIG         = ROOT / "signoff" / "ricfir.toml"
 ENVIRONMENT    = ROOT / "benches" / "inc" / "env.inc"
 CROSSINGS      = ROOT / "benches" / "sweeps" / "crossings.toml"
 
@@ -24,6 +25,9 @@ SOLVER_DB_STEP = 0.5                  # dB that a solver change may move
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 RUN_KEYS    = ("phase", "temp", "ramp_us", "vdd", "sample")
+
+
+Row = namedtuple("Row", "name low high at samples")
 
 
 class TableError(Exception):
@@ -43,15 +47,34 @@ def read_entries(path, key, what):
         raise TableError(f"{path}: cannot read the {what} ({error})") from None
 
 
-def read_limits(path=LIMITS):
-    """Rows by figure: {figure: (row, min, max, at)}."""
-    rows = read_entries(path, "spec", "rows")
+def read_specs(path, seen=()):
+    """The [[spec]] rows of a configuration and of every file it includes."""
+    path = Path(path)
+    if path.resolve() in seen:
+        raise TableError(f"{path}: included twice")
+    try:
+        with open(path, "rb") as stream:
+            config = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: cannot read the rows ({error})") from None
+    included = config.get("include", [])
+    specs = []
+    for name in [included] if isinstance(included, str) else included:
+        specs += read_specs(ROOT / name, seen + (path.resolve(),))
+    return specs + config.get("spec", [])
+
+
+def read_limits(path=CONFIG):
+    """Rows by figure: {figure: Row}."""
+    specs = read_specs(path)
+    if not specs:
+        raise TableError(f"{path}: no [[spec]] rows")
     limits = {}
-    for row in rows:
+    for row in specs:
         if row.get("stretch"):
             continue
-        limits.setdefault(row["figure"], (row["name"], row.get("min"), row.get("max"),
-                                          row.get("at", {})))
+        limits.setdefault(row["figure"], Row(row["name"], row.get("min"), row.get("max"),
+                                             row.get("at", {}), row.get("samples", 0)))
     return limits
 
 
@@ -69,7 +92,7 @@ def bench_phase(path=ENVIRONMENT):
 def misses(figure, value, limits):
     if figure not in limits:
         return False
-    _, low, high, _ = limits[figure]
+    low, high = limits[figure].low, limits[figure].high
     return (low is not None and value < low) or (high is not None and value > high)
 
 
@@ -143,11 +166,18 @@ class Runs:
         frozen = (corner, tuple(sorted(settings.items())))
         return self.runs.get(frozen, {}).get(name)
 
+    def sampled(self, name, corner, count, high):
+        """The worst figure of samples 1 to count, or None when one is missing."""
+        values = [self.figure(name, corner, sample=sample) for sample in range(1, count + 1)]
+        if not values or None in values:
+            return None
+        return max(values) if high else min(values)
+
     def statistic(self, row, corner, high):
         """A sampled row's bound at a corner from values.csv (its upper bound
         for a max row), or None."""
         found = [value for (name, where), values in self.values.items()
-                 if name == row and where.split(",")[0].strip() == corner
+                 if name == row and where.split(",")[0].split()[:1] == [corner]
                  for value in values]
         if not found:
             return None
@@ -209,7 +239,7 @@ def worst(values, high):
 
 def row_at(limits, figure, key):
     """The values that a row sweeps, such as tap_settling's temperatures."""
-    values = limits.get(figure, (None, None, None, {}))[3].get(key)
+    values = limits[figure].at.get(key) if figure in limits else None
     if not values:
         raise TableError(f"no row of {figure} sweeps {key}")
     return list(values) if isinstance(values, list) else [values]
@@ -260,7 +290,7 @@ def phase_tables(out, limits, phase):
     window_rows = []
     holds = True
     for title, figure, value_at, high, digits in figures:
-        _, low, top, _ = limits[figure]
+        low, top = limits[figure].low, limits[figure].high
         limit = f"at most {top:g}" if top is not None else f"at least {low:g}"
         values = [value_at(step) for step in edges]
         row = [title, limit] + [cell(value, figure, limits, digits, failures)
@@ -276,7 +306,8 @@ def phase_tables(out, limits, phase):
         holds = holds and all(value is not None and not misses(figure, value, limits)
                               for value in values)
 
-    text = ["Settling is in ns, carrier power in dBm and LO feedthrough in dBc.", "",
+    text = ["Settling is in ns, and carrier power (dBm) and LO feedthrough (dBc) are at the"
+            " IP's output with the VGA at code 0.", "",
             simple_table(header, rows), "",
             f"The window of one eighth of an LO period either side of phase {phase}"
             f" spans phases {edges[0]} to {edges[2]}.", "",
@@ -331,21 +362,31 @@ def crossing_tables(out, limits, crossings):
     taps = Runs(Path(out) / "taps", "taps", names)
     settling = Runs(sorted(Path(out).glob("settling_*")), "settling", names)
     startup = Runs(Path(out) / "startup", "startup", names)
-    tap_row = limits["taps.worst_error_pct"][0]
+    vga = Runs(Path(out) / "vga", "vga", names)
+    vga_large = Runs(Path(out) / "vga_large", "vga_large", names)
+    tap_row = limits["taps.worst_error_pct"].name
     ramps_us = row_at(limits, "startup.time_us", "ramp_us")
+    step_samples = limits["vga.step_error_db"].samples
+    if step_samples < 1:
+        raise TableError("the row of vga.step_error_db draws no mismatch samples")
     failures = []
 
-    header = ["Process", "VDD (V)", "Temp (C)", "Passives", "Carrier (dBm)", "LO (dBc)",
-              "Tap error (%)", "Settling (ns)", "Start-up (us)", "IT (mA)",
-              "Unit Vds (V)", "Quad Vds (V)"]
-    rows = []
+    def where(corner):
+        return [corner["process"], f"{corner['vdd']:.2f}", str(corner["temp"]),
+                corner.get("res", "typ")]
+
+    # whole chain
+    chain_header = ["Process", "VDD (V)", "Temp (C)", "Passives", "Output (dBm)",
+                    "DAC tank (dBm)", "LO (dBc)", "Tap error (%)", "Settling (ns)",
+                    "Start-up (us)", "IT (mA)", "Unit Vds (V)", "Quad Vds (V)"]
+    chain_rows = []
     for corner in crossings:
         name = corner["name"]
         ramps = [startup.figure("time_us", name, ramp_us=ramp) for ramp in ramps_us]
-        rows.append([
-            corner["process"], f"{corner['vdd']:.2f}", str(corner["temp"]),
-            corner.get("res", "typ"),
+        chain_rows.append(where(corner) + [
             cell(rf.figure("carrier_dbm", name), "rf.carrier_dbm", limits, 2, failures),
+            cell(rf.figure("dac_carrier_dbm", name), "rf.dac_carrier_dbm", limits, 2,
+                 failures),
             cell(rf.figure("lo_feedthrough_dbc", name), "rf.lo_feedthrough_dbc",
                  limits, 1, failures),
             cell(taps.statistic(tap_row, name, True), "taps.worst_error_pct",
@@ -357,7 +398,30 @@ def crossing_tables(out, limits, crossings):
             cell(rf.figure("unit_vds_min_v", name), "rf.unit_vds_min_v", limits, 3, failures),
             cell(rf.figure("quad_vds_min_v", name), "rf.quad_vds_min_v", limits, 3, failures),
         ])
-    return simple_table(header, rows) + "\n", failures
+
+    # VGA alone
+    vga_header = ["Process", "VDD (V)", "Temp (C)", "Passives", "Step error (dB)",
+                  "Compression (dB)", "VGA carrier (dBm)"]
+    vga_rows = []
+    for corner in crossings:
+        name = corner["name"]
+        vga_rows.append(where(corner) + [
+            cell(vga.sampled("step_error_db", name, step_samples, True),
+                 "vga.step_error_db", limits, 3, failures),
+            cell(vga_large.figure("compression_db", name), "vga_large.compression_db",
+                 limits, 3, failures),
+            cell(vga_large.figure("carrier_dbm", name), "vga_large.carrier_dbm",
+                 limits, 2, failures),
+        ])
+
+    text = ["Carrier power is given at the IP's output (out_p, out_n) and at the DAC tank,"
+            " with the VGA at code 0.", "",
+            simple_table(chain_header, chain_rows), "",
+            f"The VGA step error is the worst of {step_samples} mismatch samples. Compression"
+            " and the VGA's output carrier are from one nominal run on the DAC's full-scale"
+            " waveform.", "",
+            simple_table(vga_header, vga_rows)]
+    return "\n".join(text) + "\n", failures
 
 
 # ----------------------------------------------------------------------------
@@ -457,7 +521,7 @@ def main(argv=None):
                                      description="Write an rst table of sweep runs.")
     parser.add_argument("sweep", choices=["phase", "phase-data", "crossings", "solver", "cost"])
     parser.add_argument("out", help="folder holding the sweep's signoff sim folders")
-    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--limits", default=str(CONFIG))
     parser.add_argument("--environment", default=str(ENVIRONMENT))
     parser.add_argument("--crossings", default=str(CROSSINGS))
     args = parser.parse_args(argv)
