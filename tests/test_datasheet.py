@@ -156,3 +156,73 @@ def test_model_plot_needs_every_corner(tmp_path):
 def test_phase_plot_without_the_sweep(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="make phase-sweep"):
         datasheet.plot_phase(tmp_path / "sweeps", tmp_path / "img")
+
+
+# ------------------------------------------------------------------------------
+# Tags and printed figures
+# ------------------------------------------------------------------------------
+
+def test_tag_names_the_extracted_array_where_the_bench_holds_it():
+    assert datasheet.netlist_tag("rf", "schematic") == "schematic cells, extracted array"
+    assert datasheet.netlist_tag("vga", "schematic") == "schematic"
+    assert datasheet.netlist_tag("vga_large", "schematic") == "schematic cells, extracted array"
+
+
+def write_log(run, bench, folder, figures):
+    path = run / "spec" / bench / folder
+    path.mkdir(parents=True)
+    text = "".join(f"{name} = {value}\n" for name, value in figures.items())
+    (path / "run.log").write_text("Doing analysis at TEMP = 27.0\ntail_min = 0.1 at= 3e-8\n" + text)
+
+
+def gains(offset, error):
+    figures = {f"gain{code}_db": offset - 10 * code for code in range(5)}
+    figures["step_error_db"] = error
+    return figures
+
+
+def test_vga_gains_are_the_mean_and_the_step_error_the_worst(tmp_path):
+    run = make_run(tmp_path, "ricfir", ["vga_step,tt,0.3,dB,schematic"])
+    for corner in datasheet.CORNERS:
+        write_log(run, "vga", f"{corner}_sample_1", gains(-1.0, 0.2))
+        write_log(run, "vga", f"{corner}_sample_2", gains(-2.0, 0.6))
+    _, found = datasheet.bench_figures(datasheet.read_runs(tmp_path), "vga_step", "vga",
+                                       ["gain0_db"], "remedy")
+    assert len(found["slow"]) == 2
+    rows = datasheet.figure_rows(found, [("step_error_db", "worst")])
+    assert rows == [["worst", "0.60", "0.60", "0.60"]]
+    means = [sum(figures["gain4_db"] for figures in found[corner]) / 2 for corner in datasheet.CORNERS]
+    assert means == [-41.5, -41.5, -41.5]
+
+
+def test_figures_of_a_measure_line_are_not_read(tmp_path):
+    run = make_run(tmp_path, "ricfir", ["vga_step,tt,0.3,dB,schematic"])
+    for corner in datasheet.CORNERS:
+        write_log(run, "vga", corner, {"gain0_db": -1.0})
+    _, found = datasheet.bench_figures(datasheet.read_runs(tmp_path), "vga_step", "vga",
+                                       ["gain0_db"], "remedy")
+    assert "tail_min" not in found["tt"][0]
+
+
+@pytest.mark.parametrize("corners, figure, message", [
+    (("tt", "slow"), "gain0_db", "no run at fast"),
+    (("tt", "slow", "fast"), "gain9_db", "no gain9_db"),
+])
+def test_missing_vga_run_or_figure_fails(tmp_path, corners, figure, message):
+    run = make_run(tmp_path, "ricfir", ["vga_step,tt,0.3,dB,schematic"])
+    for corner in corners:
+        write_log(run, "vga", corner, {"gain0_db": -1.0})
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.bench_figures(datasheet.read_runs(tmp_path), "vga_step", "vga", [figure],
+                                "signoff sim signoff/ricfir.toml vga")
+
+
+def test_nominal_leaves_out_the_samples(tmp_path):
+    run = make_run(tmp_path, "ricfir", ["carrier_power,tt,-6.0,dBm,schematic"])
+    for corner in datasheet.CORNERS:
+        write_log(run, "rf", corner, {"carrier_dbm": -6.0})
+        write_log(run, "rf", f"{corner}_sample_1", {"carrier_dbm": -9.0})
+    _, found = datasheet.bench_figures(datasheet.read_runs(tmp_path), "carrier_power", "rf",
+                                       ["carrier_dbm"], "remedy", nominal=True)
+    assert [len(found[corner]) for corner in datasheet.CORNERS] == [1, 1, 1]
+    assert datasheet.figure_rows(found, [("carrier_dbm", "carrier")])[0][1] == "-6.00"
