@@ -25,10 +25,11 @@
 * Tank tune codes of the IP, tune1 and tune_rf1 the MSB
 * ---------------------------------------------------------------------------
 
-* The highest output carrier of the rf bench at tt for either tank. The VGA
-* input pulls the DAC tank low, so that tank sits at the end of its range.
+* Each code gave the highest output carrier of the rf bench at tt. The VGA's
+* input and output capacitance pull both tanks low, so both sit at the
+* bottom of their range.
 .param tune_dac=0
-.param tune_rf=1
+.param tune_rf=0
 
 * ---------------------------------------------------------------------------
 * LO: 0 dBm available from 50 ohm a side, running from t = 0
