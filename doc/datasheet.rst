@@ -25,6 +25,18 @@ replica of the quad devices. The unit drain therefore sits at one level in
 every state. The LO and the fs = fLO/8 sample clock come from outside the
 block.
 
+The RF VGA follows the DAC and sets the transmitted power in steps of
+10 dB. The DAC's tank is loaded on chip by the VGA's 100 ohm input, and a
+capacitive divider feeds a lightly degenerated NMOS pair with split tails
+mirrored from the shared bias. The pair is split into five groups of input
+units (5, 11, 34, 108 and 342 of 500 a side). Each group has its own drain
+node with a cascode to the output and a bleed device of the same size to
+vdd_rf, and a static thermometer code turns one of the two on. The share of
+the signal current that reaches the output is therefore the routed units
+over all units at any gm, corner and frequency. The VGA drives a second
+tank of the same cell and the external 100 ohm load from its own supply
+pin, vdd_rf.
+
 The block diagram below shows the cells and the signals between them.
 
 ::
@@ -37,8 +49,12 @@ The block diagram below shows the cells and the signals between them.
    bias --vb--> csarray: 20 taps, 270 units | dump to the quad replica
    (constant gm, start-up;                  v
     vb vt vcm vq vsw)
-   lo_p, lo_n --> lobuf (CML) --AC--> quad (Gilbert) --> out_p, out_n
-                                                         tank to VDD, 100 ohm
+   lo_p, lo_n --> lobuf (CML) --AC--> quad (Gilbert) --> dac_p, dac_n
+                                                         tank to VDD
+   dac_p, dac_n --> 100 ohm on chip, divider --> vga --> out_p, out_n
+   vga_code[3:0] (static)   ivga (bias mirror)    ^      tank to vdd_rf,
+                                                  |      100 ohm load
+                                                 vdd_rf
 
 The table below lists the cells.
 
@@ -46,25 +62,32 @@ The table below lists the cells.
 Cell       Contents                                                    View
 =========  ==========================================================  ===========
 bias       Weak-inversion constant-gm bias with start-up, rppd          schematic
-           resistor, outputs vb, vt, vcm, vq and vsw
+           resistor, outputs vb, vt, vcm, vq, vsw and the VGA's
+           reference current ivga
 csarray    20 taps of 24 um / 4 um NMOS units, common centroid          drawn
 ifswitch   Clocked-inverter latches, drivers on vsw, three NMOS         schematic
            switches, sized by the tap's unit count
 quad       Gilbert quad and the dump replica                            schematic
 lobuf      AC-coupled CML LO buffer with 100 ohm input termination      schematic
-tank       Lumped coil and a 2-bit switched cmim bank                   schematic
+tank       Lumped coil and a 2-bit switched cmim bank, used twice      schematic
+vga        100 ohm load of the DAC tank, divider, split pair of five    schematic
+           unit groups with cascodes and bleed devices, tails mirrored
+           from ivga
 =========  ==========================================================  ===========
 
 2. Pins
 =======
 
-The analog core (ricfir_core) has the pins below.
+The IP (ricfir, spice/ricfir.spice) has the pins below. ricfir_core, the
+RF DAC alone, has the same pins less vdd_rf, tune_rf and vga_code, with its
+tank nodes as out_p and out_n and ivga as an output.
 
 ==================  =========  ===============================================================
 Pin                 Direction  Description
 ==================  =========  ===============================================================
-vdd                 supply     1.14 to 1.32 V
-vss                 ground     Bias, buffer, quad, switch and tank return
+vdd                 supply     RF DAC, 1.14 to 1.32 V
+vdd_rf              supply     RF VGA and its tank, 1.14 to 1.32 V
+vss                 ground     Bias, buffer, quad, switch, tank and VGA return
 vss_array           ground     Return of the current-source array, carries IT
 lo_p, lo_n          input      LO at 2027 MHz, 0 dBm available from 50 ohm a side, AC-coupled
                                and terminated in 100 ohm differential
@@ -73,9 +96,11 @@ clk                 input      Sample clock at fs, 0 to VDD. The switch latches 
 sw_p[19:0]          input      Tap k to +1 (into ifp), one-hot with sw_n and sw_d
 sw_n[19:0]          input      Tap k to -1 (into ifn)
 sw_d[19:0]          input      Tap k to dump
-tune1, tune0        input      Static tank code, tune1 is the MSB. Code 2 centres the carrier
-                               at tt
-out_p, out_n        output     RF output, 100 ohm differential, DC level at VDD through the
+tune1, tune0        input      Static code of the DAC tank, tune1 is the MSB. Code 0 (both
+                               low), because the VGA's input adds capacitance
+tune_rf1, tune_rf0  input      Static code of the VGA's tank, code 0
+vga_code[3:0]       input      Static thermometer gain code of the VGA, section 5.5
+out_p, out_n        output     RF output, 100 ohm differential, DC level at vdd_rf through the
                                coils
 ==================  =========  ===============================================================
 
@@ -108,8 +133,10 @@ slow  ss       1.14 V  -30 C        wcs
 fast  ff       1.32 V  85 C         bcs
 ====  =======  ======  ===========  =================
 
-The stimulus is an fs/4 IF tone with the LO at 2027 MHz and the output into
-100 ohm differential with 150 fF a side. The W-CDMA-like signal is QPSK at
+The stimulus is an fs/4 IF tone with the LO at 2027 MHz, the VGA at code 0
+and the output into 100 ohm differential with 150 fF a side. The supply
+power row holds ricfir_core's vdd alone, and the VGA's supply from vdd_rf
+has a budget of its own (15 mW at tt). The W-CDMA-like signal is QPSK at
 3.84 Mchip/s with root-raised-cosine pulses (roll-off 0.22) at -9 dBFS rms,
 used on the model only. ACLR is measured as the root-raised-cosine weighted
 power in 3.84 MHz at 5 MHz either side of the channel against the channel's
@@ -237,6 +264,29 @@ Taps      Units
 10 to 19  31, 29, 24, 19, 14, 8, 4, 2, 2, 2
 ========  ======================================
 
+5.5 VGA gain code
+-----------------
+
+The VGA's gain is set by the static thermometer code vga_code[3:0], in
+steps of 10 dB from the top step. Each set bit turns one group of input
+units from its cascode to its bleed device, largest group first, so the
+share of the signal current that reaches the output is a ratio of unit
+counts. The table below gives the codes.
+
+====  =============  ============  ===========  =======
+Code  vga_code[3:0]  Units routed  Share        Step
+====  =============  ============  ===========  =======
+0     0000           500 of 500    1            0 dB
+1     0001           158 of 500    0.316        -10 dB
+2     0011           50 of 500     0.100        -20 dB
+3     0111           16 of 500     0.032        -30 dB
+4     1111           5 of 500      0.010        -40 dB
+====  =============  ============  ===========  =======
+
+The unit counts give steps of 10.01, 9.99, 9.90 and 10.10 dB. The gain of
+each code at each corner, with mismatch, is in section 3. Fine steps belong
+in the digital IF.
+
 6. Changes from the 1.8 V reference design
 ==========================================
 
@@ -312,9 +362,18 @@ sg13_lv devices. The table below lists what changed and why.
      - The supply_power row of section 3
      - No VGA and one stack
    * - RF VGA
-     - 10 dB steps with current bleeding
-     - Not built
-     - Later work
+     - 10 dB steps by switched degeneration and cross-coupled current
+       bleeding, 50 dB range (sections 5.2 and 5.4)
+     - Fixed degeneration, steps by dividing the pair into five unit groups
+       with their own cascode and bleed device, 40 dB range
+     - A switched degeneration step spreads from 9.5 to 11.1 dB over the
+       corners, and a cross-coupled difference magnifies width errors
+       (design review V2, V5, V9). One shared bleed node fails at 2 GHz
+       (V11)
+   * - VGA supply
+     - Shared with the DAC
+     - Own pin, vdd_rf
+     - The RF DAC's supply row keeps its scope (design review V7)
 
 7. Layout
 =========
@@ -356,6 +415,7 @@ startup_open        Start-up branch of the bias left unconnected      bias_start
 unit_on_wrong_tap   One unit's drain strapped to the next tap         LVS of csarray
 crossed_tap         sw_p and sw_n of tap 9 crossed in the core        oob_noise (10.5 dB on the model)
 missing_odd_sign    Odd-tap swap left out of ricfir_taps              logic_bench
+vga_bleed_swapped   Bleed gates of VGA groups 3 and 4 swapped         vga_step
 ==================  ================================================  ==============================
 
 The model is checked beyond its carrier by ``make model-check`` at tt,
@@ -363,7 +423,9 @@ outside CI, on three code records (ricfir design notes, section 8). The
 following were not run:
 
 * density and antenna rules on the array;
-* any noise analysis, because devices are silent in an ngspice transient;
+* any noise analysis of the RF DAC, because devices are silent in an
+  ngspice transient (the VGA's noise is an estimate from .noise at a static
+  code, section 3);
 * layout of any cell but the array, and LVS of the routed logic;
 * the whole circuit on the -6 dBFS record of the model check to a figure,
   because its output follows the ideal FIR in the noise band with a
@@ -397,7 +459,6 @@ current. Their tables are in the ricfir design notes, sections 2 and 3.
   at each change of state (ricfir design notes, section 1.4).
 * With mismatch, the drain level of a 2-unit tap differs by up to 9.5 mV
   between its three states (ricfir design notes, section 1.6).
-* The RF VGA is not built.
 * Density and antenna rules were not run on the array, and no other cell
   is drawn.
 * The phase sweep and the crossed corners take 97 CPU minutes against

@@ -25,11 +25,12 @@
 * Tank tune codes of the IP, tune1 and tune_rf1 the MSB
 * ---------------------------------------------------------------------------
 
-* Each code gave the highest output carrier of the rf bench at tt. The VGA's
-* input and output capacitance pull both tanks low, so both sit at the
-* bottom of their range.
+* The DAC tank's code gave the highest output carrier of the rf bench at tt,
+* because the VGA's input capacitance pulls it low. The VGA tank sits at
+* code 1, 0.05 dB under its best carrier at tt: code 0 put the VGA's
+* compression at ff, 1.32 V, 85 C over 1 dB (design notes section 1.31).
 .param tune_dac=0
-.param tune_rf=0
+.param tune_rf=1
 
 * ---------------------------------------------------------------------------
 * LO: 0 dBm available from 50 ohm a side, running from t = 0
