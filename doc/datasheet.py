@@ -316,6 +316,7 @@ def write_table(rows, runs, pending, path=TABLE):
         ideal_table(),
         "",
         spur_table(runs),
+        supply_table(runs),
         vga_tables(runs),
         "The run folders read were: " + (", ".join(f"``{name}``" for name in used) if used
                                          else "none") + ".",
@@ -430,6 +431,37 @@ def vga_tables(runs):
         f"(vga_noise bench, schematic, {noise_run.label()}).",
         "",
         noise_table,
+        "",
+    ])
+
+
+def supply_table(runs):
+    remedy = "run signoff sim signoff/ricfir.toml model, or signoff run"
+    names = ["supply_quad_ma", "supply_tank_ma", "supply_lobuf_ma", "supply_bias_ma",
+             "supply_ifswitch_ma", "supply_core_ma", "supply_core_mw", "supply_vga_ma", "chain_mw"]
+    run, found = bench_figures(runs, "model_agreement", "model", names, remedy, nominal=True)
+
+    def value(corner, name):
+        return found[corner][0][name]
+
+    blocks = [("Array, through the tank and the quad's dump replica (mA)",
+               lambda corner: value(corner, "supply_quad_ma") + value(corner, "supply_tank_ma")),
+              ("LO buffer (mA)", lambda corner: value(corner, "supply_lobuf_ma")),
+              ("Bias with the vsw source (mA)", lambda corner: value(corner, "supply_bias_ma")),
+              ("Switch cells (mA)", lambda corner: value(corner, "supply_ifswitch_ma")),
+              ("RF DAC, ricfir_core's vdd (mA)", lambda corner: value(corner, "supply_core_ma")),
+              ("RF DAC (mW)", lambda corner: value(corner, "supply_core_mw")),
+              ("VGA with its tank, vdd_rf (mA)", lambda corner: value(corner, "supply_vga_ma")),
+              ("Chain, vdd and vdd_rf (mW)", lambda corner: value(corner, "chain_mw"))]
+    rows = [[label] + [f"{figure(corner):.2f}" for corner in CORNERS] for label, figure in blocks]
+    return "\n".join([
+        "The table below gives the supply current of each block with the full-scale fs/4 "
+        "tone at VGA code 0, averaged over one IF period. It is read from ammeters at the "
+        "supply pins in the model bench's transistor run of the rf stimulus (schematic "
+        f"cells, extracted array, {run.label()}). The supply_power row judges the RF DAC on "
+        "the modulated tone instead.",
+        "",
+        list_table(["Block", "tt", "slow", "fast"], rows, [52, 16, 16, 16]),
         "",
     ])
 

@@ -484,3 +484,42 @@ def test_model_gain_pole_and_output_conductance(tmp_path):
     # taps see 0.1 V less than at their weight runs, so 0.1 % less current
     held = np.sum(weights * (-1.0) ** np.arange(20)) * (1 - 0.01 * 0.1)
     assert envelope[-1] == pytest.approx(vga * (gain * held + feed), rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Supply meters
+# ------------------------------------------------------------------------------
+
+SUPPLY_CORE = """.subckt core vdd vss a b
+xbias vdd vss vb bias
+xsw0 vdd vss a b ifswitch units=2
+xsw1 vdd vss
++ b a ifswitch units=4
+xlobuf vdd vss lo lobuf
+xquad a b vdd vss quad
+xtank vdd a b tank
+.ends core
+"""
+SUPPLY_PORTS = {"bias": ["vdd", "vss", "vb"], "ifswitch": ["vdd", "vss", "p", "n"],
+                "lobuf": ["vdd", "vss", "lo"], "quad": ["ifp", "ifn", "vdd", "vss"],
+                "tank": ["vdd", "out_p", "out_n"]}
+
+
+def test_meter_supplies_puts_a_meter_on_every_supply_pin():
+    text, meters = dacmodel.meter_supplies(SUPPLY_CORE, SUPPLY_PORTS)
+    lines = text.splitlines()
+    assert meters["ifswitch"] == ["vmeter_vdd_xsw0", "vmeter_vdd_xsw1"]
+    assert "xsw1 vdd_xsw1 vss b a ifswitch units=4" in lines
+    assert "vmeter_vdd_xsw1 vdd vdd_xsw1 0" in lines
+    assert "xquad a b vdd_xquad vss quad" in lines
+    assert "vmeter_vdd_xquad vdd vdd_xquad 0" in lines
+    assert lines[0] == ".subckt core vdd vss a b" and lines[-1] == ".ends core"
+    assert sum(len(names) for names in meters.values()) == 6
+
+
+def test_meter_supplies_fails_on_a_missing_cell_or_a_pin_off_vdd():
+    with pytest.raises(dacmodel.ModelError, match="no instance of lobuf"):
+        dacmodel.meter_supplies(SUPPLY_CORE.replace("xlobuf vdd vss lo lobuf\n", ""),
+                                SUPPLY_PORTS)
+    with pytest.raises(dacmodel.ModelError, match="vss on its vdd pin"):
+        dacmodel.meter_supplies(SUPPLY_CORE.replace("xtank vdd", "xtank vss"), SUPPLY_PORTS)

@@ -71,15 +71,52 @@ def spice(name, folder, variables):
 def instrument(folder, netlist):
     """Copy of the core with ammeters at the quad pins, and of the top level
     around it, with their includes. The top level then reads the copy."""
-    text = CORE.read_text()
-    ports = dacmodel.subckt_ports(Path(netlist).read_text(), dacmodel.QUAD_CELL)
-    (folder / CORE.name).write_text(dacmodel.instrument_core(text, ports))
+    cells = Path(netlist).read_text()
+    ports = dacmodel.subckt_ports(cells, dacmodel.QUAD_CELL)
+    supply_ports = {cell: dacmodel.subckt_ports(cells, cell) for cell in dacmodel.SUPPLY_CELLS}
+    text, meters = dacmodel.meter_supplies(dacmodel.instrument_core(CORE.read_text(), ports),
+                                           supply_ports)
+    (folder / CORE.name).write_text(text)
     shutil.copy(TOP, folder / TOP.name)
     for source in (CORE, TOP):
         for match in re.finditer(r"^\s*\.include\s+(\S+)", source.read_text(), re.M | re.I):
             name = match[1].strip("'\"")
             if not os.path.isabs(name) and name != CORE.name:
                 shutil.copy(source.parent / name, folder / name)
+    return meters
+
+
+def supply_lines(meters):
+    """Control lines of tone.sp that average each block's supply current in
+    the window and write them to model_supply.txt, block by block."""
+    saves, lines = [], []
+    for cell, names in meters.items():
+        branches = [f"v.xdut.xcore.{name}#branch" for name in names]
+        saves += branches
+        lines += [f"let i_{cell}={'+'.join(branches)}",
+                  f"meas tran supply_{cell} avg i_{cell} from=$&t0 to=$&t1"]
+    saves += ["vsup#branch", "vrf#branch"]
+    lines += ["let i_core=-vsup#branch", "meas tran supply_core avg i_core from=$&t0 to=$&t1",
+              "let i_vga=-vrf#branch", "meas tran supply_vga avg i_vga from=$&t0 to=$&t1"]
+    blocks = list(meters) + ["core", "vga"]
+    lines.append("echo " + " ".join(f"{block} $&supply_{block}" for block in blocks)
+                 + " > model_supply.txt")
+    return " ".join(saves), "\n".join(lines)
+
+
+def supply_figures(folder, vdd):
+    """Supply of each block in mA, and the core's and the chain's in mW."""
+    words = (folder / "model_supply.txt").read_text().split()
+    if len(words) % 2 or not words:
+        raise BenchError("model_supply.txt is not block and current pairs")
+    current = {words[index]: float(words[index + 1]) * 1e3 for index in range(0, len(words), 2)}
+    for block in dacmodel.SUPPLY_CELLS + ("core", "vga"):
+        if block not in current:
+            raise BenchError(f"model_supply.txt has no {block}")
+    figures = {f"supply_{block}_ma": value for block, value in current.items()}
+    figures["supply_core_mw"] = current["core"] * vdd
+    figures["chain_mw"] = (current["core"] + current["vga"]) * vdd
+    return figures
 
 
 def model(folder, vvp, name, codes, decimate):
@@ -207,7 +244,9 @@ ORDER = ["oob_suppression_db", "acpr_dbc", "carrier_error_db", "carrier_dbm",
          "acpr_lower_dbc", "acpr_upper_dbc", "oob_lower_db", "oob_upper_db",
          "window_offset_samples", "it_ma", "held_if_ma", "held_drift_pct",
          "output_conductance_pct_per_v", "switch_delay_ns", "conversion_gain_ohm",
-         "lo_feedthrough_dbc", "tank_resonance_mhz", "tank_q", "tank_error_db", "vga_gain_db"]
+         "lo_feedthrough_dbc", "tank_resonance_mhz", "tank_q", "tank_error_db", "vga_gain_db",
+         "supply_bias_ma", "supply_lobuf_ma", "supply_ifswitch_ma", "supply_quad_ma",
+         "supply_tank_ma", "supply_core_ma", "supply_vga_ma", "supply_core_mw", "chain_mw"]
 
 
 # ----------------------------------------------------------------------------
@@ -225,9 +264,10 @@ def main():
         return 1
 
     try:
-        instrument(folder, netlist)
+        saves, measures = supply_lines(instrument(folder, netlist))
         variables = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist,
-                     "SIGNOFF_DIR": folder, "ROOT": ROOT}
+                     "SIGNOFF_DIR": folder, "ROOT": ROOT,
+                     "SUPPLY_SAVES": saves, "SUPPLY_MEASURES": measures}
         for deck in ("static", "held", "tone"):
             spice(deck, folder, variables)
 
@@ -242,6 +282,7 @@ def main():
         result.update(modulated_tone(folder, vvp, values["weights"]))
         result.update(wcdma_signal(folder, vvp, int(wcdma_samples)))
         result.update(block_figures(values, tank, pole, timing, result["carrier_dbm"]))
+        result.update(supply_figures(folder, float(os.environ["SIGNOFF_VDD"])))
     except (BenchError, dacmodel.ModelError, measure.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

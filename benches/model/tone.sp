@@ -17,6 +17,7 @@ tone.sp: full-scale fs/4 tone on every tap of ricfir at VGA step 0, as in the rf
 .param t_meas={(first + 4*settle + 0.5)*ts + tphase}
 .param t_stop={t_meas + 4*ts}
 .csparam t_meas={t_meas}
+.csparam ts_s={ts}
 
 * ---------------------------------------------------------------------------
 * Supplies, LO, clock, control pins, load
@@ -56,8 +57,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out_p out_n xdut.dac_p xdut.dac_n v.xdut.xcore.vmeter_ifp#branch v.xdut.xcore.vmeter_ifn#branch
+save $SUPPLY_SAVES
 run
 echo $&t_meas > model_tone_window.txt
+
+* supply of each block over the window, written by run.py
+let t0=t_meas
+let t1=t_meas+4*ts_s
+$SUPPLY_MEASURES
+
 let i_ifp=-v.xdut.xcore.vmeter_ifp#branch
 let i_ifn=-v.xdut.xcore.vmeter_ifn#branch
 let dac_p=v(xdut.dac_p)

@@ -18,6 +18,8 @@ STEPS         = 32                 # model points per sample
 QUAD_CELL     = "quad"
 METERED_PINS  = ("ifp", "ifn", "dump")
 METER_PREFIX  = "vmeter_"
+SUPPLY_CELLS  = ("bias", "lobuf", "ifswitch", "quad", "tank")
+SUPPLY_PORT   = "vdd"
 
 SHAPE_SAMPLES = 3                  # span of the settling table after the clk fall
 TIMING_SAMPLES = 256               # samples that time the window against the FIR
@@ -93,6 +95,46 @@ def instrument_core(text, quad_ports, pins=METERED_PINS):
 
     result = physical[:first] + [instance] + meters + physical[last + 1:]
     return "\n".join(result) + "\n"
+
+
+def meter_supplies(text, cell_ports, cells=SUPPLY_CELLS, port=SUPPLY_PORT):
+    """Core netlist with a 0 V source between vdd and the supply pin of every
+    instance of the named cells, and the meters of each cell.
+
+    The current into instance x's supply pin is i(v.xcore.vmeter_vdd_x) for
+    an instance xcore of the core.
+    """
+    physical, lines = logical_lines(text)
+    meters = {cell: [] for cell in cells}
+    result = []
+    position = 0
+    for first, last, line in lines:
+        fields = line.split()
+        plain = [field for field in fields[1:] if "=" not in field]
+        cell = plain[-1].lower() if fields and fields[0].lower().startswith("x") and plain else ""
+        if cell not in meters:
+            continue
+        ports = cell_ports.get(cell)
+        if ports is None or port not in ports:
+            raise ModelError(f"{cell} has no port {port}")
+        nets = fields[1:1 + len(ports)]
+        if len(nets) != len(ports) or fields[1 + len(ports)].lower() != cell:
+            raise ModelError(f"instance {fields[0]} has {len(plain) - 1} nets, "
+                             f"{cell} has {len(ports)} ports")
+        index = ports.index(port)
+        if nets[index] != port:
+            raise ModelError(f"instance {fields[0]} has {nets[index]} on its {port} pin")
+        meter = f"{METER_PREFIX}{port}_{fields[0]}"
+        nets[index] = f"{port}_{fields[0]}"
+        result += physical[position:first]
+        result += [" ".join([fields[0]] + nets + fields[1 + len(ports):]),
+                   f"{meter} {port} {nets[index]} 0"]
+        position = last + 1
+        meters[cell].append(meter)
+    missing = [cell for cell, found in meters.items() if not found]
+    if missing:
+        raise ModelError(f"no instance of {', '.join(missing)} in the core")
+    return "\n".join(result + physical[position:]) + "\n", meters
 
 
 # ------------------------------------------------------------------------------
