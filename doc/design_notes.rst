@@ -535,6 +535,100 @@ every later draw, so the 30 samples are a different set. The circuit is
 unchanged, and the row holds with the same margin class (signoff sim of the
 taps bench at tt before and after).
 
+1.29 VGA symbol pins out of the schematic's order
+-------------------------------------------------
+
+The first vga.sym listed its pins in another order than the schematic, and
+xschem writes a subcircuit's ports in the symbol's order. A clean
+``make netlists`` therefore wrote ``vga vdd_rf in_p in_n vga_code3 ...``
+with the outputs last, every instance was miswired, and the VGA drew
+40 mW with no carrier. An older netlist written before the symbol existed
+hid it. The symbol now lists its pins in the schematic's port order.
+
+1.30 VGA carrier short at the slow corner
+-----------------------------------------
+
+The first cut (cascodes and bleed devices of 0.6 um, 20 ohm between the
+sources, 1.0 pF over each gate) gave -11.41 dBm at the VGA's output at
+slow on the vga_large testbench. At the burst trough the input pair's Vds
+fell to 0.126 V against a Vdsat of 0.146 V. The tails also carried 52 times
+the reference instead of 61, because they sit at 0.16 V of Vds against the
+0.34 V of the diode that sets them. The cascodes and bleed devices are now
+1.2 um wide (cascode Vgs at slow 0.64 V against 0.70 V), the degeneration
+is 16 ohm and the divider capacitor 1.1 pF. The output then reads
+-10.86 dBm on the same testbench at slow. A longer tail feed resistor RS
+(more tail Vds) read -11.55 dBm, because it takes the input's headroom.
+
+1.31 VGA tank code and compression
+----------------------------------
+
+The wider cascodes load the VGA's tank, and code 0 gives the highest output
+carrier at tt (0.05 dB over code 1). With code 0 the VGA's compression on
+the DAC's waveform reached 1.005 dB at ff, 1.32 V, 85 C, wcs (make
+crossings), over the 1 dB of vga_compression, against 0.955 dB with code 1.
+The VGA tank now sits at code 1.
+
+1.32 Carrier share of the noise estimate
+----------------------------------------
+
+The first noise estimate took the DAC's carrier as 0.573 IT into the tank's
+transimpedance, 6 dB high. The quad steers IT between the two tank nodes,
+which is a floating source of IT/2 into the differential impedance, so the
+carrier current is 0.2865 IT. The transient carrier at the DAC tank
+confirmed the factor, and a unit test holds it.
+
+1.33 VGA compression against the model
+--------------------------------------
+
+The model multiplies the DAC tank's envelope by the VGA's small-signal gain
+at the carrier, so model_agreement shows any large-signal loss of the VGA.
+On the chain (rf and model testbenches) the VGA delivers 1.04 dB (tt),
+1.47 dB (slow) and 0.76 dB (fast) less carrier than its small-signal gain,
+while the model follows the transistors within 0.05 to 0.08 dB at the DAC
+tank. model_agreement therefore reads 1.08 and 1.55 dB at tt and slow
+against 1 dB. On the vga_large testbench at slow (VGA tank at code 0) the loss grows with the
+drive: 0.04 dB at 12 dB under the DAC's full-scale waveform, 0.18 dB at
+6 dB under, 0.75 dB at full scale and 1.57 dB at 3 dB over. It is the
+compression of the stage, reached at the full-scale tone's bursts, which
+peak at 2.2 times the carrier amplitude.
+
+The table below gives the attempts. Each is a signoff sim of the rf and vga
+testbenches at tt and slow on a scratch copy with the VGA tank at code 0
+unless the row says otherwise, and the loss is the small-signal gain less
+the gain from the DAC tank to the output in the rf run.
+
+=====================================================  ===========  =============  ==============
+Change from the cell as built                          Loss tt, dB  Loss slow, dB  Carrier slow
+=====================================================  ===========  =============  ==============
+None (as built, VGA tank at code 1)                           1.04           1.47      -10.51 dBm
+VGA tank at code 0                                            1.04           1.47      -10.40 dBm
+Tails 15 % more current                                       0.94           1.32       -9.57 dBm
+Tails 30 % more current, degeneration 19.8 ohm                0.84           1.18       -9.03 dBm
+Tails 20 % more current, divider 0.87 pF                      0.75           1.08      -10.05 dBm
+Tails 30 % more current, divider 0.87 pF                      0.71           1.02       -9.61 dBm
+Tails 30 % more current, divider 0.80 pF                      0.66           0.95       -9.91 dBm
+Same as above with the VGA tank at code 1                     0.66           0.96      -10.02 dBm
+Tails 30 % more, divider 0.87 pF, cascodes 1.6 um             0.69           1.03       -9.64 dBm
+Tails 30 % more, divider 0.87 pF, tail feed RS 12 um          0.71           1.06       -9.68 dBm
+Tails 30 % more, divider 0.87 pF, tail feed RS 18 um          0.73           1.00       -9.56 dBm
+Divider 0.80 pF alone (1.4 dB less gain)                      0.78           1.16      -11.37 dBm
+Degeneration 24.7 ohm with a 1.6 pF divider                   1.26           1.74       -9.91 dBm
+Tails of 2 um length                                          1.61           1.86      -11.15 dBm
+=====================================================  ===========  =============  ==============
+
+No change brings the slow loss under about 0.95 dB, which with the DAC's
+0.08 dB still misses 1 dB, and the best ones cost 30 % more tail current,
+about 4 mW over the VGA's 15 mW budget at tt by scaling. The loss falls
+slowly with current, because more tail current also raises the cascode's
+Vgs and the input's Vdsat at 1.14 V, and slowly with less gain, because
+less gain also lowers the carrier at the output. The cell stays as built,
+and model_agreement stands in signoff/pending with its figures. A cure
+needs more headroom than a class-A stage at 1.14 V has with this swing, or
+a model that carries the stage's compression from a block run at the
+corner. Note that the full-scale tone is the largest signal the DAC makes,
+and the W-CDMA-like signal at -9 dBFS rms lies well under it. At 6 dB under
+full scale the vga_large testbench read 0.18 dB of loss at slow.
+
 2. Phase window
 ===============
 
