@@ -701,47 +701,66 @@ low-value passives. Each crossing below changes one of those pairings, or
 skews the process at typical supply and temperature. Where a crossing names
 no passives, they follow its process (wcs with ss, bcs with ff).
 
-``make crossings`` runs the rf, taps, settling and startup testbenches once
-at each crossing, from benches/sweeps/crossings.toml, which includes
-signoff/ricfir.toml and adds the corners. The runs are nominal, except that
-tap_current takes the locked row's 30 mismatch samples at every crossing and
-the table gives their mean plus 3 sigma. Settling runs at the crossing's own
-temperature, and the start-up time is the slower of the 1 us and 100 us
-ramps. Unit and quad Vds are the lowest in the rf window. The netlists are
-those of section 2, and rf and settling run at the phases their decks set.
-The runs below were made with the logic's clock-to-output at 1.10 ns
-(section 1.20). Against the first run, made with 430 ps, only LO
-feedthrough moved by more than 0.01 (by up to 5.3 dB, still 30 dB inside
-its row).
+``make crossings`` runs the rf, taps, settling, startup, vga and vga_large
+testbenches at each crossing, from benches/sweeps/crossings.toml, which
+includes signoff/ricfir.toml and adds the corners. The runs are nominal,
+except that tap_current takes the locked row's 30 mismatch samples and
+vga_step its 10 at every crossing. The tables give the mean plus 3 sigma of
+the tap error and the worst step error of the samples. Settling runs at the
+crossing's own temperature, and the start-up time is the slower of the
+1 us and 100 us ramps. Unit and quad Vds are the lowest in the rf window.
+The netlists are those of section 2, rf simulates ricfir at VGA code 0 with
+the VGA tank at code 1, and rf and settling run at the phases their decks
+set.
 
-The table below gives every figure at every crossing. A figure that misses
+The table below gives every figure of the RF DAC at every crossing, with
+the carrier at the IP's output and at the DAC's tank. A figure that misses
 the limit of its row would be marked (miss), and a run that stops working
 would show no figure. tap_settling binds at the slow corner only, and the
 crossings are held to the same 1.2 ns.
 
-=======  =======  ========  ========  =============  ========  =============  =============  =============  =======  ============  ============
-Process  VDD (V)  Temp (C)  Passives  Carrier (dBm)  LO (dBc)  Tap error (%)  Settling (ns)  Start-up (us)  IT (mA)  Unit Vds (V)  Quad Vds (V)
-=======  =======  ========  ========  =============  ========  =============  =============  =============  =======  ============  ============
-ss          1.14        85       wcs          -4.75     -80.8           0.76          1.059           0.46    11.08         0.245         0.208
-ff          1.14        85       bcs          -3.22     -61.9           0.71          0.987           0.25    14.69         0.219         0.170
-ff          1.32       -30       bcs          -4.18     -63.4           1.12          0.855           0.00    10.76         0.222         0.130
-ss          1.14       -30       bcs          -5.51     -67.6           1.15          1.011           0.23     9.28         0.297         0.196
-ff          1.32        85       wcs          -3.58     -61.3           0.75          0.903           0.39    12.55         0.212         0.160
-sf          1.20        27       typ          -4.28     -68.8           0.91          0.759           0.01    10.92         0.265         0.168
-fs          1.20        27       typ          -4.41     -60.8           0.93          0.939           0.21    10.86         0.200         0.148
-=======  =======  ========  ========  =============  ========  =============  =============  =============  =======  ============  ============
+=======  =======  ========  ========  ============  ==============  ========  =============  =============  =============  =======  ============  ============
+Process  VDD (V)  Temp (C)  Passives  Output (dBm)  DAC tank (dBm)  LO (dBc)  Tap error (%)  Settling (ns)  Start-up (us)  IT (mA)  Unit Vds (V)  Quad Vds (V)
+=======  =======  ========  ========  ============  ==============  ========  =============  =============  =============  =======  ============  ============
+ss          1.14        85       wcs         -7.39           -4.16     -69.4           0.91          1.059           0.48    11.08         0.245         0.191
+ff          1.14        85       bcs         -5.81           -3.78     -64.0           0.83          0.987           0.27    14.69         0.219         0.182
+ff          1.32       -30       bcs         -6.57           -4.86     -65.1           1.34          0.855           0.00    10.76         0.224         0.138
+ss          1.14       -30       bcs         -9.44           -6.20     -67.7           1.37          1.011           0.25     9.28         0.296         0.202
+ff          1.32        85       wcs         -4.80           -3.11     -63.4           0.89          0.903           0.43    12.55         0.212         0.151
+sf          1.20        27       typ         -6.73           -4.28     -69.0           1.09          0.759           0.01    10.92         0.265         0.170
+fs          1.20        27       typ         -6.56           -4.42     -67.0           1.11          0.939           0.21    10.86         0.200         0.150
+=======  =======  ========  ========  ============  ==============  ========  =============  =============  =============  =======  ============  ============
+
+The table below gives the VGA's figures at the same crossings. The step
+error is the worst of 10 mismatch samples, and compression and the VGA's
+output carrier come from one nominal run on the DAC's full-scale waveform.
+
+=======  =======  ========  ========  ===============  ================  =================
+Process  VDD (V)  Temp (C)  Passives  Step error (dB)  Compression (dB)  VGA carrier (dBm)
+=======  =======  ========  ========  ===============  ================  =================
+ss          1.14        85       wcs            0.336             0.983              -7.27
+ff          1.14        85       bcs            0.346             0.882              -5.05
+ff          1.32       -30       bcs            0.273             0.681              -6.96
+ss          1.14       -30       bcs            0.299             0.715              -9.74
+ff          1.32        85       wcs            0.366             0.955              -4.65
+sf          1.20        27       typ            0.295             0.887              -7.03
+fs          1.20        27       typ            0.308             0.824              -6.75
+=======  =======  ========  ========  ===============  ================  =================
 
 Every crossing ran, printed all its figures and met every row. The carrier
-is at least -5.51 dBm (ss, 1.14 V, -30 C, bcs), LO feedthrough at most
--60.8 dBc, the tap error at most 1.15 % and settling at most 1.059 ns (ss,
-1.14 V, 85 C, the slow corner's own 85 C case). The lowest quad Vds is
-0.130 V at ff, 1.32 V, -30 C, where the quad carries its largest current at
-the lowest temperature. The carrier there is -4.18 dBm, 7.8 dB above its
-row.
+at the output is at least -9.44 dBm (ss, 1.14 V, -30 C, bcs), LO
+feedthrough at most -63.4 dBc, the tap error at most 1.37 %, settling at
+most 1.059 ns (ss, 1.14 V, 85 C) and the VGA's step error at most
+0.366 dB. The VGA's compression reaches 0.983 dB at ss, 1.14 V, 85 C,
+0.017 dB under the 1 dB of its row, which is the thinnest margin of the
+chain. With the VGA tank at code 0 the same
+crossings read 1.005 dB at ff, 1.32 V, 85 C, wcs (section 1.31). The tap
+errors read higher than on the RF DAC alone (at most 1.15 % before)
+because the VGA's reference leg moves the mismatch draws (section 1.28).
 
 On the first landing's schematic settling missed 1.2 ns at ss, 1.14 V, 85 C
-(1.288 ns) and at ff, 1.14 V, 85 C (1.423 ns). Both now meet the row with
-the switch cell and bias of sections 1.6 to 1.12, so no crossing stays open.
+(1.288 ns) and at ff, 1.14 V, 85 C (1.423 ns). Both meet the row with the
+switch cell and bias of sections 1.6 to 1.12, so no crossing stays open.
 
 4. Solver setting
 =================
@@ -1047,3 +1066,75 @@ changes (0.43 against 0.47 and 0.40) do not set that record apart. The
 codes that the top bench fed were read back from its code file and match
 the record. The mechanism stays open, and the datasheet states the
 difference as a limitation of the model.
+
+9. RF VGA
+=========
+
+9.1 Sizes
+---------
+
+The VGA's transconductor is an NMOS pair of 500 input units a side
+(0.8 um / 0.25 um), split into groups of 5, 11, 34, 108 and 342 units. Each
+group drains into its own node, which holds a cascode to the output and a
+bleed device to vdd_rf, both of 1.2 um / 0.13 um a unit and one of them on.
+The sources are joined by 16 ohm of rppd, and each side has its own tail
+of 488 units of 10 um / 1 um, mirrored 61:1 from the 100 uA leg that the
+bias cell gives on ivga. The tails carry about 5.9 mA a side at tt, so that
+the burst peak of the DAC's full-scale waveform stays under the tail at
+every corner. The DAC's tank is loaded on chip by 100 ohm of rppd, and a
+1.1 pF cmim into each gate, with the gate's own capacitance below it,
+passes 0.53, 0.56 and 0.50 of the tank's swing to the gates at tt, slow and
+fast. The gates are biased through 10 kohm from a replica of five input
+units on a 4 kohm rppd, which sets the tails' Vds near 0.16 V at slow.
+
+The group sizes follow from the mismatch of the smallest group, which
+alone carries the -40 dB step. Five units of 0.2 um2 hold 1 um2 of gate,
+and the vga testbench's 10 samples a corner gave a worst step error of
+0.31 to 0.34 dB at tt, slow and fast, against 0.19 to 0.27 dB without
+mismatch (signoff sim of the vga testbench, schematic).
+
+9.2 Headroom
+------------
+
+The plan asks that VDD - Vgs(cascode) - Vdsat(input) - Vdsat(tail) - 0.05 V
+be at least (1 + a) v at the burst peak, where v is the peak swing a side at
+the gates and a the share by which the sources follow them. Every code
+drives the pair in the same way, because the code only moves each group's
+current between two devices of one size, so one line a corner covers every
+code. The table below gives the estimate with its terms and, beside it,
+the node voltages of the vga_large testbench at code 0 at the operating
+point and their minimum over the measured window with the nominal drive
+(VGA tank at code 1). The Vdsat values come from an operating point of the
+same deck read with device parameters, outside signoff.
+
+=====================================  ===================  ===================
+Quantity                               slow (1.14 V)        fast (1.32 V)
+=====================================  ===================  ===================
+Vgs of the cascode at the peak         0.644 V              0.572 V
+Vdsat of input and tail                0.144 V, 0.106 V     0.239 V, 0.170 V
+Available (left side)                  0.196 V              0.289 V
+Gate swing v, share a                  0.142 V, 0.249       0.222 V, 0.290
+Needed, (1 + a) v                      0.177 V              0.286 V
+Tail Vds, operating point and minimum  0.163 V, 0.118 V     0.320 V, 0.214 V
+Input Vds, operating point and minimum 0.333 V, 0.180 V     0.427 V, 0.187 V
+Cascode Vds, operating point and min.  0.629 V, 0.504 V     0.532 V, 0.249 V
+=====================================  ===================  ===================
+
+The condition holds by 19 mV at slow and by 3 mV at fast, and misses by
+10 mV at tt (0.221 V against 0.231 V). At fast the input's Vds falls under
+its Vdsat for part of the burst trough. This is the compression that
+vga_compression and model_agreement measure (section 1.33).
+
+9.3 Noise
+---------
+
+ngspice has no periodic noise analysis, so the VGA's noise is an estimate
+from .noise at a static code, in the vga_noise testbench. The output noise
+density is averaged over 20 to 60 MHz either side of the carrier and
+referred to the carrier that the code gives with the DAC's full-scale tone.
+The 100 ohm load stands for the next stage, so its own noise is left out.
+At code 4, where the carrier is 40 dB lower, the VGA's noise lies about
+12 dB under the FIR's residual quantization noise in the same band
+(-116.6 dBc/Hz on a long record of the -3 dBFS tone through the ideal FIR,
+``python -m ricfir.vga``). The datasheet gives the figures of the CI run.
+

@@ -1,6 +1,6 @@
 # ricfir
 
-ricfir is a 2 GHz bandpass sigma-delta RF DAC for a W-CDMA handset transmitter, on IHP SG13G2 at 1.2 V. A 3-level stream at fs = fLO/8 drives a 20-tap semi-digital FIR: each tap is an integer number of matched NMOS unit current sources, steered into the positive or negative source of a Gilbert quad or dumped. The tap currents add at the quad's sources, so the FIR removes the modulator's out-of-band quantization noise before the mixer output. The quad drives a tunable LC tank returned to VDD and a 100 Ω differential load. The current source, IF switch and quad share one 1.2 V stack, and the dumped current returns through a replica of the quad so that the unit drains sit at one level in every state.
+ricfir is a 2 GHz bandpass sigma-delta RF DAC for a W-CDMA handset transmitter, on IHP SG13G2 at 1.2 V. A 3-level stream at fs = fLO/8 drives a 20-tap semi-digital FIR: each tap is an integer number of matched NMOS unit current sources, steered into the positive or negative source of a Gilbert quad or dumped. The tap currents add at the quad's sources, so the FIR removes the modulator's out-of-band quantization noise before the mixer output. The quad drives a tunable LC tank returned to VDD and a 100 Ω differential load. The current source, IF switch and quad share one 1.2 V stack, and the dumped current returns through a replica of the quad so that the unit drains sit at one level in every state. An RF VGA follows the DAC and sets the output power in four 10 dB steps: a lightly degenerated NMOS pair split into five groups of unit devices, each group with its own cascode to the output and bleed device to vdd_rf, so that every step is a ratio of unit counts.
 
 ```
  code_x, code_y --> ricfir_taps (SystemVerilog, fs) --> sw_p, sw_n, sw_d [19:0]
@@ -11,8 +11,12 @@ ricfir is a 2 GHz bandpass sigma-delta RF DAC for a W-CDMA handset transmitter, 
  bias --vb--> csarray: 20 taps, 270 units    |
  (weak-inversion constant gm, start-up;      v
   vb vt vcm vq vsw)
- lo_p, lo_n --> lobuf (CML) --AC--> quad (Gilbert, dump replica) --> out_p, out_n --> tank to VDD
-                                                                     100 ohm differential load
+ lo_p, lo_n --> lobuf (CML) --AC--> quad (Gilbert, dump replica) --> dac_p, dac_n --> tank to VDD
+                                                                             |
+ ivga (bias leg) --> vga: 100 ohm on chip, divider, five unit groups <-------+
+ vga_code[3:0] -----^      |  cascodes to out_p, out_n, bleed devices to vdd_rf
+                           v
+                     out_p, out_n --> tank to vdd_rf, 100 ohm differential load
 ```
 
 The carrier is the lower sideband, fLO - fs/4 = 1963.656 MHz, for fLO = 2027.000 MHz, fs = 253.375 MHz and an fs/4 IF tone.
@@ -108,16 +112,16 @@ The project needs the tools below, all present on the machine image; `.ci/run` f
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf cells: bias, csarray (written by `python -m ricfir.coefficients --write-csarray`), ifswitch, quad, lobuf, tank, and their symbols |
-| spice/ | ricfir_core.spice above the leaves, the lumped coil, and the tap unit counts and unit geometry (written by `python -m ricfir.coefficients --write-units`) |
+| xschem/ | Leaf cells: bias, csarray (written by `python -m ricfir.coefficients --write-csarray`), ifswitch, quad, lobuf, tank, vga, and their symbols |
+| spice/ | ricfir.spice (the IP: ricfir_core, the vga and the VGA's tank), ricfir_core.spice above the DAC's leaves, the lumped coil, and the tap unit counts and unit geometry (written by `python -m ricfir.coefficients --write-units`) |
 | layout/ | csarray.tcl (the array), merge_parallel.py (fingers of the extraction merged by tap), png.py (the picture) |
 | rtl/ | ricfir_taps.sv, the delay line and 3-level decoder |
 | model/ | ricfir_dac.sv, the real-number model of the analog core, and ricfir_model_tb.sv, which runs it on a code file |
-| benches/ | ngspice decks rf, taps, settling, startup, vsw, top and array, their post scripts, the shared sources and loads, sweeps/ (crossed corners and the tables of the sweeps), model/ (the model bench's decks, its command and its tables) and logic/ (the logic's testbench, reset test and their command) |
+| benches/ | ngspice decks rf, taps, settling, startup, vsw, top, vga, vga_large, vga_noise and array, their post scripts, the shared sources and loads, sweeps/ (crossed corners and the tables of the sweeps), model/ (the model bench's decks, its command and its tables) and logic/ (the logic's testbench, reset test and their command) |
 | flow/ | The ORFS configuration, SDC and report script of ricfir_taps, and run.py, the flow bench |
-| python/ricfir/ | Modulator, coefficient design, W-CDMA-like signal, spectral, ACLR and settling measurements, and the model's parameters and figures (dacmodel.py) |
+| python/ricfir/ | Modulator, coefficient design, W-CDMA-like signal, spectral, ACLR and settling measurements, the model's parameters and figures (dacmodel.py) and the VGA's figures (vga.py) |
 | signoff/ | ricfir.toml (the whole circuit), csarray.toml (the drawn array), the locked limits and the pending list |
-| tests/ | pytest files, cases/ (the modulated tones), faults/ (planted faults) |
+| tests/ | pytest files, cases/ (the modulated tones), faults/ (planted faults, each a patch whose first lines say that it is a deliberate test bug) |
 | doc/ | Datasheet (datasheet.rst, with its results table datasheet_values.rst and plots written by datasheet.py from the runs and from data/phase_sweep.csv, which make phase-sweep writes), design review, design notes, layout notes and the layout picture |
 
 The coil has no model in the kit, so spice/coil.spice is read with the tank's netlist (the tank's `schematic` entry in signoff/ricfir.toml lists both files). signoff resolves each cell's subcircuits from its own files, other cells or the kit, and refused the coil when it was only given through `spice.include`.
