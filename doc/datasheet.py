@@ -392,11 +392,18 @@ def vga_tables(runs):
              ("gain_db", "Gain from the DAC tank (dB)"),
              ("compression_db", "Gain drop with the waveform 3 dB larger (dB)"),
              ("peak_ratio", "Output peak over carrier amplitude"),
-             ("supply_mw", "VGA supply from vdd_rf (mW)")]
+             ("supply_mw", "VGA supply from vdd_rf (mW)"),
+             ("tail_vds_min_v", "Lowest tail Vds in the window (V)"),
+             ("input_vds_min_v", "Lowest input Vds in the window (V)"),
+             ("cascode_vds_min_v", "Lowest cascode Vds in the window (V)"),
+             ("gate_max_v", "Highest gate voltage in the window (V)")]
     large_run, large = bench_figures(runs, "vga_compression", "vga_large",
                                      [name for name, _ in names], remedy, nominal=True)
-    large_table = list_table(["Figure", "tt", "slow", "fast"], figure_rows(large, names),
-                             [52, 16, 16, 16])
+    lowest = [name for name, _ in names if name.endswith("_min_v")]
+    large_table = list_table(["Figure", "tt", "slow", "fast"],
+                             figure_rows(large, [entry for entry in names if entry[0] not in lowest])
+                             + figure_rows(large, [entry for entry in names if entry[0] in lowest],
+                                           pick=min), [52, 16, 16, 16])
 
     remedy = "run signoff sim signoff/ricfir.toml vga_noise, or signoff run"
     names = [("noise_code0_dbc_hz", "VGA output noise at code 0 (dBc/Hz)"),
@@ -417,7 +424,9 @@ def vga_tables(runs):
         steps,
         "",
         "The table below gives the VGA at code 0 driven through the DAC tank by the "
-        "DAC's own full-scale waveform at the corner's IT, nominal, and once 3 dB larger "
+        "DAC's own full-scale waveform at the corner's IT, nominal, and once 3 dB larger, "
+        "with the lowest device voltages over the measured window at the nominal drive "
+        "for the headroom (the design notes compare them with the plan's estimate) "
         f"(vga_large bench, schematic cells, extracted array, {large_run.label()}).",
         "",
         large_table,
