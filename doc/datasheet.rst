@@ -98,7 +98,7 @@ sw_n[19:0]          input      Tap k to -1 (into ifn)
 sw_d[19:0]          input      Tap k to dump
 tune1, tune0        input      Static code of the DAC tank, tune1 is the MSB. Code 0 (both
                                low), because the VGA's input adds capacitance
-tune_rf1, tune_rf0  input      Static code of the VGA's tank, code 0
+tune_rf1, tune_rf0  input      Static code of the VGA's tank, code 1 (design notes section 1.31)
 vga_code[3:0]       input      Static thermometer gain code of the VGA, section 5.5
 out_p, out_n        output     RF output, 100 ohm differential, DC level at vdd_rf through the
                                coils

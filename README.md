@@ -21,6 +21,21 @@ ricfir is a 2 GHz bandpass sigma-delta RF DAC for a W-CDMA handset transmitter, 
 
 The carrier is the lower sideband, fLO - fs/4 = 1963.656 MHz, for fLO = 2027.000 MHz, fs = 253.375 MHz and an fs/4 IF tone.
 
+The IP is the subcircuit ricfir in spice/ricfir.spice, with the pins below. The datasheet (doc/datasheet.rst) gives them in full, with the tap logic's.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | RF DAC, 1.14 to 1.32 V |
+| vdd_rf | supply | RF VGA and its tank, 1.14 to 1.32 V |
+| vss, vss_array | ground | Common return, and the current-source array's own return |
+| lo_p, lo_n | input | LO at 2027 MHz, 0 dBm from 50 ohm a side |
+| clk | input | Sample clock at fs |
+| sw_p, sw_n, sw_d [19:0] | input | One-hot drive of each tap from ricfir_taps |
+| tune1, tune0 | input | DAC tank code, 0 |
+| tune_rf1, tune_rf0 | input | VGA tank code, 1 |
+| vga_code[3:0] | input | VGA gain, thermometer: 0000 is the top step, each further bit 10 dB less |
+| out_p, out_n | output | RF output into 100 ohm differential |
+
 ## 1. Results
 
 The table below gives every row of the specification with the run that made its figure. Every figure comes from the `signoff run signoff/ricfir.toml` and `signoff run signoff/csarray.toml` that `.ci/run` made on a clean clone of commit 0bbc8f2 with an empty HOME. Both ended in SIGNOFF PASS. In the whole circuit the current-source array is its extracted layout (Magic, capacitance only, each tap's fingers merged, section 6) and every other cell is its xschem schematic with junction areas and estimated wire loads. signoff's table calls these rows "met on the schematic" because the other cells are not drawn. The model rows judge the real-number model, whose parameters come from runs of the same netlists at the same corner. The RF VGA of the specification is not built, and it stands in signoff/pending.
