@@ -461,8 +461,20 @@ current. Their tables are in the ricfir design notes, sections 2 and 3.
   between its three states (ricfir design notes, section 1.6).
 * Density and antenna rules were not run on the array, and no other cell
   is drawn.
-* The phase sweep and the crossed corners take 97 CPU minutes against
+* The phase sweep and the crossed corners take 109 CPU minutes against
   the 60 planned (ricfir design notes, section 6).
+* The VGA compresses on the full-scale tone's bursts, which peak at 2.2
+  times the carrier amplitude. On the whole chain at code 0 it delivers
+  about 1.0 dB (tt), 1.5 dB (slow) and 0.8 dB (fast) less carrier than its
+  small-signal gain, which the model uses, so model_agreement misses 1 dB
+  at tt and slow and stands open (ricfir design notes, section 1.33). At
+  6 dB under full scale the loss is below 0.2 dB.
+* The VGA's code-0 carrier at slow is about -10.5 dBm, against -9 dBm
+  planned. The carrier_power row of -12 dBm holds.
+* vga_compression holds with 0.017 dB to spare at ss, 1.14 V, 85 C, a
+  crossed corner outside CI (ricfir design notes, section 3).
+* The VGA's noise is an estimate from .noise at a static code and leaves
+  out the load's own noise.
 * The model gives every tap one settling shape and no code-dependent
   switching charge. On the -3 and -1 dBFS records of the model check it
   follows the ideal FIR within 0.1 dB and the transistors within 0.5 and

@@ -645,27 +645,28 @@ at phases 0 to 7. It uses signoff/ricfir.toml, so the array is the merged
 extraction of build/layout/csarray.gds and every other cell is its
 schematic (build/xschem/\*.spice with the SPICE levels in spice/).
 benches/sweeps/tables.py wrote the tables below from those runs, made with
-the logic's clock-to-output at 1.10 ns (section 1.20). Against the first
-sweep, made with 430 ps, settling and carrier moved by at most 0.01 and
-LO feedthrough by at most 1.3 dB. The same figures are kept in
-doc/data/phase_sweep.csv for the datasheet's plot.
+the logic's clock-to-output at 1.10 ns (section 1.20). The rf testbench
+simulates ricfir at VGA code 0 with the VGA tank at code 1, so carrier and
+LO feedthrough are taken at the IP's output. The settling runs do not hold
+the VGA and repeat the figures of the RF DAC alone. The same figures are
+kept in doc/data/phase_sweep.csv for the datasheet's plot.
 
 The table below gives each figure at each phase. Figures that miss the limit
 of their row would be marked (miss).
 
-Settling is in ns, carrier power in dBm and LO feedthrough in dBc.
+Settling is in ns, and carrier power (dBm) and LO feedthrough (dBc) are at the IP's output with the VGA at code 0.
 
 =====  ==========  ==============  =============  ==========  ============  ============  =====  =======  =======
 Phase  Shift (ps)  Settling -30 C  Settling 85 C  Carrier tt  Carrier slow  Carrier fast  LO tt  LO slow  LO fast
 =====  ==========  ==============  =============  ==========  ============  ============  =====  =======  =======
-0               0           1.028          1.040       -4.24         -7.15         -2.42  -62.7    -71.3    -59.7
-1              62           1.002          1.014       -4.32         -7.18         -2.31  -64.2    -66.9    -59.3
-2             123           0.869          1.025       -4.43         -7.16         -2.42  -64.1    -64.8    -60.4
-3             185           1.023          1.059       -4.34         -7.17         -2.54  -63.2    -66.6    -61.2
-4             247           1.033          1.033       -4.23         -7.15         -2.43  -65.2    -65.1    -59.7
-5             308           0.996          1.008       -4.32         -7.18         -2.31  -66.4    -66.0    -60.0
-6             370           0.862          1.018       -4.43         -7.16         -2.42  -64.5    -67.8    -59.0
-7             432           1.028          1.064       -4.33         -7.17         -2.54  -66.0    -67.5    -58.3
+0               0           1.028          1.040       -6.59        -10.49         -4.35  -66.2    -65.6    -64.8
+1              62           1.002          1.014       -6.63        -10.51         -4.22  -64.2    -62.8    -64.7
+2             123           0.869          1.025       -6.73        -10.47         -4.30  -61.6    -67.2    -65.1
+3             185           1.023          1.059       -6.68        -10.49         -4.42  -64.3    -65.7    -64.6
+4             247           1.033          1.033       -6.59        -10.49         -4.35  -65.1    -63.4    -62.7
+5             308           0.996          1.008       -6.63        -10.50         -4.22  -65.5    -66.2    -61.7
+6             370           0.862          1.018       -6.74        -10.47         -4.30  -65.5    -65.1    -66.0
+7             432           1.028          1.064       -6.68        -10.49         -4.42  -67.6    -65.4    -66.4
 =====  ==========  ==============  =============  ==========  ============  ============  =====  =======  =======
 
 The window of one eighth of an LO period either side of phase 2 spans phases 1 to 3.
@@ -674,19 +675,20 @@ The window of one eighth of an LO period either side of phase 2 spans phases 1 t
 Figure                              Row limit     Phase 1  Phase 2  Phase 3  Worse edge
 ==================================  ============  =======  =======  =======  ==========
 Settling, worse temperature (ns)    at most 1.2     1.014    1.025    1.059     phase 3
-Carrier, worst corner (dBm)         at least -12    -7.18    -7.16    -7.17     phase 1
-LO feedthrough, worst corner (dBc)  at most -30     -59.3    -60.4    -61.2     phase 1
+Carrier, worst corner (dBm)         at least -12   -10.51   -10.47   -10.49     phase 1
+LO feedthrough, worst corner (dBc)  at most -30     -62.8    -61.6    -64.3     phase 1
 ==================================  ============  =======  =======  =======  ==========
 
 Every row holds over the window: yes.
 
 Every row holds at every phase, not only over the window. Settling stays
-between 0.86 and 1.06 ns, the carrier moves by less than 0.25 dB at each
-corner, and LO feedthrough stays between -58.4 and -70.5 dBc. Phase 3 is
-the worse edge of the window for settling (1.059 ns at 85 C) and phase 1 for
-the carrier and LO feedthrough, so the settling deck sets ``phase`` to 3 and
-the rf deck sets it to 1, and CI runs both there. The other decks stay at
-phase 2.
+between 0.86 and 1.06 ns, the output carrier moves by less than 0.25 dB at
+each corner, and LO feedthrough stays between -61.6 and -67.6 dBc. Phase 3
+is the worse edge of the window for settling (1.059 ns at 85 C) and phase 1
+for the carrier and LO feedthrough, so the settling deck sets ``phase`` to 3
+and the rf deck sets it to 1, and CI runs both there. The other decks stay
+at phase 2. On the RF DAC alone the carrier read 2.3 to 3.3 dB higher at
+its own tank, and LO feedthrough -58.3 to -71.3 dBc.
 
 The same sweep on the first landing's schematic missed 1.2 ns at 85 C at
 every phase (1.286 to 1.315 ns). The changes of sections 1.6 to 1.12 removed
@@ -857,32 +859,34 @@ traced. The estimate now uses the noise band alone, where the coherence is
 The phase sweep and the crossings were planned to stay under 60 CPU
 minutes together. ``make sweep-cost`` writes the table below from the CPU
 time that each target logs for its signoff sim runs (user and system time).
-The runs are those of sections 2 and 3, made with -j 4 (phase) and -j 5
-(crossings) on 8 cores while other simulations shared the machine, so each
-run is timed under load.
+The settling, taps and startup runs were made with -j 6 and the rf, vga and
+vga_large runs with -j 4, twice at once, on 8 cores while other simulations
+shared the machine, so each run is timed under load.
 
-=========  ========  =============  ====  =========  ===========
-Sweep      Bench     Runs in        Runs  CPU (min)  Per run (s)
-=========  ========  =============  ====  =========  ===========
-phase      settling  settling         16       18.2           68
-phase      rf        rf               24       35.8           89
-crossings  rf        rf                7       10.6           91
-crossings  taps      taps            210       20.0            6
-crossings  startup   startup          14        2.6           11
-crossings  settling  settling_hot      3        4.0           80
-crossings  settling  settling_cold     2        2.8           83
-crossings  settling  settling_room     2        3.0           90
-=========  ========  =============  ====  =========  ===========
+=========  =========  =============  ====  =========  ===========
+Sweep      Bench      Runs in        Runs  CPU (min)  Per run (s)
+=========  =========  =============  ====  =========  ===========
+phase      settling   settling         16       20.2           76
+phase      rf         rf               24       38.7           97
+crossings  taps       taps            210       18.6            5
+crossings  startup    startup          14        2.3           10
+crossings  settling   settling_hot      3        3.1           62
+crossings  settling   settling_cold     2        2.6           78
+crossings  settling   settling_room     2        2.6           79
+crossings  rf         rf                7       13.1          112
+crossings  vga        vga              70        0.8            1
+crossings  vga_large  vga_large         7        6.9           59
+=========  =========  =============  ====  =========  ===========
 
-The phase sweep and the crossings take 97.1 CPU minutes together, against 60.
+The phase sweep and the crossings take 109.0 CPU minutes together, against 60.
 
-The budget is missed by 37 minutes. The rf testbench takes 46 of the 97
-minutes (31 runs at about 90 s), twice its earlier cost since it runs at
-reltol=1e-4 (section 4), and the 210 mismatch runs of the taps testbench at
-the crossings take 20. Running the taps testbench nominally at the
-crossings would save about 19 minutes, but tap_current is a 3-sigma row and
-a nominal run says nothing of it. Both targets stay as they are, and the
-miss is listed in signoff/pending.
+The budget is missed by 49 minutes. The rf testbench takes 52 of the 109
+minutes (31 runs at about 100 s), twice its earlier cost since it runs at
+reltol=1e-4 (section 4) and a little more since it holds the VGA, and the
+210 mismatch runs of the taps testbench at the crossings take 19. Running
+the taps testbench nominally at the crossings would save about 18 minutes,
+but tap_current is a 3-sigma row and a nominal run says nothing of it. Both
+targets stay as they are, and the miss is listed in signoff/pending.
 
 7. ACLR of the ideal DACs
 =========================
