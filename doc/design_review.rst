@@ -283,7 +283,7 @@ The table lists the findings in the order they were raised.
      - With heavy degeneration the sources follow the gates, and at slow
        the tail's Vds falls to 0.06 V at the trough.
      - High
-     - Light degeneration (20 ohm against 2/gm of about 36 ohm) and a
+     - Light degeneration (16 ohm against 2/gm of about 36 ohm) and a
        headroom table for every code at slow and fast.
      - Headroom table in the design notes section 9; vga_large prints the
        node minima at every corner; vga_step at every corner
@@ -308,9 +308,11 @@ The table lists the findings in the order they were raised.
        carrier_power fails at slow, and a small-signal model reads 3 dB
        high. A single-tone bench never sees this.
      - High
-     - Tails of 6.1 mA a side at tt, so the nominal burst peak stays near
-       three quarters of the tail at every corner, and compression measured
-       on the DAC's own waveform raised by 3 dB.
+     - Tails of 5.9 mA a side at tt, sized so that the burst peak stays
+       under the tail at every corner, and compression measured on the
+       DAC's own waveform raised by 3 dB. The stage still compresses by
+       about 1 to 1.5 dB at the full-scale tone at tt and slow, so
+       model_agreement stays open (design notes section 1.33).
      - carrier_power and model_agreement on ricfir at code 0;
        vga_compression
    * - V7
@@ -324,7 +326,7 @@ The table lists the findings in the order they were raised.
      - At 1.14 V the VGA's stack leaves about 0.19 V against the 0.37 V that
        the DAC's swing at its gates needs, so the tail enters triode.
      - High
-     - A capacitive divider (1.0 pF over the gate capacitance) cuts the
+     - A capacitive divider (1.1 pF over the gate capacitance) cuts the
        swing at the gates, and the pair sits on a replica-set gate bias.
      - Headroom table in the design notes section 9; vga_step;
        vga_compression
