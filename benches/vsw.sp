@@ -46,7 +46,7 @@ meas tran v_final avg vsw from=$&t_end0 to=$&t_stop
 * first extreme, then the largest excursion the other way
 let v_min=1e3
 meas tran v_min min vsw from=$&t_step to=$&t_stop
-meas tran t_min when vsw=v_min fall=1 from=$&t_step
+meas tran t_min min_at vsw from=$&t_step to=$&t_stop
 let v_after=-1e3
 meas tran v_after max vsw from=$&t_min to=$&t_stop
 let droop=v_final-v_min

@@ -629,6 +629,17 @@ corner. Note that the full-scale tone is the largest signal the DAC makes,
 and the W-CDMA-like signal at -9 dBFS rms lies well under it. At 6 dB under
 full scale the vga_large testbench read 0.18 dB of loss at slow.
 
+1.34 vsw minimum found by a crossing
+------------------------------------
+
+The vsw testbench timed the droop's minimum with ``meas when vsw=v_min``,
+which needs a crossing of the minimum's own value. In the CI run after the
+bias cell gained the VGA's reference leg, the minimum at fast fell exactly
+on a time point, no crossing was found, and the testbench printed no
+overshoot. The minimum's time is now taken with ``min_at``, which gives the
+same 20.195 ns at tt, slow and fast and the same figures where the old
+measure worked (signoff sim of the vsw testbench at each corner).
+
 2. Phase window
 ===============
 
