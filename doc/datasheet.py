@@ -330,7 +330,7 @@ def write_table(rows, runs, pending, path=TABLE):
 # ----------------------------------------------------------------------------
 
 def printed(path):
-    """Figures a run printed as name = number, from its run.log."""
+    """Figures a run printed as name = number, from one of its logs."""
     pattern = sweep_tables().FIGURE_LINE
     figures = {}
     for line in path.read_text(errors="replace").splitlines():
@@ -353,7 +353,15 @@ def bench_figures(runs, row_name, bench, names, remedy, nominal=False):
         corner, _, rest = folder.name.partition("_")
         if corner not in CORNERS or (nominal and rest):
             continue
-        figures = printed(needed(folder / "run.log", remedy))
+        # A deck prints to run.log and its post script to post.log; a command
+        # bench prints to command.log.
+        logs = [folder / name for name in ("run.log", "command.log", "post.log")
+                if (folder / name).exists()]
+        if not logs:
+            raise DatasheetError(f"{relative(folder)}: no run.log or command.log: {remedy}")
+        figures = {}
+        for log in logs:
+            figures.update(printed(log))
         missing = [name for name in names if name not in figures]
         if missing:
             raise DatasheetError(f"{relative(folder)}: no {', '.join(missing)}: {remedy}")
@@ -409,9 +417,8 @@ def vga_tables(runs):
     names = [("noise_code0_dbc_hz", "VGA output noise at code 0 (dBc/Hz)"),
              ("noise_code4_dbc_hz", "VGA output noise at code 4 (dBc/Hz)"),
              ("fir_residual_dbc_hz", "FIR residual quantization noise (dBc/Hz)")]
-    # vga_noise holds no row of its own, so its figures come from the run of vga_step.
-    noise_run, noise = bench_figures(runs, "vga_step", "vga_noise", [name for name, _ in names],
-                                     remedy)
+    noise_run, noise = bench_figures(runs, "vga_noise_margin", "vga_noise",
+                                     [name for name, _ in names], remedy)
     noise_table = list_table(["Figure", "tt", "slow", "fast"], figure_rows(noise, names),
                              [52, 16, 16, 16])
 
