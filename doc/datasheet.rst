@@ -145,8 +145,9 @@ Blackman-Harris segments with 50 % overlap, resolution at most a tenth of
 the 845 kHz roll-off band).
 
 The figures below come from the signoff runs of signoff/ricfir.toml and
-signoff/csarray.toml that CI made on a clean clone of commit 0bbc8f2, both
-of which ended in SIGNOFF PASS.
+signoff/csarray.toml that CI made on a clean clone of commit b42f73c.
+csarray.toml ended in SIGNOFF PASS and ricfir.toml in SIGNOFF OPEN, with
+model_agreement missed and listed as open (section 9).
 
 .. include:: datasheet_values.rst
 
@@ -394,8 +395,11 @@ the array in every whole-circuit testbench.
 ===============
 
 signoff runs every bench at the three corners of section 3, with 10
-mismatch samples for LO feedthrough and 30 for the tap current, and holds
-each figure to the locked limit. The array alone has its own configuration
+mismatch samples for LO feedthrough and the VGA's steps and 30 for the tap
+current, and holds each figure to the locked limit. The VGA is also judged
+alone: its steps by AC analysis from the DAC tank's impedance, its
+compression on the DAC's own full-scale waveform at the corner's IT, and
+its noise by .noise at codes 0 and 4. The array alone has its own configuration
 with DRC, LVS and the tap current of the extracted array. The table of
 section 3 names the run behind every figure.
 
@@ -435,7 +439,8 @@ following were not run:
 The phase sweep and seven crossed corners (ss and ff at 1.14 V and 85 C,
 ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs
 passives, sf and fs at 27 C) run outside CI, nominally except the tap
-current. Their tables are in the ricfir design notes, sections 2 and 3.
+current and the VGA's steps. They run on the whole chain with the VGA at
+code 0. Their tables are in the ricfir design notes, sections 2 and 3.
 
 9. Limitations
 ==============
@@ -468,7 +473,8 @@ current. Their tables are in the ricfir design notes, sections 2 and 3.
   about 1.0 dB (tt), 1.5 dB (slow) and 0.8 dB (fast) less carrier than its
   small-signal gain, which the model uses, so model_agreement misses 1 dB
   at tt and slow and stands open (ricfir design notes, section 1.33). At
-  6 dB under full scale the loss is below 0.2 dB.
+  6 dB under full scale the vga_large testbench read 0.18 dB of loss at
+  slow.
 * The VGA's code-0 carrier at slow is about -10.5 dBm, against -9 dBm
   planned. The carrier_power row of -12 dBm holds.
 * vga_compression holds with 0.017 dB to spare at ss, 1.14 V, 85 C, a

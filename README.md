@@ -38,46 +38,49 @@ The IP is the subcircuit ricfir in spice/ricfir.spice, with the pins below. The 
 
 ## 1. Results
 
-The table below gives every row of the specification with the run that made its figure. Every figure comes from the `signoff run signoff/ricfir.toml` and `signoff run signoff/csarray.toml` that `.ci/run` made on a clean clone of commit 0bbc8f2 with an empty HOME. Both ended in SIGNOFF PASS. In the whole circuit the current-source array is its extracted layout (Magic, capacitance only, each tap's fingers merged, section 6) and every other cell is its xschem schematic with junction areas and estimated wire loads. signoff's table calls these rows "met on the schematic" because the other cells are not drawn. The model rows judge the real-number model, whose parameters come from runs of the same netlists at the same corner. The RF VGA of the specification is not built, and it stands in signoff/pending.
+The table below gives every row of the specification, the rows of the project's own, and the run that made each figure. Every figure comes from the `signoff run signoff/ricfir.toml` and `signoff run signoff/csarray.toml` that `.ci/run` made on a clean clone of commit b42f73c with an empty HOME. csarray.toml ended in SIGNOFF PASS and ricfir.toml in SIGNOFF OPEN, because model_agreement misses and stands in signoff/pending. The whole-circuit benches simulate the IP, ricfir, at VGA code 0 into 100 ohm differential with 150 fF a side. In them the current-source array is its extracted layout (Magic, capacitance only, each tap's fingers merged, section 5) and every other cell is its xschem schematic with junction areas and estimated wire loads, tagged "schematic cells, extracted array" below. signoff's table calls these rows "met on the schematic" because the other cells are not drawn. The VGA's own benches hold no array and are tagged "schematic". The model rows judge the real-number model, whose parameters come from runs of the same netlists at the same corner.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| carrier_power | ≥ -12 dBm | -4.32 / -7.18 / -2.31 dBm | tt / slow / fast, LO-to-clock phase 1 | extracted array, rf bench | met |
-| lo_feedthrough | ≤ -30 dBc | -49.1 / -50.8 / -47.7 dBc, worst of 10 samples | tt / slow / fast, phase 1 | extracted array, rf bench | met |
-| tap_current | ≤ 2 % | 0.92 / 1.25 / 0.70 % (mean + 3 sigma of 30) | tt / slow / fast | extracted array in the whole circuit, taps bench | met |
+| carrier_power | ≥ -12 dBm | -6.63 / -10.51 / -4.22 dBm at the IP's output | tt / slow / fast, LO-to-clock phase 1 | schematic cells, extracted array, rf bench | met |
+| lo_feedthrough | ≤ -30 dBc | -49.7 / -50.3 / -47.2 dBc at the IP's output, worst of 10 samples | tt / slow / fast, phase 1 | schematic cells, extracted array, rf bench | met |
+| tap_current | ≤ 2 % | 1.10 / 1.49 / 0.82 % (mean + 3 sigma of 30) | tt / slow / fast | schematic cells, extracted array, taps bench | met |
 | tap_current (array alone) | ≤ 2 % | 0.80 / 1.02 / 0.63 % (mean + 3 sigma of 30) | tt / slow / fast | extracted array, array bench of csarray.toml | met |
-| tap_settling | ≤ 1.2 ns | 1.023 / 1.059 ns | slow at -30 / 85 C, phase 3 | extracted array, settling bench | met |
-| supply_power | ≤ 30 mW | 24.5 mW | tt | extracted array, top bench | met |
-| bias_startup | ≤ 5 us | 0.01 / 0.31 / 0.17 us after a 1 us ramp, 0 after 100 us | tt / slow / fast | schematic, startup bench | met |
-| main_function_typical | ≥ 20 dB | 38.1 dB | tt | extracted array with ricfir_taps in d_cosim, top bench | met |
-| main_function | ≥ 20 dB | 38.1 / 38.7 / 38.4 dB | tt / slow / fast | extracted array with ricfir_taps in d_cosim, top bench | met |
-| oob_noise | ≥ 20 dB | 37.92 / 37.92 / 37.91 dB | tt / slow / fast | model, model bench | met |
-| acpr | ≤ -36 dBc | -39.90 / -39.92 / -39.91 dBc (2^14 samples) | tt / slow / fast | model, model bench | met |
-| acpr_stretch | ≤ -40 dBc | as acpr | tt / slow / fast | model, model bench | missed by 0.1 dB (stretch, gates nothing) |
-| model_agreement | ≤ 1 dB | 0.056 / 0.080 / 0.044 dB | tt / slow / fast | model against the rf stimulus on transistors | met |
+| tap_settling | ≤ 1.2 ns | 1.023 / 1.059 ns | slow at -30 / 85 C, phase 3 | schematic cells, extracted array, settling bench | met |
+| supply_power | ≤ 30 mW | 24.6 mW on ricfir_core's vdd (the chain with the VGA: 39.1 mW) | tt | schematic cells, extracted array, top bench | met |
+| bias_startup | ≤ 5 us | 0.01 / 0.31 / 0.19 us after a 1 us ramp, 0 after 100 us | tt / slow / fast | schematic cells, extracted array, startup bench | met |
+| main_function_typical | ≥ 20 dB | 38.2 dB | tt | schematic cells, extracted array, with ricfir_taps in d_cosim, top bench | met |
+| main_function | ≥ 20 dB | 38.2 / 38.8 / 38.6 dB | tt / slow / fast | as above | met |
+| vga_step | ≤ 1 dB | 0.31 / 0.34 / 0.33 dB, worst step of the worst of 10 samples | tt / slow / fast | schematic, vga bench | met |
+| oob_noise | ≥ 20 dB | 37.92 / 37.93 / 37.91 dB | tt / slow / fast | model, model bench | met |
+| acpr | ≤ -36 dBc | -39.91 / -39.93 / -39.91 dBc (2^14 samples) | tt / slow / fast | model, model bench | met |
+| acpr_stretch | ≤ -40 dBc | as acpr | tt / slow / fast | model, model bench | missed by 0.1 dB (stretch, gates nothing; signoff/pending) |
+| model_agreement | ≤ 1 dB | 1.09 / 1.56 / 0.74 dB | tt / slow / fast | model against the rf stimulus on the chain's transistors | missed at tt and slow (signoff/pending) |
 | logic_bench | 0 failures | 0 (247,000 tap checks, 12,000 random codes) | once | RTL in Icarus, logic bench | met |
 | logic_reset | 0 unknown | 0 | once | RTL in Icarus, logic bench | met |
 | logic_setup_slow, logic_hold_slow | ≥ 0 ns | 0.125, 0.260 ns | slow Liberty, 5 % derate | routed, flow bench | met |
 | logic_setup_fast, logic_hold_fast | ≥ 0 ns | 0.738, 0.107 ns | fast Liberty, 5 % derate | routed, flow bench | met |
 | logic_routing | 0 | 0 violations | once | routed, flow bench | met |
-| vsw_stability (the project's own) | ≤ 10 % | 0.0 % overshoot, monotonic recovery in 2.5 to 3.5 ns | tt / slow / fast | schematic, vsw bench | met |
+| vga_compression (the project's own) | ≤ 1 dB | 0.85 / 0.82 / 0.89 dB | tt / slow / fast | schematic cells, extracted array, vga_large bench | met |
+| vga_noise_margin (the project's own) | ≥ 0 dB | NOISE_MARGINS | tt / slow / fast | schematic, estimate from .noise, vga_noise bench | met |
+| vsw_stability (the project's own) | ≤ 10 % | VSW_OVERSHOOT | tt / slow / fast | schematic cells, extracted array, vsw bench | met |
 | logic_tco_covered (the project's own) | ≥ 0 ns | 0.028 ns (bench tco 1.10 ns against 1.072 ns routed) | slow Liberty | routed, flow bench | met |
 | csarray DRC, LVS | 0 errors, match | 0 errors (density and antenna rules not run), match | | drawn array | met |
-| Planted faults | caught | startup_open (bias_startup), unit_on_wrong_tap (LVS), crossed_tap (oob_noise, 10.5 dB), missing_odd_sign (logic_bench) | | | caught |
+| Planted faults | caught | startup_open (bias_startup), unit_on_wrong_tap (LVS), crossed_tap (oob_noise), missing_odd_sign (logic_bench), vga_bleed_swapped (vga_step) | | | caught |
 
-`make acpr` runs the model on 2^17 samples and reads -39.44 / -39.45 / -39.44 dBc, within 0.1 dB of the ideal FIR. On the same W-CDMA-like codes at -9 dBFS rms an ideal single-tap DAC reads -35.4 dBc and the ideal FIR of the same unit counts -39.5 dBc (`python -m ricfir.aclr`, 2^17 samples at seed 1), so the stretch row is out of reach of this coefficient set, not of the circuit (doc/design_notes.rst sections 7 and 8).
+The VGA at code 0 compresses on the full-scale tone's bursts, which peak at 2.2 times the carrier amplitude. On the chain it delivers about 1.0 dB (tt), 1.5 dB (slow) and 0.8 dB (fast) less carrier than the small-signal gain that the model carries, while the model follows the transistors within 0.08 dB at the DAC's tank. model_agreement therefore misses at tt and slow. Thirteen attempts on the VGA's sizes are recorded in doc/design_notes.rst section 1.33, and none brought the slow corner under 1 dB within reach of the VGA's 15 mW budget. The row stays in signoff/pending with its figures. The VGA's code-0 carrier at slow is -10.5 dBm against the -9 dBm planned, with the -12 dBm row met.
 
-The coefficient design alone gives 38.6 dB of out-of-band suppression on the 64-sample record of the top bench (ideal Python model, `python -m ricfir.coefficients --codes tests/cases/tone_m3dbfs.txt`), so the transistors lose at most 0.5 dB of it at every corner. The top measurement times the transistor output against the ideal FIR output and fails above a quarter sample; it read 0.08 to 0.12 sample. `make model-check` compares the model and the transistors on two more records (-6 and -1 dBFS) outside CI; on the -6 dBFS record the transistors give about 3 dB less suppression than the model, which the datasheet states as a limitation (doc/design_notes.rst section 8).
+`make acpr` runs the model on 2^17 samples and reads -39.4 dBc on every corner, within 0.1 dB of the ideal FIR. On the same W-CDMA-like codes at -9 dBFS rms an ideal single-tap DAC reads -35.4 dBc and the ideal FIR of the same unit counts -39.5 dBc (`python -m ricfir.aclr`, 2^17 samples at seed 1), so the stretch row is out of reach of this coefficient set and noise transfer function, not of the circuit (doc/design_notes.rst sections 7 and 8). These figures come from the model as it stood before the VGA, whose gain only scales the model's output.
 
-The rf and vsw benches also print the operating margins, given below for the nominal runs of the same CI run. The lowest unit Vds is a dip of about 100 ps at each change of state.
+The rf and vsw benches also print the operating margins of the RF DAC, given below for the nominal runs of the same CI run. The lowest unit Vds is a dip of about 100 ps at each change of state. The datasheet gives the VGA's gain of every code, its large-signal and noise figures, the output's spurs and the supply of every block.
 
-| Corner | IT | Lowest unit Vds | Lowest quad Vds | Lowest ifp, ifn | vsw | vsw source Vds | Top carrier |
+| Corner | IT | Lowest unit Vds | Lowest quad Vds | Lowest ifp, ifn | vsw | vsw source Vds | DAC tank carrier |
 |---|---|---|---|---|---|---|---|
-| tt (1.20 V, 27 C) | 10.9 mA | 0.235 V | 0.157 V | 0.63 V | 0.872 V | 0.328 V | -6.9 dBm |
-| slow (ss, 1.14 V, -30 C) | 7.50 mA | 0.303 V | 0.218 V | 0.55 V | 0.957 V | 0.183 V | -9.6 dBm |
-| fast (ff, 1.32 V, 85 C) | 15.6 mA | 0.225 V | 0.165 V | 0.75 V | 0.806 V | 0.514 V | -4.3 dBm |
+| tt (1.20 V, 27 C) | 10.9 mA | 0.235 V | 0.159 V | 0.62 V | 0.872 V | 0.328 V | -4.33 dBm |
+| slow (ss, 1.14 V, -30 C) | 7.50 mA | 0.302 V | 0.206 V | 0.54 V | 0.957 V | 0.183 V | -6.60 dBm |
+| fast (ff, 1.32 V, 85 C) | 15.6 mA | 0.226 V | 0.171 V | 0.75 V | 0.806 V | 0.514 V | -2.91 dBm |
 
-Every transistor row also holds over a whole LO period of LO-to-clock phases and at seven crossings of the specified ranges (ss and ff at 1.14 V and 85 C, ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs passives, sf and fs at 27 C). Those runs are outside CI, and their tables are in doc/design_notes.rst, sections 2 and 3. The datasheet, doc/datasheet.rst, gives the same figures with their curves.
+Every transistor row also holds over a whole LO period of LO-to-clock phases and at seven crossings of the specified ranges (ss and ff at 1.14 V and 85 C, ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs passives, sf and fs at 27 C), on the chain with the VGA. The VGA's compression reaches 0.983 dB at ss, 1.14 V, 85 C, the thinnest margin there. Those runs are outside CI, and their tables are in doc/design_notes.rst, sections 2 and 3. The datasheet, doc/datasheet.rst, gives the same figures with their curves.
 
 ## 2. Using it
 
@@ -190,3 +193,9 @@ The points below depart from the first plan of the circuit, for the reasons give
 | Logic clock-to-output in the benches | 1.10 ns, from the flow's routed slow-corner figure of 1.072 ns | The clock tree and the output buffers add 0.75 ns to the flip-flop's own 0.43 ns. The outputs still arrive 0.87 ns before the clk fall that opens the switch cells' latches, and the flow bench fails if the benches' figure falls below the routed one |
 | Model's view of the IF current | The model bench writes a copy of ricfir_core.spice with 0 V sources at the quad's ifp, ifn and dump pins | ngspice ignores `.probe` on an instance inside a subcircuit. The copy keeps every other line of the file, so a wiring slip in the core reaches the model's tap weights |
 | Logic's minimum output delay | -0.15 ns in the SDC, so the outputs hold until 0.15 ns after the clk rise, against the 0.25 ns of the first timing budget | The switch cell's latch closes fully when its own clkb falls, 56 ps after the clk rise (ngspice, ifswitch of 31 units at ss, 1.14 V, -30 C), and 0.15 ns covers that and the clk wire across the array. The hold slack at the fast corner is 0.107 ns with this setting |
+| VGA steps | The pair split into five groups of 5, 11, 34, 108 and 342 input units, each group with its own drain node, cascode and bleed device | With one bleed node a side, as first planned, the node's capacitance takes a code-dependent share of the current at 2 GHz and the steps read 5.4 to 9.5 dB (doc/design_notes.rst section 1.27). Split, every node carries the same current density at every code |
+| VGA figures | The compression and the VGA's supply are printed by the vga_large bench, as vga_large.compression_db and vga_large.supply_mw | signoff names a figure after the bench that prints it, and the AC bench vga prints the locked vga.step_error_db |
+| VGA tank code | 1, 0.05 dB under the best carrier at tt | Code 0 put the VGA's compression at ff, 1.32 V, 85 C over 1 dB |
+| VGA noise row | vga_noise_margin, the FIR's residual quantization noise less the VGA's code-4 noise | signoff runs a bench only for a row, and the row keeps the noise estimate in every sign-off |
+| Per-block supply | The model bench's tone run meters the vdd pin of every DAC cell in its copy of ricfir_core | The datasheet's supply table needs each block's current on the rf stimulus, and the product netlist keeps no ammeters |
+
