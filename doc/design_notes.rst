@@ -944,7 +944,15 @@ is the IF current through a one-pole model of the tank, unity at fLO, times
 the conversion gain, plus the LO feedthrough phasor. A hard-switched quad
 turns a held IF current I into a line of (4/pi) I Z at fLO and an IF tone
 of peak I1 into (2/pi) I1 Z at the carrier, so the gain taken at fLO
-carries the carrier's factor without a separate one.
+carries the carrier's factor without a separate one. That envelope is the
+voltage at the DAC's tank. The IP's output is that envelope times the
+VGA's small-signal complex gain at the carrier for code 0, which the
+command bench takes from an AC run of the chain at the corner, so
+model_agreement shows any compression of the VGA that this gain leaves out
+(section 1.33). The tank of the model is the DAC's tank as the quad and the
+VGA's input load it. The bench's transistor run of the full-scale tone also
+meters the vdd pin of every block of the core, for the datasheet's supply
+table.
 
 The command bench ``model`` (benches/model/run.py) takes every parameter
 from runs of ricfir_core at the corner, through a copy of the core with 0 V
