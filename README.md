@@ -62,8 +62,8 @@ The table below gives every row of the specification, the rows of the project's 
 | logic_setup_fast, logic_hold_fast | ≥ 0 ns | 0.738, 0.107 ns | fast Liberty, 5 % derate | routed, flow bench | met |
 | logic_routing | 0 | 0 violations | once | routed, flow bench | met |
 | vga_compression (the project's own) | ≤ 1 dB | 0.85 / 0.82 / 0.89 dB | tt / slow / fast | schematic cells, extracted array, vga_large bench | met |
-| vga_noise_margin (the project's own) | ≥ 0 dB | NOISE_MARGINS | tt / slow / fast | schematic, estimate from .noise, vga_noise bench | met |
-| vsw_stability (the project's own) | ≤ 10 % | VSW_OVERSHOOT | tt / slow / fast | schematic cells, extracted array, vsw bench | met |
+| vga_noise_margin (the project's own) | ≥ 0 dB | 15.5 / 12.6 / 17.9 dB (code-4 noise -132.2 / -129.2 / -134.5 dBc/Hz against the FIR's -116.6 dBc/Hz) | tt / slow / fast | schematic, estimate from .noise, vga_noise bench | met |
+| vsw_stability (the project's own) | ≤ 10 % | 0.0 % overshoot, monotonic recovery in 2.5 to 3.5 ns | tt / slow / fast | schematic cells, extracted array, vsw bench | met |
 | logic_tco_covered (the project's own) | ≥ 0 ns | 0.028 ns (bench tco 1.10 ns against 1.072 ns routed) | slow Liberty | routed, flow bench | met |
 | csarray DRC, LVS | 0 errors, match | 0 errors (density and antenna rules not run), match | | drawn array | met |
 | Planted faults | caught | startup_open (bias_startup), unit_on_wrong_tap (LVS), crossed_tap (oob_noise), missing_odd_sign (logic_bench), vga_bleed_swapped (vga_step) | | | caught |
@@ -154,25 +154,28 @@ The picture is drawn from build/layout/csarray.gds by layout/png.py.
 
 ## 6. Cost
 
-The time of each bench, from the `.ci/run` on a clean clone that made the figures above. Each run's time is the span from the first to the last file of its run folder, with 8 runs sharing 8 cores. A run uses one thread (the flow two), so that span is close to its CPU time.
+The time of each bench, from the `.ci/run` on a clean clone that made the figures above. Each run's time is the span from the first to the last file of its run folder. A run uses one thread (the flow two, the top bench's Icarus a second process), and signoff runs 8 at once on 8 cores, so the spans include some waiting and add up to more than the run's CPU time.
 
 | Bench | Runs in `signoff run` | Time a run | Total |
 |---|---|---|---|
-| top | 3 corners | 10.2 to 10.9 min | 32.0 min |
-| rf | 3 corners, 30 mismatch samples | 76 to 122 s | 49.4 min |
-| taps | 3 corners, 30 mismatch samples | 3 to 8 s | 6.3 min |
-| model | 3 corners | 112 to 142 s | 6.2 min |
-| settling | 2 temperatures at slow | 55 to 59 s | 1.9 min |
-| flow | once, two threads | 106 s | 1.8 min |
-| startup | 3 corners, 2 ramps | 2 to 12 s | 0.7 min |
-| vsw | 3 corners | 5 to 6 s | 0.3 min |
+| top | 3 corners | 18.7 to 18.9 min (13.5 CPU min at tt when run alone, `/usr/bin/time` around `signoff sim`) | 56.4 min |
+| rf | 3 corners, 30 mismatch samples | 73 to 98 s | 44.4 min |
+| model | 3 corners | 125 to 159 s | 6.8 min |
+| taps | 3 corners, 30 mismatch samples | 3 to 7 s | 5.7 min |
+| vga_large | 3 corners | 51 to 53 s | 2.6 min |
+| settling | 2 temperatures at slow | 55 to 57 s | 1.9 min |
+| flow | once, two threads | 109 s | 1.8 min |
+| startup | 3 corners, 2 ramps | 2 to 11 s | 0.7 min |
+| vga | 3 corners, 10 mismatch samples | under 1 s | 0.3 min |
+| vsw | 3 corners | 4 to 6 s | 0.2 min |
+| vga_noise | 3 corners | about 2 s, and its post script's long FIR record | 0.1 min |
 | logic | once | 5 s | 0.1 min |
-| faults startup_open, crossed_tap, missing_odd_sign | their rows at every corner (crossed_tap reruns the model bench) | | 312 s of wall time together |
-| csarray.toml | DRC, LVS, extraction, 90 array runs, fault unit_on_wrong_tap | about 1 s an array run | 94 s of wall time |
+| faults startup_open, crossed_tap, missing_odd_sign, vga_bleed_swapped | their rows at every corner (crossed_tap reruns the model bench, vga_bleed_swapped the vga bench) | | 257 s of wall time together |
+| csarray.toml | DRC, LVS, extraction, 90 array runs, fault unit_on_wrong_tap | about 1 s an array run | about 3 min of wall time |
 
-The whole run took 114 CPU minutes (user and system time of `.ci/run`), and `make check` took 25 minutes of wall time on 8 cores. pytest takes about 35 s. On a 2-core machine the same run should take about 60 minutes; that figure is estimated from the CPU time, not measured. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost.
+The whole run took 110 CPU minutes (user and system time of `.ci/run`), and `make check` took 23 minutes of wall time on 8 cores. pytest takes about 45 s. On a 2-core machine the same run should take about 60 minutes, estimated from the CPU time and not measured. The longest chain is the three top runs, about 40 CPU minutes, which two cores share with the rest. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost.
 
-Outside CI, the phase sweep and the crossings take 97 CPU minutes together, against the 60 that were planned; doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending. `make acpr` takes about 16 CPU minutes and `make model-check` about 38.
+Outside CI, the phase sweep and the crossings take 109 CPU minutes together, against the 60 that were planned. doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending. `make acpr` took about 16 CPU minutes and `make model-check` about 38 before the VGA was added, and neither was run again with it.
 
 ## 7. Design choices
 
