@@ -70,7 +70,7 @@ The table below gives every row of the specification, the rows of the project's 
 
 The VGA at code 0 compresses on the full-scale tone's bursts, which peak at 2.2 times the carrier amplitude. On the chain it delivers about 1.0 dB (tt), 1.5 dB (slow) and 0.8 dB (fast) less carrier than the small-signal gain that the model carries, while the model follows the transistors within 0.08 dB at the DAC's tank. model_agreement therefore misses at tt and slow. Thirteen attempts on the VGA's sizes are recorded in doc/design_notes.rst section 1.33, and none brought the slow corner under 1 dB within reach of the VGA's 15 mW budget. The row stays in signoff/pending with its figures. The VGA's code-0 carrier at slow is -10.5 dBm against the -9 dBm planned, with the -12 dBm row met.
 
-`make acpr` runs the model on 2^17 samples and reads -39.4 dBc on every corner, within 0.1 dB of the ideal FIR. On the same W-CDMA-like codes at -9 dBFS rms an ideal single-tap DAC reads -35.4 dBc and the ideal FIR of the same unit counts -39.5 dBc (`python -m ricfir.aclr`, 2^17 samples at seed 1), so the stretch row is out of reach of this coefficient set and noise transfer function, not of the circuit (doc/design_notes.rst sections 7 and 8). These figures come from the model as it stood before the VGA, whose gain only scales the model's output.
+`make acpr` runs the model on 2^17 samples and reads -39.44 / -39.46 / -39.44 dBc on the chain at code 0, within 0.1 dB of the ideal FIR. On the same W-CDMA-like codes at -9 dBFS rms an ideal single-tap DAC reads -35.4 dBc and the ideal FIR of the same unit counts -39.5 dBc (`python -m ricfir.aclr`, 2^17 samples at seed 1), so the stretch row is out of reach of this coefficient set and noise transfer function, not of the circuit (doc/design_notes.rst sections 7 and 8).
 
 The rf and vsw benches also print the operating margins of the RF DAC, given below for the nominal runs of the same CI run. The lowest unit Vds is a dip of about 100 ps at each change of state. The datasheet gives the VGA's gain of every code, its large-signal and noise figures, the output's spurs and the supply of every block.
 
@@ -103,7 +103,7 @@ The targets below serve design work. None of them runs in CI.
 | `make crossings` | rf, taps, settling and startup at seven crossed corners |
 | `make solver-check` | rf and top at tt with reltol=1e-4 against the CI setting |
 | `make sweep-cost` | CPU time of the sweeps above |
-| `make acpr` | The model bench at every corner with a 2^17-sample W-CDMA-like record, and a table of its ACLR (build/model/acpr.rst, about 16 CPU minutes) |
+| `make acpr` | The model bench at every corner with a 2^17-sample W-CDMA-like record, and a table of its ACLR (build/model/acpr.rst, about 11 CPU minutes) |
 | `make model-check` | The model and the top bench at tt on three code records, against the ideal FIR of each (build/model/check.rst, about 40 CPU minutes) |
 | `make datasheet` | Writes doc/datasheet_values.rst and the plots under doc/img/ from the runs that signoff left under build/signoff (after `make check`) and from the phase sweep's figures in doc/data/phase_sweep.csv; fails and names the run to make where one is missing |
 
@@ -175,7 +175,7 @@ The time of each bench, from the `.ci/run` on a clean clone that made the figure
 
 The whole run took 110 CPU minutes (user and system time of `.ci/run`), and `make check` took 23 minutes of wall time on 8 cores. pytest takes about 45 s. On a 2-core machine the same run should take about 60 minutes, estimated from the CPU time and not measured. The longest chain is the three top runs, about 40 CPU minutes, which two cores share with the rest. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost.
 
-Outside CI, the phase sweep and the crossings take 109 CPU minutes together, against the 60 that were planned. doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending. `make acpr` took about 16 CPU minutes and `make model-check` about 38 before the VGA was added, and neither was run again with it.
+Outside CI, the phase sweep and the crossings take 109 CPU minutes together, against the 60 that were planned. doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending. `make acpr` took about 11 CPU minutes on the chain. `make model-check` took about 38 CPU minutes before the VGA was added and was not run again with it, so its table in doc/design_notes.rst section 8 is of the RF DAC alone.
 
 ## 7. Design choices
 
