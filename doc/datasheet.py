@@ -329,17 +329,6 @@ def write_table(rows, runs, pending, path=TABLE):
 # Printed figures of the bench runs
 # ----------------------------------------------------------------------------
 
-def printed(path):
-    """Figures a run printed as name = number, from one of its logs."""
-    pattern = sweep_tables().FIGURE_LINE
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = pattern.match(line)
-        if match:
-            figures[match[1]] = float(match[2])
-    return figures
-
-
 def bench_figures(runs, row_name, bench, names, remedy, nominal=False):
     """{corner: [figures of each run folder]} of the bench that holds row_name.
 
@@ -353,15 +342,9 @@ def bench_figures(runs, row_name, bench, names, remedy, nominal=False):
         corner, _, rest = folder.name.partition("_")
         if corner not in CORNERS or (nominal and rest):
             continue
-        # A deck prints to run.log and its post script to post.log; a command
-        # bench prints to command.log.
-        logs = [folder / name for name in ("run.log", "command.log", "post.log")
-                if (folder / name).exists()]
-        if not logs:
+        if not any((folder / name).exists() for name in ("run.log", "command.log")):
             raise DatasheetError(f"{relative(folder)}: no run.log or command.log: {remedy}")
-        figures = {}
-        for log in logs:
-            figures.update(printed(log))
+        figures = sweep_tables().read_figures(folder)
         missing = [name for name in names if name not in figures]
         if missing:
             raise DatasheetError(f"{relative(folder)}: no {', '.join(missing)}: {remedy}")

@@ -121,9 +121,10 @@ def run_key(folder, corners):
 
 
 def read_figures(folder):
-    """Figures printed as 'name = number' in a run's post.log, then run.log."""
+    """Figures printed as 'name = number' in a run's run.log or command.log,
+    then its post.log."""
     figures = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "command.log", "post.log"):
         path = folder / name
         if not path.exists():
             continue
