@@ -478,7 +478,9 @@ code 0. Their tables are in the ricfir design notes, sections 2 and 3.
 * The VGA's code-0 carrier at slow is about -10.5 dBm, against -9 dBm
   planned. The carrier_power row of -12 dBm holds.
 * vga_compression holds with 0.017 dB to spare at ss, 1.14 V, 85 C, a
-  crossed corner outside CI (ricfir design notes, section 3).
+  crossed corner outside CI (ricfir design notes, section 3). Its testbench
+  drives the VGA 0.5 to 1.1 dB below the chain's own DAC tank level at tt
+  and slow (ricfir design notes, section 9.2).
 * The VGA's noise is an estimate from .noise at a static code and leaves
   out the load's own noise.
 * The model gives every tap one settling shape and no code-dependent

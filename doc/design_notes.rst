@@ -1148,6 +1148,15 @@ The condition holds by 19 mV at slow and by 3 mV at fast, and misses by
 its Vdsat for part of the burst trough. This is the compression that
 vga_compression and model_agreement measure (section 1.33).
 
+The vga_large testbench drives the DAC's tank with the corner's IT but
+holds the tank at code 2 without the quad's capacitance, so its tank
+carrier differs from the chain's. In the clean-clone run it read -4.85,
+-7.67 and -2.41 dBm at tt, slow and fast, against -4.33, -6.60 and
+-2.91 dBm at the DAC's tank in the rf testbench. vga_compression is
+therefore judged at 0.5 and 1.1 dB less drive than the chain gives at tt
+and slow, and at 0.5 dB more at fast. The chain's own loss is the one that
+model_agreement shows.
+
 9.3 Noise
 ---------
 
