@@ -30,7 +30,6 @@ module ricfir_dac #(
   real gain_re, gain_im;           // V/A, DAC tank envelope per ampere of IF
   real feed_re, feed_im;           // V, LO feedthrough at the DAC tank
   real pole_re, pole_im;           // DAC tank envelope pole over one point
-  real vga_re, vga_im;             // VGA gain at the carrier, top step
 
   initial begin
     `include "ricfir_dac_params.svh"
@@ -112,14 +111,14 @@ module ricfir_dac #(
   // ==========================================================================
 
   real if_current, envelope_re, envelope_im, dac_re, dac_im, out_re, out_im;
+  logic stage_tick;
 
   initial begin
     envelope_re = 0.0;
     envelope_im = 0.0;
     dac_re = 0.0;
     dac_im = 0.0;
-    out_re = 0.0;
-    out_im = 0.0;
+    stage_tick = 1'b0;
   end
 
   always @(posedge tick) begin : point
@@ -143,12 +142,23 @@ module ricfir_dac #(
     dac_re = gain_re * envelope_re - gain_im * envelope_im + feed_re;
     dac_im = gain_re * envelope_im + gain_im * envelope_re + feed_im;
 
-    // VGA, its small-signal gain at the carrier
-    out_re = vga_re * dac_re - vga_im * dac_im;
-    out_im = vga_re * dac_im + vga_im * dac_re;
-
     if (since < SHAPE)
       since++;
+
+    // The VGA stage takes this point on a nonblocking edge, after the new
+    // DAC tank envelope has reached its ports.
+    stage_tick <= 1'b1;
   end
+
+  always @(negedge tick)
+    stage_tick <= 1'b0;
+
+  // ==========================================================================
+  // VGA at its top step and the output tank
+  // ==========================================================================
+
+  ricfir_vga vga (
+    .tick(stage_tick), .in_re(dac_re), .in_im(dac_im), .out_re(out_re), .out_im(out_im)
+  );
 
 endmodule

@@ -29,9 +29,11 @@ module ricfir_model_tb;
   // registers it, so that the logic never sees a code and an edge at once.
   // Point j of sample n lies (n*STEPS + j)/STEPS sample periods after rise 0,
   // with the fall at j = STEPS/2. Every point is written, or the mean of
-  // every group of decimate points. The record ends one sample after the
-  // rise that registers the last code.
-  string codes_path, out_path;
+  // every group of decimate points, at the IP's output or, with +node=dac,
+  // at the DAC tank. The record ends one sample after the rise that
+  // registers the last code.
+  string codes_path, out_path, node;
+  bit    at_dac;
   int    codes_file, out_file, decimate, status, code, count, group;
   bit    done;
   real   sum_re, sum_im;
@@ -60,6 +62,13 @@ module ricfir_model_tb;
     end
     if (!$value$plusargs("decimate=%d", decimate))
       decimate = 1;
+    if (!$value$plusargs("node=%s", node))
+      node = "out";
+    if (node != "out" && node != "dac") begin
+      $display("ricfir_model_tb: node %s is not out or dac", node);
+      $fatal(1);
+    end
+    at_dac = (node == "dac");
     if (decimate < 1 || STEPS % decimate != 0) begin
       $display("ricfir_model_tb: decimate %0d does not divide %0d points", decimate, STEPS);
       $fatal(1);
@@ -70,7 +79,7 @@ module ricfir_model_tb;
       $display("ricfir_model_tb: cannot open %s or %s", codes_path, out_path);
       $fatal(1);
     end
-    $fwrite(out_file, "# lead %0d steps %0d decimate %0d\n", LEAD, STEPS, decimate);
+    $fwrite(out_file, "# lead %0d steps %0d decimate %0d node %s\n", LEAD, STEPS, decimate, node);
 
     clk = 0;
     tick = 0;
@@ -97,8 +106,13 @@ module ricfir_model_tb;
         end
         #1 tick = 1;
         #1 tick = 0;
-        sum_re += dac.out_re;
-        sum_im += dac.out_im;
+        if (at_dac) begin
+          sum_re += dac.dac_re;
+          sum_im += dac.dac_im;
+        end else begin
+          sum_re += dac.out_re;
+          sum_im += dac.out_im;
+        end
         if (++group == decimate) begin
           $fwrite(out_file, "%0d %.10e %.10e\n", n * STEPS + j + 1 - decimate,
                   sum_re / decimate, sum_im / decimate);

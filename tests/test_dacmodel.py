@@ -387,7 +387,7 @@ def test_suppression_refuses_a_late_window(tone_codes):
 def test_read_envelope_and_window(tmp_path):
     path = tmp_path / "envelope.txt"
     rows = [f"{index} {index * 0.5:.6e} {-index:.6e}" for index in range(-128, 2048, 4)]
-    path.write_text("# lead 4 steps 32 decimate 4\n" + "\n".join(rows) + "\n")
+    path.write_text("# lead 4 steps 32 decimate 4 node out\n" + "\n".join(rows) + "\n")
     decimate, first, envelope = dacmodel.read_envelope(path)
     assert (decimate, first) == (4, -128)
     window = dacmodel.envelope_window(envelope, first, decimate, 2.5, 4)
@@ -405,11 +405,14 @@ def test_read_envelope_refuses_bad_files(tmp_path):
     path.write_text("0 1 2\n4 1 2\n")
     with pytest.raises(dacmodel.ModelError, match="header"):
         dacmodel.read_envelope(path)
-    path.write_text("# lead 4 steps 32 decimate 4\n0 1 2\n8 1 2\n")
+    path.write_text("# lead 4 steps 32 decimate 4 node out\n0 1 2\n8 1 2\n")
     with pytest.raises(dacmodel.ModelError, match="consecutive"):
         dacmodel.read_envelope(path)
-    path.write_text("# lead 4 steps 32 decimate 4\n0 1 2\n4 1\n")
+    path.write_text("# lead 4 steps 32 decimate 4 node out\n0 1 2\n4 1\n")
     with pytest.raises(dacmodel.ModelError, match="index, real, imaginary"):
+        dacmodel.read_envelope(path)
+    path.write_text("# lead 4 steps 32 decimate 4 node dac\n0 1 2\n4 1 2\n")
+    with pytest.raises(dacmodel.ModelError, match="at dac, expected out"):
         dacmodel.read_envelope(path)
 
 
@@ -424,7 +427,6 @@ def ideal_parameters(weights, **changes):
         "gain": 1.0 + 0j,
         "feed": 0j,
         "pole": 0j,
-        "vga": 1.0 + 0j,
     }
     parameters.update(changes)
     return parameters
@@ -438,7 +440,7 @@ def test_write_parameters(tmp_path):
     assert "weight[9] = 3.100000000000e+01;" in lines
     assert "levels = 2;" in lines
     assert "pole_im = 0.000000000000e+00;" in lines
-    assert "vga_re = 1.000000000000e+00;" in lines
+    assert not any(line.startswith("vga") for line in lines)
     with pytest.raises(dacmodel.ModelError, match="step shape"):
         dacmodel.write_parameters(path, ideal_parameters(UNITS, shape=np.ones(10)), "test")
 
@@ -447,18 +449,30 @@ def test_write_parameters(tmp_path):
 # The SystemVerilog model in Icarus
 # ------------------------------------------------------------------------------
 
-def run_model(tmp_path, parameters, codes):
+def vga_flat(gain=1.0 + 0j, pole=0j, top=1.0):
+    """VGA stage with one gain at every amplitude; a zero pole passes the
+    stage's input through unfiltered."""
+    amplitude = np.linspace(top / 32, top, 32)
+    carrier = dacmodel.point_response(pole, -F_IF) if pole else 1.0
+    table = dacmodel.vga_table(amplitude, np.full(32, gain), carrier)
+    return table, dacmodel.point_pole(pole) if pole else 0j
+
+
+def run_model(tmp_path, parameters, codes, vga=None, node="out"):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not installed")
+    table, pole = vga or vga_flat()
     dacmodel.write_parameters(tmp_path / "ricfir_dac_params.svh", parameters, "test")
-    sources = [ROOT / "rtl" / "ricfir_taps.sv", ROOT / "model" / "ricfir_dac.sv",
-               ROOT / "model" / "ricfir_model_tb.sv"]
+    dacmodel.write_vga_parameters(tmp_path / "ricfir_vga_params.svh", table, pole, "test")
+    sources = [ROOT / "rtl" / "ricfir_taps.sv", ROOT / "model" / "ricfir_vga.sv",
+               ROOT / "model" / "ricfir_dac.sv", ROOT / "model" / "ricfir_model_tb.sv"]
     subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(tmp_path / "model.vvp")]
                    + [str(path) for path in sources], check=True)
     (tmp_path / "codes.txt").write_text("".join(f"{code}\n" for code in codes))
+    out = tmp_path / f"{node}.txt"
     subprocess.run(["vvp", "-n", str(tmp_path / "model.vvp"), f"+codes={tmp_path / 'codes.txt'}",
-                    f"+out={tmp_path / 'out.txt'}"], check=True, capture_output=True)
-    return dacmodel.read_envelope(tmp_path / "out.txt")
+                    f"+out={out}", f"+node={node}"], check=True, capture_output=True)
+    return dacmodel.read_envelope(out, node)
 
 
 def test_model_follows_the_fir_after_the_clk_fall(tmp_path, tone_codes):
@@ -478,8 +492,8 @@ def test_model_gain_pole_and_output_conductance(tmp_path):
     weights = UNITS * 1e-5
     gain, feed, vga = 3.0 - 4.0j, 0.01 + 0.02j, 0.6 + 0.8j
     parameters = ideal_parameters(weights, gain=gain, feed=feed, pole=0.5 + 0.3j,
-                                  levels=np.full(20, 0.9), conductance=0.01, vga=vga)
-    decimate, first, envelope = run_model(tmp_path, parameters, codes)
+                                  levels=np.full(20, 0.9), conductance=0.01)
+    decimate, first, envelope = run_model(tmp_path, parameters, codes, vga_flat(vga))
 
     # taps see 0.1 V less than at their weight runs, so 0.1 % less current
     held = np.sum(weights * (-1.0) ** np.arange(20)) * (1 - 0.01 * 0.1)
@@ -523,3 +537,23 @@ def test_meter_supplies_fails_on_a_missing_cell_or_a_pin_off_vdd():
                                 SUPPLY_PORTS)
     with pytest.raises(dacmodel.ModelError, match="vss on its vdd pin"):
         dacmodel.meter_supplies(SUPPLY_CORE.replace("xtank vdd", "xtank vss"), SUPPLY_PORTS)
+
+
+def test_flat_vga_table_gives_the_small_signal_model(tmp_path):
+    """A table that holds the small-signal gain at every amplitude, with the
+    output tank's pole, gives the carrier of the constant gain that the model
+    carried before the VGA stage, on the full-scale tone."""
+    codes = np.tile([1, 0, -1, 0], 16)
+    weights = UNITS * 2.8e-5
+    vga = 0.755 * np.exp(-0.546j)
+    dac_pole = dacmodel.point_pole(dacmodel.envelope_pole(1.854e9, 1.04))
+    parameters = ideal_parameters(weights, gain=61.6 * np.exp(0.1j), feed=1e-3 * np.exp(0.7j),
+                                  pole=dac_pole)
+    stage = vga_flat(vga, dacmodel.envelope_pole(1.793e9, 1.06), top=2.0)
+
+    decimate, first, dac = run_model(tmp_path, parameters, codes, stage, node="dac")
+    dac = dacmodel.envelope_window(dac, first, decimate, 48.5, 4)
+    decimate, first, out = run_model(tmp_path, parameters, codes, stage)
+    out = dacmodel.envelope_window(out, first, decimate, 48.5, 4)
+    before = dacmodel.carrier_dbm(vga * dac, 1)
+    assert dacmodel.carrier_dbm(out, 1) == pytest.approx(before, abs=0.01)

@@ -20,8 +20,8 @@ ROOT = Path.cwd()
 BENCH = ROOT / "benches" / "model"
 CORE = ROOT / "spice" / "ricfir_core.spice"
 TOP = ROOT / "spice" / "ricfir.spice"
-SOURCES = [ROOT / "rtl" / "ricfir_taps.sv", ROOT / "model" / "ricfir_dac.sv",
-           ROOT / "model" / "ricfir_model_tb.sv"]
+SOURCES = [ROOT / "rtl" / "ricfir_taps.sv", ROOT / "model" / "ricfir_vga.sv",
+           ROOT / "model" / "ricfir_dac.sv", ROOT / "model" / "ricfir_model_tb.sv"]
 
 FILL         = 48        # codes that fill the delay line before a window
 TONE_SEED    = 1         # seed of tests/cases/tone_m3dbfs.txt
@@ -119,15 +119,15 @@ def supply_figures(folder, vdd):
     return figures
 
 
-def model(folder, vvp, name, codes, decimate):
+def model(folder, vvp, name, codes, decimate, node="out"):
     path = folder / f"{name}_codes.txt"
     path.write_text("".join(f"{int(code)}\n" for code in codes))
     out = folder / f"{name}_envelope.txt"
     log = run(["vvp", "-n", str(vvp), f"+codes={path}", f"+out={out}",
-               f"+decimate={decimate}"], folder, folder / f"{name}_model.log")
+               f"+decimate={decimate}", f"+node={node}"], folder, folder / f"{name}_model.log")
     if f"{len(codes)} codes" not in log:
         raise BenchError(f"model did not read the {len(codes)} codes of {name}")
-    return dacmodel.read_envelope(out)
+    return dacmodel.read_envelope(out, node)
 
 
 # ----------------------------------------------------------------------------
@@ -153,26 +153,60 @@ def parameters(folder):
     vga = dacmodel.vga_gain(tank_table["scale"], tank_table["g_re"] + 1j * tank_table["g_im"])
     pole = dacmodel.envelope_pole(tank["resonance_hz"], tank["q"])
     timing = dacmodel.held_parameters(held, windows)
-    values = dacmodel.model_parameters(weights, levels, conductance, source, timing, pole, vga)
+    values = dacmodel.model_parameters(weights, levels, conductance, source, timing, pole)
+    values["vga"] = vga
     return values, tank, pole, timing
+
+
+# The drive of the VGA's block run tops out at VGA_DRIVE times the largest
+# DAC tank envelope that the model can make (every tap's current on one side,
+# which the full-scale tone's bursts reach), and the table must reach
+# VGA_REACH times it. Each run's window then gives one entry.
+def vga_top(values):
+    return dacmodel.VGA_DRIVE * dacmodel.largest_envelope(values)
+
+
+def vga_stage(folder, values):
+    columns = ["in_p", "in_n", "out_p", "out_n"]
+    rows = (dacmodel.VGA_SETTLE + dacmodel.VGA_WINDOW) * dacmodel.VGA_POINTS + 1
+    amplitude, gain = [], []
+    for index in range(len(dacmodel.vga_levels())):
+        record = dacmodel.read_table(folder / f"model_vga_run{index}.txt", columns, rows=rows)
+        entry = dacmodel.vga_run(record)
+        amplitude.append(entry[0])
+        gain.append(entry[1])
+
+    tank_table = dacmodel.read_table(folder / "model_vga_tank.txt", ["z_re", "z_im"])
+    tank = dacmodel.tank(tank_table["scale"], tank_table["z_re"] + 1j * tank_table["z_im"])
+    pole = dacmodel.envelope_pole(tank["resonance_hz"], tank["q"])
+    table = dacmodel.vga_table(amplitude, gain, dacmodel.point_response(pole, -F_IF))
+
+    reach = dacmodel.VGA_REACH * dacmodel.largest_envelope(values)
+    if not table["amplitude"][-1] >= reach:
+        raise BenchError(f"VGA table ends at {table['amplitude'][-1]:.4f} V, under "
+                         f"{dacmodel.VGA_REACH:g} times the largest DAC envelope ({reach:.4f} V)")
+    return table, tank, pole
 
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
-def full_scale(folder, vvp, vga):
+def full_scale(folder, vvp, table):
     """Carrier of the full-scale tone on the model and on the transistors,
-    at the output and at the DAC tank.
+    at the output and at the DAC tank, and the VGA's loss in the model
+    against the table's small-signal gain.
 
-    The DAC tank figures tell the DAC's part of the error from the VGA's
-    large-signal loss, which the model's small-signal VGA gain leaves out.
+    The DAC tank figures tell the DAC's part of the error from the VGA's.
     """
     codes = np.tile([1, 0, -1, 0], (FILL + 16) // 4)
     decimate, first, envelope = model(folder, vvp, "full_scale", codes, 1)
     window = dacmodel.envelope_window(envelope, first, decimate, FILL + 0.5, 4)
     model_dbm = dacmodel.carrier_dbm(window, 1)
-    model_dac_dbm = dacmodel.carrier_dbm(window / vga, 1)
+    decimate, first, envelope = model(folder, vvp, "full_scale_dac", codes, 1, node="dac")
+    dac_window = dacmodel.envelope_window(envelope, first, decimate, FILL + 0.5, 4)
+    model_dac_dbm = dacmodel.carrier_dbm(dac_window, 1)
+    small_signal_db = 20 * np.log10(abs(table["small_signal"]))
 
     t0 = float((folder / "model_tone_window.txt").read_text().split()[0])
     record = measure.read_record(folder / "model_tone.txt",
@@ -182,7 +216,10 @@ def full_scale(folder, vvp, vga):
     return {"carrier_dbm": model_dbm, "transistor_carrier_dbm": transistor_dbm,
             "carrier_error_db": abs(model_dbm - transistor_dbm),
             "dac_carrier_error_db": abs(model_dac_dbm - transistor_dac_dbm),
-            "transistor_vga_gain_db": transistor_dbm - transistor_dac_dbm}
+            "transistor_vga_gain_db": transistor_dbm - transistor_dac_dbm,
+            "vga_loss_db": small_signal_db - (model_dbm - model_dac_dbm),
+            "transistor_vga_loss_db": small_signal_db - (transistor_dbm - transistor_dac_dbm),
+            "dac_peak_v": float(np.max(np.abs(dac_window)))}
 
 
 def modulated_tone(folder, vvp, weights):
@@ -223,7 +260,7 @@ def wcdma_signal(folder, vvp, samples):
 def block_figures(values, tank, pole, timing, carrier_dbm):
     ratio = tank["z_carrier"] / tank["z_lo"]
     one_pole = dacmodel.envelope_response(pole, -F_IF)
-    feed_w = abs(values["vga"] * values["feed"]) ** 2 / (2 * measure.LOAD_OHMS)
+    feed_w = abs(values["vga_lo"] * values["feed"]) ** 2 / (2 * measure.LOAD_OHMS)
     return {
         "it_ma":                        float(np.sum(np.abs(values["weights"])) * 1e3),
         "held_if_ma":                   timing["held_a"] * 1e3,
@@ -239,6 +276,15 @@ def block_figures(values, tank, pole, timing, carrier_dbm):
     }
 
 
+def stage_figures(table, tank):
+    return {
+        "vga_table_gain_db":      20 * np.log10(abs(table["small_signal"])),
+        "vga_table_top_v":        float(table["amplitude"][-1]),
+        "out_tank_resonance_mhz": tank["resonance_hz"] / 1e6,
+        "out_tank_q":             tank["q"],
+    }
+
+
 ORDER = ["oob_suppression_db", "acpr_dbc", "carrier_error_db", "carrier_dbm",
          "transistor_carrier_dbm", "dac_carrier_error_db", "transistor_vga_gain_db",
          "acpr_lower_dbc", "acpr_upper_dbc", "oob_lower_db", "oob_upper_db",
@@ -246,7 +292,9 @@ ORDER = ["oob_suppression_db", "acpr_dbc", "carrier_error_db", "carrier_dbm",
          "output_conductance_pct_per_v", "switch_delay_ns", "conversion_gain_ohm",
          "lo_feedthrough_dbc", "tank_resonance_mhz", "tank_q", "tank_error_db", "vga_gain_db",
          "supply_bias_ma", "supply_lobuf_ma", "supply_ifswitch_ma", "supply_quad_ma",
-         "supply_tank_ma", "supply_core_ma", "supply_vga_ma", "supply_core_mw", "chain_mw"]
+         "supply_tank_ma", "supply_core_ma", "supply_vga_ma", "supply_core_mw", "chain_mw",
+         "vga_loss_db", "transistor_vga_loss_db", "vga_table_gain_db", "vga_table_top_v",
+         "dac_peak_v", "out_tank_resonance_mhz", "out_tank_q"]
 
 
 # ----------------------------------------------------------------------------
@@ -270,18 +318,29 @@ def main():
                      "SUPPLY_SAVES": saves, "SUPPLY_MEASURES": measures}
         for deck in ("static", "held", "tone"):
             spice(deck, folder, variables)
-
         values, tank, pole, timing = parameters(folder)
+
+        variables.update({"VGA_TOP": f"{vga_top(values):.6e}",
+                          "VGA_SETTLE": dacmodel.VGA_SETTLE, "VGA_WINDOW": dacmodel.VGA_WINDOW,
+                          "VGA_POINTS": dacmodel.VGA_POINTS,
+                          "VGA_LEVELS": " ".join(f"{level:.6f}" for level in dacmodel.vga_levels())})
+        spice("vga_table", folder, variables)
+        table, out_tank, out_pole = vga_stage(folder, values)
+        values["vga_lo"] = table["magnitude"][0] * np.exp(1j * table["phase"][0])
+
         command = "benches/model/run.py at corner " + os.environ.get("SIGNOFF_CORNER", "?")
         dacmodel.write_parameters(folder / "ricfir_dac_params.svh", values, command)
+        dacmodel.write_vga_parameters(folder / "ricfir_vga_params.svh", table,
+                                      dacmodel.point_pole(out_pole), command)
         vvp = folder / "ricfir_model.vvp"
         run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(vvp)]
             + [str(path) for path in SOURCES], folder, folder / "iverilog.log")
 
-        result = full_scale(folder, vvp, values["vga"])
+        result = full_scale(folder, vvp, table)
         result.update(modulated_tone(folder, vvp, values["weights"]))
         result.update(wcdma_signal(folder, vvp, int(wcdma_samples)))
         result.update(block_figures(values, tank, pole, timing, result["carrier_dbm"]))
+        result.update(stage_figures(table, out_tank))
         result.update(supply_figures(folder, float(os.environ["SIGNOFF_VDD"])))
     except (BenchError, dacmodel.ModelError, measure.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
