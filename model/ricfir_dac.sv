@@ -29,6 +29,7 @@ module ricfir_dac #(
   real shape [SHAPE];              // step reached at point j after the clk fall
   real gain_re, gain_im;           // V/A, DAC tank envelope per ampere of IF
   real feed_re, feed_im;           // V, LO feedthrough at the DAC tank
+  real common_re, common_im;       // V/A, common mode at 2 fLO per ampere in the quad
   real pole_re, pole_im;           // DAC tank envelope pole over one point
 
   initial begin
@@ -58,23 +59,28 @@ module ricfir_dac #(
 
   // step holds the change of the settled IF current at the latest fall
   // (index 0) and the HISTORY - 1 falls before it. settled is the current
-  // before those, whose steps are complete.
-  real step [HISTORY];
-  real settled, target;
+  // before those, whose steps are complete. The quad's whole current, both
+  // sides added, follows the same shape in the common_ terms.
+  real step [HISTORY], common_step [HISTORY];
+  real settled, target, common_settled, common_target;
   int  since;
 
   initial begin
     if (HISTORY * STEPS < SHAPE)
       $fatal(1, "ricfir_dac: %0d falls of history do not span the %0d-point shape", HISTORY, SHAPE);
-    for (int m = 0; m < HISTORY; m++)
+    for (int m = 0; m < HISTORY; m++) begin
       step[m] = 0.0;
+      common_step[m] = 0.0;
+    end
     settled = 0.0;
     target = 0.0;
+    common_settled = 0.0;
+    common_target = 0.0;
     since = SHAPE;
   end
 
   always @(negedge clk) begin : latch
-    real plus, minus, plus_moment, minus_moment, current, next;
+    real plus, minus, plus_moment, minus_moment, current, next, common_next;
 
     // each tap adds its weight to the side it feeds
     plus = 0.0;
@@ -96,13 +102,19 @@ module ricfir_dac #(
       end
     end
     next = loaded(plus, plus_moment) - loaded(minus, minus_moment);
+    common_next = loaded(plus, plus_moment) + loaded(minus, minus_moment);
 
     // retire the oldest step, push the new one
     settled += step[HISTORY-1];
-    for (int m = HISTORY - 1; m > 0; m--)
+    common_settled += common_step[HISTORY-1];
+    for (int m = HISTORY - 1; m > 0; m--) begin
       step[m] = step[m-1];
+      common_step[m] = common_step[m-1];
+    end
     step[0] = next - target;
+    common_step[0] = common_next - common_target;
     target = next;
+    common_target = common_next;
     since = 0;
   end
 
@@ -110,7 +122,8 @@ module ricfir_dac #(
   // Output at each point
   // ==========================================================================
 
-  real if_current, envelope_re, envelope_im, dac_re, dac_im, out_re, out_im;
+  real if_current, quad_current, envelope_re, envelope_im, dac_re, dac_im;
+  real cm_re, cm_im, out_re, out_im;
   logic stage_tick;
 
   initial begin
@@ -118,6 +131,8 @@ module ricfir_dac #(
     envelope_im = 0.0;
     dac_re = 0.0;
     dac_im = 0.0;
+    cm_re = 0.0;
+    cm_im = 0.0;
     stage_tick = 1'b0;
   end
 
@@ -127,9 +142,11 @@ module ricfir_dac #(
 
     // IF current into the quad sources, each step on its settling shape
     if_current = settled;
+    quad_current = common_settled;
     for (int m = 0; m < HISTORY; m++) begin
       j = since + m * STEPS;
       if_current += step[m] * ((j < SHAPE) ? shape[j] : 1.0);
+      quad_current += common_step[m] * ((j < SHAPE) ? shape[j] : 1.0);
     end
 
     // tank envelope about fLO, one complex pole, unity at fLO
@@ -141,6 +158,10 @@ module ricfir_dac #(
     // switching quad and LO feedthrough at the DAC tank
     dac_re = gain_re * envelope_re - gain_im * envelope_im + feed_re;
     dac_im = gain_re * envelope_im + gain_im * envelope_re + feed_im;
+
+    // common mode at 2 fLO, with the quad's whole current
+    cm_re = common_re * quad_current;
+    cm_im = common_im * quad_current;
 
     if (since < SHAPE)
       since++;
@@ -158,7 +179,8 @@ module ricfir_dac #(
   // ==========================================================================
 
   ricfir_vga vga (
-    .tick(stage_tick), .in_re(dac_re), .in_im(dac_im), .out_re(out_re), .out_im(out_im)
+    .tick(stage_tick), .in_re(dac_re), .in_im(dac_im), .cm_re(cm_re), .cm_im(cm_im),
+    .out_re(out_re), .out_im(out_im)
   );
 
 endmodule

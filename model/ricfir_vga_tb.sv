@@ -6,14 +6,15 @@
 module ricfir_vga_tb;
 
   logic tick;
-  real  in_re, in_im, out_re, out_im;
+  real  in_re, in_im, cm_re, cm_im, out_re, out_im;
 
   ricfir_vga vga (
-    .tick(tick), .in_re(in_re), .in_im(in_im), .out_re(out_re), .out_im(out_im)
+    .tick(tick), .in_re(in_re), .in_im(in_im), .cm_re(cm_re), .cm_im(cm_im),
+    .out_re(out_re), .out_im(out_im)
   );
 
   // ==========================================================================
-  // One DAC tank envelope point a line in, one output point a line out
+  // One point a line in (DAC tank envelope, then common mode), one out
   // ==========================================================================
 
   string in_path, out_path;
@@ -34,8 +35,8 @@ module ricfir_vga_tb;
     tick = 0;
     count = 0;
     forever begin
-      status = $fscanf(in_file, "%f %f\n", in_re, in_im);
-      if (status != 2)
+      status = $fscanf(in_file, "%f %f %f %f\n", in_re, in_im, cm_re, cm_im);
+      if (status != 4)
         break;
       #1 tick = 1;
       #1 tick = 0;
@@ -45,7 +46,7 @@ module ricfir_vga_tb;
     end
 
     if (!$feof(in_file)) begin
-      $display("ricfir_vga_tb: line %0d of %s is not two numbers", count + 1, in_path);
+      $display("ricfir_vga_tb: line %0d of %s is not four numbers", count + 1, in_path);
       $fatal(1);
     end
     $fclose(out_file);

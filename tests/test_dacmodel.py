@@ -238,7 +238,7 @@ def square(phase):
     return sum(4 / np.pi / k * (-1) ** (k // 2) * np.cos(k * phase) for k in (1, 3, 5, 7))
 
 
-def held_record(tmp_path):
+def held_record(tmp_path, common=0j):
     """A quad that switches hard at fLO into Z_LOAD, with every tap stepped
     from dump to +1 after the fall at 1.5 samples, then to -1 after the fall
     at 5.5 samples. The model's origin lies a sample and a half before the
@@ -256,10 +256,11 @@ def held_record(tmp_path):
     current = HELD_IF * (edge(rise) - 2 * edge(fall))
     lo = 2 * np.pi * F_LO * (time - CLOCK_SHIFT)
     output = Z_LOAD * current * square(lo) + np.real(FEED * np.exp(1j * lo))
+    level = np.abs(current) * np.real(common * np.exp(2j * lo))
 
     names = ["time", "dac_p", "dac_n", "clk", "i_ifp", "i_ifn"]
     write_table(tmp_path / "held.txt", names,
-                np.column_stack([time, output, 0 * time, clock,
+                np.column_stack([time, output + level, level, clock,
                                  np.maximum(current, 0), np.maximum(-current, 0)]))
     record = dacmodel.read_table(tmp_path / "held.txt", names[1:])
     windows = (4.5 * SAMPLE, 5.5 * SAMPLE, 7.5 * SAMPLE, 8.5 * SAMPLE, 1.1 * SAMPLE, 1.2)
@@ -272,6 +273,18 @@ def test_held_gain_is_four_over_pi_of_the_load(tmp_path):
     assert held["feed"] == pytest.approx(FEED, abs=2e-3 * abs(FEED))
     assert held["held_a"] == pytest.approx(HELD_IF, rel=1e-6)
     assert held["origin_s"] == pytest.approx(CLOCK_SHIFT, abs=1e-12)
+
+
+def test_held_common_mode_at_twice_the_lo(tmp_path):
+    """A common mode at 2 fLO that follows the quad's current, the same for
+    either sign of the code, as a ratio to the differential at fLO."""
+    per_ampere = 0.9 * np.exp(-2.1j)
+    held = dacmodel.held_parameters(*held_record(tmp_path, common=per_ampere))
+    assert held["common_per_ampere"] == pytest.approx(per_ampere, rel=1e-3)
+    expected = per_ampere / (4 / np.pi * Z_LOAD)
+    assert held["common"] == pytest.approx(expected, rel=0.01)
+    plain = dacmodel.held_parameters(*held_record(tmp_path))
+    assert abs(plain["common"]) < 1e-9
 
 
 def test_held_timing(tmp_path):
@@ -427,6 +440,7 @@ def ideal_parameters(weights, **changes):
         "gain": 1.0 + 0j,
         "feed": 0j,
         "pole": 0j,
+        "common": 0j,
     }
     parameters.update(changes)
     return parameters
@@ -449,12 +463,12 @@ def test_write_parameters(tmp_path):
 # The SystemVerilog model in Icarus
 # ------------------------------------------------------------------------------
 
-def vga_flat(gain=1.0 + 0j, pole=0j, top=1.0):
+def vga_flat(gain=1.0 + 0j, pole=0j, top=1.0, mix=0j):
     """VGA stage with one gain at every amplitude; a zero pole passes the
     stage's input through unfiltered."""
     amplitude = np.linspace(top / 32, top, 32)
     carrier = dacmodel.point_response(pole, -F_IF) if pole else 1.0
-    table = dacmodel.vga_table(amplitude, np.full(32, gain), carrier)
+    table = dacmodel.vga_table(amplitude, np.full(32, gain), np.full(32, mix), carrier)
     return table, dacmodel.point_pole(pole) if pole else 0j
 
 
@@ -498,6 +512,22 @@ def test_model_gain_pole_and_output_conductance(tmp_path):
     # taps see 0.1 V less than at their weight runs, so 0.1 % less current
     held = np.sum(weights * (-1.0) ** np.arange(20)) * (1 - 0.01 * 0.1)
     assert envelope[-1] == pytest.approx(vga * (gain * held + feed), rel=1e-9)
+
+
+def test_model_common_mode_follows_the_quad_current(tmp_path):
+    """The common mode at 2 fLO follows both sides' current added, whatever
+    their sign, and reaches the output as B c d*."""
+    codes = np.ones(64, dtype=int)
+    weights = UNITS * 1e-5
+    gain, common, mix = 3.0 - 4.0j, 0.5 - 0.2j, 2.0 + 1.0j
+    parameters = ideal_parameters(weights, gain=gain, common=common, conductance=0.01,
+                                  levels=np.full(20, 0.9))
+    decimate, first, envelope = run_model(tmp_path, parameters, codes, vga_flat(mix=mix))
+
+    held = np.sum(weights * (-1.0) ** np.arange(20)) * (1 - 0.01 * 0.1)
+    quad = np.sum(weights) * (1 - 0.01 * 0.1)
+    dac = gain * held
+    assert envelope[-1] == pytest.approx(dac + mix * common * quad * np.conj(dac), rel=1e-9)
 
 
 # ------------------------------------------------------------------------------

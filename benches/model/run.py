@@ -169,17 +169,19 @@ def vga_top(values):
 def vga_stage(folder, values):
     columns = ["in_p", "in_n", "out_p", "out_n"]
     rows = (dacmodel.VGA_SETTLE + dacmodel.VGA_WINDOW) * dacmodel.VGA_POINTS + 1
-    amplitude, gain = [], []
+    amplitude, gain, mix = [], [], []
     for index in range(len(dacmodel.vga_levels())):
-        record = dacmodel.read_table(folder / f"model_vga_run{index}.txt", columns, rows=rows)
-        entry = dacmodel.vga_run(record)
+        runs = [dacmodel.read_table(folder / f"model_vga_run{index}_{sign}.txt", columns, rows=rows)
+                for sign in ("plus", "minus")]
+        entry = dacmodel.vga_run(*runs)
         amplitude.append(entry[0])
         gain.append(entry[1])
+        mix.append(entry[2])
 
     tank_table = dacmodel.read_table(folder / "model_vga_tank.txt", ["z_re", "z_im"])
     tank = dacmodel.tank(tank_table["scale"], tank_table["z_re"] + 1j * tank_table["z_im"])
     pole = dacmodel.envelope_pole(tank["resonance_hz"], tank["q"])
-    table = dacmodel.vga_table(amplitude, gain, dacmodel.point_response(pole, -F_IF))
+    table = dacmodel.vga_table(amplitude, gain, mix, dacmodel.point_response(pole, -F_IF))
 
     reach = dacmodel.VGA_REACH * dacmodel.largest_envelope(values)
     if not table["amplitude"][-1] >= reach:
@@ -273,6 +275,7 @@ def block_figures(values, tank, pole, timing, carrier_dbm):
         "tank_q":                       tank["q"],
         "tank_error_db":                20 * np.log10(abs(one_pole) / abs(ratio)),
         "vga_gain_db":                  20 * np.log10(abs(values["vga"])),
+        "dac_common_db":                20 * np.log10(abs(timing["common"])),
     }
 
 
@@ -294,7 +297,7 @@ ORDER = ["oob_suppression_db", "acpr_dbc", "carrier_error_db", "carrier_dbm",
          "supply_bias_ma", "supply_lobuf_ma", "supply_ifswitch_ma", "supply_quad_ma",
          "supply_tank_ma", "supply_core_ma", "supply_vga_ma", "supply_core_mw", "chain_mw",
          "vga_loss_db", "transistor_vga_loss_db", "vga_table_gain_db", "vga_table_top_v",
-         "dac_peak_v", "out_tank_resonance_mhz", "out_tank_q"]
+         "dac_peak_v", "out_tank_resonance_mhz", "out_tank_q", "dac_common_db"]
 
 
 # ----------------------------------------------------------------------------
@@ -320,7 +323,10 @@ def main():
             spice(deck, folder, variables)
         values, tank, pole, timing = parameters(folder)
 
+        common = dacmodel.common_drive(timing["common"])
         variables.update({"VGA_TOP": f"{vga_top(values):.6e}",
+                          "VGA_COMMON_RE": f"{common.real:.6e}",
+                          "VGA_COMMON_IM": f"{common.imag:.6e}",
                           "VGA_SETTLE": dacmodel.VGA_SETTLE, "VGA_WINDOW": dacmodel.VGA_WINDOW,
                           "VGA_POINTS": dacmodel.VGA_POINTS,
                           "VGA_LEVELS": " ".join(f"{level:.6f}" for level in dacmodel.vga_levels())})

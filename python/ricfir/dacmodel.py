@@ -311,6 +311,7 @@ VGA_SETTLE      = 8                # carrier periods of each run before its wind
 VGA_WINDOW      = 8                # carrier periods in the window
 VGA_POINTS      = 32               # record points a carrier period
 VGA_SMALL       = 0.1              # first amplitude over the last, at most
+VGA_COMMON      = 0.02             # least common-mode drive, c |d| / d^2
 
 
 def vga_levels(entries=VGA_ENTRIES):
@@ -324,30 +325,55 @@ def largest_envelope(values):
     return abs(values["gain"]) * float(np.sum(np.abs(values["weights"]))) + abs(values["feed"])
 
 
-def vga_run(record, settle=VGA_SETTLE, window=VGA_WINDOW):
-    """DAC tank amplitude (V) and complex gain at the carrier of one block
-    run, from carrier phasors over whole periods after settle periods."""
-    time = record["scale"]
-    start = time[0] + settle / F_CARRIER
-    stop = start + window / F_CARRIER
-    source = phasor(time, record["in_p"] - record["in_n"], F_CARRIER, start, stop)
-    output = phasor(time, record["out_p"] - record["out_n"], F_CARRIER, start, stop)
-    if not abs(source) > 0:
-        raise ModelError("block run with no carrier at the DAC tank")
-    return abs(source), output / source
+def common_drive(common):
+    """Common-mode ratio c |d| / d^2 of the block runs: the held run's, or
+    VGA_COMMON at its phase where the DAC makes less, so that the two runs
+    of each amplitude still tell the mixing apart."""
+    if abs(common) >= VGA_COMMON:
+        return complex(common)
+    return VGA_COMMON * np.exp(1j * np.angle(common))
 
 
-def check_vga_table(amplitude, gain):
+def vga_run(plus, minus, settle=VGA_SETTLE, window=VGA_WINDOW):
+    """DAC tank amplitude (V), gain G and mixing B at the carrier from the
+    two block runs of one amplitude, whose common modes differ in sign.
+
+    Each run gives phasors d (DAC tank, carrier), c (common mode, twice the
+    carrier) and y (output, carrier) over whole periods after settle
+    periods, and y = G d + B c d* in both.
+    """
+    phasors = []
+    for record in (plus, minus):
+        time = record["scale"]
+        start = time[0] + settle / F_CARRIER
+        stop = start + window / F_CARRIER
+        differential = phasor(time, record["in_p"] - record["in_n"], F_CARRIER, start, stop)
+        common = phasor(time, (record["in_p"] + record["in_n"]) / 2, 2 * F_CARRIER, start, stop)
+        output = phasor(time, record["out_p"] - record["out_n"], F_CARRIER, start, stop)
+        if not abs(differential) > 0:
+            raise ModelError("block run with no carrier at the DAC tank")
+        phasors.append((differential, common, output))
+
+    (d1, c1, y1), (d2, c2, y2) = phasors
+    matrix = np.array([[d1, c1 * np.conj(d1)], [d2, c2 * np.conj(d2)]])
+    if not abs(np.linalg.det(matrix)) > 1e-6 * abs(d1 * c1 * np.conj(d1)):
+        raise ModelError("the two block runs of an amplitude carry the same common mode")
+    gain, mix = np.linalg.solve(matrix, np.array([y1, y2]))
+    return (abs(d1) + abs(d2)) / 2, complex(gain), complex(mix)
+
+
+def check_vga_table(amplitude, gain, mix):
     amplitude = np.asarray(amplitude, dtype=float)
     gain = np.asarray(gain, dtype=complex)
-    if amplitude.ndim != 1 or amplitude.shape != gain.shape:
-        raise ModelError("VGA table: amplitudes and gains differ in length")
+    mix = np.asarray(mix, dtype=complex)
+    if amplitude.ndim != 1 or amplitude.shape != gain.shape or amplitude.shape != mix.shape:
+        raise ModelError("VGA table: amplitudes, gains and mixing differ in length")
     if not MIN_VGA_ENTRIES <= len(amplitude) <= MAX_VGA_ENTRIES:
         raise ModelError(f"VGA table of {len(amplitude)} amplitudes, need "
                          f"{MIN_VGA_ENTRIES} to {MAX_VGA_ENTRIES}")
-    if not (np.isfinite(amplitude).all() and np.isfinite(gain).all()):
-        bad = [k for k in range(len(amplitude))
-               if not (np.isfinite(amplitude[k]) and np.isfinite(gain[k]))]
+    finite = np.isfinite(amplitude) & np.isfinite(gain) & np.isfinite(mix)
+    if not finite.all():
+        bad = [int(k) for k in np.nonzero(~finite)[0]]
         raise ModelError(f"VGA table: entries {bad} are not finite")
     if not amplitude[0] > 0 or not np.all(np.diff(amplitude) > 0):
         raise ModelError("VGA table: amplitudes do not rise from above 0 V")
@@ -356,34 +382,35 @@ def check_vga_table(amplitude, gain):
                          f"{VGA_SMALL:g} of its last amplitude, so it misses small signal")
     if not np.all(np.abs(gain) > MIN_VGA_GAIN):
         raise ModelError(f"VGA table: a gain under {MIN_VGA_GAIN:g}")
-    return amplitude, gain
+    return amplitude, gain, mix
 
 
-def vga_table(amplitude, gain, carrier_response):
-    """Stage gain at each amplitude, magnitude and unwrapped phase.
+def vga_table(amplitude, gain, mix, carrier_response):
+    """Stage gain G and mixing B at each amplitude, each as magnitude and
+    unwrapped phase.
 
-    gain is output over DAC tank at the carrier, which holds the output
-    tank's response there. That response, taken as the output pole's
+    gain and mix come from the output at the carrier, which holds the
+    output tank's response there. That response, taken as the output pole's
     carrier_response, is divided out, because the model's pole puts it back.
     """
-    amplitude, gain = check_vga_table(amplitude, gain)
+    amplitude, gain, mix = check_vga_table(amplitude, gain, mix)
     stage = gain / carrier_response
+    mixing = mix / carrier_response
     return {"amplitude": amplitude, "magnitude": np.abs(stage),
-            "phase": np.unwrap(np.angle(stage)), "small_signal": complex(gain[0])}
+            "phase": np.unwrap(np.angle(stage)), "mix_magnitude": np.abs(mixing),
+            "mix_phase": np.unwrap(np.angle(mixing)), "small_signal": complex(gain[0])}
 
 
 def write_vga_parameters(path, table, pole, command):
     """Assignments for the VGA stage's initial block. pole is the output
     tank's envelope pole over one model point."""
-    check_vga_table(table["amplitude"], table["magnitude"] * np.exp(1j * table["phase"]))
+    check_vga_table(table["amplitude"], table["magnitude"] * np.exp(1j * table["phase"]),
+                    table["mix_magnitude"] * np.exp(1j * table["mix_phase"]))
     lines = [f"// generated by {command}; do not edit",
              f"entries = {len(table['amplitude'])};"]
-    for k, (amplitude, magnitude, phase) in enumerate(zip(table["amplitude"],
-                                                          table["magnitude"],
-                                                          table["phase"])):
-        lines.append(f"amplitude[{k}] = {amplitude:.12e};")
-        lines.append(f"magnitude[{k}] = {magnitude:.12e};")
-        lines.append(f"phase[{k}] = {phase:.12e};")
+    for name in ("amplitude", "magnitude", "phase", "mix_magnitude", "mix_phase"):
+        for k, value in enumerate(table[name]):
+            lines.append(f"{name}[{k}] = {value:.12e};")
     lines.append(f"pole_re = {pole.real:.12e};")
     lines.append(f"pole_im = {pole.imag:.12e};")
     with open(path, "w") as stream:
@@ -439,7 +466,8 @@ def lo_mean(time, values):
 
 
 def held_parameters(record, windows):
-    """Switch timing, conversion gain and LO feedthrough from the held run.
+    """Switch timing, conversion gain, LO feedthrough and the common mode
+    at 2 fLO from the held run.
 
     record holds time, dac_p, dac_n (the DAC tank), clk, i_ifp, i_ifn on a
     grid of a whole fraction of the LO period. windows holds the +1 window,
@@ -460,9 +488,12 @@ def held_parameters(record, windows):
     origin = fall - 1.5 * sample
 
     differential = record["dac_p"] - record["dac_n"]
+    common = (record["dac_p"] + record["dac_n"]) / 2
     if_current = record["i_ifp"] - record["i_ifn"]
     v_plus = lo_phasor(time - origin, differential, plus_start - origin, plus_stop - origin)
     v_minus = lo_phasor(time - origin, differential, minus_start - origin, minus_stop - origin)
+    c_plus = phasor(time - origin, common, 2 * F_LO, plus_start - origin, plus_stop - origin)
+    c_minus = phasor(time - origin, common, 2 * F_LO, minus_start - origin, minus_stop - origin)
     inside = lambda a, b: (time >= a) & (time < b)
     x_plus = float(np.mean(if_current[inside(plus_start, plus_stop)]))
     x_minus = float(np.mean(if_current[inside(minus_start, minus_stop)]))
@@ -474,6 +505,11 @@ def held_parameters(record, windows):
     held = (x_plus - x_minus) / 2
     gain = (v_plus - v_minus) / 2 / held
     feed = (v_plus + v_minus) / 2
+
+    # common mode at 2 fLO per ampere in the quad, the same for either sign,
+    # and against the differential phasor d as c |d| / d^2
+    per_ampere = (c_plus / x_plus - c_minus / x_minus) / 2
+    common = (c_plus * abs(v_plus) / v_plus ** 2 + c_minus * abs(v_minus) / v_minus ** 2) / 2
 
     # step shape on the LO mean, so that LO ripple stays out of the IF current
     centres, means = lo_mean(time, if_current)
@@ -488,7 +524,8 @@ def held_parameters(record, windows):
     j = half[0]
     delay = (j - 1 + (0.5 - shape[j - 1]) / (shape[j] - shape[j - 1])) * dt if j > 0 else 0.0
 
-    return {"gain": complex(gain), "feed": complex(feed), "held_a": held,
+    return {"gain": complex(gain), "feed": complex(feed), "common": complex(common),
+            "common_per_ampere": complex(per_ampere), "held_a": held,
             "drift": (x_plus - x_before) / x_plus,
             "shape": shape, "delay_s": delay, "fall_s": fall, "origin_s": origin}
 
@@ -529,6 +566,7 @@ def model_parameters(weights, levels, conductance, source, held, pole):
         "gain": complex(held["gain"]),
         "feed": complex(held["feed"]),
         "pole": point_pole(pole),
+        "common": complex(held["common_per_ampere"]),
     }
 
 
@@ -549,7 +587,7 @@ def write_parameters(path, parameters, command):
                          f"expected {SHAPE_SAMPLES * STEPS}")
     for j, value in enumerate(parameters["shape"]):
         lines.append(f"shape[{j}] = {value:.12e};")
-    for name in ("gain", "feed", "pole"):
+    for name in ("gain", "feed", "pole", "common"):
         value = parameters[name]
         lines.append(f"{name}_re = {value.real:.12e};")
         lines.append(f"{name}_im = {value.imag:.12e};")
