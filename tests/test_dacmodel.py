@@ -238,11 +238,13 @@ def square(phase):
     return sum(4 / np.pi / k * (-1) ** (k // 2) * np.cos(k * phase) for k in (1, 3, 5, 7))
 
 
-def held_record(tmp_path, common=0j):
+def held_record(tmp_path, common=0j, crossed=0.0):
     """A quad that switches hard at fLO into Z_LOAD, with every tap stepped
     from dump to +1 after the fall at 1.5 samples, then to -1 after the fall
     at 5.5 samples. The model's origin lies a sample and a half before the
-    first fall, here at CLOCK_SHIFT."""
+    first fall, here at CLOCK_SHIFT. A crossed share of the current flows
+    into each quad pin on top of the IF current, as from taps of the wrong
+    sign, and the common mode follows the quad's whole current."""
     step = 1.0 / (F_LO * 32)
     time = np.arange(int(round(8.5 * SAMPLE / step)) + 1) * step
     phase = ((time - CLOCK_SHIFT) / SAMPLE) % 1.0
@@ -256,12 +258,13 @@ def held_record(tmp_path, common=0j):
     current = HELD_IF * (edge(rise) - 2 * edge(fall))
     lo = 2 * np.pi * F_LO * (time - CLOCK_SHIFT)
     output = Z_LOAD * current * square(lo) + np.real(FEED * np.exp(1j * lo))
-    level = np.abs(current) * np.real(common * np.exp(2j * lo))
+    extra = crossed * np.abs(current)
+    level = (np.abs(current) + 2 * extra) * np.real(common * np.exp(2j * lo))
 
     names = ["time", "dac_p", "dac_n", "clk", "i_ifp", "i_ifn"]
     write_table(tmp_path / "held.txt", names,
                 np.column_stack([time, output + level, level, clock,
-                                 np.maximum(current, 0), np.maximum(-current, 0)]))
+                                 np.maximum(current, 0) + extra, np.maximum(-current, 0) + extra]))
     record = dacmodel.read_table(tmp_path / "held.txt", names[1:])
     windows = (4.5 * SAMPLE, 5.5 * SAMPLE, 7.5 * SAMPLE, 8.5 * SAMPLE, 1.1 * SAMPLE, 1.2)
     return record, windows
@@ -285,6 +288,8 @@ def test_held_common_mode_at_twice_the_lo(tmp_path):
     assert held["common"] == pytest.approx(expected, rel=0.01)
     plain = dacmodel.held_parameters(*held_record(tmp_path))
     assert abs(plain["common"]) < 1e-9
+    crossed = dacmodel.held_parameters(*held_record(tmp_path, common=per_ampere, crossed=0.2))
+    assert crossed["common_per_ampere"] == pytest.approx(per_ampere, rel=1e-3)
 
 
 def test_held_timing(tmp_path):

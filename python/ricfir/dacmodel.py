@@ -506,9 +506,13 @@ def held_parameters(record, windows):
     gain = (v_plus - v_minus) / 2 / held
     feed = (v_plus + v_minus) / 2
 
-    # common mode at 2 fLO per ampere in the quad, the same for either sign,
-    # and against the differential phasor d as c |d| / d^2
-    per_ampere = (c_plus / x_plus - c_minus / x_minus) / 2
+    # common mode at 2 fLO per ampere in the quad (both sides added), the
+    # same for either sign, and against the differential phasor d as
+    # c |d| / d^2
+    quad_current = record["i_ifp"] + record["i_ifn"]
+    q_plus = float(np.mean(quad_current[inside(plus_start, plus_stop)]))
+    q_minus = float(np.mean(quad_current[inside(minus_start, minus_stop)]))
+    per_ampere = (c_plus / q_plus + c_minus / q_minus) / 2
     common = (c_plus * abs(v_plus) / v_plus ** 2 + c_minus * abs(v_minus) / v_minus ** 2) / 2
 
     # step shape on the LO mean, so that LO ripple stays out of the IF current
