@@ -161,7 +161,7 @@ def parameters(folder):
 # The drive of the VGA's block run tops out at VGA_DRIVE times the largest
 # DAC tank envelope that the model can make (every tap's current on one side,
 # which the full-scale tone's bursts reach), and the table must reach
-# VGA_REACH times it. Each run's window then gives one entry.
+# VGA_REACH times it. Each pair of runs then gives one entry.
 def vga_top(values):
     return dacmodel.VGA_DRIVE * dacmodel.largest_envelope(values)
 

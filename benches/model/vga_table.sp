@@ -7,9 +7,9 @@ vga_table.sp: RF VGA alone at code 0, carrier gain against the DAC tank amplitud
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/inc/env.inc
 
-* Largest DAC tank amplitude of the table (V, differential peak), set by
-* run.py, the carrier periods of each run before and in the window, and the
-* points of a carrier period in the record.
+* Top of the carrier drive at the DAC tank (V, differential peak) and the
+* common-mode ratio, both set by run.py, the carrier periods of each run
+* before and in the window, and the points of a carrier period in the record.
 .param top=$VGA_TOP
 .param f_carrier={flo - flo/32}
 .param settle=$VGA_SETTLE
