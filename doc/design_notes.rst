@@ -622,12 +622,14 @@ about 4 mW over the VGA's 15 mW budget at tt by scaling. The loss falls
 slowly with current, because more tail current also raises the cascode's
 Vgs and the input's Vdsat at 1.14 V, and slowly with less gain, because
 less gain also lowers the carrier at the output. The cell stays as built,
-and model_agreement stands in signoff/pending with its figures. A cure
+and model_agreement stood in signoff/pending with its figures. A cure
 needs more headroom than a class-A stage at 1.14 V has with this swing, or
 a model that carries the stage's compression from a block run at the
 corner. Note that the full-scale tone is the largest signal the DAC makes,
 and the W-CDMA-like signal at -9 dBFS rms lies well under it. At 6 dB under
-full scale the vga_large testbench read 0.18 dB of loss at slow.
+full scale the vga_large testbench read 0.18 dB of loss at slow. The model
+now carries the VGA's large-signal transfer (section 8), and
+model_agreement holds at every corner.
 
 1.34 vsw minimum found by a crossing
 ------------------------------------
@@ -639,6 +641,74 @@ on a time point, no crossing was found, and the testbench printed no
 overshoot. The minimum's time is now taken with ``min_at``, which gives the
 same 20.195 ns at tt, slow and fast and the same figures where the old
 measure worked (signoff sim of the vsw testbench at each corner).
+
+1.35 Bias drift in a staircase of VGA amplitudes
+------------------------------------------------
+
+The first block run of the VGA for the model was one transient with a
+staircase of carrier amplitudes at the DAC tank, 40 ns a step (ngspice run
+of the vga, tank and bias cells at slow, schematic, outside signoff). After
+each step up the gain settled within three carrier periods and then kept
+falling, by 0.07 dB over 38 ns at 0.46 V, and a step back down to 0.23 V
+read 0.30 dB less gain than the same amplitude on the way up. The tails'
+gate line ivga carries the gate of 976 tail units on a diode of eight, and
+it moved by 0.9 mV with a time constant near 70 ns, so each entry held the
+history of the amplitudes before it. The bench now starts every amplitude
+from the operating point and reads it over carrier periods 8 to 16. The
+same drift costs 0.016 dB from period 5 to period 15 at 0.465 V. On the
+chain the VGA's gain drifts by 0.035 dB over the 110 ns after the model
+bench's window, so the window of the tone run sees the fast response that
+the table holds.
+
+1.36 VGA loss from the DAC tank's common mode
+---------------------------------------------
+
+The first table of the VGA stage came from a differential carrier alone, and
+the model then gave 0.89 dB of VGA loss at slow on the full-scale tone
+against 1.46 dB on the transistors, and carrier_error_db read 0.66 dB
+(signoff sim of the model bench at slow). The VGA cell was then driven with
+the DAC tank voltages of a 150 ns run of the model bench's tone deck at slow
+(schematic cells, merged extraction of the array), recorded at dac_p and
+dac_n and replayed by voltage sources with parts of them removed (ngspice,
+vga and tank cells, schematic, outside signoff). The table below gives the
+VGA's carrier gain over the IF period that the model bench reads. The
+small-signal gain is -2.43 dB.
+
+============================================================  ==========  =========
+Drive of the VGA                                              Gain (dB)   Loss (dB)
+============================================================  ==========  =========
+The chain itself (tone run)                                       -3.909       1.48
+Both tank voltages as recorded                                    -3.897       1.46
+Differential part alone                                           -3.375       0.94
+Differential part between 0.5 and 1.5 fLO                         -3.379       0.95
+Differential with the common mode under 1 GHz                     -3.429       1.00
+Differential with the common mode from 1 to 3 GHz                 -3.411       0.98
+Differential with the common mode over 1 GHz                      -3.829       1.40
+============================================================  ==========  =========
+
+The harmonics of the quad's square wave play no part, and the differential
+part alone gives the loss of the first table. The remaining 0.45 dB comes
+from the common mode at 2 fLO that the quad's switching puts on the DAC
+tank. In the held run it is 39 mV against 0.465 V of differential carrier
+at slow (-21.5 dB), with the same phase at +1 and -1, and in the tone run
+it reads 29 to 40 mV in the samples at +1 and -1 and 6 mV in the dumped
+ones. The VGA mixes it with the conjugate of the carrier. A block run at
+0.46 V with a common mode at twice the carrier, in the held run's ratio to
+the differential, gave -3.844 dB against -3.410 dB without it and
+-3.069 dB with its sign reversed. The ratio is -28.1 dB at tt and -44.3 dB
+at fast. The model now carries the common mode (section 8).
+
+1.37 Output pole at the carrier
+-------------------------------
+
+The VGA stage first took the output tank's response at the carrier from
+the one-pole envelope response, -s / (j 2 pi f - s). A known-answer test of
+the stage with one gain at every amplitude then gave 0.005 dB and 1.25
+degrees away from that gain at the carrier, because the model applies the
+pole once a point, y[n] = p y[n-1] + (1 - p) x[n], and a point lasts 0.12 ns
+against the tank's 0.18 ns time constant. The table is now divided by the
+response of that filter itself, and the test holds the carrier within one
+part in a million.
 
 2. Phase window
 ===============
@@ -939,26 +1009,23 @@ its output. At each clk fall every tap adds its signed weight to the quad
 source that it feeds. Each side's sum is corrected for the taps' output
 conductance against the quad-source level that the sum sets, and each
 change of the IF current (ifp less ifn) follows the measured settling shape
-over 32 points a sample. The output is the complex envelope about fLO. It
-is the IF current through a one-pole model of the tank, unity at fLO, times
-the conversion gain, plus the LO feedthrough phasor. A hard-switched quad
-turns a held IF current I into a line of (4/pi) I Z at fLO and an IF tone
-of peak I1 into (2/pi) I1 Z at the carrier, so the gain taken at fLO
-carries the carrier's factor without a separate one. That envelope is the
-voltage at the DAC's tank. The IP's output is that envelope times the
-VGA's small-signal complex gain at the carrier for code 0, which the
-command bench takes from an AC run of the chain at the corner, so
-model_agreement shows any compression of the VGA that this gain leaves out
-(section 1.33). The tank of the model is the DAC's tank as the quad and the
-VGA's input load it. The bench's transistor run of the full-scale tone also
-meters the vdd pin of every block of the core, for the datasheet's supply
-table.
+over 32 points a sample. The DAC's envelope about fLO is the IF current
+through a one-pole model of the tank, unity at fLO, times the conversion
+gain, plus the LO feedthrough phasor. A hard-switched quad turns a held IF
+current I into a line of (4/pi) I Z at fLO and an IF tone of peak I1 into
+(2/pi) I1 Z at the carrier, so the gain taken at fLO carries the carrier's
+factor without a separate one. That envelope, d, is the voltage at the
+DAC's tank, and the tank of the model is the DAC's tank as the quad and the
+VGA's input load it. The VGA stage (model/ricfir_vga.sv, section 8.1) turns
+d into the envelope at out_p, out_n, which is the model's output. The
+bench's transistor run of the full-scale tone also meters the vdd pin of
+every block of the core, for the datasheet's supply table.
 
 The command bench ``model`` (benches/model/run.py) takes every parameter
-from runs of ricfir_core at the corner, through a copy of the core with 0 V
-sources between the quad's ifp, ifn and dump pins and their nets. It writes
-the parameters to ricfir_dac_params.svh in its run folder. The table below
-lists the runs.
+from runs of ricfir_core and of the VGA at the corner, through a copy of
+the core with 0 V sources between the quad's ifp, ifn and dump pins and
+their nets. It writes the parameters to ricfir_dac_params.svh and
+ricfir_vga_params.svh in its run folder. The table below lists the runs.
 
 .. list-table::
    :header-rows: 1
@@ -979,37 +1046,159 @@ lists the runs.
        (held.sp)
    * - Conversion gain and LO feedthrough
      - Same run, fLO phasors over one sample held at +1 and one at -1
+   * - Common mode at 2 fLO per ampere in the quad
+     - Same run and samples, 2 fLO phasor of (dac_p + dac_n) / 2 over the
+       current into ifp and ifn together
+   * - VGA gain and mixing against the DAC tank amplitude
+     - Transient runs of the vga, tank and bias cells alone at code 0
+       (vga_table.sp, section 8.1)
+   * - Output tank resonance and Q
+     - AC run of the same cells, differential current into out_p, out_n
    * - Transistor carrier for model_agreement
      - The rf bench's stimulus, phase and window, at CI's reltol (tone.sp)
+
+8.1 VGA stage
+-------------
+
+The stage holds the VGA at its top step and the output tank. At each model
+point it takes the DAC tank's envelope d and the common mode c at 2 fLO on
+the same tank, and forms the output envelope y:
+
+::
+
+   a    = |d|
+   c    = kappa q
+   x    = G(a) d + B(a) c d*
+   y[n] = p y[n-1] + (1 - p) x[n],     p = exp(s T)
+   s    = -pi f0 / Q + j 2 pi (f0 - fLO)
+
+Here q is the quad's whole current (ifp and ifn added, through the same
+settling shape as the IF current), kappa the common mode per ampere from
+the held run, T one model point (a 32nd of a sample), and f0 and Q the
+output tank's resonance and Q. G is the VGA's gain and B its mixing of the
+common mode with the conjugate of the carrier (section 1.36). Both are
+complex, and the stage interpolates each linearly in a, magnitude and
+unwrapped phase apart. Below the table's first amplitude the first entry
+holds. An amplitude beyond its last entry stops the model with an error.
+
+Each entry of the table comes from two transient runs of the vga cell at
+code 0 behind the DAC tank (the tank cell at the IP's tune code, loaded by
+the VGA's on-chip load and divider), with the output tank at the IP's code
+and the 100 ohm, 150 fF load. Each run starts from the operating point and
+drives a carrier of peak current I sin(wt) at 1963.656 MHz into the tank
+nodes, and a common-mode current at 2w into both, sized from AC runs of the
+same cells so that ``c = rho d^2 / |d|`` in one run and
+``c = -rho d^2 / |d|`` in the other. rho is the held run's ratio of the
+common mode to the differential carrier, or 0.02 at its phase where the DAC
+makes less, so that the pair still parts B from G. Over carrier periods 8
+to 16 each run gives the phasors d and y at the carrier and c at 2w, and
+the two runs solve ``y = g d + b c d*`` for g and b. The entry's amplitude
+is the mean ``|d|`` of the pair.
+
+The 24 carrier currents rise in equal steps to ``1.6 E / |Z|``, with Z the
+DAC tank's impedance at the carrier and ``E = |K| sum|w_k| + |F|`` the
+largest DAC tank envelope that the model can make (every tap's current on
+one side at the conversion gain K, with the feedthrough F), which the
+full-scale tone's bursts reach. The bench fails if the last amplitude is
+under 1.5 E. g and b hold the output tank's response at the carrier, which
+the stage's pole puts back, so each is divided by that filter's own response
+there:
+
+::
+
+   G(a_k) = g_k / r,    B(a_k) = b_k / r,    r = (1 - p) / (1 - p exp(j 2 pi fIF T))
+
+At small signal and with no common mode the model's carrier is then exactly
+g_1 d. The bench prints
+vga_loss_db, the table's small-signal gain ``20 log10 |g_1|`` less the model's
+gain from the DAC tank to the output on the full-scale tone, and
+transistor_vga_loss_db, the same on the transistors. The 48 runs take 33
+to 35 CPU s a corner, and the stage doubles the 10 s of each long Icarus
+run (section 8.2).
+
+8.2 Figures
+-----------
 
 The model's figures use the -3 dBFS tone of the modulator at seed 1 (the
 committed record extended to 2^14 samples) and the W-CDMA-like signal at
 seed 1, 2^14 samples each after 48 samples of fill. The table below gives
 the figures of ``signoff sim signoff/ricfir.toml model`` at each corner
-(schematic cells, merged extraction of the array).
+(model against schematic cells with the merged extraction of the array).
 
-==================================  =======  =======  =======
-Figure                              tt       slow     fast
-==================================  =======  =======  =======
-oob_suppression_db (dB)               37.92    37.92    37.91
-acpr_dbc, worse side (dBc)           -39.90   -39.92   -39.91
-carrier_dbm, model (dBm)              -4.29    -7.13    -2.38
-Carrier on transistors (dBm)          -4.34    -7.20    -2.33
-carrier_error_db (dB)                 0.047    0.070    0.053
-Sum of tap weights (mA)               10.97     7.56    15.70
-Output conductance (%/V)               1.64     2.72     1.47
-Delay, clk fall to 50 % (ns)          0.262    0.356    0.199
-Conversion gain (ohm)                  55.4     57.8     48.4
-Tank resonance (MHz)                   1960     1891     2035
-Tank Q                                 0.90     0.95     0.84
-One-pole tank at the carrier (dB)     0.045    0.049    0.043
-CPU in simulators (s)                   144      163      147
-==================================  =======  =======  =======
+==========================================  =======  =======  =======
+Figure                                      tt       slow     fast
+==========================================  =======  =======  =======
+oob_suppression_db (dB)                       38.37    38.54    38.24
+acpr_dbc, worse side (dBc)                   -40.17   -40.15   -40.03
+carrier_dbm, model (dBm)                      -6.51   -10.31    -4.18
+Carrier on transistors (dBm)                  -6.66   -10.54    -4.25
+carrier_error_db (dB)                         0.155    0.226    0.068
+dac_carrier_error_db (dB)                     0.046    0.083    0.045
+vga_loss_db, model (dB)                        0.93     1.32     0.67
+transistor_vga_loss_db (dB)                    1.04     1.46     0.78
+VGA small-signal gain, table (dB)             -1.27    -2.44    -0.53
+VGA small-signal gain, chain AC (dB)          -1.26    -2.43    -0.52
+Common mode at 2 fLO, rho (dB)                -28.1    -21.5    -44.3
+Sum of tap weights (mA)                       10.97     7.56    15.70
+Output conductance (%/V)                       1.64     2.72     1.47
+Delay, clk fall to 50 % (ns)                  0.263    0.357    0.200
+Conversion gain (ohm)                          55.1     61.6     45.1
+Tank resonance (MHz)                           1913     1854     1978
+Tank Q                                         0.92     1.04     0.80
+One-pole tank at the carrier (dB)             0.047    0.056    0.040
+Output tank resonance (MHz)                    1839     1793     1891
+Output tank Q                                  1.03     1.06     1.00
+Last table amplitude (V)                      0.944    0.739    1.078
+DAC tank envelope peak, full scale (V)        0.604    0.468    0.708
+CPU of the bench, before the VGA stage (s)      113      147      117
+CPU of the bench (s)                            167      181      171
+==========================================  =======  =======  =======
 
-Most of the carrier error is the one-pole tank. The loaded tank has a Q
-near 1, and the one pole from its resonance and phase slope puts the
-carrier 0.045 dB higher against fLO than the AC run does. The whole bench
-took 475 CPU s for the three corners, with a top run sharing the machine.
+The DAC's part of the carrier error is mostly the one-pole tank. The loaded
+tank has a Q near 1, and the one pole from its resonance and phase slope
+puts the carrier about 0.05 dB higher against fLO than the AC run does. The
+VGA's part is loss that the model leaves out, 0.11 to 0.14 dB at the three
+corners. The common mode under 3 GHz (0.05 dB at slow in section 1.36) and
+the slow drift of the tails' bias (section 1.35) are the candidates. The
+CPU rows give the whole signoff sim of the bench, run one corner at a time
+before and after the VGA stage, with other jobs sharing the machine (load
+1.5 to 4.8 on 8 cores). Repeated runs of the same bench differed by up to
+15 %.
+
+The table below gives the models of the VGA that were tried, each from a
+signoff sim of the model bench at each corner (model against schematic
+cells with the merged extraction). The first row is the model before the
+VGA stage, with the VGA's small-signal gain from the AC run of the chain.
+Attempt 3 reran the VGA's block run at slow with 48 amplitudes and the
+model's full-scale tone on the same parameters, outside signoff.
+
+=======================================  =====================  ==================  =========================
+Model of the VGA                         carrier_error_db (dB)  vga_loss_db (dB)    acpr_dbc (dBc)
+                                         tt / slow / fast       tt / slow / fast    tt / slow / fast
+=======================================  =====================  ==================  =========================
+Small-signal gain at the carrier         1.089 / 1.559 / 0.742  none                -39.91 / -39.93 / -39.91
+Table of G, differential carrier alone   0.285 / 0.659 / 0.087  0.80 / 0.89 / 0.65  -40.03 / -40.05 / -40.02
+1: table of G with rho's common mode     0.171 / 0.245 / 0.079  0.90 / 1.28 / 0.66  -40.02 / -39.92 / -40.02
+2: G and B, c from the quad current      0.155 / 0.226 / 0.068  0.93 / 1.32 / 0.67  -40.17 / -40.15 / -40.03
+3: as 2 with 48 amplitudes               slow 0.226             slow 1.32           not run
+=======================================  =====================  ==================  =========================
+
+Attempt 1 drove each run with the held run's common mode and folded its
+effect into G, as if c were always ``rho d^2 / |d|``. That holds for the
+full-scale tone, whose envelope keeps one phase, but it turns the mixing
+into an AM-AM of the W-CDMA-like signal, whose common mode follows the quad
+current and not ``|d|``, and acpr at slow moved by 0.13 dB. Attempt 2 carries
+c from the quad current and keeps B apart, and stays. Attempt 3 shows that
+24 amplitudes suffice. The table's AM-PM is 3 degrees over its range at
+slow.
+
+acpr reads 0.1 to 0.25 dB better at the output than at the DAC tank, where
+it reads -39.93 dBc at slow. The W-CDMA-like record's envelope at the DAC
+tank peaks at 0.47 E (the FIR output of the package peaks at 127 of 270
+units), 6.5 dB under the full-scale tone's bursts, where the table's loss
+is about 0.2 dB at slow. The same DAC tank envelope through the table's
+magnitude alone, outside the model, moves the worse side by 0.11 dB at
+slow, and the mixing term and the output tank give the rest.
 
 The slow drift of vb (section 1.8) gets no term of its own. The memory of
 the code history that R15 of the design review describes went with the
@@ -1028,15 +1217,17 @@ tt, slow and fast.
 
 The fault crossed_tap crosses sw_p and sw_n of tap 9 in ricfir_core.spice.
 The DC sweep then reads tap 9's weight as -1.26 mA, and the model gives
-10.5 dB of suppression against 37.9 dB (signoff sim of a patched copy at
-tt), where the ideal FIR with that tap negated gives 10.5 dB. The
-transistor and model carriers of that copy lie 0.015 dB apart. The faults
+10.9 dB of suppression against 38.4 dB (signoff sim of a patched copy at
+tt), where the ideal FIR with that tap negated gives 10.5 dB. The VGA
+stage's AM-AM lifts both by about 0.4 dB. The transistor and model
+carriers of that copy lie 0.11 dB apart. Before the VGA stage, the faults
 check of signoff, run on a scratch configuration with ``--only faults``,
 failed oob_noise at all three corners with 10.51 to 10.52 dB. Its clean
 baseline, which reruns every row, was stopped before it finished.
 
 ``make acpr`` runs the bench at every corner with a W-CDMA-like record of
-2^17 samples. The table below gives its figures.
+2^17 samples. The table below gives its figures, from a run before the VGA
+stage, which was not repeated.
 
 ======  =======  ======================  ===========  ===========
 Corner  Samples  ACLR, worse side (dBc)  Lower (dBc)  Upper (dBc)
@@ -1055,7 +1246,7 @@ than the long record. The three corners took 940 CPU s.
 64-sample windows of three records, the committed -3 dBFS tone and tones at
 -6 dBFS (seed 2) and -1 dBFS (seed 3) written by the modulator into
 tests/cases. The table below compares each with the ideal FIR of the same
-window.
+window, from a run before the VGA stage.
 
 ===========  =========  =====  ===========  =============  ===================
 Record       Ideal FIR  Model  Transistors  Model - ideal  Transistors - ideal
@@ -1130,18 +1321,18 @@ point and their minimum over the measured window with the nominal drive
 (VGA tank at code 1). The Vdsat values come from an operating point of the
 same deck read with device parameters, outside signoff.
 
-=====================================  ===================  ===================
-Quantity                               slow (1.14 V)        fast (1.32 V)
-=====================================  ===================  ===================
-Vgs of the cascode at the peak         0.644 V              0.572 V
-Vdsat of input and tail                0.144 V, 0.106 V     0.239 V, 0.170 V
-Available (left side)                  0.196 V              0.289 V
-Gate swing v, share a                  0.142 V, 0.249       0.222 V, 0.290
-Needed, (1 + a) v                      0.177 V              0.286 V
-Tail Vds, operating point and minimum  0.163 V, 0.118 V     0.320 V, 0.214 V
-Input Vds, operating point and minimum 0.333 V, 0.180 V     0.427 V, 0.187 V
-Cascode Vds, operating point and min.  0.629 V, 0.504 V     0.532 V, 0.249 V
-=====================================  ===================  ===================
+======================================  ===================  ===================
+Quantity                                slow (1.14 V)        fast (1.32 V)
+======================================  ===================  ===================
+Vgs of the cascode at the peak          0.644 V              0.572 V
+Vdsat of input and tail                 0.144 V, 0.106 V     0.239 V, 0.170 V
+Available (left side)                   0.196 V              0.289 V
+Gate swing v, share a                   0.142 V, 0.249       0.222 V, 0.290
+Needed, (1 + a) v                       0.177 V              0.286 V
+Tail Vds, operating point and minimum   0.163 V, 0.118 V     0.320 V, 0.214 V
+Input Vds, operating point and minimum  0.333 V, 0.180 V     0.427 V, 0.187 V
+Cascode Vds, operating point and min.   0.629 V, 0.504 V     0.532 V, 0.249 V
+======================================  ===================  ===================
 
 The condition holds by 19 mV at slow and by 3 mV at fast, and misses by
 10 mV at tt (0.221 V against 0.231 V). At fast the input's Vds falls under
