@@ -4,6 +4,7 @@ vga_large.sp: RF VGA at code 0 on the DAC's full-scale waveform, transient
 * ============================================================================
 
 .include $ROOT/benches/inc/env.inc
+.include $ROOT/spice/ricfir_units.spice
 
 .param tif={4*ts}
 .param t_meas={4*tif}
@@ -15,6 +16,9 @@ vga_large.sp: RF VGA at code 0 on the DAC's full-scale waveform, transient
 .csparam periods={periods}
 .csparam vdd_v={vdd}
 
+* LO-to-clock phase of the rf testbench
+.param phase=1
+
 * ---------------------------------------------------------------------------
 * Supplies, bias, array at the unit drain level
 * ---------------------------------------------------------------------------
@@ -22,7 +26,6 @@ vga_large.sp: RF VGA at code 0 on the DAC's full-scale waveform, transient
 vsup vdd 0 {vdd}
 vrf vdd_rf 0 {vdd}
 xbias vdd 0 vb vt vcm vq vsw ivga bias
-rvt vt 0 1meg
 xarray d d d d d d d d d d d d d d d d d d d d vb 0 csarray
 vdrain d 0 0.33
 
@@ -31,26 +34,40 @@ vc2 vga_code2 0 0
 vc1 vga_code1 0 0
 vc0 vga_code0 0 0
 
-* The DAC tank carries no quad here and stays at code 2. The output tank
-* takes the IP's code, where the cascode drains load it.
-xtune tune1 tune0 0 tune_pins vhigh={vdd} code=2
+xtune tune1 tune0 0 tune_pins vhigh={vdd} code={tune_dac}
 xtune_rf tune_rf1 tune_rf0 0 tune_pins vhigh={vdd} code={tune_rf}
 
 * ---------------------------------------------------------------------------
-* DAC output: IT steered by the code and the LO, 100 ps edges
+* DAC output stage: LO buffer and quad as in the core, IT steered by the code
 * ---------------------------------------------------------------------------
 
-* The sample edges sit a quarter LO period from the LO edges, as the
-* nominal LO-to-clock phase puts them.
-vlo lo 0 pulse(0 1 0 {edge} {edge} {tlo/2-edge} {tlo})
-vplus plus 0 pulse(0 1 {tphase} {edge} {edge} {ts-edge} {tif})
-vminus minus 0 pulse(0 1 {tphase+2*ts} {edge} {edge} {ts-edge} {tif})
+xlo lo_p lo_n 0 lo_source
+xlobuf vdd 0 lo_p lo_n quad_gp quad_gn vt vcm vq lobuf
+xquad ifp ifn quad_gp quad_gn in_p in_n 0 vdd dump quad
+
+* Tap 9's switch cell, on inputs that change tco after a clk rise as the
+* logic's do, gives the switches' timing at the corner. One device a path
+* carries the other taps' units with that cell's gate drive, so the quad's
+* sources see every switch drain. Every tap dumps until the first code.
+xclk clk 0 clk_source vhigh={vdd} t_first={ts+tphase}
+vcode_p code_p 0 pulse(0 {vdd} {ts+tphase+tco} {edge} {edge} {ts-edge} {tif})
+vcode_n code_n 0 pulse(0 {vdd} {3*ts+tphase+tco} {edge} {edge} {ts-edge} {tif})
+vcode_d code_d 0 pulse({vdd} 0 {ts+tphase+tco} {edge} {edge} {ts-edge} {2*ts})
+xcell vdd 0 vsw clk code_p code_n code_d tap9 ifp ifn dump ifswitch units={units9}
+.param units_rest={units_total-units9}
+xsp ifp gate_plus tap 0 sg13_lv_nmos w=2.5u l=0.3u ng=1 m={units_rest} as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xsn ifn gate_minus tap 0 sg13_lv_nmos w=2.5u l=0.3u ng=1 m={units_rest} as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xsd dump gate_dump tap 0 sg13_lv_nmos w=2.5u l=0.3u ng=1 m={units_rest} as=0.85p ad=0.85p ps=5.68u pd=5.68u
+bplus gate_plus 0 v=v(xcell.gp)
+bminus gate_minus 0 v=v(xcell.gn)
+bdump gate_dump 0 v=v(xcell.gd)
 vscale scale 0 1
 
-* These two sources stand for the quad. They draw the array current that
-* the held array sinks at this corner, so IT follows the corner's bias.
-bqp in_p 0 i=-i(vdrain)*v(scale)*(v(plus)*v(lo)+v(minus)*(1-v(lo)))
-bqn in_n 0 i=-i(vdrain)*v(scale)*(v(plus)*(1-v(lo))+v(minus)*v(lo))
+* The taps draw the current that the held array sinks at this corner, so IT
+* follows the corner's bias. The tanh stands for the units leaving
+* saturation, so a source never forces its tap node below ground.
+btap9 tap9 0 i=-i(vdrain)*v(scale)*{units9/units_total}*tanh(v(tap9)/0.05)
+btap tap 0 i=-i(vdrain)*v(scale)*{units_rest/units_total}*tanh(v(tap)/0.05)
 
 * ---------------------------------------------------------------------------
 * DAC tank, VGA at code 0, output tank and load

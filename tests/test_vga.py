@@ -72,6 +72,7 @@ def test_gain_and_compression_in_both_orders(tmp_path, gain, gain_large):
     assert figures["compression_db"] == pytest.approx(gain - gain_large, abs=0.01)
     assert figures["dac_carrier_dbm"] == pytest.approx(-4.8, abs=0.03)
     assert figures["carrier_dbm"] == pytest.approx(-4.8 + gain, abs=0.03)
+    assert figures["input_step_db"] == pytest.approx(3.0, abs=0.01)
 
 
 def test_peak_ratio_counts_the_image(tmp_path):

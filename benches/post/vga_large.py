@@ -9,7 +9,7 @@ from ricfir import measure, vga
 
 COLUMNS = list(vga.INPUT + vga.OUTPUT)
 NAMES = ["gain_db", "gain_large_db", "compression_db", "carrier_dbm",
-         "dac_carrier_dbm", "peak_ratio"]
+         "dac_carrier_dbm", "input_step_db", "peak_ratio"]
 
 
 def main():

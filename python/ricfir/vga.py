@@ -62,24 +62,20 @@ def checked_carrier(record, t0, periods, pair):
     return phasor
 
 
-def gain_db(record, t0, periods):
-    """Carrier gain (dB) from the input pair to the output pair."""
-    source = checked_carrier(record, t0, periods, INPUT)
-    output = checked_carrier(record, t0, periods, OUTPUT)
-    return 20 * math.log10(abs(output) / abs(source))
-
-
 def large_signal_figures(nominal, large, t0, periods):
     """Figures of the VGA at nominal drive and at a larger drive.
 
     nominal and large are records of in_p, in_n, out_p and out_n over the same
     window. The compression is the drop of the carrier gain from the nominal
-    to the large drive.
+    to the large drive, and the input step is the rise of the carrier at the
+    VGA's input between them.
     """
     source = checked_carrier(nominal, t0, periods, INPUT)
     output = checked_carrier(nominal, t0, periods, OUTPUT)
     gain = 20 * math.log10(abs(output) / abs(source))
-    gain_large = gain_db(large, t0, periods)
+    source_large = checked_carrier(large, t0, periods, INPUT)
+    output_large = checked_carrier(large, t0, periods, OUTPUT)
+    gain_large = 20 * math.log10(abs(output_large) / abs(source_large))
     peak = np.max(np.abs(differential(nominal, t0, periods, OUTPUT)))
 
     figures = {
@@ -88,6 +84,7 @@ def large_signal_figures(nominal, large, t0, periods):
         "compression_db":  gain - gain_large,
         "carrier_dbm":     float(measure.power_dbm(output)),
         "dac_carrier_dbm": float(measure.power_dbm(source)),
+        "input_step_db":   20 * math.log10(abs(source_large) / abs(source)),
         "peak_ratio":      float(peak / abs(output)),
     }
     measure.check_finite(figures, nominal.path)
