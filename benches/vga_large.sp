@@ -86,7 +86,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save in_p in_n out_p out_n vdrain#branch vrf#branch
-save xvga.gate_p xvga.gate_n xvga.src_p xvga.src_n
+save xvga.gate_p xvga.gate_n
 foreach k 0 1 2 3 4
   save xvga.xp$k xvga.xn$k
 end
@@ -95,12 +95,13 @@ end
 * Operating point of the stack
 * ---------------------------------------------------------------------------
 
+* The input units' sources sit on vss, so a group's drain is its Vds.
 op
-let tail_op=v(xvga.src_p)
-let input_op=v(xvga.xp4)-v(xvga.src_p)
+let input_op=v(xvga.xp4)
 let cascode_op=v(out_n)-v(xvga.xp4)
 let gate_op=v(xvga.gate_p)
-echo "tail_vds_op_v = $&tail_op"
+let supply_op=-i(vrf)*vdd_v*1e3
+echo "supply_op_mw = $&supply_op"
 echo "input_vds_op_v = $&input_op"
 echo "cascode_vds_op_v = $&cascode_op"
 echo "gate_op_v = $&gate_op"
@@ -121,24 +122,13 @@ meas tran irf_avg avg irf from=$&t0 to=$&t1
 let supply_mw=irf_avg*vdd_v*1e3
 echo "supply_mw = $&supply_mw"
 
-* tails: source to ground
-let tail_p=xvga.src_p
-let tail_n=xvga.src_n
-meas tran tail_p_min min tail_p from=$&t0 to=$&t1
-meas tran tail_n_min min tail_n from=$&t0 to=$&t1
-let tail_min=tail_p_min
-if tail_n_min < tail_min
-  let tail_min=tail_n_min
-end
-echo "tail_vds_min_v = $&tail_min"
-
-* input groups: drain to source; cascodes: output to group drain
+* input groups: drain; cascodes: output to group drain
 * Every group is routed at code 0. The p groups drive out_n.
 let input_min=10
 let cascode_min=10
 foreach k 0 1 2 3 4
-  let input_p=v(xvga.xp{$k})-v(xvga.src_p)
-  let input_n=v(xvga.xn{$k})-v(xvga.src_n)
+  let input_p=v(xvga.xp{$k})
+  let input_n=v(xvga.xn{$k})
   let cascode_p=v(out_n)-v(xvga.xp{$k})
   let cascode_n=v(out_p)-v(xvga.xn{$k})
   meas tran low_input_p min input_p from=$&t0 to=$&t1

@@ -381,10 +381,10 @@ def vga_tables(runs):
     names = [("carrier_dbm", "Carrier at the output (dBm)"),
              ("dac_carrier_dbm", "Carrier at the DAC tank (dBm)"),
              ("gain_db", "Gain from the DAC tank (dB)"),
-             ("compression_db", "Gain drop with the waveform 3 dB larger (dB)"),
+             ("compression_db", "Gain drop with the drive 3 dB larger (dB)"),
+             ("input_step_db", "Rise of the DAC tank carrier with that drive (dB)"),
              ("peak_ratio", "Output peak over carrier amplitude"),
              ("supply_mw", "VGA supply from vdd_rf (mW)"),
-             ("tail_vds_min_v", "Lowest tail Vds in the window (V)"),
              ("input_vds_min_v", "Lowest input Vds in the window (V)"),
              ("cascode_vds_min_v", "Lowest cascode Vds in the window (V)"),
              ("gate_max_v", "Highest gate voltage in the window (V)")]
@@ -414,7 +414,8 @@ def vga_tables(runs):
         steps,
         "",
         "The table below gives the VGA at code 0 driven through the DAC tank by the "
-        "DAC's own full-scale waveform at the corner's IT, nominal, and once 3 dB larger, "
+        "DAC's own full-scale waveform at the corner's IT, nominal, and once with 1.41 "
+        "times the current into the quad, "
         "with the lowest device voltages over the measured window at the nominal drive "
         "for the headroom (the design notes compare them with the plan's estimate) "
         f"(vga_large bench, schematic cells, extracted array, {large_run.label()}).",
