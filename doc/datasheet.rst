@@ -27,8 +27,9 @@ block.
 
 The RF VGA follows the DAC and sets the transmitted power in steps of
 10 dB. The DAC's tank is loaded on chip by the VGA's 100 ohm input, and a
-capacitive divider feeds a lightly degenerated NMOS pair with split tails
-mirrored from the shared bias. The pair is split into five groups of input
+capacitive divider feeds a pseudo-differential NMOS pair with its sources
+on vss, whose current a replica of its input units sets from the shared
+bias. The pair is split into five groups of input
 units (5, 11, 34, 108 and 342 of 500 a side). Each group has its own drain
 node with a cascode to the output and a bleed device of the same size to
 vdd_rf, and a static thermometer code turns one of the two on. The share of
@@ -70,9 +71,9 @@ ifswitch   Clocked-inverter latches, drivers on vsw, three NMOS         schemati
 quad       Gilbert quad and the dump replica                            schematic
 lobuf      AC-coupled CML LO buffer with 100 ohm input termination      schematic
 tank       Lumped coil and a 2-bit switched cmim bank, used twice      schematic
-vga        100 ohm load of the DAC tank, divider, split pair of five    schematic
-           unit groups with cascodes and bleed devices, tails mirrored
-           from ivga
+vga        100 ohm load of the DAC tank, divider, pseudo-differential   schematic
+           pair of five unit groups with cascodes and bleed devices,
+           replica bias from ivga
 =========  ==========================================================  ===========
 
 2. Pins
@@ -468,19 +469,15 @@ code 0. Their tables are in the ricfir design notes, sections 2 and 3.
   is drawn.
 * The phase sweep and the crossed corners take 109 CPU minutes against
   the 60 planned (ricfir design notes, section 6).
-* The VGA compresses on the full-scale tone's bursts, which peak at 2.2
-  times the carrier amplitude. On the whole chain at code 0 it delivers
-  about 1.0 dB (tt), 1.5 dB (slow) and 0.8 dB (fast) less carrier than its
-  small-signal gain, which the model uses, so model_agreement misses 1 dB
-  at tt and slow and stands open (ricfir design notes, section 1.33). At
-  6 dB under full scale the vga_large testbench read 0.18 dB of loss at
-  slow.
-* The VGA's code-0 carrier at slow is about -10.5 dBm, against -9 dBm
+* On the whole chain at code 0 the VGA delivers 0.13 dB (tt), 0.21 dB
+  (slow) and 0.19 dB (fast) less carrier than its small-signal gain, which
+  the model uses (ricfir design notes, section 1.36).
+* The VGA's code-0 carrier at slow is about -9.2 dBm, against -9 dBm
   planned. The carrier_power row of -12 dBm holds.
-* vga_compression holds with 0.017 dB to spare at ss, 1.14 V, 85 C, a
-  crossed corner outside CI (ricfir design notes, section 3). Its testbench
-  drives the VGA 0.5 to 1.1 dB below the chain's own DAC tank level at tt
-  and slow (ricfir design notes, section 9.2).
+* vga_compression's larger run raises the current into the quad 1.41
+  times, which raises the VGA's input by only 1.6 to 2.6 dB, because the
+  quad's devices leave saturation (ricfir design notes, section 1.35). The
+  crossed corners were not run again with the pseudo-differential VGA.
 * The VGA's noise is an estimate from .noise at a static code and leaves
   out the load's own noise.
 * The model gives every tap one settling shape and no code-dependent

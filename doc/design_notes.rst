@@ -627,7 +627,8 @@ needs more headroom than a class-A stage at 1.14 V has with this swing, or
 a model that carries the stage's compression from a block run at the
 corner. Note that the full-scale tone is the largest signal the DAC makes,
 and the W-CDMA-like signal at -9 dBFS rms lies well under it. At 6 dB under
-full scale the vga_large testbench read 0.18 dB of loss at slow.
+full scale the vga_large testbench read 0.18 dB of loss at slow. The cell
+that replaced this one is in section 1.36.
 
 1.34 vsw minimum found by a crossing
 ------------------------------------
@@ -639,6 +640,139 @@ on a time point, no crossing was found, and the testbench printed no
 overshoot. The minimum's time is now taken with ``min_at``, which gives the
 same 20.195 ns at tt, slow and fast and the same figures where the old
 measure worked (signoff sim of the vsw testbench at each corner).
+
+1.35 VGA testbench under the chain's drive
+------------------------------------------
+
+The vga_large testbench drove the DAC tank from two behavioural sources
+that stood for the quad, with the tank at code 2 and without the quad's
+capacitance. Its DAC tank carrier read -4.85, -7.67 and -2.41 dBm at tt,
+slow and fast against -4.33, -6.60 and -2.91 dBm in the rf testbench
+(clean-clone CI run), so vga_compression was judged under a lighter drive
+than the IP gives at tt and slow. The testbench now holds the quad, its LO
+buffer on lo_source and the bias cell, with the DAC tank at tune_dac. Tap
+9's switch cell runs the full-scale code on the rf testbench's clock and
+LO-to-clock phase and sets the switching time at the corner. One switch
+device a path carries the other 239 units with that cell's gate voltages,
+so the quad's sources see every switch drain, and the dump path ends in the
+quad's replica as in the core. Each tap draws its share of the current of
+the held array.
+
+Two cheaper drives missed. Gate ramps of 100 ps, 0.3 ns after the clk fall,
+read 0.15 to 0.18 dB under the rf testbench, and the carrier moved by 0.16
+dB as the ramp moved by 0.2 ns, because the switching time against the LO
+sets the carrier and the switches' delay changes with the corner. One
+switch cell of 270 units read 0.64 dB low at slow, because the cell's clock
+inverter does not scale with its units and its latches switched late. The
+core's twenty cells read within 0.17 dB but took 5.7 CPU minutes a run,
+against about 1.1 for the testbench as it stands.
+
+The table below gives the DAC tank carrier of the testbench against the rf
+testbench's (signoff sim of vga_large and of rf with ``--samples 0``,
+schematic cells, extracted array). The rf figures of the cell as built are
+those of the clean-clone CI run.
+
+======  ============  ===================  ==============  =====================
+Corner  rf, as built  vga_large, as built  rf, cell 1.36   vga_large, cell 1.36
+======  ============  ===================  ==============  =====================
+tt         -4.33 dBm            -4.21 dBm       -4.83 dBm              -4.70 dBm
+slow       -6.60 dBm            -6.69 dBm       -7.26 dBm              -7.36 dBm
+fast       -2.91 dBm            -2.91 dBm       -3.20 dBm              -3.19 dBm
+======  ============  ===================  ==============  =====================
+
+The larger run raises the current into the quad 1.4125 times, but the
+quad's devices then leave saturation at the tank's troughs, so the VGA's
+input rises by less than 3 dB: 2.36, 2.60 and 1.56 dB for the cell as
+built, which the testbench prints as input_step_db. With the cell as built
+vga_compression read 0.64, 0.77 and 0.38 dB at tt, slow and fast. Scratch
+runs of the same deck with more current, so that the VGA's input rose by
+3.4 to 3.5 dB, read 1.07 dB at tt (1.7 times) and 1.13 dB at slow (1.6
+times). The cell of section 1.36 reads -0.23 dB at slow with the same 3.5
+dB step.
+
+1.36 VGA headroom for the top step
+----------------------------------
+
+The aim was a loss of at most 0.5 dB at every corner on the chain with the
+full-scale tone, within the VGA's 15 mW at tt. The loss is the model
+testbench's vga_gain_db, the VGA's small-signal gain on the chain, less its
+transistor_vga_gain_db, the gain of the full-scale tone from the DAC tank
+to the output. The split-tail pair of section 1.33 lost 1.04, 1.48 and
+0.76 dB at tt, slow and fast, with a 0.12 V tail Vds at the burst trough at
+slow and a differential current that its class-A tails cap.
+
+The first change of topology removed the tails. Each side's sources went to
+vss through a small rppd, and a diode-connected replica of input units on
+ivga, with the degeneration scaled by the unit count, set each side's
+current as a ratio of device counts. The pair's differential current then
+stays near linear until one side cuts off, and the tails' Vds goes to the
+inputs' drains. That cell still lost 1.05 dB at slow, and most of it came
+from the input's common mode. The quad carries IT into the DAC tank in the
++1 and -1 samples and none in the dump samples, whose current returns
+through the quad's replica, so the tank's common mode falls by IT times the
+coils' 2.2 ohm in every burst, a line at 2 fIF (127 MHz). The quad adds
+common-mode lines near 2 fLO. A pseudo-differential pair's gm follows the
+common mode at its gates, so these lines mix the image (fLO + fIF, as large
+as the carrier) onto the carrier. Scratch copies of the vga_large deck in
+its gate-ramp form (section 1.35) at slow show it, with an AC analysis
+added and the loss taken as the AC gain less the deck's large-signal gain.
+With ideal current sources for the quad, the first pseudo-differential cell
+lost 0.45 dB, and 0.28 dB when the sources' common-mode current was taken
+away, against 0.81 and 0.80 dB for the split-tail cell. A later pair with a
+10 kohm gate feed lost 0.44, 0.25 and 0.04 dB on the quad, on ideal sources
+and on ideal sources without common mode.
+
+Two cures followed. The on-chip 100 ohm load is split into two halves with
+4.4 pF of cmim at the midpoint, which gives the common mode near 2 fLO
+about 26 ohm. The gates are fed from the replica through 200 ohm instead of
+10 kohm, and a 30 pF cmim holds the replica's node at AC ground. By hand
+calculation the common mode at 2 fIF then reaches the gates about 2.5 times
+weaker, while the carrier sees 200 ohm in parallel with the gate. A
+resistor of 10 ohm shared by both sides' sources, tried for common-mode
+rejection, raised the slow loss from 0.75 to 1.03 dB on the scratch
+deck, because the pair's rectified current then lowers both sides'
+overdrive in every burst. With both cures, 8 ohm of degeneration a side
+gave 0.36 dB of loss at slow on the scratch deck against 0.17 dB without
+it, and 2.3 dB less gain, so the kept cell has none. An 8-unit replica with
+1.1 um / 0.35 um inputs drew 15.5 mW at tt on the scratch deck.
+
+The table below gives the attempts. Each row is ``signoff sim
+signoff/ricfir.toml model`` at tt and slow on a scratch copy of the project
+with that cell (schematic cells, merged extraction of the array). The
+carrier is transistor_carrier_dbm at slow and the supply is supply_vga_ma
+at tt times 1.2 V, both on the chain with the full-scale tone.
+
+======================================================================  =======  =========  ============  ==========
+Cell                                                                    Loss tt  Loss slow  Carrier slow  Supply tt
+======================================================================  =======  =========  ============  ==========
+Split-tail pair as built (sections 1.30 and 1.33)                       1.04 dB    1.48 dB    -10.54 dBm    14.50 mW
+1: no tails, 8 ohm a side, 10-unit replica, 10 kohm gate feed           0.77 dB    1.05 dB    -10.65 dBm    12.91 mW
+2: as 1, load in two halves with 4.4 pF at the midpoint                 0.70 dB    0.85 dB    -10.37 dBm    12.90 mW
+3: as 2, units 1.1 um / 0.35 um, 2.6 ohm a side, 9-unit replica         0.50 dB    0.63 dB    -10.06 dBm    14.46 mW
+4: as 3, 1 ohm a side, 10-unit replica, 200 ohm feed, 30 pF, 1.22 pF    0.20 dB    0.29 dB     -9.58 dBm    14.02 mW
+5: as 4, no degeneration, 11-unit replica, 1.35 pF divider (kept)       0.13 dB    0.21 dB     -9.24 dBm    13.38 mW
+======================================================================  =======  =========  ============  ==========
+
+Of the unit sizes tried on the scratch deck, the longer 1.1 um / 0.35 um
+units cut the loss most, as a longer channel keeps nearer a square law, and
+their larger gate capacitance costs gain that the 1.35 pF divider gives
+back. Cell 5 loses 0.13, 0.21 and 0.19 dB at tt, slow and fast, and
+model_agreement reads 0.16, 0.29 and 0.11 dB (model testbench, same runs).
+The carrier on the rf testbench is -5.60, -9.20 and -3.34 dBm at tt, slow
+and fast, 0.9 to 1.3 dB over the cell as built, still 0.2 dB under the
+planned -9 dBm at slow.
+
+The cell has three costs. Its quiescent current follows the replica's match
+with the pair, and the code-0 gain spreads by 0.09 to 0.13 dB (sigma) over
+the vga testbench's 10 samples, while the steps, ratios of unit counts, do
+not depend on it. Its supply rises with the signal, from 11.94 mW at the
+operating point to 13.43 mW with the full-scale tone at tt (vga_large). Its
+input capacitance is larger, so the DAC tank resonates at 1780 MHz at tt
+instead of 1913 MHz and at 1726 MHz instead of 1854 MHz at slow (model
+testbench's tank_resonance_mhz), and the DAC tank carrier falls by 0.3 to
+0.7 dB while the output rises. The tank stays at code 0, its lowest
+capacitance. The phase sweep and crossed corners of sections 2 and 3 were
+made with the cell as built and were not run again.
 
 2. Phase window
 ===============
@@ -1096,66 +1230,81 @@ difference as a limitation of the model.
 9.1 Sizes
 ---------
 
-The VGA's transconductor is an NMOS pair of 500 input units a side
-(0.8 um / 0.25 um), split into groups of 5, 11, 34, 108 and 342 units. Each
-group drains into its own node, which holds a cascode to the output and a
-bleed device to vdd_rf, both of 1.2 um / 0.13 um a unit and one of them on.
-The sources are joined by 16 ohm of rppd, and each side has its own tail
-of 488 units of 10 um / 1 um, mirrored 61:1 from the 100 uA leg that the
-bias cell gives on ivga. The tails carry about 5.9 mA a side at tt, so that
-the burst peak of the DAC's full-scale waveform stays under the tail at
-every corner. The DAC's tank is loaded on chip by 100 ohm of rppd, and a
-1.1 pF cmim into each gate, with the gate's own capacitance below it,
-passes 0.53, 0.56 and 0.50 of the tank's swing to the gates at tt, slow and
-fast. The gates are biased through 10 kohm from a replica of five input
-units on a 4 kohm rppd, which sets the tails' Vds near 0.16 V at slow.
+The VGA's transconductor is a pseudo-differential NMOS pair of 500 input
+units a side (1.1 um / 0.35 um) with every source on vss, split into groups
+of 5, 11, 34, 108 and 342 units. Each group drains into its own node, which
+holds a cascode to the output and a bleed device to vdd_rf, both of
+1.2 um / 0.13 um a unit and one of them on. The 100 uA that the bias cell
+gives on ivga runs a diode-connected replica of 11 input units, and each
+gate is fed from it through 200 ohm of rppd, so each side carries 500/11
+times the reference, a ratio of device counts. At tt the VGA draws
+11.94 mW at its operating point and 13.43 mW with the DAC's full-scale
+tone, because the pair is class AB past its quiescent current (vga_large
+testbench). A 30 pF cmim holds the replica's node at AC ground, and with
+the 200 ohm feeds it weakens the input's common mode at 2 fIF at the gates
+(section 1.36).
+
+The DAC's tank is loaded on chip by two 50 ohm halves of rppd with 4.4 pF
+of cmim at their midpoint, which gives the common mode near 2 fLO about
+26 ohm. A 1.35 pF cmim into each gate, with the gate's own capacitance and
+the feed below it, passes 0.41, 0.44 and 0.37 of the tank's swing to the
+gates at the carrier at tt, slow and fast (AC runs of the vga_large deck,
+outside signoff).
 
 The group sizes follow from the mismatch of the smallest group, which
-alone carries the -40 dB step. Five units of 0.2 um2 hold 1 um2 of gate,
-and the vga testbench's 10 samples a corner gave a worst step error of
-0.31 to 0.34 dB at tt, slow and fast, against 0.19 to 0.27 dB without
-mismatch (signoff sim of the vga testbench, schematic).
+alone carries the -40 dB step. Five units of 0.385 um2 hold 1.9 um2 of
+gate, and the vga testbench's 10 samples a corner gave a worst step error
+of 0.29, 0.36 and 0.33 dB at tt, slow and fast (signoff sim of the vga
+testbench, schematic).
 
 9.2 Headroom
 ------------
 
 The plan asks that VDD - Vgs(cascode) - Vdsat(input) - Vdsat(tail) - 0.05 V
-be at least (1 + a) v at the burst peak, where v is the peak swing a side at
-the gates and a the share by which the sources follow them. Every code
-drives the pair in the same way, because the code only moves each group's
-current between two devices of one size, so one line a corner covers every
-code. The table below gives the estimate with its terms and, beside it,
-the node voltages of the vga_large testbench at code 0 at the operating
-point and their minimum over the measured window with the nominal drive
-(VGA tank at code 1). The Vdsat values come from an operating point of the
-same deck read with device parameters, outside signoff.
+be at least (1 + a) v at the burst peak, where v is the peak swing a side
+at the gates and a the share by which the sources follow them. The pair
+has no tail and its sources sit on vss, so Vdsat(tail) and a are zero, and
+Vgs(cascode) is taken at the peak side's current, which the class-AB pair
+raises to about 2.8 times its quiescent value at slow. Every code drives
+the pair in the same way, because the code only moves each group's current
+between two devices of one size, and a bleed device's drain sits at vdd_rf
+while a cascode's swings with the output, so one line a corner covers
+every code and code 0 is the lowest for the cascodes.
 
-=====================================  ===================  ===================
-Quantity                               slow (1.14 V)        fast (1.32 V)
-=====================================  ===================  ===================
-Vgs of the cascode at the peak         0.644 V              0.572 V
-Vdsat of input and tail                0.144 V, 0.106 V     0.239 V, 0.170 V
-Available (left side)                  0.196 V              0.289 V
-Gate swing v, share a                  0.142 V, 0.249       0.222 V, 0.290
-Needed, (1 + a) v                      0.177 V              0.286 V
-Tail Vds, operating point and minimum  0.163 V, 0.118 V     0.320 V, 0.214 V
-Input Vds, operating point and minimum 0.333 V, 0.180 V     0.427 V, 0.187 V
-Cascode Vds, operating point and min.  0.629 V, 0.504 V     0.532 V, 0.249 V
-=====================================  ===================  ===================
+The table below gives the estimate with its terms and, beside it, the node
+voltages of the vga_large testbench at code 0 at the operating point and
+their minimum over the measured window at the nominal drive (signoff sim of
+vga_large at slow and fast, schematic cells, extracted array). The gate
+swing is the highest gate voltage in the window less the operating point.
+The Vgs and Vdsat values come from operating points of the same deck read
+with device parameters, one with a gate held at its peak for the peak
+side, outside signoff.
 
-The condition holds by 19 mV at slow and by 3 mV at fast, and misses by
-10 mV at tt (0.221 V against 0.231 V). At fast the input's Vds falls under
-its Vdsat for part of the burst trough. This is the compression that
-vga_compression and model_agreement measure (section 1.33).
+======================================  ===================  ===================
+Quantity                                slow (1.14 V)        fast (1.32 V)
+======================================  ===================  ===================
+Current a side, quiescent and at peak   3.13 mA, 8.9 mA      7.65 mA, 19.5 mA
+Vgs of the cascode at the peak          0.704 V              0.647 V
+Vdsat of the input, quiescent and peak  0.128 V, 0.175 V     0.209 V, 0.289 V
+Available (left side)                   0.258 V              0.414 V
+Gate swing v, needed (1 + a) v          0.088 V              0.138 V
+Input Vds, operating point and minimum  0.503 V, 0.395 V     0.765 V, 0.523 V
+Cascode Vds, operating point and min.   0.623 V, 0.490 V     0.522 V, 0.231 V
+Vdsat of the cascode at the peak        0.154 V              0.233 V
+======================================  ===================  ===================
 
-The vga_large testbench drives the DAC's tank with the corner's IT but
-holds the tank at code 2 without the quad's capacitance, so its tank
-carrier differs from the chain's. In the clean-clone run it read -4.85,
--7.67 and -2.41 dBm at tt, slow and fast, against -4.33, -6.60 and
--2.91 dBm at the DAC's tank in the rf testbench. vga_compression is
-therefore judged at 0.5 and 1.1 dB less drive than the chain gives at tt
-and slow, and at 0.5 dB more at fast. The chain's own loss is the one that
-model_agreement shows.
+The condition holds by 0.17 V at slow and by 0.28 V at fast, where the
+split-tail pair held by 19 and 3 mV and missed by 10 mV at tt. The input's
+lowest Vds stays 0.22 and 0.23 V above its Vdsat at the peak. At fast the
+cascode's lowest Vds meets its Vdsat at the peak current, so the cascode,
+not the input, is the first device to leave saturation there, and
+vga_compression reads 0.11 dB at fast.
+
+The vga_large testbench drives the VGA through the quad, its LO buffer and
+the switch timing of the core (section 1.35). Its DAC tank carrier reads
+-4.70, -7.36 and -3.19 dBm at tt, slow and fast, against -4.83, -7.26 and
+-3.20 dBm at the DAC's tank in the rf testbench (signoff sim of both,
+schematic cells, extracted array).
 
 9.3 Noise
 ---------
@@ -1165,8 +1314,10 @@ from .noise at a static code, in the vga_noise testbench. The output noise
 density is averaged over 20 to 60 MHz either side of the carrier and
 referred to the carrier that the code gives with the DAC's full-scale tone.
 The 100 ohm load stands for the next stage, so its own noise is left out.
-At code 4, where the carrier is 40 dB lower, the VGA's noise lies about
-12 dB under the FIR's residual quantization noise in the same band
-(-116.6 dBc/Hz on a long record of the -3 dBFS tone through the ideal FIR,
-``python -m ricfir.vga``). The datasheet gives the figures of the CI run.
+At code 4, where the carrier is 40 dB lower, the VGA's noise lies 15.7,
+12.5 and 18.2 dB under the FIR's residual quantization noise in the same
+band at tt, slow and fast (signoff sim of the vga_noise testbench,
+schematic). The residual is -116.6 dBc/Hz on a long record of the -3 dBFS
+tone through the ideal FIR (``python -m ricfir.vga``). The datasheet gives
+the figures of the CI run.
 

@@ -1,6 +1,6 @@
 # ricfir
 
-ricfir is a 2 GHz bandpass sigma-delta RF DAC for a W-CDMA handset transmitter, on IHP SG13G2 at 1.2 V. A 3-level stream at fs = fLO/8 drives a 20-tap semi-digital FIR: each tap is an integer number of matched NMOS unit current sources, steered into the positive or negative source of a Gilbert quad or dumped. The tap currents add at the quad's sources, so the FIR removes the modulator's out-of-band quantization noise before the mixer output. The quad drives a tunable LC tank returned to VDD and a 100 Ω differential load. The current source, IF switch and quad share one 1.2 V stack, and the dumped current returns through a replica of the quad so that the unit drains sit at one level in every state. An RF VGA follows the DAC and sets the output power in four 10 dB steps: a lightly degenerated NMOS pair split into five groups of unit devices, each group with its own cascode to the output and bleed device to vdd_rf, so that every step is a ratio of unit counts.
+ricfir is a 2 GHz bandpass sigma-delta RF DAC for a W-CDMA handset transmitter, on IHP SG13G2 at 1.2 V. A 3-level stream at fs = fLO/8 drives a 20-tap semi-digital FIR: each tap is an integer number of matched NMOS unit current sources, steered into the positive or negative source of a Gilbert quad or dumped. The tap currents add at the quad's sources, so the FIR removes the modulator's out-of-band quantization noise before the mixer output. The quad drives a tunable LC tank returned to VDD and a 100 Ω differential load. The current source, IF switch and quad share one 1.2 V stack, and the dumped current returns through a replica of the quad so that the unit drains sit at one level in every state. An RF VGA follows the DAC and sets the output power in four 10 dB steps: a pseudo-differential NMOS pair with its sources on vss, split into five groups of unit devices, each group with its own cascode to the output and bleed device to vdd_rf, so that every step is a ratio of unit counts.
 
 ```
  code_x, code_y --> ricfir_taps (SystemVerilog, fs) --> sw_p, sw_n, sw_d [19:0]
@@ -68,7 +68,7 @@ The table below gives every row of the specification, the rows of the project's 
 | csarray DRC, LVS | 0 errors, match | 0 errors (density and antenna rules not run), match | | drawn array | met |
 | Planted faults | caught | startup_open (bias_startup), unit_on_wrong_tap (LVS), crossed_tap (oob_noise), missing_odd_sign (logic_bench), vga_bleed_swapped (vga_step) | | | caught |
 
-The VGA at code 0 compresses on the full-scale tone's bursts, which peak at 2.2 times the carrier amplitude. On the chain it delivers about 1.0 dB (tt), 1.5 dB (slow) and 0.8 dB (fast) less carrier than the small-signal gain that the model carries, while the model follows the transistors within 0.08 dB at the DAC's tank. model_agreement therefore misses at tt and slow. Thirteen attempts on the VGA's sizes are recorded in doc/design_notes.rst section 1.33, and none brought the slow corner under 1 dB within reach of the VGA's 15 mW budget. The row stays in signoff/pending with its figures. The VGA's code-0 carrier at slow is -10.5 dBm against the -9 dBm planned, with the -12 dBm row met.
+The VGA is a pseudo-differential pair without tails, whose current a replica of its input units sets from the bias cell's reference. Five recorded attempts on its topology are in doc/design_notes.rst section 1.36, after the thirteen on the split-tail pair in section 1.33. On the chain at code 0 it delivers 0.13 dB (tt), 0.21 dB (slow) and 0.19 dB (fast) less carrier than the small-signal gain that the model carries, and model_agreement reads 0.16 / 0.29 / 0.11 dB (signoff sim of the model bench on this cell, schematic cells, merged extraction of the array). The table above gives the clean-clone run of the split-tail cell until CI runs again. The VGA's code-0 carrier at slow reads -9.20 dBm on the rf bench against the -9 dBm planned, with the -12 dBm row met.
 
 `make acpr` runs the model on 2^17 samples and reads -39.44 / -39.46 / -39.44 dBc on the chain at code 0, within 0.1 dB of the ideal FIR. On the same W-CDMA-like codes at -9 dBFS rms an ideal single-tap DAC reads -35.4 dBc and the ideal FIR of the same unit counts -39.5 dBc (`python -m ricfir.aclr`, 2^17 samples at seed 1), so the stretch row is out of reach of this coefficient set and noise transfer function, not of the circuit (doc/design_notes.rst sections 7 and 8).
 
