@@ -4,6 +4,7 @@ vga_large.sp: RF VGA at code 0 on the DAC's full-scale waveform, transient
 * ============================================================================
 
 .include $ROOT/benches/inc/env.inc
+.include $ROOT/spice/ricfir_units.spice
 
 .param tif={4*ts}
 .param t_meas={4*tif}
@@ -15,6 +16,9 @@ vga_large.sp: RF VGA at code 0 on the DAC's full-scale waveform, transient
 .csparam periods={periods}
 .csparam vdd_v={vdd}
 
+* LO-to-clock phase of the rf testbench
+.param phase=1
+
 * ---------------------------------------------------------------------------
 * Supplies, bias, array at the unit drain level
 * ---------------------------------------------------------------------------
@@ -22,7 +26,6 @@ vga_large.sp: RF VGA at code 0 on the DAC's full-scale waveform, transient
 vsup vdd 0 {vdd}
 vrf vdd_rf 0 {vdd}
 xbias vdd 0 vb vt vcm vq vsw ivga bias
-rvt vt 0 1meg
 xarray d d d d d d d d d d d d d d d d d d d d vb 0 csarray
 vdrain d 0 0.33
 
@@ -31,26 +34,40 @@ vc2 vga_code2 0 0
 vc1 vga_code1 0 0
 vc0 vga_code0 0 0
 
-* The DAC tank carries no quad here and stays at code 2. The output tank
-* takes the IP's code, where the cascode drains load it.
-xtune tune1 tune0 0 tune_pins vhigh={vdd} code=2
+xtune tune1 tune0 0 tune_pins vhigh={vdd} code={tune_dac}
 xtune_rf tune_rf1 tune_rf0 0 tune_pins vhigh={vdd} code={tune_rf}
 
 * ---------------------------------------------------------------------------
-* DAC output: IT steered by the code and the LO, 100 ps edges
+* DAC output stage: LO buffer and quad as in the core, IT steered by the code
 * ---------------------------------------------------------------------------
 
-* The sample edges sit a quarter LO period from the LO edges, as the
-* nominal LO-to-clock phase puts them.
-vlo lo 0 pulse(0 1 0 {edge} {edge} {tlo/2-edge} {tlo})
-vplus plus 0 pulse(0 1 {tphase} {edge} {edge} {ts-edge} {tif})
-vminus minus 0 pulse(0 1 {tphase+2*ts} {edge} {edge} {ts-edge} {tif})
+xlo lo_p lo_n 0 lo_source
+xlobuf vdd 0 lo_p lo_n quad_gp quad_gn vt vcm vq lobuf
+xquad ifp ifn quad_gp quad_gn in_p in_n 0 vdd dump quad
+
+* Tap 9's switch cell, on inputs that change tco after a clk rise as the
+* logic's do, gives the switches' timing at the corner. One device a path
+* carries the other taps' units with that cell's gate drive, so the quad's
+* sources see every switch drain. Every tap dumps until the first code.
+xclk clk 0 clk_source vhigh={vdd} t_first={ts+tphase}
+vcode_p code_p 0 pulse(0 {vdd} {ts+tphase+tco} {edge} {edge} {ts-edge} {tif})
+vcode_n code_n 0 pulse(0 {vdd} {3*ts+tphase+tco} {edge} {edge} {ts-edge} {tif})
+vcode_d code_d 0 pulse({vdd} 0 {ts+tphase+tco} {edge} {edge} {ts-edge} {2*ts})
+xcell vdd 0 vsw clk code_p code_n code_d tap9 ifp ifn dump ifswitch units={units9}
+.param units_rest={units_total-units9}
+xsp ifp gate_plus tap 0 sg13_lv_nmos w=2.5u l=0.3u ng=1 m={units_rest} as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xsn ifn gate_minus tap 0 sg13_lv_nmos w=2.5u l=0.3u ng=1 m={units_rest} as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xsd dump gate_dump tap 0 sg13_lv_nmos w=2.5u l=0.3u ng=1 m={units_rest} as=0.85p ad=0.85p ps=5.68u pd=5.68u
+bplus gate_plus 0 v=v(xcell.gp)
+bminus gate_minus 0 v=v(xcell.gn)
+bdump gate_dump 0 v=v(xcell.gd)
 vscale scale 0 1
 
-* These two sources stand for the quad. They draw the array current that
-* the held array sinks at this corner, so IT follows the corner's bias.
-bqp in_p 0 i=-i(vdrain)*v(scale)*(v(plus)*v(lo)+v(minus)*(1-v(lo)))
-bqn in_n 0 i=-i(vdrain)*v(scale)*(v(plus)*(1-v(lo))+v(minus)*v(lo))
+* The taps draw the current that the held array sinks at this corner, so IT
+* follows the corner's bias. The tanh stands for the units leaving
+* saturation, so a source never forces its tap node below ground.
+btap9 tap9 0 i=-i(vdrain)*v(scale)*{units9/units_total}*tanh(v(tap9)/0.05)
+btap tap 0 i=-i(vdrain)*v(scale)*{units_rest/units_total}*tanh(v(tap)/0.05)
 
 * ---------------------------------------------------------------------------
 * DAC tank, VGA at code 0, output tank and load
@@ -69,7 +86,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save in_p in_n out_p out_n vdrain#branch vrf#branch
-save xvga.gate_p xvga.gate_n xvga.src_p xvga.src_n
+save xvga.gate_p xvga.gate_n
 foreach k 0 1 2 3 4
   save xvga.xp$k xvga.xn$k
 end
@@ -78,12 +95,13 @@ end
 * Operating point of the stack
 * ---------------------------------------------------------------------------
 
+* The input units' sources sit on vss, so a group's drain is its Vds.
 op
-let tail_op=v(xvga.src_p)
-let input_op=v(xvga.xp4)-v(xvga.src_p)
+let input_op=v(xvga.xp4)
 let cascode_op=v(out_n)-v(xvga.xp4)
 let gate_op=v(xvga.gate_p)
-echo "tail_vds_op_v = $&tail_op"
+let supply_op=-i(vrf)*vdd_v*1e3
+echo "supply_op_mw = $&supply_op"
 echo "input_vds_op_v = $&input_op"
 echo "cascode_vds_op_v = $&cascode_op"
 echo "gate_op_v = $&gate_op"
@@ -104,24 +122,13 @@ meas tran irf_avg avg irf from=$&t0 to=$&t1
 let supply_mw=irf_avg*vdd_v*1e3
 echo "supply_mw = $&supply_mw"
 
-* tails: source to ground
-let tail_p=xvga.src_p
-let tail_n=xvga.src_n
-meas tran tail_p_min min tail_p from=$&t0 to=$&t1
-meas tran tail_n_min min tail_n from=$&t0 to=$&t1
-let tail_min=tail_p_min
-if tail_n_min < tail_min
-  let tail_min=tail_n_min
-end
-echo "tail_vds_min_v = $&tail_min"
-
-* input groups: drain to source; cascodes: output to group drain
+* input groups: drain; cascodes: output to group drain
 * Every group is routed at code 0. The p groups drive out_n.
 let input_min=10
 let cascode_min=10
 foreach k 0 1 2 3 4
-  let input_p=v(xvga.xp{$k})-v(xvga.src_p)
-  let input_n=v(xvga.xn{$k})-v(xvga.src_n)
+  let input_p=v(xvga.xp{$k})
+  let input_n=v(xvga.xn{$k})
   let cascode_p=v(out_n)-v(xvga.xp{$k})
   let cascode_n=v(out_p)-v(xvga.xn{$k})
   meas tran low_input_p min input_p from=$&t0 to=$&t1
