@@ -25,6 +25,9 @@ vga_large.sp: RF VGA at code 0 on the DAC's full-scale waveform, transient
 
 vsup vdd 0 {vdd}
 vrf vdd_rf 0 {vdd}
+
+* The DAC tank returns to its own copy of vdd, raised in the larger run.
+vtank vdd_tank 0 {vdd}
 xbias vdd 0 vb vt vcm vq vsw ivga bias
 xarray d d d d d d d d d d d d d d d d d d d d vb 0 csarray
 vdrain d 0 0.33
@@ -73,7 +76,7 @@ btap tap 0 i=-i(vdrain)*v(scale)*{units_rest/units_total}*tanh(v(tap)/0.05)
 * DAC tank, VGA at code 0, output tank and load
 * ---------------------------------------------------------------------------
 
-xdac vdd in_p in_n tune1 tune0 0 tank
+xdac vdd_tank in_p in_n tune1 tune0 0 tank
 xvga vdd_rf 0 in_p in_n out_p out_n vga_code3 vga_code2 vga_code1 vga_code0 ivga vga
 xtank_rf vdd_rf out_p out_n tune_rf1 tune_rf0 0 tank
 xload out_p out_n 0 out_load
@@ -166,10 +169,17 @@ linearize in_p in_n out_p out_n
 wrdata vga_nominal.txt in_p in_n out_p out_n
 
 * ---------------------------------------------------------------------------
-* Drive 3 dB larger
+* VGA input at least 3 dB larger
 * ---------------------------------------------------------------------------
 
-alter vscale dc=1.4125
+* At 1.4125 times the current the quad leaves saturation at the tank's
+* troughs and softer switching lowers its gain, so the VGA's input rose by
+* only 1.6 to 2.6 dB. The tank's return is raised by 0.3 V to keep the
+* quad's headroom, and 1.6 times the current raises the input by 3.3 to
+* 3.7 dB at tt, slow and fast. The post script refuses a rise under 3 dB.
+alter vscale dc=1.6
+let tank_large=vdd_v+0.3
+alter vtank dc=$&tank_large
 run
 linearize in_p in_n out_p out_n
 wrdata vga_large.txt in_p in_n out_p out_n

@@ -750,15 +750,24 @@ slow       -6.60 dBm            -6.69 dBm       -7.26 dBm              -7.36 dBm
 fast       -2.91 dBm            -2.91 dBm       -3.20 dBm              -3.19 dBm
 ======  ============  ===================  ==============  =====================
 
-The larger run raises the current into the quad 1.4125 times, but the
-quad's devices then leave saturation at the tank's troughs, so the VGA's
-input rises by less than 3 dB: 2.36, 2.60 and 1.56 dB for the cell as
-built, which the testbench prints as input_step_db. With the cell as built
-vga_compression read 0.64, 0.77 and 0.38 dB at tt, slow and fast. Scratch
+The larger run first raised the current into the quad 1.4125 times, but
+the quad's devices then leave saturation at the tank's troughs and switch
+more softly, so the VGA's input rose by less than 3 dB: 2.36, 2.60 and
+1.56 dB for the cell as built, which the testbench prints as
+input_step_db. With the cell as built vga_compression read 0.64, 0.77 and
+0.38 dB at tt, slow and fast, a lighter case than its row names. Scratch
 runs of the same deck with more current, so that the VGA's input rose by
 3.4 to 3.5 dB, read 1.07 dB at tt (1.7 times) and 1.13 dB at slow (1.6
-times). The cell of section 1.39 reads -0.23 dB at slow with the same 3.5
-dB step.
+times), which would miss 1 dB. The cell of section 1.39 reads -0.23 dB at
+slow with the same 3.5 dB step.
+
+The larger run now returns the DAC tank to its own copy of vdd, raised by
+0.3 V so that the quad keeps its headroom, and raises the current 1.6
+times. The post script refuses a figure whose input rose by less than
+3 dB. With the cell of section 1.39 the input rises by 3.62, 3.69 and
+3.28 dB at tt, slow and fast, and vga_compression reads 0.03, -0.20 and
+0.33 dB (signoff sim of vga_large at each corner, schematic cells,
+extracted array).
 
 1.39 VGA headroom for the top step
 ----------------------------------

@@ -75,6 +75,19 @@ def test_gain_and_compression_in_both_orders(tmp_path, gain, gain_large):
     assert figures["input_step_db"] == pytest.approx(3.0, abs=0.01)
 
 
+@pytest.mark.parametrize("step, passes", [(2.5, False), (3.2, True)])
+def test_input_step_under_3_db_is_refused(tmp_path, step, passes):
+    nominal = stage(tmp_path / "nominal.txt", -4.8, -3.0)
+    large = stage(tmp_path / "large.txt", -4.8 + step, -3.1)
+    figures = vga.large_signal_figures(nominal, large, T0, PERIODS)
+    assert figures["input_step_db"] == pytest.approx(step, abs=0.01)
+    if passes:
+        vga.check_input_step(figures)
+    else:
+        with pytest.raises(measure.MeasureError, match="raised the VGA's input by 2.50 dB"):
+            vga.check_input_step(figures)
+
+
 def test_peak_ratio_counts_the_image(tmp_path):
     lone = stage(tmp_path / "lone.txt", -6, -2)
     paired = stage(tmp_path / "paired.txt", -6, -2, image=1.0)

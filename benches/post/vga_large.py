@@ -20,6 +20,7 @@ def main():
         nominal = measure.read_record(os.path.join(run, "vga_nominal.txt"), COLUMNS)
         large = measure.read_record(os.path.join(run, "vga_large.txt"), COLUMNS)
         figures = vga.large_signal_figures(nominal, large, float(t0), int(float(periods)))
+        vga.check_input_step(figures)
     except (OSError, ValueError, measure.MeasureError) as error:
         print(f"vga_large: {error}", file=sys.stderr)
         return 1

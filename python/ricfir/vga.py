@@ -24,6 +24,7 @@ FIR_FILL         = 2 * (coefficients.TAPS - 1)
 RESIDUAL_SAMPLES = 2 ** 16
 RESIDUAL_DBFS    = -3.0
 RESIDUAL_SEED    = 1                # the seed of the committed -3 dBFS record
+MIN_INPUT_STEP_DB = 3.0            # rise of the VGA's input in the larger run
 
 # Carrier of a current source between the DAC tank nodes, as a share of IT,
 # for the held full-scale code switched by a square LO: the fs/4 fundamental
@@ -89,6 +90,15 @@ def large_signal_figures(nominal, large, t0, periods):
     }
     measure.check_finite(figures, nominal.path)
     return figures
+
+
+def check_input_step(figures, least=MIN_INPUT_STEP_DB):
+    """Refuse a compression figure whose larger run raised the VGA's input by
+    less than least dB, because it would judge a lighter drive."""
+    if not figures["input_step_db"] >= least:
+        raise MeasureError(
+            f"the larger run raised the VGA's input by {figures['input_step_db']:.2f} dB, "
+            f"under the {least:g} dB that the compression figure needs")
 
 
 # ------------------------------------------------------------------------------
