@@ -27,8 +27,10 @@
 
 * The DAC tank's code gave the highest output carrier of the rf bench at tt,
 * because the VGA's input capacitance pulls it low. The VGA tank sits at
-* code 1, 0.05 dB under its best carrier at tt: code 0 put the VGA's
-* compression at ff, 1.32 V, 85 C over 1 dB (design notes section 1.31).
+* code 1, taken when code 0 put the split-tail VGA's compression at ff,
+* 1.32 V, 85 C over 1 dB (design notes section 1.31). With the
+* pseudo-differential VGA code 0 gives 0.06 dB more carrier at tt, too
+* little to move every figure for.
 .param tune_dac=0
 .param tune_rf=1
 

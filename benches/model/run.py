@@ -183,6 +183,13 @@ def vga_stage(folder, values):
     pole = dacmodel.envelope_pole(tank["resonance_hz"], tank["q"])
     table = dacmodel.vga_table(amplitude, gain, mix, dacmodel.point_response(pole, -F_IF))
 
+    # AM-AM and AM-PM at the carrier, output tank included, for the datasheet
+    gain = np.asarray(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain) - np.angle(gain[0])))
+    np.savetxt(folder / "model_vga_curve.txt",
+               np.column_stack([table["amplitude"], 20 * np.log10(np.abs(gain)), phase]),
+               fmt="%.8e", header="dac_amplitude_v gain_db phase_deg (VGA block run, code 0)")
+
     reach = dacmodel.VGA_REACH * dacmodel.largest_envelope(values)
     if not table["amplitude"][-1] >= reach:
         raise BenchError(f"VGA table ends at {table['amplitude'][-1]:.4f} V, under "
