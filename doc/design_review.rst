@@ -15,7 +15,9 @@ second and third landings ran the clean-clone check, recomputed the top
 spectra and ran records the project had not used, and raised R20 to R24.
 The plan of the RF VGA was reviewed twice by calculation, as a draft (V1 to
 V5) and against the measured DAC (V6 to V10). V11 was found while the VGA
-was designed and is kept here with the review's findings. The table gives
+was designed and is kept here with the review's findings. A review of the
+VGA's landing ran the clean-clone check, read the cell, its testbenches and
+the model, and raised R25 to R29. The table gives
 the bench, row or test that covers each finding. Where the covering part is
 not built yet, the entry says so, and the part stands in signoff/pending.
 
@@ -356,4 +358,63 @@ The table lists the findings in the order they were raised.
        each with its own drain node, cascode and bleed device of one size,
        so every node carries the same current density at every code.
      - vga_step; design notes section 1.27
-
+   * - R25
+     - The VGA was allowed 1 dB of compression while the model carried its
+       small-signal gain alone, and model_agreement allows 1 dB for
+       everything. On the full-scale tone the VGA gave 1.04, 1.47 and
+       0.76 dB less than its small-signal gain at tt, slow and fast, and
+       model_agreement read 1.09, 1.56 and 0.74 dB.
+     - High
+     - The model carries the VGA's large-signal transfer. A block run of
+       the VGA alone at the corner gives its complex gain at the carrier
+       against the DAC tank amplitude at 24 amplitudes, and its mixing of
+       the DAC tank's common mode at 2 fLO with the conjugate carrier. The
+       model applies both to the DAC tank's envelope, then the output
+       tank's pole (design notes sections 1.36 and 8).
+     - model_agreement at tt, slow and fast; model.vga_loss_db; known-answer
+       tests of the VGA stage (tests/test_vga_stage.py)
+   * - R26
+     - vga_large drove the VGA from an ideal quad into the DAC tank at code
+       2 without the quad's capacitance, so vga_compression was judged
+       0.5 dB (tt) and 1.1 dB (slow) under the IP's own drive.
+     - Medium
+     - The testbench holds the quad, the LO buffer, the bias cell and tap
+       9's switch cell, with the DAC tank at the IP's tune code, and its
+       DAC tank carrier lies within 0.13 dB of the rf testbench's. Its
+       larger run was found to raise the VGA's input by only 1.6 to 2.6 dB,
+       so it now keeps the quad's headroom, raises the input by 3 dB or
+       more and refuses a smaller rise (design notes section 1.38).
+     - vga_compression at every corner; vga_large.dac_carrier_dbm and
+       vga_large.input_step_db, beside the rf testbench's in the datasheet
+   * - R27
+     - ACLR at the IP's output left the VGA out, because the model applied
+       a constant gain after the DAC.
+     - Medium
+     - acpr and acpr_stretch are judged on the model's output through the
+       VGA stage of R25. The W-CDMA-like record's FIR output peaks 6.5 dB
+       under the full-scale tone's bursts (127 of 270 units), not 1.4 dB,
+       so the VGA adds little regrowth there.
+     - acpr and acpr_stretch at every corner; make acpr on 2^17 samples
+   * - R28
+     - The VGA's top step ran at its compression point, with 0.12 V of tail
+       Vds at the burst trough at slow, and thirteen attempts inside the
+       split-tail topology left the slow loss at 0.95 dB or more.
+     - Medium
+     - The pair is pseudo-differential, without tails and with its sources
+       on vss, its current set by a replica of 11 input units. The gates
+       are fed through 200 ohm from a node held by 30 pF, and the on-chip
+       load is split with 4.4 pF at its midpoint, so the DAC tank's common
+       mode reaches the gates weakly. The loss on the chain is 0.13, 0.21
+       and 0.19 dB at tt, slow and fast within 13.4 mW at tt (design notes
+       section 1.39).
+     - model.transistor_vga_loss_db and model.vga_loss_db at tt, slow and
+       fast; vga_step; vga_noise_margin; carrier_power
+   * - R29
+     - The VGA spent 14.5 mW at tt for 2.3 dB less carrier than the DAC's
+       tank gives, and the chain drew 39.1 mW.
+     - Low (no row)
+     - Open. The chain within 30 mW, with the VGA's input network, is the
+       next work. The pseudo-differential cell draws 13.4 mW at tt and
+       gives 0.8 dB less carrier than the DAC's tank there, and the chain
+       draws 38.3 mW with the full-scale tone (model testbench at tt).
+     - top.chain_mw, printed and gating nothing
