@@ -318,6 +318,7 @@ def write_table(rows, runs, pending, path=TABLE):
         spur_table(runs),
         supply_table(runs),
         vga_tables(runs),
+        model_vga_table(runs),
         "The run folders read were: " + (", ".join(f"``{name}``" for name in used) if used
                                          else "none") + ".",
         "",
@@ -381,8 +382,8 @@ def vga_tables(runs):
     names = [("carrier_dbm", "Carrier at the output (dBm)"),
              ("dac_carrier_dbm", "Carrier at the DAC tank (dBm)"),
              ("gain_db", "Gain from the DAC tank (dB)"),
-             ("compression_db", "Gain drop with the drive 3 dB larger (dB)"),
-             ("input_step_db", "Rise of the DAC tank carrier with that drive (dB)"),
+             ("compression_db", "Gain drop with the VGA's input 3 dB or more larger (dB)"),
+             ("input_step_db", "Rise of the DAC tank carrier in that run (dB)"),
              ("peak_ratio", "Output peak over carrier amplitude"),
              ("supply_mw", "VGA supply from vdd_rf (mW)"),
              ("input_vds_min_v", "Lowest input Vds in the window (V)"),
@@ -405,6 +406,17 @@ def vga_tables(runs):
     noise_table = list_table(["Figure", "tt", "slow", "fast"], figure_rows(noise, names),
                              [52, 16, 16, 16])
 
+    remedy = "run signoff sim signoff/ricfir.toml rf --samples 0, or signoff run"
+    rf_run, chain = bench_figures(runs, "carrier_power", "rf", ["dac_carrier_dbm"], remedy,
+                                  nominal=True)
+    drive_table = list_table(
+        ["Carrier at the DAC tank", "tt (dBm)", "slow (dBm)", "fast (dBm)"],
+        [["vga_large bench, nominal drive"]
+         + [f"{large[corner][0]['dac_carrier_dbm']:.2f}" for corner in CORNERS],
+         ["rf bench, the IP at code 0"]
+         + [f"{chain[corner][0]['dac_carrier_dbm']:.2f}" for corner in CORNERS]],
+        [40, 16, 16, 16])
+
     return "\n".join([
         "The table below gives the VGA's gain from the DAC tank to the output at "
         "1963.656 MHz for each code, the mean of the vga bench's "
@@ -414,13 +426,20 @@ def vga_tables(runs):
         steps,
         "",
         "The table below gives the VGA at code 0 driven through the DAC tank by the "
-        "DAC's own full-scale waveform at the corner's IT, nominal, and once with 1.41 "
-        "times the current into the quad, "
+        "DAC's own full-scale waveform at the corner's IT, nominal, and once with 1.6 "
+        "times the current into the quad and the tank's return 0.3 V higher, so that "
+        "the VGA's input rises by 3 dB or more, "
         "with the lowest device voltages over the measured window at the nominal drive "
         "for the headroom (the design notes compare them with the plan's estimate) "
         f"(vga_large bench, schematic cells, extracted array, {large_run.label()}).",
         "",
         large_table,
+        "",
+        "The table below sets the vga_large bench's drive beside the chain's, the "
+        "carrier at the DAC tank in the nominal run of each (schematic cells, "
+        f"extracted array, {large_run.label()} and {rf_run.label()}).",
+        "",
+        drive_table,
         "",
         "The table below gives the output noise density averaged over 20 to 60 MHz "
         "either side of the carrier, against the carrier that the code gives with the "
@@ -431,6 +450,34 @@ def vga_tables(runs):
         f"(vga_noise bench, schematic, {noise_run.label()}).",
         "",
         noise_table,
+        "",
+    ])
+
+
+def model_vga_table(runs):
+    remedy = "run signoff sim signoff/ricfir.toml model, or signoff run"
+    names = [("vga_gain_db", "Small-signal gain, AC on the chain (dB)"),
+             ("transistor_vga_gain_db", "Gain on the full-scale tone, transistors (dB)"),
+             ("transistor_vga_loss_db", "Large-signal loss, transistors (dB)"),
+             ("vga_loss_db", "Large-signal loss, model (dB)"),
+             ("carrier_error_db", "Model against transistors at the output (dB)"),
+             ("dac_carrier_error_db", "Model against transistors at the DAC tank (dB)"),
+             ("dac_peak_v", "Peak DAC tank envelope, model (V)"),
+             ("vga_table_top_v", "Last amplitude of the VGA table (V)"),
+             ("dac_common_db", "DAC tank common mode at 2 fLO against the carrier (dB)"),
+             ("acpr_dbc", "ACLR at 5 MHz at the IP's output, model (dBc)")]
+    run, found = bench_figures(runs, "model_agreement", "model", [name for name, _ in names],
+                               remedy)
+    return "\n".join([
+        "The table below gives the VGA at code 0 on the chain with the full-scale tone. "
+        "The large-signal loss is the small-signal gain less the gain from the DAC tank "
+        "to the output on the full-scale tone, whose bursts peak at about 2.2 times the "
+        "carrier amplitude. The model applies the VGA's gain against the DAC tank "
+        "amplitude, from a block run of the VGA alone at the corner, to the DAC tank's "
+        "envelope, so ACLR is taken at the IP's output with the VGA (model bench, model "
+        f"against schematic cells with the extracted array, {run.label()}).",
+        "",
+        list_table(["Figure", "tt", "slow", "fast"], figure_rows(found, names), [52, 16, 16, 16]),
         "",
     ])
 
@@ -655,6 +702,40 @@ def plot_model(runs, images):
                 "model")
 
 
+def plot_vga(runs, images):
+    remedy = "build the model bench and run signoff sim signoff/ricfir.toml model, or signoff run"
+    run = run_for(runs, "ricfir", "model_agreement", "model", remedy)
+    plt = pyplot()
+    figure, (gain_axes, phase_axes) = plt.subplots(1, 2, figsize=(7.5, 3.6))
+    for index, corner in enumerate(CORNERS):
+        folder = run.folder / "spec" / "model" / corner
+        path = needed(folder / "model_vga_curve.txt", remedy)
+        try:
+            curve = np.loadtxt(path, ndmin=2)
+        except ValueError as error:
+            raise DatasheetError(f"{relative(path)}: {error}") from None
+        if curve.shape[1] != 3 or len(curve) < 2 or not np.isfinite(curve).all():
+            raise DatasheetError(f"{relative(path)}: not rows of amplitude, gain and phase")
+        peak = sweep_tables().read_figures(folder).get("dac_peak_v")
+        if peak is None:
+            raise DatasheetError(f"{relative(folder)}: no dac_peak_v: {remedy}")
+        gain_axes.plot(curve[:, 0], curve[:, 1], color=f"C{index}", lw=1.2, label=corner)
+        phase_axes.plot(curve[:, 0], curve[:, 2], color=f"C{index}", lw=1.2, label=corner)
+        for axes in (gain_axes, phase_axes):
+            axes.axvline(peak, color=f"C{index}", lw=0.8, ls=":")
+    gain_axes.set_ylabel("Gain at the carrier (dB)")
+    phase_axes.set_ylabel("Phase against small signal (deg)")
+    for axes in (gain_axes, phase_axes):
+        axes.set_xlabel("DAC tank amplitude (V, differential peak)")
+        axes.grid(alpha=0.3)
+    gain_axes.legend(fontsize=8)
+    figure.suptitle("VGA at code 0, carrier gain against drive; dotted: the full-scale "
+                    "tone's peak envelope", fontsize=9)
+    figure.subplots_adjust(bottom=0.2, wspace=0.35)
+    return save(figure, images, "datasheet_vga_am.png", relative(run.folder / "spec" / "model"),
+                "block run of the VGA schematic in the model bench, tt, slow and fast")
+
+
 def plot_settling(runs, images):
     remedy = "run signoff sim signoff/ricfir.toml settling, or signoff run"
     run = run_for(runs, "ricfir", SETTLING_ROW, "settling", remedy)
@@ -821,7 +902,7 @@ def plot_phase(data, images):
                 "schematic cells, extracted array")
 
 
-PLOTS = {"top": plot_top, "model": plot_model, "settling": plot_settling,
+PLOTS = {"top": plot_top, "model": plot_model, "vga": plot_vga, "settling": plot_settling,
          "startup": plot_startup}
 
 

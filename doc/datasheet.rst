@@ -179,7 +179,18 @@ every corner, with the ideal FIR on the same kind of codes for comparison.
 .. image:: img/datasheet_model_wcdma.png
    :width: 650
 
-4.3 Tap settling
+4.3 VGA large-signal gain
+-------------------------
+
+The VGA's gain and phase at the carrier against the differential peak
+amplitude at the DAC tank, code 0, from the block run of the VGA alone that
+the model bench makes at every corner. The dotted lines mark the peak of
+the DAC tank's envelope on the full-scale tone in the model.
+
+.. image:: img/datasheet_vga_am.png
+   :width: 650
+
+4.4 Tap settling
 ----------------
 
 The LO-averaged current of every tap after a dump to +1 step at the slow
@@ -188,7 +199,7 @@ corner, against the current held at +1 with the LO and clock running.
 .. image:: img/datasheet_settling.png
    :width: 650
 
-4.4 Bias start-up
+4.5 Bias start-up
 -----------------
 
 The array current after a supply ramp at every corner, against a second
@@ -197,7 +208,7 @@ bias powered from t = 0.
 .. image:: img/datasheet_startup.png
    :width: 650
 
-4.5 LO-to-clock phase
+4.6 LO-to-clock phase
 ---------------------
 
 Settling, carrier and LO feedthrough over one LO period of clock phase,
@@ -236,7 +247,7 @@ corner, so the phase of clk to the LO decides where the change falls
 against the LO zero crossings. The testbenches set this phase in eighths of
 an LO period (61.7 ps a step) with the parameter phase, nominally 2. Every
 row holds from phase 1 to phase 3, one eighth of an LO period either side
-of the nominal phase, and the sweep of section 4.5 found every row held at
+of the nominal phase, and the sweep of section 4.6 found every row held at
 all eight phases (ricfir design notes, section 2). CI runs the rf testbench
 at phase 1 and the settling testbench at phase 3, the edges of that window
 where each figure is worst.

@@ -135,6 +135,7 @@ def test_garbled_values_fail(tmp_path, line):
 @pytest.mark.parametrize("plot, remedy", [
     ("plot_top", "signoff sim signoff/ricfir.toml top --corner tt"),
     ("plot_model", "signoff sim signoff/ricfir.toml model"),
+    ("plot_vga", "signoff sim signoff/ricfir.toml model"),
     ("plot_settling", "signoff sim signoff/ricfir.toml settling"),
     ("plot_startup", "signoff sim signoff/ricfir.toml startup"),
 ])
@@ -151,6 +152,13 @@ def test_model_plot_needs_every_corner(tmp_path):
     (run / "spec" / "model" / "tt").mkdir(parents=True)
     with pytest.raises(datasheet.DatasheetError, match="model/tt/model_wcdma.txt is missing"):
         datasheet.plot_model(datasheet.read_runs(tmp_path), tmp_path / "img")
+
+
+def test_vga_plot_needs_every_corner(tmp_path):
+    run = make_run(tmp_path, "ricfir.sim.model", ["model_agreement,tt,0.1,dB,model"])
+    (run / "spec" / "model" / "tt").mkdir(parents=True)
+    with pytest.raises(datasheet.DatasheetError, match="model/tt/model_vga_curve.txt is missing"):
+        datasheet.plot_vga(datasheet.read_runs(tmp_path), tmp_path / "img")
 
 
 def test_phase_plot_without_the_sweep(tmp_path):
