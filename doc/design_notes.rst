@@ -871,7 +871,8 @@ schematic (build/xschem/\*.spice with the SPICE levels in spice/).
 benches/sweeps/tables.py wrote the tables below from those runs, made with
 the logic's clock-to-output at 1.10 ns (section 1.20). The rf testbench
 simulates ricfir at VGA code 0 with the VGA tank at code 1, so carrier and
-LO feedthrough are taken at the IP's output. The settling runs do not hold
+LO feedthrough are taken at the IP's output, with the pseudo-differential
+VGA of section 1.39. The settling runs do not hold
 the VGA and repeat the figures of the RF DAC alone. The same figures are
 kept in doc/data/phase_sweep.csv for the datasheet's plot.
 
@@ -883,14 +884,14 @@ Settling is in ns, and carrier power (dBm) and LO feedthrough (dBc) are at the I
 =====  ==========  ==============  =============  ==========  ============  ============  =====  =======  =======
 Phase  Shift (ps)  Settling -30 C  Settling 85 C  Carrier tt  Carrier slow  Carrier fast  LO tt  LO slow  LO fast
 =====  ==========  ==============  =============  ==========  ============  ============  =====  =======  =======
-0               0           1.028          1.040       -6.59        -10.49         -4.35  -66.2    -65.6    -64.8
-1              62           1.002          1.014       -6.63        -10.51         -4.22  -64.2    -62.8    -64.7
-2             123           0.869          1.025       -6.73        -10.47         -4.30  -61.6    -67.2    -65.1
-3             185           1.023          1.059       -6.68        -10.49         -4.42  -64.3    -65.7    -64.6
-4             247           1.033          1.033       -6.59        -10.49         -4.35  -65.1    -63.4    -62.7
-5             308           0.996          1.008       -6.63        -10.50         -4.22  -65.5    -66.2    -61.7
-6             370           0.862          1.018       -6.74        -10.47         -4.30  -65.5    -65.1    -66.0
-7             432           1.028          1.064       -6.68        -10.49         -4.42  -67.6    -65.4    -66.4
+0               0           1.028          1.040       -5.52         -9.20         -3.44  -61.9    -65.9    -67.6
+1              62           1.002          1.014       -5.60         -9.20         -3.33  -64.4    -66.6    -69.8
+2             123           0.869          1.025       -5.70         -9.18         -3.45  -64.1    -66.1    -68.0
+3             185           1.023          1.059       -5.60         -9.22         -3.57  -65.7    -67.3    -68.5
+4             247           1.033          1.033       -5.52         -9.20         -3.44  -65.6    -67.4    -69.3
+5             308           0.996          1.008       -5.59         -9.20         -3.33  -64.0    -69.2    -73.3
+6             370           0.862          1.018       -5.70         -9.18         -3.45  -67.0    -67.5    -68.6
+7             432           1.028          1.064       -5.61         -9.22         -3.57  -64.8    -65.2    -70.3
 =====  ==========  ==============  =============  ==========  ============  ============  =====  =======  =======
 
 The window of one eighth of an LO period either side of phase 2 spans phases 1 to 3.
@@ -899,20 +900,26 @@ The window of one eighth of an LO period either side of phase 2 spans phases 1 t
 Figure                              Row limit     Phase 1  Phase 2  Phase 3  Worse edge
 ==================================  ============  =======  =======  =======  ==========
 Settling, worse temperature (ns)    at most 1.2     1.014    1.025    1.059     phase 3
-Carrier, worst corner (dBm)         at least -12   -10.51   -10.47   -10.49     phase 1
-LO feedthrough, worst corner (dBc)  at most -30     -62.8    -61.6    -64.3     phase 1
+Carrier, worst corner (dBm)         at least -12    -9.20    -9.18    -9.22     phase 3
+LO feedthrough, worst corner (dBc)  at most -30     -64.4    -64.1    -65.7     phase 1
 ==================================  ============  =======  =======  =======  ==========
 
 Every row holds over the window: yes.
 
 Every row holds at every phase, not only over the window. Settling stays
 between 0.86 and 1.06 ns, the output carrier moves by less than 0.25 dB at
-each corner, and LO feedthrough stays between -61.6 and -67.6 dBc. Phase 3
+each corner, and LO feedthrough stays between -61.9 and -73.3 dBc. Phase 3
 is the worse edge of the window for settling (1.059 ns at 85 C) and phase 1
-for the carrier and LO feedthrough, so the settling deck sets ``phase`` to 3
-and the rf deck sets it to 1, and CI runs both there. The other decks stay
-at phase 2. On the RF DAC alone the carrier read 2.3 to 3.3 dB higher at
-its own tank, and LO feedthrough -58.3 to -71.3 dBc.
+for LO feedthrough, so the settling deck sets ``phase`` to 3 and the rf
+deck sets it to 1, and CI runs both there. The other decks stay at phase 2.
+
+With the split-tail VGA phase 1 was also the worse edge for the carrier.
+With the pseudo-differential VGA the slow carrier reads 0.02 dB lower at
+phase 3 (-9.22 dBm) than at phase 1 (-9.20 dBm), while LO feedthrough
+reads 1.3 dB worse at phase 1. The rf deck stays at phase 1, so CI judges
+carrier_power 0.02 dB above its worse edge, where the row holds by 2.8 dB.
+On the RF DAC alone the carrier read 2.3 to 3.3 dB higher at its own tank,
+and LO feedthrough -58.3 to -71.3 dBc.
 
 The same sweep on the first landing's schematic missed 1.2 ns at 85 C at
 every phase (1.286 to 1.315 ns). The changes of sections 1.6 to 1.12 removed
@@ -948,13 +955,13 @@ crossings are held to the same 1.2 ns.
 =======  =======  ========  ========  ============  ==============  ========  =============  =============  =============  =======  ============  ============
 Process  VDD (V)  Temp (C)  Passives  Output (dBm)  DAC tank (dBm)  LO (dBc)  Tap error (%)  Settling (ns)  Start-up (us)  IT (mA)  Unit Vds (V)  Quad Vds (V)
 =======  =======  ========  ========  ============  ==============  ========  =============  =============  =============  =======  ============  ============
-ss          1.14        85       wcs         -7.39           -4.16     -69.4           0.91          1.059           0.48    11.08         0.245         0.191
-ff          1.14        85       bcs         -5.81           -3.78     -64.0           0.83          0.987           0.27    14.69         0.219         0.182
-ff          1.32       -30       bcs         -6.57           -4.86     -65.1           1.34          0.855           0.00    10.76         0.224         0.138
-ss          1.14       -30       bcs         -9.44           -6.20     -67.7           1.37          1.011           0.25     9.28         0.296         0.202
-ff          1.32        85       wcs         -4.80           -3.11     -63.4           0.89          0.903           0.43    12.55         0.212         0.151
-sf          1.20        27       typ         -6.73           -4.28     -69.0           1.09          0.759           0.01    10.92         0.265         0.170
-fs          1.20        27       typ         -6.56           -4.42     -67.0           1.11          0.939           0.21    10.86         0.200         0.150
+ss          1.14        85       wcs         -6.52           -4.80     -66.3           0.91          1.059           0.48    11.08         0.244         0.210
+ff          1.14        85       bcs         -4.82           -4.09     -73.1           0.83          0.987           0.27    14.69         0.219         0.182
+ff          1.32       -30       bcs         -5.07           -5.19     -64.3           1.34          0.855           0.00    10.76         0.224         0.144
+ss          1.14       -30       bcs         -8.32           -6.53     -63.5           1.37          1.011           0.25     9.28         0.295         0.221
+ff          1.32        85       wcs         -3.85           -3.73     -64.5           0.89          0.903           0.43    12.55         0.213         0.159
+sf          1.20        27       typ         -5.69           -4.78     -62.7           1.09          0.759           0.01    10.92         0.265         0.180
+fs          1.20        27       typ         -5.52           -4.93     -65.3           1.11          0.939           0.21    10.86         0.201         0.157
 =======  =======  ========  ========  ============  ==============  ========  =============  =============  =============  =======  ============  ============
 
 The table below gives the VGA's figures at the same crossings. The step
@@ -964,25 +971,29 @@ output carrier come from one nominal run on the DAC's full-scale waveform.
 =======  =======  ========  ========  ===============  ================  =================
 Process  VDD (V)  Temp (C)  Passives  Step error (dB)  Compression (dB)  VGA carrier (dBm)
 =======  =======  ========  ========  ===============  ================  =================
-ss          1.14        85       wcs            0.336             0.983              -7.27
-ff          1.14        85       bcs            0.346             0.882              -5.05
-ff          1.32       -30       bcs            0.273             0.681              -6.96
-ss          1.14       -30       bcs            0.299             0.715              -9.74
-ff          1.32        85       wcs            0.366             0.955              -4.65
-sf          1.20        27       typ            0.295             0.887              -7.03
-fs          1.20        27       typ            0.308             0.824              -6.75
+ss          1.14        85       wcs            0.300             0.047              -6.41
+ff          1.14        85       bcs            0.319             0.287              -4.61
+ff          1.32       -30       bcs            0.314             0.075              -5.08
+ss          1.14       -30       bcs            0.339            -0.097              -8.39
+ff          1.32        85       wcs            0.363             0.337              -3.77
+sf          1.20        27       typ            0.294            -0.010              -5.59
+fs          1.20        27       typ            0.294             0.085              -5.34
 =======  =======  ========  ========  ===============  ================  =================
 
 Every crossing ran, printed all its figures and met every row. The carrier
-at the output is at least -9.44 dBm (ss, 1.14 V, -30 C, bcs), LO
-feedthrough at most -63.4 dBc, the tap error at most 1.37 %, settling at
+at the output is at least -8.32 dBm (ss, 1.14 V, -30 C, bcs), LO
+feedthrough at most -62.7 dBc, the tap error at most 1.37 %, settling at
 most 1.059 ns (ss, 1.14 V, 85 C) and the VGA's step error at most
-0.366 dB. The VGA's compression reaches 0.983 dB at ss, 1.14 V, 85 C,
-0.017 dB under the 1 dB of its row, which is the thinnest margin of the
-chain. With the VGA tank at code 0 the same
-crossings read 1.005 dB at ff, 1.32 V, 85 C, wcs (section 1.31). The tap
+0.363 dB. vga_large raised the VGA's input by 3 dB or more at every
+crossing (section 1.38), and the compression reaches 0.337 dB at ff,
+1.32 V, 85 C, wcs. The thinnest margin of the chain is now settling, 0.14 ns
+under its 1.2 ns. With the split-tail VGA the compression reached 0.983 dB
+at ss, 1.14 V, 85 C on the lighter drive of section 1.38, and 1.005 dB at
+ff, 1.32 V, 85 C, wcs with its tank at code 0 (section 1.31). The tap
 errors read higher than on the RF DAC alone (at most 1.15 % before)
 because the VGA's reference leg moves the mismatch draws (section 1.28).
+These tables come from ``make crossings`` on commit b177f5d, with the
+pseudo-differential VGA of section 1.39.
 
 On the first landing's schematic settling missed 1.2 ns at ss, 1.14 V, 85 C
 (1.288 ns) and at ff, 1.14 V, 85 C (1.423 ns). Both meet the row with the
@@ -1083,31 +1094,30 @@ traced. The estimate now uses the noise band alone, where the coherence is
 The phase sweep and the crossings were planned to stay under 60 CPU
 minutes together. ``make sweep-cost`` writes the table below from the CPU
 time that each target logs for its signoff sim runs (user and system time).
-The settling, taps and startup runs were made with -j 6 and the rf, vga and
-vga_large runs with -j 4, twice at once, on 8 cores while other simulations
-shared the machine, so each run is timed under load.
+The phase sweep ran with -j 2 and the crossings with -j 3, at once and
+beside a clean-clone CI run on 8 cores, so each run is timed under load.
 
 =========  =========  =============  ====  =========  ===========
 Sweep      Bench      Runs in        Runs  CPU (min)  Per run (s)
 =========  =========  =============  ====  =========  ===========
-phase      settling   settling         16       20.2           76
-phase      rf         rf               24       38.7           97
-crossings  taps       taps            210       18.6            5
-crossings  startup    startup          14        2.3           10
-crossings  settling   settling_hot      3        3.1           62
-crossings  settling   settling_cold     2        2.6           78
-crossings  settling   settling_room     2        2.6           79
-crossings  rf         rf                7       13.1          112
-crossings  vga        vga              70        0.8            1
-crossings  vga_large  vga_large         7        6.9           59
+phase      settling   settling         16       17.1           64
+phase      rf         rf               24       36.0           90
+crossings  rf         rf                7        9.3           80
+crossings  taps       taps            210       17.5            5
+crossings  startup    startup          14        1.7            7
+crossings  settling   settling_hot      3        2.7           55
+crossings  settling   settling_cold     2        2.2           66
+crossings  settling   settling_room     2        2.1           63
+crossings  vga        vga              70        0.6            1
+crossings  vga_large  vga_large         7        7.2           62
 =========  =========  =============  ====  =========  ===========
 
-The phase sweep and the crossings take 109.0 CPU minutes together, against 60.
+The phase sweep and the crossings take 96.5 CPU minutes together, against 60.
 
-The budget is missed by 49 minutes. The rf testbench takes 52 of the 109
-minutes (31 runs at about 100 s), twice its earlier cost since it runs at
+The budget is missed by 37 minutes. The rf testbench takes 45 of the 97
+minutes (31 runs at about 90 s), twice its earlier cost since it runs at
 reltol=1e-4 (section 4) and a little more since it holds the VGA, and the
-210 mismatch runs of the taps testbench at the crossings take 19. Running
+210 mismatch runs of the taps testbench at the crossings take 18. Running
 the taps testbench nominally at the crossings would save about 18 minutes,
 but tap_current is a 3-sigma row and a nominal run says nothing of it. Both
 targets stay as they are, and the miss is listed in signoff/pending.
