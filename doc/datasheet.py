@@ -437,7 +437,7 @@ def vga_tables(runs):
         "",
         "The table below sets the vga_large bench's drive beside the chain's, the "
         "carrier at the DAC tank in the nominal run of each (schematic cells, "
-        f"extracted array, {large_run.label()} and {rf_run.label()}).",
+        f"extracted array, {' and '.join(sorted({large_run.label(), rf_run.label()}))}).",
         "",
         drive_table,
         "",

@@ -146,9 +146,9 @@ Blackman-Harris segments with 50 % overlap, resolution at most a tenth of
 the 845 kHz roll-off band).
 
 The figures below come from the signoff runs of signoff/ricfir.toml and
-signoff/csarray.toml that CI made on a clean clone of commit b42f73c.
-csarray.toml ended in SIGNOFF PASS and ricfir.toml in SIGNOFF OPEN, with
-model_agreement missed and listed as open (section 9).
+signoff/csarray.toml that CI made on a clean clone of commit 05a4b74. Both
+ended in SIGNOFF PASS. The stretch row acpr_stretch, which gates nothing,
+is missed at fast.
 
 .. include:: datasheet_values.rst
 
@@ -451,8 +451,9 @@ following were not run:
 The phase sweep and seven crossed corners (ss and ff at 1.14 V and 85 C,
 ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs
 passives, sf and fs at 27 C) run outside CI, nominally except the tap
-current and the VGA's steps. They run on the whole chain with the VGA at
-code 0. Their tables are in the ricfir design notes, sections 2 and 3.
+current and the VGA's steps. They run on the whole chain with the
+pseudo-differential VGA at code 0. Their tables are in the ricfir design
+notes, sections 2 and 3.
 
 9. Limitations
 ==============
@@ -478,17 +479,18 @@ code 0. Their tables are in the ricfir design notes, sections 2 and 3.
   between its three states (ricfir design notes, section 1.6).
 * Density and antenna rules were not run on the array, and no other cell
   is drawn.
-* The phase sweep and the crossed corners take 109 CPU minutes against
+* The phase sweep and the crossed corners take 96.5 CPU minutes against
   the 60 planned (ricfir design notes, section 6).
-* On the whole chain at code 0 the VGA delivers 0.13 dB (tt), 0.21 dB
-  (slow) and 0.19 dB (fast) less carrier than its small-signal gain, which
-  the model uses (ricfir design notes, section 1.39).
+* On the whole chain at code 0 the VGA delivers 0.12 dB (tt), 0.20 dB
+  (slow) and 0.19 dB (fast) less carrier than its small-signal gain. The
+  model carries that loss from a block run of the VGA and reads 0.06, 0.14
+  and 0.11 dB (ricfir design notes, sections 1.39 and 8).
 * The VGA's code-0 carrier at slow is about -9.2 dBm, against -9 dBm
   planned. The carrier_power row of -12 dBm holds.
-* vga_compression's larger run raises the current into the quad 1.41
-  times, which raises the VGA's input by only 1.6 to 2.6 dB, because the
-  quad's devices leave saturation (ricfir design notes, section 1.38). The
-  crossed corners were not run again with the pseudo-differential VGA.
+* vga_compression's larger run raises the DAC tank's return by 0.3 V so
+  that the quad keeps its headroom, because a larger current alone raised
+  the VGA's input by only 1.6 to 2.6 dB (ricfir design notes, section
+  1.38). The testbench refuses a run whose input rose by less than 3 dB.
 * The VGA's noise is an estimate from .noise at a static code and leaves
   out the load's own noise.
 * The model gives every tap one settling shape and no code-dependent

@@ -38,49 +38,49 @@ The IP is the subcircuit ricfir in spice/ricfir.spice, with the pins below. The 
 
 ## 1. Results
 
-The table below gives every row of the specification, the rows of the project's own, and the run that made each figure. Every figure comes from the `signoff run signoff/ricfir.toml` and `signoff run signoff/csarray.toml` that `.ci/run` made on a clean clone of commit b42f73c with an empty HOME. csarray.toml ended in SIGNOFF PASS and ricfir.toml in SIGNOFF OPEN, because model_agreement misses and stands in signoff/pending. The whole-circuit benches simulate the IP, ricfir, at VGA code 0 into 100 ohm differential with 150 fF a side. In them the current-source array is its extracted layout (Magic, capacitance only, each tap's fingers merged, section 5) and every other cell is its xschem schematic with junction areas and estimated wire loads, tagged "schematic cells, extracted array" below. signoff's table calls these rows "met on the schematic" because the other cells are not drawn. The VGA's own benches hold no array and are tagged "schematic". The model rows judge the real-number model, whose parameters come from runs of the same netlists at the same corner.
+The table below gives every row of the specification, the rows of the project's own, and the run that made each figure. Every figure comes from the `signoff run signoff/ricfir.toml` and `signoff run signoff/csarray.toml` that `.ci/run` made on a clean clone of commit 05a4b74 with an empty HOME. Both ended in SIGNOFF PASS. acpr_stretch, a stretch row that gates nothing, is printed as missed at fast. The whole-circuit benches simulate the IP, ricfir, at VGA code 0 into 100 ohm differential with 150 fF a side. In them the current-source array is its extracted layout (Magic, capacitance only, each tap's fingers merged, section 5) and every other cell is its xschem schematic with junction areas and estimated wire loads, tagged "schematic cells, extracted array" below. signoff's table calls these rows "met on the schematic" because the other cells are not drawn. The VGA's own benches hold no array and are tagged "schematic". The model rows judge the real-number model, whose parameters come from runs of the same netlists at the same corner.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| carrier_power | ≥ -12 dBm | -6.63 / -10.51 / -4.22 dBm at the IP's output | tt / slow / fast, LO-to-clock phase 1 | schematic cells, extracted array, rf bench | met |
-| lo_feedthrough | ≤ -30 dBc | -49.7 / -50.3 / -47.2 dBc at the IP's output, worst of 10 samples | tt / slow / fast, phase 1 | schematic cells, extracted array, rf bench | met |
+| carrier_power | ≥ -12 dBm | -5.60 / -9.20 / -3.33 dBm at the IP's output | tt / slow / fast, LO-to-clock phase 1 | schematic cells, extracted array, rf bench | met |
+| lo_feedthrough | ≤ -30 dBc | -49.1 / -50.0 / -47.1 dBc at the IP's output, worst of 10 samples | tt / slow / fast, phase 1 | schematic cells, extracted array, rf bench | met |
 | tap_current | ≤ 2 % | 1.10 / 1.49 / 0.82 % (mean + 3 sigma of 30) | tt / slow / fast | schematic cells, extracted array, taps bench | met |
 | tap_current (array alone) | ≤ 2 % | 0.80 / 1.02 / 0.63 % (mean + 3 sigma of 30) | tt / slow / fast | extracted array, array bench of csarray.toml | met |
 | tap_settling | ≤ 1.2 ns | 1.023 / 1.059 ns | slow at -30 / 85 C, phase 3 | schematic cells, extracted array, settling bench | met |
-| supply_power | ≤ 30 mW | 24.6 mW on ricfir_core's vdd (the chain with the VGA: 39.1 mW) | tt | schematic cells, extracted array, top bench | met |
+| supply_power | ≤ 30 mW | 24.6 mW on ricfir_core's vdd (the chain with the VGA: 37.4 mW) | tt | schematic cells, extracted array, top bench | met |
 | bias_startup | ≤ 5 us | 0.01 / 0.31 / 0.19 us after a 1 us ramp, 0 after 100 us | tt / slow / fast | schematic cells, extracted array, startup bench | met |
-| main_function_typical | ≥ 20 dB | 38.2 dB | tt | schematic cells, extracted array, with ricfir_taps in d_cosim, top bench | met |
-| main_function | ≥ 20 dB | 38.2 / 38.8 / 38.6 dB | tt / slow / fast | as above | met |
-| vga_step | ≤ 1 dB | 0.31 / 0.34 / 0.33 dB, worst step of the worst of 10 samples | tt / slow / fast | schematic, vga bench | met |
-| oob_noise | ≥ 20 dB | 37.92 / 37.93 / 37.91 dB | tt / slow / fast | model, model bench | met |
-| acpr | ≤ -36 dBc | -39.91 / -39.93 / -39.91 dBc (2^14 samples) | tt / slow / fast | model, model bench | met |
-| acpr_stretch | ≤ -40 dBc | as acpr | tt / slow / fast | model, model bench | missed by 0.1 dB (stretch, gates nothing; signoff/pending) |
-| model_agreement | ≤ 1 dB | 1.09 / 1.56 / 0.74 dB | tt / slow / fast | model against the rf stimulus on the chain's transistors | missed at tt and slow (signoff/pending) |
+| main_function_typical | ≥ 20 dB | 38.0 dB | tt | schematic cells, extracted array, with ricfir_taps in d_cosim, top bench | met |
+| main_function | ≥ 20 dB | 38.0 / 38.5 / 38.4 dB | tt / slow / fast | as above | met |
+| vga_step | ≤ 1 dB | 0.29 / 0.37 / 0.33 dB, worst step of the worst of 10 samples | tt / slow / fast | schematic, vga bench | met |
+| oob_noise | ≥ 20 dB | 37.94 / 37.96 / 37.95 dB | tt / slow / fast | model, model bench | met |
+| acpr | ≤ -36 dBc | -40.06 / -40.05 / -39.93 dBc at the IP's output with the VGA (2^14 samples) | tt / slow / fast | model, model bench | met |
+| acpr_stretch | ≤ -40 dBc | as acpr; -39.62 / -39.66 / -39.46 dBc on 2^17 samples (make acpr) | tt / slow / fast | model, model bench | met at tt and slow on 2^14 samples, missed at fast and on 2^17 samples (stretch, gates nothing; signoff/pending) |
+| model_agreement | ≤ 1 dB | 0.10 / 0.14 / 0.01 dB | tt / slow / fast | model against the rf stimulus on the chain's transistors (schematic cells, extracted array) | met |
 | logic_bench | 0 failures | 0 (247,000 tap checks, 12,000 random codes) | once | RTL in Icarus, logic bench | met |
 | logic_reset | 0 unknown | 0 | once | RTL in Icarus, logic bench | met |
 | logic_setup_slow, logic_hold_slow | ≥ 0 ns | 0.125, 0.260 ns | slow Liberty, 5 % derate | routed, flow bench | met |
 | logic_setup_fast, logic_hold_fast | ≥ 0 ns | 0.738, 0.107 ns | fast Liberty, 5 % derate | routed, flow bench | met |
 | logic_routing | 0 | 0 violations | once | routed, flow bench | met |
-| vga_compression (the project's own) | ≤ 1 dB | 0.85 / 0.82 / 0.89 dB | tt / slow / fast | schematic cells, extracted array, vga_large bench | met |
-| vga_noise_margin (the project's own) | ≥ 0 dB | 15.5 / 12.6 / 17.9 dB (code-4 noise -132.2 / -129.2 / -134.5 dBc/Hz against the FIR's -116.6 dBc/Hz) | tt / slow / fast | schematic, estimate from .noise, vga_noise bench | met |
+| vga_compression (the project's own) | ≤ 1 dB | 0.03 / -0.20 / 0.33 dB with the VGA's input raised by 3.62 / 3.69 / 3.28 dB | tt / slow / fast | schematic cells, extracted array, vga_large bench | met |
+| vga_noise_margin (the project's own) | ≥ 0 dB | 15.7 / 12.5 / 18.2 dB (code-4 noise -132.3 / -129.2 / -134.8 dBc/Hz against the FIR's -116.6 dBc/Hz) | tt / slow / fast | schematic, estimate from .noise, vga_noise bench | met |
 | vsw_stability (the project's own) | ≤ 10 % | 0.0 % overshoot, monotonic recovery in 2.5 to 3.5 ns | tt / slow / fast | schematic cells, extracted array, vsw bench | met |
 | logic_tco_covered (the project's own) | ≥ 0 ns | 0.028 ns (bench tco 1.10 ns against 1.072 ns routed) | slow Liberty | routed, flow bench | met |
 | csarray DRC, LVS | 0 errors, match | 0 errors (density and antenna rules not run), match | | drawn array | met |
 | Planted faults | caught | startup_open (bias_startup), unit_on_wrong_tap (LVS), crossed_tap (oob_noise), missing_odd_sign (logic_bench), vga_bleed_swapped (vga_step) | | | caught |
 
-The VGA is a pseudo-differential pair without tails, whose current a replica of its input units sets from the bias cell's reference. Five recorded attempts on its topology are in doc/design_notes.rst section 1.39, after the thirteen on the split-tail pair in section 1.33. On the chain at code 0 it delivers 0.13 dB (tt), 0.21 dB (slow) and 0.19 dB (fast) less carrier than the small-signal gain that the model carries, and model_agreement reads 0.16 / 0.29 / 0.11 dB (signoff sim of the model bench on this cell, schematic cells, merged extraction of the array). The table above gives the clean-clone run of the split-tail cell until CI runs again. The VGA's code-0 carrier at slow reads -9.20 dBm on the rf bench against the -9 dBm planned, with the -12 dBm row met.
+The VGA is a pseudo-differential pair without tails, whose current a replica of its input units sets from the bias cell's reference. Five recorded attempts on its topology are in doc/design_notes.rst section 1.39, after the thirteen on the split-tail pair in section 1.33. The model carries the VGA's large-signal transfer, taken at every corner from a block run of the VGA alone: its gain at the carrier against the DAC tank's amplitude, and its mixing of the DAC tank's common mode at 2 fLO with the carrier (design notes sections 1.36 and 8). On the chain at code 0 with the full-scale tone the VGA delivers 0.12 / 0.20 / 0.19 dB (tt / slow / fast) less carrier than its small-signal gain on the transistors, and 0.06 / 0.14 / 0.11 dB in the model (model bench of the same CI run). Its supply at tt is 13.4 mW with the full-scale tone (vga_large bench). The VGA's code-0 carrier at slow reads -9.20 dBm on the rf bench against the -9 dBm planned, with the -12 dBm row met.
 
-`make acpr` runs the model on 2^17 samples and reads -39.44 / -39.46 / -39.44 dBc on the chain at code 0, within 0.1 dB of the ideal FIR. On the same W-CDMA-like codes at -9 dBFS rms an ideal single-tap DAC reads -35.4 dBc and the ideal FIR of the same unit counts -39.5 dBc (`python -m ricfir.aclr`, 2^17 samples at seed 1), so the stretch row is out of reach of this coefficient set and noise transfer function, not of the circuit (doc/design_notes.rst sections 7 and 8).
+`make acpr` runs the model on 2^17 samples and reads -39.62 / -39.66 / -39.46 dBc at the IP's output with the VGA (model, `make acpr` on commit 1181b78, whose circuit and benches are those of the CI run). On the same W-CDMA-like codes at -9 dBFS rms an ideal single-tap DAC reads -35.4 dBc and the ideal FIR of the same unit counts -39.5 dBc (`python -m ricfir.aclr`, 2^17 samples at seed 1), so the stretch row is out of reach of this coefficient set and noise transfer function, not of the circuit (doc/design_notes.rst sections 7 and 8). The W-CDMA-like signal peaks 6.5 dB under the full-scale tone's bursts at the FIR's output, where the VGA is nearly linear.
 
 The rf and vsw benches also print the operating margins of the RF DAC, given below for the nominal runs of the same CI run. The lowest unit Vds is a dip of about 100 ps at each change of state. The datasheet gives the VGA's gain of every code, its large-signal and noise figures, the output's spurs and the supply of every block.
 
 | Corner | IT | Lowest unit Vds | Lowest quad Vds | Lowest ifp, ifn | vsw | vsw source Vds | DAC tank carrier |
 |---|---|---|---|---|---|---|---|
-| tt (1.20 V, 27 C) | 10.9 mA | 0.235 V | 0.159 V | 0.62 V | 0.872 V | 0.328 V | -4.33 dBm |
-| slow (ss, 1.14 V, -30 C) | 7.50 mA | 0.302 V | 0.206 V | 0.54 V | 0.957 V | 0.183 V | -6.60 dBm |
-| fast (ff, 1.32 V, 85 C) | 15.6 mA | 0.226 V | 0.171 V | 0.75 V | 0.806 V | 0.514 V | -2.91 dBm |
+| tt (1.20 V, 27 C) | 10.9 mA | 0.235 V | 0.169 V | 0.62 V | 0.872 V | 0.328 V | -4.83 dBm |
+| slow (ss, 1.14 V, -30 C) | 7.50 mA | 0.302 V | 0.228 V | 0.54 V | 0.957 V | 0.183 V | -7.26 dBm |
+| fast (ff, 1.32 V, 85 C) | 15.6 mA | 0.226 V | 0.173 V | 0.74 V | 0.806 V | 0.514 V | -3.20 dBm |
 
-Every transistor row also holds over a whole LO period of LO-to-clock phases and at seven crossings of the specified ranges (ss and ff at 1.14 V and 85 C, ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs passives, sf and fs at 27 C), on the chain with the VGA. The VGA's compression reaches 0.983 dB at ss, 1.14 V, 85 C, the thinnest margin there. Those runs are outside CI, and their tables are in doc/design_notes.rst, sections 2 and 3. The datasheet, doc/datasheet.rst, gives the same figures with their curves.
+Every transistor row also holds over a whole LO period of LO-to-clock phases and at seven crossings of the specified ranges (ss and ff at 1.14 V and 85 C, ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs passives, sf and fs at 27 C), on the chain with the pseudo-differential VGA. The VGA's compression reaches 0.34 dB at ff, 1.32 V, 85 C, wcs, and the thinnest margin there is settling, 1.059 ns against 1.2 ns at ss, 1.14 V, 85 C. Those runs are outside CI, and their tables are in doc/design_notes.rst, sections 2 and 3. The datasheet, doc/datasheet.rst, gives the same figures with their curves.
 
 ## 2. Using it
 
@@ -100,10 +100,10 @@ The targets below serve design work. None of them runs in CI.
 | `make extract` | Extracts the array and merges each tap's fingers for the whole-circuit benches |
 | `make layout-png` | Redraws doc/img/csarray_layout.png from the GDS |
 | `make phase-sweep` | Settling and rf over eight LO-to-clock phases |
-| `make crossings` | rf, taps, settling and startup at seven crossed corners |
+| `make crossings` | rf, taps, settling, startup, vga and vga_large at seven crossed corners |
 | `make solver-check` | rf and top at tt with reltol=1e-4 against the CI setting |
 | `make sweep-cost` | CPU time of the sweeps above |
-| `make acpr` | The model bench at every corner with a 2^17-sample W-CDMA-like record, and a table of its ACLR (build/model/acpr.rst, about 11 CPU minutes) |
+| `make acpr` | The model bench at every corner with a 2^17-sample W-CDMA-like record, and a table of its ACLR (build/model/acpr.rst, about 18 CPU minutes) |
 | `make model-check` | The model and the top bench at tt on three code records, against the ideal FIR of each (build/model/check.rst, about 40 CPU minutes) |
 | `make datasheet` | Writes doc/datasheet_values.rst and the plots under doc/img/ from the runs that signoff left under build/signoff (after `make check`) and from the phase sweep's figures in doc/data/phase_sweep.csv; fails and names the run to make where one is missing |
 
@@ -154,28 +154,28 @@ The picture is drawn from build/layout/csarray.gds by layout/png.py.
 
 ## 6. Cost
 
-The time of each bench, from the `.ci/run` on a clean clone that made the figures above. Each run's time is the span from the first to the last file of its run folder. A run uses one thread (the flow two, the top bench's Icarus a second process), and signoff runs 8 at once on 8 cores, so the spans include some waiting and add up to more than the run's CPU time.
+The time of each bench, from the `.ci/run` on a clean clone that made the figures above. Each run's time is the span from the first to the last file of its run folder. A run uses one thread (the flow two, the top bench's Icarus a second process), and signoff runs 8 at once on 8 cores. The phase sweep, the crossings and `make acpr` shared the machine with this run (12 to 13 runnable processes on 8 cores), so the spans include waiting and read about a third longer than on an idle machine, and they add up to more than the run's CPU time.
 
 | Bench | Runs in `signoff run` | Time a run | Total |
 |---|---|---|---|
-| top | 3 corners | 18.7 to 18.9 min (13.5 CPU min at tt when run alone, `/usr/bin/time` around `signoff sim`) | 56.4 min |
-| rf | 3 corners, 30 mismatch samples | 73 to 98 s | 44.4 min |
-| model | 3 corners | 125 to 159 s | 6.8 min |
-| taps | 3 corners, 30 mismatch samples | 3 to 7 s | 5.7 min |
-| vga_large | 3 corners | 51 to 53 s | 2.6 min |
-| settling | 2 temperatures at slow | 55 to 57 s | 1.9 min |
-| flow | once, two threads | 109 s | 1.8 min |
-| startup | 3 corners, 2 ramps | 2 to 11 s | 0.7 min |
-| vga | 3 corners, 10 mismatch samples | under 1 s | 0.3 min |
-| vsw | 3 corners | 4 to 6 s | 0.2 min |
+| top | 3 corners | 26.4 to 27.0 min (13.5 CPU min at tt when run alone before the VGA's change, `/usr/bin/time` around `signoff sim`) | 80.1 min |
+| rf | 3 corners, 30 mismatch samples | 112 to 180 s | 78.0 min |
+| model | 3 corners | 280 to 322 s (158 to 165 CPU s in the simulators) | 14.7 min |
+| taps | 3 corners, 30 mismatch samples | 3 to 17 s | 9.0 min |
+| vga_large | 3 corners | 87 to 108 s | 5.0 min |
+| settling | 2 temperatures at slow | 89 to 96 s | 3.1 min |
+| flow | once, two threads | 146 s | 2.4 min |
+| startup | 3 corners, 2 ramps | 3 to 20 s | 1.1 min |
+| vga | 3 corners, 10 mismatch samples | under 2 s | 0.4 min |
+| vsw | 3 corners | 6 to 7 s | 0.3 min |
 | vga_noise | 3 corners | about 2 s, and its post script's long FIR record | 0.1 min |
-| logic | once | 5 s | 0.1 min |
-| faults startup_open, crossed_tap, missing_odd_sign, vga_bleed_swapped | their rows at every corner (crossed_tap reruns the model bench, vga_bleed_swapped the vga bench) | | 257 s of wall time together |
-| csarray.toml | DRC, LVS, extraction, 90 array runs, fault unit_on_wrong_tap | about 1 s an array run | about 3 min of wall time |
+| logic | once | 6 s | 0.1 min |
+| faults startup_open, crossed_tap, missing_odd_sign, vga_bleed_swapped | their rows at every corner (crossed_tap reruns the model bench, vga_bleed_swapped the vga bench) | | 422 s of wall time together |
+| csarray.toml | DRC, LVS, extraction, 90 array runs, fault unit_on_wrong_tap | 3 to 9 s an array run | 6.8 min of run spans |
 
-The whole run took 110 CPU minutes (user and system time of `.ci/run`), and `make check` took 23 minutes of wall time on 8 cores. pytest takes about 45 s. On a 2-core machine the same run should take about 60 minutes, estimated from the CPU time and not measured. The longest chain is the three top runs, about 40 CPU minutes, which two cores share with the rest. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost.
+The whole run took 125 CPU minutes (user and system time of `.ci/run`, 7,492 s), and `make check` took 34 minutes of wall time on the shared 8 cores. pytest takes about 45 s. On a 2-core machine the same run should take about 65 to 70 minutes, estimated from the CPU time and not measured. The longest chain is the three top runs, about 40 CPU minutes, which two cores share with the rest. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost. The model bench's block runs of the VGA add about 35 to 55 CPU s a corner (measured at each corner alone before and after).
 
-Outside CI, the phase sweep and the crossings take 109 CPU minutes together, against the 60 that were planned. doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending. `make acpr` took about 11 CPU minutes on the chain. `make model-check` took about 38 CPU minutes before the VGA was added and was not run again with it, so its table in doc/design_notes.rst section 8 is of the RF DAC alone.
+Outside CI, the phase sweep and the crossings take 96.5 CPU minutes together, against the 60 that were planned. doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending. `make acpr` took 17.6 CPU minutes on the chain. `make model-check` took about 38 CPU minutes before the VGA was added and was not run again with it, so its table in doc/design_notes.rst section 8 is of the RF DAC alone.
 
 ## 7. Design choices
 
@@ -198,7 +198,10 @@ The points below depart from the first plan of the circuit, for the reasons give
 | Logic's minimum output delay | -0.15 ns in the SDC, so the outputs hold until 0.15 ns after the clk rise, against the 0.25 ns of the first timing budget | The switch cell's latch closes fully when its own clkb falls, 56 ps after the clk rise (ngspice, ifswitch of 31 units at ss, 1.14 V, -30 C), and 0.15 ns covers that and the clk wire across the array. The hold slack at the fast corner is 0.107 ns with this setting |
 | VGA steps | The pair split into five groups of 5, 11, 34, 108 and 342 input units, each group with its own drain node, cascode and bleed device | With one bleed node a side, as first planned, the node's capacitance takes a code-dependent share of the current at 2 GHz and the steps read 5.4 to 9.5 dB (doc/design_notes.rst section 1.27). Split, every node carries the same current density at every code |
 | VGA figures | The compression and the VGA's supply are printed by the vga_large bench, as vga_large.compression_db and vga_large.supply_mw | signoff names a figure after the bench that prints it, and the AC bench vga prints the locked vga.step_error_db |
-| VGA tank code | 1, 0.05 dB under the best carrier at tt | Code 0 put the VGA's compression at ff, 1.32 V, 85 C over 1 dB |
+| VGA tank code | 1, 0.06 dB under code 0 at tt | Taken when code 0 put the split-tail VGA's compression at ff, 1.32 V, 85 C over 1 dB, and kept for the pseudo-differential VGA, where code 0 would gain 0.06 dB |
+| VGA pair | Pseudo-differential, sources on vss, current from a replica of 11 input units, gates fed through 200 ohm from a node held by 30 pF, the on-chip load split with 4.4 pF at its midpoint | The split-tail pair lost 1.04 to 1.48 dB on the full-scale tone's bursts, capped by its class-A tails and short of headroom at 1.14 V; the pseudo-differential pair loses 0.12 to 0.20 dB, once the DAC tank's common mode is kept from its gates (doc/design_notes.rst section 1.39) |
+| vga_large drive | The quad, the LO buffer, the bias cell and tap 9's switch cell in the deck, the DAC tank at the IP's code; the larger run raises the VGA's input by 3 dB or more, with the tank's return 0.3 V higher | The bench reproduces the chain's DAC tank carrier within 0.13 dB, and a larger current alone raised the input by only 1.6 to 2.6 dB because the quad leaves saturation (section 1.38) |
+| Model's VGA | A table of the VGA's gain and phase at the carrier against the DAC tank's amplitude, with a mixing term for the DAC tank's common mode at 2 fLO, then the output tank's pole | Both come from a block run of the VGA alone at the corner; without the mixing term the model left 0.45 dB of the split-tail VGA's loss out (section 1.36) |
 | VGA noise row | vga_noise_margin, the FIR's residual quantization noise less the VGA's code-4 noise | signoff runs a bench only for a row, and the row keeps the noise estimate in every sign-off |
 | Per-block supply | The model bench's tone run meters the vdd pin of every DAC cell in its copy of ricfir_core | The datasheet's supply table needs each block's current on the rf stimulus, and the product netlist keeps no ammeters |
 
