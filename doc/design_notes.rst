@@ -1318,6 +1318,34 @@ before and after the VGA stage, with other jobs sharing the machine (load
 1.5 to 4.8 on 8 cores). Repeated runs of the same bench differed by up to
 15 %.
 
+The figures above were taken on the split-tail VGA of section 1.33. The
+table below gives the same bench on the pseudo-differential VGA of
+section 1.39, from the clean-clone CI run of commit 05a4b74 (model against
+schematic cells with the merged extraction of the array). The VGA's loss
+falls to a tenth, and the VGA stage adds less than 0.1 dB to the DAC's
+out-of-band figure and ACLR.
+
+==========================================  =======  =======  =======
+Figure                                      tt       slow     fast
+==========================================  =======  =======  =======
+oob_suppression_db (dB)                       37.94    37.96    37.95
+acpr_dbc, worse side (dBc)                   -40.06   -40.05   -39.93
+carrier_dbm, model (dBm)                      -5.53    -9.10    -3.37
+Carrier on transistors (dBm)                  -5.63    -9.24    -3.37
+carrier_error_db (dB)                         0.104    0.137    0.007
+dac_carrier_error_db (dB)                     0.035    0.076    0.087
+vga_loss_db, model (dB)                        0.06     0.14     0.11
+transistor_vga_loss_db (dB)                    0.12     0.20     0.19
+VGA small-signal gain, table (dB)             -0.64    -1.74     0.07
+VGA small-signal gain, chain AC (dB)          -0.64    -1.74     0.06
+Common mode at 2 fLO, rho (dB)                -30.8    -25.5    -50.6
+Tank resonance (MHz)                           1780     1726     1840
+Output tank resonance (MHz)                    1838     1793     1889
+Last table amplitude (V)                      0.888    0.679    1.030
+DAC tank envelope peak, full scale (V)        0.564    0.428    0.675
+CPU in the simulators (s)                       176      209      174
+==========================================  =======  =======  =======
+
 The table below gives the models of the VGA that were tried, each from a
 signoff sim of the model bench at each corner (model against schematic
 cells with the merged extraction). The first row is the model before the
@@ -1379,21 +1407,25 @@ failed oob_noise at all three corners with 10.51 to 10.52 dB. Its clean
 baseline, which reruns every row, was stopped before it finished.
 
 ``make acpr`` runs the bench at every corner with a W-CDMA-like record of
-2^17 samples. The table below gives its figures, from a run before the VGA
-stage, which was not repeated.
+2^17 samples. The table below gives its figures on commit 1181b78, with
+the pseudo-differential VGA and the model's VGA stage, so ACLR is taken at
+the IP's output.
 
-======  =======  ======================  ===========  ===========
-Corner  Samples  ACLR, worse side (dBc)  Lower (dBc)  Upper (dBc)
-======  =======  ======================  ===========  ===========
-tt       131072                  -39.44       -39.89       -39.44
-slow     131072                  -39.45       -39.90       -39.45
-fast     131072                  -39.44       -39.89       -39.44
-======  =======  ======================  ===========  ===========
+======  =======  ======================  ===========  ===========  ================  ==================
+Corner  Samples  ACLR, worse side (dBc)  Lower (dBc)  Upper (dBc)  Suppression (dB)  Carrier error (dB)
+======  =======  ======================  ===========  ===========  ================  ==================
+tt       131072                  -39.62       -40.08       -39.62             37.94               0.104
+slow     131072                  -39.66       -40.11       -39.66             37.96               0.137
+fast     131072                  -39.46       -39.90       -39.46             37.95               0.006
+======  =======  ======================  ===========  ===========  ================  ==================
 
-The model stays within 0.1 dB of the ideal FIR of section 7, so the acpr
-row holds by 3.4 dB and the stretch row misses by 0.6 dB at every corner.
-The 2^14-sample bench averages three spectra and reads about 0.5 dB better
-than the long record. The three corners took 940 CPU s.
+Before the VGA stage the same target read -39.44, -39.45 and -39.44 dBc
+with the split-tail VGA's small-signal gain. The model stays within 0.2 dB
+of the ideal FIR of section 7, so the acpr row holds by 3.5 dB and the
+stretch row misses by 0.3 to 0.5 dB at every corner. The 2^14-sample bench
+averages three spectra and reads 0.4 to 0.5 dB better than the long record,
+so it reads the stretch row as met at tt and slow. The three corners took
+1053 CPU s.
 
 ``make model-check`` runs the model and the top bench at tt on the same
 64-sample windows of three records, the committed -3 dBFS tone and tones at
