@@ -488,12 +488,13 @@ def held_parameters(record, windows):
     origin = fall - 1.5 * sample
 
     differential = record["dac_p"] - record["dac_n"]
-    common = (record["dac_p"] + record["dac_n"]) / 2
+    common_mode = (record["dac_p"] + record["dac_n"]) / 2
     if_current = record["i_ifp"] - record["i_ifn"]
     v_plus = lo_phasor(time - origin, differential, plus_start - origin, plus_stop - origin)
     v_minus = lo_phasor(time - origin, differential, minus_start - origin, minus_stop - origin)
-    c_plus = phasor(time - origin, common, 2 * F_LO, plus_start - origin, plus_stop - origin)
-    c_minus = phasor(time - origin, common, 2 * F_LO, minus_start - origin, minus_stop - origin)
+    c_plus = phasor(time - origin, common_mode, 2 * F_LO, plus_start - origin, plus_stop - origin)
+    c_minus = phasor(time - origin, common_mode, 2 * F_LO, minus_start - origin,
+                     minus_stop - origin)
     inside = lambda a, b: (time >= a) & (time < b)
     x_plus = float(np.mean(if_current[inside(plus_start, plus_stop)]))
     x_minus = float(np.mean(if_current[inside(minus_start, minus_stop)]))

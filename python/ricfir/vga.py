@@ -71,11 +71,13 @@ def large_signal_figures(nominal, large, t0, periods):
     to the large drive, and the input step is the rise of the carrier at the
     VGA's input between them.
     """
-    source = checked_carrier(nominal, t0, periods, INPUT)
-    output = checked_carrier(nominal, t0, periods, OUTPUT)
+    def carriers(record):
+        return (checked_carrier(record, t0, periods, INPUT),
+                checked_carrier(record, t0, periods, OUTPUT))
+
+    source, output = carriers(nominal)
+    source_large, output_large = carriers(large)
     gain = 20 * math.log10(abs(output) / abs(source))
-    source_large = checked_carrier(large, t0, periods, INPUT)
-    output_large = checked_carrier(large, t0, periods, OUTPUT)
     gain_large = 20 * math.log10(abs(output_large) / abs(source_large))
     peak = np.max(np.abs(differential(nominal, t0, periods, OUTPUT)))
 
