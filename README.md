@@ -135,7 +135,7 @@ The project needs the tools below, all present on the machine image; `.ci/run` f
 | layout/ | csarray.tcl (the array), merge_parallel.py (fingers of the extraction merged by tap), png.py (the picture) |
 | rtl/ | ricfir_taps.sv, the delay line and 3-level decoder |
 | model/ | ricfir_dac.sv, the real-number model of the analog core, with ricfir_vga.sv, its VGA stage, and ricfir_model_tb.sv and ricfir_vga_tb.sv, which run them on a code file and the stage alone on an envelope file |
-| benches/ | ngspice decks rf, taps, settling, startup, vsw, top, vga, vga_large, vga_noise and array, their post scripts, the shared sources and loads, sweeps/ (crossed corners and the tables of the sweeps), model/ (the model bench's decks, its command and its tables) and logic/ (the logic's testbench, reset test and their command) |
+| benches/ | ngspice decks rf, taps, settling, startup, vsw, top, vga, vga_large, vga_noise and array, their post scripts, the shared sources and loads, sweeps/ (crossed corners and the tables of the sweeps), model/ (the model bench's decks, its command and its tables), modulator/ (the study of the loop's notches, stable range and FIR sets) and logic/ (the logic's testbench, reset test and their command) |
 | flow/ | The ORFS configuration, SDC and report script of ricfir_taps, and run.py, the flow bench |
 | python/ricfir/ | Modulator, coefficient design, W-CDMA-like signal, spectral, ACLR and settling measurements, the model's parameters and figures (dacmodel.py) and the VGA's figures (vga.py) |
 | signoff/ | ricfir.toml (the whole circuit), csarray.toml (the drawn array), the locked limits and the pending list |
