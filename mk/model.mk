@@ -36,7 +36,7 @@ acpr: all
 # its post script. Each record therefore gets its own copy of the project
 # under build/, with the record in that file's place, so that no bench
 # changes for this check.
-CHECK_RECORDS := tone_m3dbfs tone_m6dbfs tone_m1dbfs
+CHECK_RECORDS := tone_m3dbfs tone_m6dbfs tone_m1dbfs tone_m9dbfs tone_m12dbfs
 CHECK_DIR      = $(MODEL_OUT)/check
 CHECK_BUILT   := build/xschem build/extracted build/layout build/rtl
 

@@ -12,10 +12,12 @@ import numpy as np
 import pytest
 
 import ricfir
-from ricfir import F_S, modulator
+from ricfir import F_S, aclr, modulator
 
 CASES = Path(__file__).parent / "cases"
 TONE_FILE = CASES / "tone_m3dbfs.txt"
+RECORDS = {"tone_m3dbfs": (-3, 1), "tone_m6dbfs": (-6, 2), "tone_m1dbfs": (-1, 3),
+           "tone_m9dbfs": (-9, 4), "tone_m12dbfs": (-12, 5)}
 
 
 def package_env():
@@ -41,15 +43,28 @@ def test_quantizer_levels():
         == [-1, -1, 0, 0, 0, 1, 1]
 
 
-def test_loop_is_bandpass_transform_of_second_order_lowpass():
-    # v = z^-4 u + (1 + z^-2)^2 e, with e = v - quantizer input (error + dither)
+@pytest.mark.parametrize("resonator", [0.0, modulator.RESONATOR])
+def test_loop_follows_its_ntf_and_stf(resonator):
+    # v = z^-4 u + (1 + (2 - g) z^-2 + z^-4) e, with e = v - quantizer input
     rng = np.random.default_rng(5)
     signal = 0.4 * rng.standard_normal(400)
-    codes, quantizer_input = modulator.modulate(signal, seed=3)
+    codes, quantizer_input = modulator.modulate(signal, seed=3, resonator=resonator)
     error = codes - quantizer_input
     n = np.arange(8, 400)
-    expected = signal[n - 4] + error[n] + 2 * error[n - 2] + error[n - 4]
+    expected = (signal[n - 4] + error[n] + (2 - resonator) * error[n - 2]
+                + error[n - 4])
     assert np.allclose(codes[n], expected, atol=1e-9)
+    assert np.allclose(modulator.ntf_taps(resonator), [1, 0, 2 - resonator, 0, 1])
+
+
+def test_ntf_zeros_lie_on_the_unit_circle_at_the_notches():
+    zeros = modulator.ntf_zeros()
+    offset = modulator.notch_offset()
+    assert np.allclose(np.abs(zeros), 1, atol=1e-9)
+    assert np.sort(np.angle(zeros)) / (2 * np.pi) * F_S == pytest.approx(
+        [-F_S / 4 - offset, -F_S / 4 + offset, F_S / 4 - offset, F_S / 4 + offset], abs=1.0)
+    assert 4 * np.sin(2 * np.pi * offset / F_S) ** 2 == pytest.approx(modulator.RESONATOR)
+    assert 4.5e6 < offset < 5e6
 
 
 def test_codes_are_three_level():
@@ -64,29 +79,76 @@ def test_seed_is_reproducible_and_matters():
 
 
 # ------------------------------------------------------------------------------
-# Tone, notch and stability at -3 dBFS
+# Tone, notches and stability
 # ------------------------------------------------------------------------------
 
+# The NTF is g at fs/4, so the tone line carries g times the error's own fs/4
+# part, which compresses the tone by 0.04 to 0.09 dB from -20 to -1 dBFS.
 @pytest.mark.parametrize("dbfs", [-3.0, -12.0])
 def test_tone_power(dbfs):
-    codes = modulator.tone(dbfs, 8192, seed=1).astype(float)
-    amplitude = abs(np.fft.rfft(codes)[len(codes) // 4]) * 2 / len(codes)
-    assert 20 * np.log10(amplitude) == pytest.approx(dbfs, abs=0.05)
+    samples = 2 ** 16
+    n = np.arange(modulator.SETTLE_SAMPLES + samples)
+    signal = modulator.tone_amplitude(dbfs) * np.sin(np.pi * n / 2 + modulator.TONE_PHASE)
+    codes, quantizer_input = modulator.modulate(signal, seed=1)
+    carrier = np.exp(-1j * np.pi * n / 2)[modulator.SETTLE_SAMPLES:]
+
+    def line(values):
+        return 2 * np.mean(values[modulator.SETTLE_SAMPLES:] * carrier)
+
+    expected = line(signal) + modulator.RESONATOR * line(codes - quantizer_input)
+    assert abs(line(codes) - expected) < 1e-4
+    assert 20 * np.log10(abs(line(codes))) == pytest.approx(dbfs, abs=0.1)
 
 
-def test_noise_notch_at_quarter_rate():
-    codes = modulator.tone(-3, 16384, seed=2).astype(float)
-    frequencies, power = hann_spectrum(codes)
+def shaped_noise(dbfs, samples, seed):
+    """Codes less the input four samples earlier, the NTF's share alone."""
+    n = np.arange(modulator.SETTLE_SAMPLES + samples)
+    signal = modulator.tone_amplitude(dbfs) * np.sin(np.pi * n / 2 + modulator.TONE_PHASE)
+    codes = modulator.stable_codes(signal, seed, f"{dbfs} dBFS").astype(float)
+    return (codes[4:] - signal[:-4])[modulator.SETTLE_SAMPLES - 4:]
+
+
+def welch(record, length):
+    window = np.hanning(length)
+    starts = range(0, len(record) - length + 1, length // 2)
+    power = np.mean([np.abs(np.fft.rfft(record[k:k + length] * window)) ** 2
+                     for k in starts], axis=0)
+    return np.fft.rfftfreq(length, 1 / F_S), power
+
+
+def test_notches_of_a_long_record_sit_at_the_ntf_zeros():
+    frequencies, power = welch(shaped_noise(-6, 2 ** 18, seed=3), 4096)
+    bin_hz = F_S / 4096
+    offset = modulator.notch_offset()
+    for notch in (F_S / 4 - offset, F_S / 4 + offset):
+        near = np.abs(frequencies - notch) < 2.5e6
+        found = frequencies[near][np.argmin(power[near])]
+        assert abs(found - notch) <= bin_hz
+
+
+def test_noise_density_in_the_adjacent_channels():
+    frequencies, power = welch(shaped_noise(-3, 2 ** 16, seed=2), 4096)
     offset = np.abs(frequencies - F_S / 4)
-    tone_bins = offset < 4 * F_S / len(codes)
-    notch = (offset < 2.5e6) & ~tone_bins
+    adjacent = np.abs(offset - modulator.notch_offset()) < 1e6
     band = (offset >= 20e6) & (offset <= 60e6)
-    tone = power[tone_bins].sum()
+    assert 10 * np.log10(power[band].mean() / power[adjacent].mean()) > 40
 
-    notch_density = power[notch].mean()
-    band_density = power[band].mean()
-    assert 10 * np.log10(band_density / notch_density) > 35
-    assert 10 * np.log10(tone / power[notch].sum()) > 55
+
+# The analytic figure takes the loop's error white, with the power of a
+# uniform error of one step plus the dither. At -3 dBFS the quantizer input
+# passes 1.5 on about 8 % of the samples, so the error is 1.4 dB stronger and
+# gathers near fs/4, and the records of seeds 1 to 4 read 2.4 to 3.1 dB under
+# the analytic figure. At -12 dBFS they read within 0.5 dB of it.
+@pytest.mark.parametrize("dbfs, seed, low, high", [(-3, 2, -3.5, -2.0), (-12, 1, -1.0, 1.0)])
+def test_inband_sqnr_against_the_ntf(dbfs, seed, low, high):
+    samples = 2 ** 16
+    codes = modulator.tone(dbfs, samples, seed).astype(float)
+    power = np.abs(np.fft.rfft(codes * aclr.window(samples))) ** 2
+    distance = np.abs(np.arange(len(power)) - samples // 4)
+    band = distance * F_S / samples <= modulator.INBAND_HALF
+    tone = distance <= 8
+    measured = 10 * np.log10(power[tone].sum() / (power[band & ~tone].mean() * band.sum()))
+    assert low < measured - modulator.inband_sqnr_db(dbfs) < high
 
 
 def test_stable_at_minus_3_dbfs():
@@ -129,13 +191,18 @@ def test_cli_writes_command_and_codes(tmp_path):
     assert np.array_equal(codes, modulator.tone(-6, 100, seed=9))
 
 
-def test_committed_tone_matches_its_command():
-    lines = TONE_FILE.read_text().splitlines()
+@pytest.mark.parametrize("name", sorted(RECORDS))
+def test_committed_tone_matches_its_command(name):
+    path = CASES / f"{name}.txt"
+    lines = path.read_text().splitlines()
     words = shlex.split(lines[0].lstrip("# "))
     assert words[:3] == ["python", "-m", "ricfir.modulator"]
     options = dict(zip(words[3::2], words[4::2]))
-    assert float(options["--dbfs"]) == -3
-    assert int(options["--samples"]) == len(lines) - 1 >= 112
+    dbfs, seed = RECORDS[name]
+    assert float(options["--dbfs"]) == dbfs
+    assert int(options["--seed"]) == seed
+    assert options["--out"] == f"tests/cases/{name}.txt"
+    assert int(options["--samples"]) == len(lines) - 1 == 2048
 
     codes = np.array([int(line) for line in lines[1:]])
     expected = modulator.tone(float(options["--dbfs"]), int(options["--samples"]),

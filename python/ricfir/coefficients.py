@@ -50,10 +50,10 @@ UNIT_COUNTS = (2, 2, 2, 4, 8, 14, 19, 24, 29, 31,
 # Out-of-band suppression of these units at IF on the committed -3 dBFS tone
 # (codes 48 to 111, as the whole-circuit testbench records them), with the edge
 # bins of the band weighted by their overlap with it. Over the 511 back-to-back
-# records of a 32768-sample run at seed 7 the mean is 37.9 dB with a standard
-# deviation of 1.4 dB.
-DESIGN_SUPPRESSION_DB = 38.6
-RECORDS_MEAN_DB       = 37.9
+# records of a 32768-sample run at seed 7 the mean is 38.5 dB with a standard
+# deviation of 1.3 dB.
+DESIGN_SUPPRESSION_DB = 38.52
+RECORDS_MEAN_DB       = 38.49
 
 
 def unit_counts():
