@@ -217,6 +217,19 @@ without mismatch.
 .. image:: img/datasheet_phase.png
    :width: 650
 
+4.7 Noise transfer function
+---------------------------
+
+The modulator's noise transfer function near fs/4 and over the whole
+Nyquist range, with the double notch of the earlier loop dashed for
+comparison. The zeros are marked, and the table below the plot lists them.
+Both come from the package, not from a simulation.
+
+.. image:: img/datasheet_ntf.png
+   :width: 650
+
+.. include:: datasheet_ntf.rst
+
 5. Operation
 ============
 

@@ -167,6 +167,35 @@ def test_phase_plot_without_the_sweep(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Noise transfer function
+# ------------------------------------------------------------------------------
+
+def test_ntf_table_lists_the_package_zeros(tmp_path):
+    path = datasheet.write_ntf_table(tmp_path / "ntf.rst")
+    text = path.read_text()
+    assert "from the package" in text and "not from a simulation" in text
+    offset = datasheet.modulator.notch_offset() / 1e6
+    rows = [line.split("- ")[1] for line in text.splitlines() if line.startswith("     - ")]
+    offsets = [float(row) for row in rows[2::3][1:]]
+    assert len(offsets) == 4
+    assert sorted(abs(value) for value in offsets) == pytest.approx([offset] * 4, abs=1e-3)
+    assert all(float(row) == pytest.approx(1, abs=1e-9) for row in rows[0::3][1:])
+
+
+def test_committed_ntf_table_is_current(tmp_path):
+    path = datasheet.write_ntf_table(tmp_path / "ntf.rst")
+    assert path.read_text() == (ROOT / "doc" / "datasheet_ntf.rst").read_text()
+
+
+def test_ntf_zeros_straddle_the_quarter_rate():
+    frequencies = sorted(frequency for _, frequency in datasheet.ntf_zeros())
+    offset = datasheet.modulator.notch_offset()
+    quarter = datasheet.F_S / 4
+    assert frequencies == pytest.approx([-quarter - offset, -quarter + offset,
+                                         quarter - offset, quarter + offset], abs=1.0)
+
+
+# ------------------------------------------------------------------------------
 # Tags and printed figures
 # ------------------------------------------------------------------------------
 
