@@ -853,6 +853,44 @@ testbench's tank_resonance_mhz), and the DAC tank carrier falls by 0.3 to
 capacitance. The phase sweep and crossed corners of sections 2 and 3 were
 made with the cell as built and were not run again.
 
+1.40 Tone record locked by the resonator loop
+---------------------------------------------
+
+The first measurement of in-band SQNR with the loop of section 10 read
+114 to 139 dB for every resonator feedback of 5/128 and above, against an
+analytic 42 to 48 dB. The -3 dBFS tone's codes had become periodic with a
+period of 4 or 8 samples and carried no noise in the 20 to 60 MHz band.
+The fs/4 tone feeds the two interleaved loops of section 10.1 with constant
+inputs, and at the tone's phase of pi/4 a -3 dBFS tone puts 0.5006, half a
+step, on both. A loop without a zero at fs/4 passes the mean of its error
+with the gain g, so a constant input within about 0.01 of half a step is
+met by a 0, 1 pattern whose quantizer input stays more than 0.2 from the
+thresholds, and the dither cannot break it. With g = 7/128 the eight seeds
+of a 2^18-sample run locked after 0 to 6091 samples. The loop of
+(1 + z^-2)^2 has the zero and never locks. The tone's phase is now 7 pi/32,
+which keeps the inputs of every test level at least 0.045 from half a step,
+and none of the five test levels locked over eight seeds of 2^18 samples
+(Python, package at commit f4cdc87). A signal that holds one sub-loop near
+half a step, such as a CW carrier at -3 dBFS and phase pi/4, still locks,
+as section 10.4 states.
+
+1.41 Window offset test on the new tone record
+----------------------------------------------
+
+test_window_offset_is_measured renders the ideal FIR output of the
+committed -3 dBFS record with the LO cut at its 7th harmonic, shifts it by
+up to 0.24 samples and asks the window offset to be found within 0.02
+samples. With the new record the estimate misses by 0.028 and 0.025
+samples at shifts of -0.2 and +0.24. The old record missed by up to 0.017
+samples, so the margin was already small. Rendered with 32 LO harmonics on
+a 1 ps grid, the new record is timed within 0.008 samples at every shift,
+so the error comes from the truncated LO of the rendering and the record's
+own noise distribution, not from the loop. The test was left failing,
+because the tolerance is not widened and the top measurement is not
+changed here. The fix is a decision between an LO rendering closer to a
+square wave in the test and a tolerance stated as the estimator's accuracy
+on the 7th-harmonic LO.
+
 2. Phase window
 ===============
 
@@ -1130,27 +1168,29 @@ that quantization noise alone allows. ``python -m ricfir.aclr`` feeds the
 W-CDMA-like signal at -9 dBFS rms through the modulator and measures the
 ACLR at 5 MHz of the codes through one ideal tap, and of the same codes
 through the ideal FIR of the design's unit counts. The table below gives
-the worse side of each at three seeds.
+the worse side of each at three seeds, for the loop of section 10 and for
+the earlier loop of (1 + z^-2)^2 (Python on the package, commit f4cdc87
+and its parent).
 
-=====================  =========  ==============  ======================
-Record                 Seed 1     Seed 2          Seed 3
-=====================  =========  ==============  ======================
-Samples                2^18       2^18            2^18
-Input signal (dBc)     -97.7      -97.6           -97.5
-One ideal tap (dBc)    -35.4      -35.6           -35.5
-Ideal FIR (dBc)        -39.5      -39.5           -39.6
-=====================  =========  ==============  ======================
+=====================================  ======  ======  ======
+Record                                 Seed 1  Seed 2  Seed 3
+=====================================  ======  ======  ======
+Samples                                2^18    2^18    2^18
+Input signal (dBc)                     -97.7   -97.6   -97.5
+One ideal tap (dBc)                    -43.1   -43.1   -43.1
+Ideal FIR (dBc)                        -47.1   -47.2   -47.1
+One ideal tap, (1 + z^-2)^2 (dBc)      -35.4   -35.6   -35.5
+Ideal FIR, (1 + z^-2)^2 (dBc)          -39.5   -39.5   -39.6
+=====================================  ======  ======  ======
 
-The unfiltered DAC misses the -36 dBc of the acpr row by about half a dB,
-because the noise transfer function (1 + z^-2)^2 rises as the fourth power
-of the offset and the adjacent channel reaches 6.9 MHz from fs/4. The FIR
-is 3.1 dB down at 5 MHz and gains about 4 dB, which leaves 3.5 dB against
--36 dBc and misses the -40 dBc stretch row by about half a dB even when
-ideal. The quantization noise changes little with the level, so the ratio
-improves with it: at -6 dBFS rms the ideal FIR reads -41.6 dBc and one tap
--37.5 dBc, and at -3 dBFS rms -41.3 and -37.3 dBc (seed 1, 2^17 samples).
-At -9 dBFS rms the stretch row needs another coefficient set or a higher
-modulator order, not a better circuit.
+With the NTF zeros at fs/4 +- 4.73 MHz the unfiltered DAC meets the
+-36 dBc of the acpr row by 7 dB, and the ideal FIR, 3.1 dB down at 5 MHz,
+meets the -40 dBc stretch row by 7 dB. The earlier loop rose as the fourth
+power of the offset into the adjacent channel, which reaches 6.9 MHz from
+fs/4, and missed the stretch row by half a dB even when ideal. The
+quantization noise changes little with the level, so the ratio improves
+with it: at -6 dBFS rms the ideal FIR reads -49.4 dBc and one tap
+-45.3 dBc, and at -3 dBFS rms -50.3 and -46.3 dBc (seed 1, 2^17 samples).
 
 
 8. Real-number model
@@ -1563,3 +1603,224 @@ schematic). The residual is -116.6 dBc/Hz on a long record of the -3 dBFS
 tone through the ideal FIR (``python -m ricfir.vga``). The datasheet gives
 the figures of the CI run.
 
+
+10. Modulator
+=============
+
+10.1 Loop
+---------
+
+The modulator is a 4th-order 1.5-bit bandpass loop with a 3-level
+quantizer (-1, 0, +1, thresholds at +-0.5). It is the 2nd-order lowpass
+prototype below with every w^-1 replaced by -z^-2. Its second integrator
+x2 is delaying and drives the quantizer. Its first integrator x1 takes the
+new x2 through the local resonator feedback g, so the resonator pair is one
+delaying and one non-delaying integrator and its poles lie exactly on the
+unit circle:
+
+::
+
+   x2[k] = x2[k-1] + x1[k-1] - (2 - g) v[k-1]
+   x1[k] = x1[k-1] + u[k-1] - (1 - g) v[k-1] - g x2[k]
+   v[k]  = Q(x2[k] + d[k])
+
+   NTF(w) = 1 - (2 - g) w^-1 + w^-2         STF(w) = w^-2
+   NTF(z) = 1 + (2 - g) z^-2 + z^-4          STF(z) = z^-4
+
+d is the uniform dither of +-0.2 step. The code feedback gains 1 - g and
+2 - g make the NTF a pure FIR with no poles, so g = 0 is exactly the
+earlier loop of (1 + z^-2)^2. The zeros lie at fs/4 +- fz with
+g = 4 sin^2(2 pi fz / fs). The chosen g is 7/128, a shift by 4 less a
+shift by 7, which gives fz = 4.726 MHz. The seeds, the initial states, the
+512 settling samples and the 6.0 limit of UnstableError are those of the
+earlier loop. The table below gives the coefficients.
+
+=========================  =================  ====================
+Coefficient                Value              Form
+=========================  =================  ====================
+Resonator feedback g       0.0546875          7/128
+Code feedback into x1      0.9453125          1 - 7/128
+Code feedback into x2      1.9453125          2 - 7/128
+Input gain into x1         1                  wire
+NTF zeros                  fs/4 +- 4.726 MHz  magnitude 1
+=========================  =================  ====================
+
+10.2 Notch placement
+--------------------
+
+A real 4th-order NTF has two zeros on each side of the spectrum. The pair
+at fs/4 - fz and fs/4 + fz protects both adjacent channels. One zero left
+at fs/4 and one at fs/4 + fz, NTF = (1 + z^-2)(1 + 2 sin(2 pi fz / fs) z^-1
++ z^-2), protects only one side and has no lowpass prototype, so it was run
+as error feedback with the loop's quantizer, dither and settling. The table
+below gives ACLR at 5 MHz of the W-CDMA-like signal at -9 dBFS rms through
+the ideal FIR of the committed unit counts (2^17 samples), and the in-band
+SQNR over fs/4 +- 1.92 MHz of a -3 dBFS tone (2^17 samples, seed 1),
+measured and from the NTF with a white error of 1/12 + 0.2^2/3 step^2
+(``benches/modulator/study.py notches``, Python on the package, commit
+f4cdc87).
+
+=====================================  ======  =====  ============  ===========  ===========  ==========  ==========
+Loop                                   g       fz     Seed 1 lower  Seed 1       Seed 2       SQNR        SQNR
+                                               (MHz)  / upper       worse (dBc)  worse (dBc)  meas. (dB)  calc. (dB)
+=====================================  ======  =====  ============  ===========  ===========  ==========  ==========
+(1 + z^-2)^2, the earlier loop         0        0.00  -39.5/-39.8        -39.52       -39.49        63.7        67.2
+Pair at fs/4 +- fz                     3/128    3.09  -43.1/-43.2        -43.09       -43.06        50.2        53.0
+Pair at fs/4 +- fz                     1/32     3.57  -44.2/-44.4        -44.21       -44.48        47.6        50.3
+Pair at fs/4 +- fz                     5/128    3.99  -46.0/-45.8        -45.76       -45.69        45.3        48.2
+Pair at fs/4 +- fz                     3/64     4.37  -46.7/-46.8        -46.66       -46.43        43.5        46.5
+Pair at fs/4 +- fz (kept)              7/128    4.73  -47.2/-47.3        -47.16       -47.10        42.1        45.0
+Pair at fs/4 +- fz                     1/16     5.05  -47.2/-47.1        -47.09       -46.92        40.9        43.8
+Pair at fs/4 +- fz                     9/128    5.36  -46.1/-46.1        -46.08       -45.97        39.7        42.8
+Pair at fs/4 +- fz                     5/64     5.65  -44.8/-45.0        -44.79       -44.75        39.1        41.8
+Pair at fs/4 +- fz                     11/128   5.93  -43.4/-43.5        -43.43       -43.44        38.4        40.9
+One zero at fs/4, one at fs/4 + fz              4.37  -34.0/-51.6        -34.04       -34.15        54.2        none
+One zero at fs/4, one at fs/4 + fz              5.05  -33.7/-53.3        -33.67       -33.54        52.8        none
+One zero at fs/4, one at fs/4 + fz              5.65  -33.0/-52.6        -32.95       -33.35        52.6        none
+=====================================  ======  =====  ============  ===========  ===========  ==========  ==========
+
+
+The one-sided NTF gives -52 to -53 dBc on its protected side and -33 to
+-34 dBc on the other, worse than the earlier loop, so the pair is kept.
+Among the pairs, 7/128 and 1/16 give the best worse side, within 0.2 dB of
+each other. 7/128 is kept because it is as good on ACLR at both seeds and
+1.2 dB better on in-band SQNR, at the cost of one adder against a bare
+shift. The pair lifts the in-band noise to about g^2 of the error against
+the fourth power of the offset before, so the -3 dBFS tone's in-band SQNR
+falls from 63.7 to 42.1 dB. The W-CDMA-like signal at -9 dBFS rms then
+carries the loop's error 37 dB under it in its own channel.
+
+10.3 Stable range
+-----------------
+
+The table below gives the largest quantizer input over seeds 1 to 4, 2^17
+samples each, for fs/4 tones in steps of 0.25 dB and for the W-CDMA-like
+signal in steps of 0.5 dB (``benches/modulator/study.py stability``,
+Python on the package, commit f4cdc87). UnstableError is raised above 6.0.
+
+=======================================  =====================  =====================
+Figure                                   (1 + z^-2)^2           g = 7/128
+=======================================  =====================  =====================
+Largest stable tone (dBFS)               +0.5 (peak 5.72)       +2.25 (peak 5.31)
+First unstable tone (dBFS)               +0.75                  +2.5
+Quantizer peak, -3 dBFS tone             2.87                   2.85
+Quantizer peak, 0 dBFS tone              4.93                   4.00
+Largest stable W-CDMA-like rms (dBFS)    -3.5 (peak 5.12)       -2.0 (peak 5.38)
+First unstable W-CDMA-like rms (dBFS)    -3.0                   -1.5
+Quantizer peak, -9 dBFS rms              2.41                   2.34
+Quantizer peak, -4 dBFS rms              4.80                   3.53
+=======================================  =====================  =====================
+
+The new loop stays stable about 1.5 dB further than the earlier one, as
+the runs show. Its NTF peaks at 4 - g = 3.95 at fs/2 against 4. With 2 dB of margin below the last stable level, the loop is stated stable
+for fs/4 tones up to 0 dBFS and for the W-CDMA-like signal up to -4 dBFS
+rms, where the quantizer input peaks at 4.0 and 3.5. The test levels of
+-1 to -12 dBFS and -9 dBFS rms lie inside that range.
+
+10.4 Tones at half a step
+-------------------------
+
+The NTF is g, not zero, at fs/4. A constant input to the two interleaved
+loops within about 0.01 of half a step therefore locks the loop into a
+period-4 or period-8 pattern (section 1.40), and the tone's phase of
+7 pi/32 keeps the test tones out of that window. A W-CDMA-like signal does
+not hold a constant input and never locked in the runs of section 10.3. A CW
+carrier at fs/4 can, and its codes then carry lines at fs/4 +- fs/8 in place
+of noise, which the FIR takes down with its response at 31.7 MHz. The same
+gain g passes the error's own fs/4 part onto the tone line, which
+compresses a tone by 0.04 to 0.09 dB from -20 to -1 dBFS (seeds 1 to 4,
+2^16 samples, Python on the package).
+
+10.5 In-band noise
+------------------
+
+The analytic SQNR takes the error white, with a uniform error of one step
+and the dither. At -3 dBFS the quantizer input passes 1.5 on 8 % of the
+samples, so the error is 1.4 dB stronger and gathers 4.6 dB over its mean
+density near fs/4, and the records of seeds 1 to 4 read 2.4 to 3.1 dB under
+the analytic figure. At -12 dBFS they read within 0.5 dB of it. The
+modulator tests check both, with 2.0 to 3.5 dB under at -3 dBFS and 1 dB
+either way at -12 dBFS, and find the notches of a 2^18-sample record
+within one bin (61.9 kHz) of fs/4 +- 4.726 MHz.
+
+10.6 Tone records and the top testbench
+---------------------------------------
+
+The five tone records in tests/cases are written by ``python -m
+ricfir.modulator`` with the loop above, 2048 samples each, and each one's
+first line is its command. The table below gives them, with the
+suppression of the ideal FIR on codes 48 to 111, the top testbench's
+window.
+
+==================  =====  ====  ==================
+Record              Level  Seed  Ideal FIR (dB)
+==================  =====  ====  ==================
+tone_m3dbfs.txt     -3     1     38.52
+tone_m6dbfs.txt     -6     2     39.59
+tone_m1dbfs.txt     -1     3     40.11
+tone_m9dbfs.txt     -9     4     40.33
+tone_m12dbfs.txt    -12    5     38.91
+==================  =====  ====  ==================
+
+The top testbench at tt on the new -3 dBFS record (``signoff sim
+signoff/ricfir.toml top --corner tt``, schematic cells with the extracted
+array, records of commit 34e2731) gives the figures below against the CI
+run of commit 05a4b74 on the earlier record. The measurement accepted the
+record with a coherence of 0.957 in the noise band against its 0.8.
+
+===========================  ===========  ==========
+Figure                       Old record   New record
+===========================  ===========  ==========
+oob_suppression_db (dB)      38.01        38.09
+Ideal FIR, same window (dB)  38.58        38.52
+carrier_dbm (dBm)            none         -8.26
+window_offset_samples        none         0.026
+supply_mw (mW)               24.6         24.63
+chain_mw (mW)                37.4         37.40
+===========================  ===========  ==========
+
+The notes keep no carrier or window offset of the CI run for the circuit
+as it stands, so those cells are empty. The transistors stay 0.43 dB under
+the ideal FIR of the same window, against 0.57 dB in the CI run on the
+earlier record. The window offset of 0.026 samples lies well inside its 0.25
+limit, and section 1.41 shows that the estimator alone can move by about
+0.03 samples from one record to another. The model testbench's acpr
+figures of section 8.2 and the check of section 8 were taken with the
+earlier loop and were not run again.
+
+11. FIR unit counts with the new loop
+=====================================
+
+The unit counts stay as committed. The table below gives the out-of-band
+suppression of several sets at the same total of 270 units, for the noise
+of the new loop: on the -3 dBFS tone of seed 7 (32768 samples) taken as one
+record and on one 32768-sample record at seed 1, with the droop at the
+channel edge (1.92 MHz) and ACLR at 5 MHz of the W-CDMA-like signal at
+-9 dBFS rms through the set, seeds 1 and 2 (``benches/modulator/study.py
+coefficients``, Python on the package, commit f4cdc87). The committed set's
+511 records of 64 samples at seed 7 average 38.49 dB with a standard
+deviation of 1.32 dB, the figure that the coefficient tests hold.
+
+========================================  ==================================  ========  ========  =======  ===============
+Set                                       Units, taps 0 to 9 (symmetric)      Seed 7    Seed 1    Droop    ACLR, seeds
+                                                                              (dB)      (dB)      (dB)     1 / 2 (dBc)
+========================================  ==================================  ========  ========  =======  ===============
+Committed, Kaiser rounded with the floor  2, 2, 2, 4, 8, 14, 19, 24, 29, 31      38.43     38.34    -0.46  -47.16 / -47.10
+Optimised, floor and droop held           2, 2, 2, 4, 8, 13, 19, 25, 29, 31      39.75     39.68    -0.46  -47.11 / -47.05
+Optimised, floor held, droop free         2, 2, 3, 5, 8, 13, 19, 24, 28, 31      41.86     41.78    -0.49  -47.35 / -47.29
+Kaiser rounded without the floor          0, 0, 1, 4, 9, 14, 20, 25, 30, 32      44.10     44.11    -0.37  -46.54 / -46.48
+Kaiser unrounded                          weights of the window                  49.61      none     none  none
+========================================  ==================================  ========  ========  =======  ===============
+
+The optimised sets come from a search that moves one or two units between
+symmetric tap pairs while the suppression on the seed-7 record rises. The
+best set under the 2-unit floor gives 41.9 dB, 3.4 dB over the committed
+set, with 0.03 dB more droop at the channel edge and 0.2 dB better ACLR. The
+floor limits the suppression. The Kaiser weights of the three end taps on
+each side are -0.8, -0.2 and 1.5 units, and the floor raises them to a flat
+2-unit pedestal whose sidelobes fall in the 20 to 60 MHz band, which costs
+5.7 dB against the same rounding without the floor. The search takes back 3.4 dB
+of it by reshaping the other taps around the pedestal, and rounding to
+whole units costs another 5.5 dB against the unrounded weights. The new
+loop's noise leaves these figures within 0.5 dB of the earlier loop's
+(38.0 dB, 44.2 dB and 49.5 dB in the design review).

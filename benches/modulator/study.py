@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# study.py: notch placement, stable range and FIR sets of the loop
+# study.py: notch placement, stable range and FIR sets
 # ============================================================================
 
 import argparse

@@ -40,9 +40,10 @@ BENCH_SAMPLES = 64
 
 # Units of tap k = 0..19, H(z) = sum n_k (-z^-2)^k. These are the output of
 # design_units() with the settings above and must be kept equal to it. The
-# rounding to whole units, not the window, limits the suppression: the
-# unrounded window gives about 48 dB, and the total of 270 units was picked
-# for a rounded figure near 38 dB.
+# 2-unit floor of the end taps and the rounding to whole units, not the
+# window, limit the suppression. On long records the unrounded window gives
+# about 49.6 dB and rounding without the floor 44.1 dB, and the total of 270
+# units was picked for a rounded figure near 38 dB.
 UNIT_COUNTS = (2, 2, 2, 4, 8, 14, 19, 24, 29, 31,
                31, 29, 24, 19, 14, 8, 4, 2, 2, 2)
 

@@ -67,7 +67,7 @@ def modulate(signal, seed, resonator=None):
         x1[k] = x1[k-1] + u[k-1] - (1 - g) v[k-1] - g x2[k]
 
     so NTF = 1 - (2 - g) w^-1 + w^-2, with its zero pair on the unit circle
-    at cos(theta) = 1 - g, and STF = w^-2. Every w^-1 is replaced by -z^-2,
+    at cos(theta) = 1 - g/2, and STF = w^-2. Every w^-1 is replaced by -z^-2,
     which turns each integrator into the resonator -z^-2 / (1 + z^-2). The
     bandpass loop then has NTF = 1 + (2 - g) z^-2 + z^-4, zeros at
     fs/4 +- notch_offset(g), and STF = z^-4. g = 0 is the double notch at fs/4.
