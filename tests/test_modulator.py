@@ -27,13 +27,6 @@ def package_env():
             "PYTHONDONTWRITEBYTECODE": "1"}
 
 
-def hann_spectrum(codes):
-    window = np.hanning(len(codes))
-    amplitudes = np.fft.rfft(codes * window) / (window.sum() / 2)
-    frequencies = np.fft.rfftfreq(len(codes), 1 / F_S)
-    return frequencies, np.abs(amplitudes) ** 2
-
-
 # ------------------------------------------------------------------------------
 # Loop
 # ------------------------------------------------------------------------------
