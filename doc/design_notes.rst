@@ -884,12 +884,11 @@ samples. With the new record the estimate misses by 0.028 and 0.025
 samples at shifts of -0.2 and +0.24. The old record missed by up to 0.017
 samples, so the margin was already small. Rendered with 32 LO harmonics on
 a 1 ps grid, the new record is timed within 0.008 samples at every shift,
-so the error comes from the truncated LO of the rendering and the record's
-own noise distribution, not from the loop. The test was left failing,
-because the tolerance is not widened and the top measurement is not
-changed here. The fix is a decision between an LO rendering closer to a
-square wave in the test and a tolerance stated as the estimator's accuracy
-on the 7th-harmonic LO.
+so the error came from the truncated LO of the rendering and the record's
+own noise distribution, not from the loop. The test now renders its LO up
+to the 31st harmonic on a 1 ps grid, and the 0.02-sample tolerance and the
+top measurement are unchanged. It passes at every shift and adds about 17 s
+to the test suite.
 
 2. Phase window
 ===============

@@ -52,11 +52,11 @@ def tone_record(path, tones, duration=300e-9, step=STEP, common=0.6):
                                      measure.MINUS: common - differential / 2})
 
 
-def render_rf(path, levels, scale=1e-3, delay=0.3e-9, step=5e-12):
+def render_rf(path, levels, scale=1e-3, delay=0.3e-9, step=5e-12, harmonics=7):
     """Ideal RF output: levels held at fs, switched by the LO.
 
-    The LO is a square wave cut at its 7th harmonic, so the 5 ps grid does not
-    jitter its edges.
+    The LO is a square wave cut at its harmonics-th harmonic, so the grid does
+    not jitter its edges. The 7th suits the default 5 ps grid.
     """
     time = np.arange(int((len(levels) / F_S + delay) / step) + 2) * step
     index = np.floor((time - delay) * F_S).astype(int)
@@ -64,7 +64,7 @@ def render_rf(path, levels, scale=1e-3, delay=0.3e-9, step=5e-12):
     held = np.where(index >= 0, levels[np.clip(index, 0, len(levels) - 1)], 0.0)
     phase = 2 * np.pi * F_LO * time
     lo = sum(4 / (np.pi * h) * (-1) ** ((h - 1) // 2) * np.cos(h * phase)
-             for h in (1, 3, 5, 7))
+             for h in range(1, harmonics + 1, 2))
     differential = scale * held * lo
     return write_record(path, time, {measure.PLUS: 0.6 + differential / 2,
                                      measure.MINUS: 0.6 - differential / 2})
@@ -455,6 +455,9 @@ def test_top_window_errors(tone_codes, fir_record, skip, samples, fault):
 
 # The rendering starts sample 48 at 0.3 ns + shift after 48 / fs, and the
 # window at 0.3 ns after it, so the output lags the window by shift samples.
+# The LO there keeps its harmonics up to the 31st on a 1 ps grid. Cut at the
+# 7th, its missing harmonics move the timed offset of some records by up to
+# 0.03 sample, more than the tolerance below.
 @pytest.fixture(scope="module")
 def long_codes():
     return measure.read_codes(TONE_FILE)[:120]
@@ -462,7 +465,8 @@ def long_codes():
 
 def shifted_record(path, codes, shift):
     return measure.read_record(
-        render_rf(path, coefficients.fir_output(codes), delay=0.3e-9 + shift / F_S),
+        render_rf(path, coefficients.fir_output(codes), delay=0.3e-9 + shift / F_S,
+                  step=1e-12, harmonics=31),
         COLUMNS)
 
 
