@@ -74,6 +74,24 @@ def chip_ratio(sample_rate):
     return ratio
 
 
+def chips(count, seed):
+    """The first count QPSK chips of seed, of unit magnitude.
+
+    Chip i is centred at i - PULSE_CHIPS chip periods from the first sample
+    of baseband() with the same seed, and a longer draw extends a shorter one.
+    """
+    rng = np.random.default_rng([CHIP_STREAM, seed])
+    bits = np.where(rng.random(size=(count, 2)) < 0.5, -1.0, 1.0)
+    return (bits[:, 0] + 1j * bits[:, 1]) / np.sqrt(2)
+
+
+def chip_count(samples, sample_rate=F_S):
+    """Chips under a baseband() record of samples, pulse spans included."""
+    ratio = chip_ratio(sample_rate)
+    last = ((samples - 1) * ratio.numerator) // ratio.denominator
+    return int(last) + 2 * PULSE_CHIPS + 1
+
+
 def baseband(samples, seed, sample_rate=F_S):
     """QPSK chips through the pulse, evaluated at each sample instant, mean power 1.
 
@@ -88,7 +106,6 @@ def baseband(samples, seed, sample_rate=F_S):
     if samples < 1:
         raise ValueError("samples must be positive")
     ratio = chip_ratio(sample_rate)
-    rng = np.random.default_rng([CHIP_STREAM, seed])
 
     n = np.arange(samples, dtype=np.int64)
     whole, rest = np.divmod(n * ratio.numerator, ratio.denominator)
@@ -98,9 +115,7 @@ def baseband(samples, seed, sample_rate=F_S):
     fraction = phases / ratio.denominator
 
     first = -PULSE_CHIPS
-    count = int(whole[-1]) + PULSE_CHIPS + 1 - first
-    bits = np.where(rng.random(size=(count, 2)) < 0.5, -1.0, 1.0)
-    symbols = (bits[:, 0] + 1j * bits[:, 1]) / np.sqrt(2)
+    symbols = chips(chip_count(samples, sample_rate), seed)
 
     envelope = np.zeros(samples, dtype=complex)
     for offset in range(-PULSE_CHIPS, PULSE_CHIPS + 1):
@@ -136,6 +151,11 @@ def signal(samples, seed, dbfs_rms=DBFS_RMS, settle=modulator.SETTLE_SAMPLES):
     scale = amplitude 1, as modulator.tone).
     """
     return full_signal(samples, seed, dbfs_rms, settle)[settle:]
+
+
+def code_chips(samples, seed, settle=modulator.SETTLE_SAMPLES):
+    """Every chip under codes() of the same arguments, settling included."""
+    return chips(chip_count(settle + samples), seed)
 
 
 def codes(samples, seed, dbfs_rms=DBFS_RMS, settle=modulator.SETTLE_SAMPLES):
