@@ -38,14 +38,16 @@ def unit_power(values):
     return values / np.sqrt(np.mean(np.abs(values) ** 2))
 
 
-def neighbours(lower_db, upper_db, center=0.0, samples=SAMPLES, seed=1):
-    """Complex W-CDMA-like channel at center with others 5 MHz either side,
-    each scaled exactly to the power given against the main channel."""
-    main = unit_power(wcdma.baseband(samples, seed))
-    lower = unit_power(wcdma.baseband(samples, seed + 100)) * 10 ** (lower_db / 20)
-    upper = unit_power(wcdma.baseband(samples, seed + 200)) * 10 ** (upper_db / 20)
-    return (shifted(main, center) + shifted(lower, center - 5e6)
-            + shifted(upper, center + 5e6))
+def neighbours(lower_db, upper_db, center=0.0, samples=SAMPLES, seed=1, offset=5e6):
+    """Complex W-CDMA-like channel at center with others offset either side,
+    each scaled exactly to the power given against the main channel (None
+    for no channel)."""
+    record = shifted(unit_power(wcdma.baseband(samples, seed)), center)
+    for level, shift, other in ((lower_db, -offset, 100), (upper_db, offset, 200)):
+        if level is not None:
+            channel = unit_power(wcdma.baseband(samples, seed + other)) * 10 ** (level / 20)
+            record = record + shifted(channel, center + shift)
+    return record
 
 
 # ------------------------------------------------------------------------------
@@ -86,6 +88,40 @@ def test_neighbours_of_known_power_real(lower_db, upper_db):
     assert result["lower_dbc"] == pytest.approx(lower_db, abs=0.2)
     assert result["upper_dbc"] == pytest.approx(upper_db, abs=0.2)
     assert result["worst_dbc"] == pytest.approx(-38.0, abs=0.2)
+
+
+@pytest.mark.parametrize("lower_db, upper_db", [
+    (None, -40.0), (-40.0, None), (-47.0, -36.0), (-36.0, -47.0)])
+def test_second_neighbours_of_known_power(lower_db, upper_db):
+    record = neighbours(lower_db, upper_db, center=-F_IF, offset=10e6)
+    second = aclr.aclr(record, F_S, -F_IF, aclr.SECOND_OFFSET_HZ)
+    for side, level in (("lower_dbc", lower_db), ("upper_dbc", upper_db)):
+        if level is None:
+            assert second[side] < -85
+        else:
+            assert second[side] == pytest.approx(level, abs=0.2)
+    assert second["worst_dbc"] == pytest.approx(max(filter(None, (lower_db, upper_db))), abs=0.2)
+
+    # channels at 10 MHz leave the first adjacent channels empty
+    assert aclr.aclr(record, F_S, -F_IF)["worst_dbc"] < -85
+
+
+@pytest.mark.parametrize("lower_db, upper_db", [(-50.0, -42.0), (-42.0, -50.0)])
+def test_second_neighbours_of_known_power_real(lower_db, upper_db):
+    record = np.real(neighbours(lower_db, upper_db, center=F_IF, offset=10e6))
+    second = aclr.aclr(record, F_S, F_IF, aclr.SECOND_OFFSET_HZ)
+    assert second["lower_dbc"] == pytest.approx(lower_db, abs=0.2)
+    assert second["upper_dbc"] == pytest.approx(upper_db, abs=0.2)
+
+
+def test_both_offsets_on_one_record():
+    record = neighbours(-38.0, -44.0, center=-F_IF) + neighbours(
+        -46.0, -41.0, center=-F_IF, seed=7, offset=10e6) - shifted(
+        unit_power(wcdma.baseband(SAMPLES, 7)), -F_IF)
+    first = aclr.aclr(record, F_S, -F_IF)
+    second = aclr.aclr(record, F_S, -F_IF, aclr.SECOND_OFFSET_HZ)
+    assert (first["lower_dbc"], first["upper_dbc"]) == pytest.approx((-38.0, -44.0), abs=0.2)
+    assert (second["lower_dbc"], second["upper_dbc"]) == pytest.approx((-46.0, -41.0), abs=0.2)
 
 
 def test_main_power_is_the_filtered_mean_square():
@@ -140,6 +176,33 @@ def test_too_short_record():
     with pytest.raises(ValueError, match="too short for the filter.*roll-off band"):
         aclr.aclr(record, F_S, F_IF)
     aclr.aclr(wcdma.signal(length, seed=1), F_S, F_IF)
+
+
+def test_too_short_record_at_10_mhz():
+    record = neighbours(-45.0, -40.0, center=-F_IF, samples=aclr.segment_length(F_S) - 1,
+                        offset=10e6)
+    with pytest.raises(ValueError, match="too short for the filter"):
+        aclr.aclr(record, F_S, -F_IF, aclr.SECOND_OFFSET_HZ)
+
+
+@pytest.mark.parametrize("center, sample_rate, complex_record", [
+    (10e6, F_S, False),            # the lower channel reaches below 0 Hz
+    (-F_IF, 145e6, True),          # holds the channels at 5 MHz, not at 10 MHz
+    (F_S / 2 - 11e6, F_S, False),
+])
+def test_second_channel_outside_the_band(center, sample_rate, complex_record):
+    record = wcdma.signal(SAMPLES // 4, seed=1)
+    if complex_record:
+        record = shifted(unit_power(wcdma.baseband(SAMPLES // 4, 1, sample_rate)), center,
+                         sample_rate)
+    aclr.aclr(record, sample_rate, center)
+    with pytest.raises(ValueError, match="outside"):
+        aclr.aclr(record, sample_rate, center, aclr.SECOND_OFFSET_HZ)
+
+
+def test_overlapping_offset():
+    with pytest.raises(ValueError, match="overlap"):
+        aclr.aclr(wcdma.signal(SAMPLES // 4, seed=1), F_S, F_IF, 4e6)
 
 
 def test_resolution_follows_the_sample_rate():

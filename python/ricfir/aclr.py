@@ -20,6 +20,7 @@ from ricfir import F_IF, F_S, coefficients, wcdma
 CHIP_RATE        = 3.84e6
 ROLL_OFF         = 0.22
 OFFSET_HZ        = 5e6
+SECOND_OFFSET_HZ = 10e6   # second adjacent channel
 RESOLUTION_SHARE = 0.1    # resolution bandwidth against the roll-off band
 OVERLAP          = 0.5    # of consecutive segments
 
@@ -151,6 +152,9 @@ def aclr(record, sample_rate, center_hz, offset_hz=OFFSET_HZ):
     mixer output turns them round at RF, and for an envelope about the LO
     they are the RF sides. Powers are mean squares in the record's units.
     """
+    if not (np.isfinite(offset_hz) and offset_hz >= 2 * half_span()):
+        raise ValueError(f"adjacent channels at {offset_hz / 1e6:g} MHz overlap the main "
+                         f"channel, whose filter spans {2 * half_span() / 1e6:.3f} MHz")
     record = check_record(record, sample_rate)
     check_band(center_hz, sample_rate, np.iscomplexobj(record), offset_hz)
     frequencies, power, resolution, count = spectrum(record, sample_rate)
@@ -223,26 +227,29 @@ def read_envelope(path, max_spread=1e-6):
 # Ideal DACs on the modulator's codes
 # ------------------------------------------------------------------------------
 
-def ideal_figures(samples=IDEAL_SAMPLES, seed=IDEAL_SEED, level=wcdma.DBFS_RMS):
+def ideal_figures(samples=IDEAL_SAMPLES, seed=IDEAL_SEED, level=wcdma.DBFS_RMS,
+                  offset_hz=OFFSET_HZ):
     """ACLR at fs/4 of the W-CDMA-like input, and of its codes through one
     ideal tap and through the ideal FIR of the design's unit counts."""
     fill = 2 * len(coefficients.UNIT_COUNTS)
     codes = wcdma.codes(samples + fill, seed, level).astype(float)
     return {
-        "one_tap": aclr(codes[fill:], F_S, F_IF),
-        "fir": aclr(coefficients.fir_output(codes)[fill:], F_S, F_IF),
-        "source": aclr(wcdma.signal(samples, seed, level), F_S, F_IF),
+        "one_tap": aclr(codes[fill:], F_S, F_IF, offset_hz),
+        "fir": aclr(coefficients.fir_output(codes)[fill:], F_S, F_IF, offset_hz),
+        "source": aclr(wcdma.signal(samples, seed, level), F_S, F_IF, offset_hz),
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m ricfir.aclr",
-        description="ACLR at 5 MHz of the W-CDMA-like codes through ideal DACs, "
+        description="ACLR of the W-CDMA-like codes through ideal DACs, "
                     "or of an envelope record (time, real, imaginary).")
     parser.add_argument("record", nargs="?", help="envelope record; without it, the ideal DACs")
     parser.add_argument("--center", type=float, default=-F_IF,
                         help="channel centre in the record (Hz), default -fs/4")
+    parser.add_argument("--offset", type=float, default=OFFSET_HZ,
+                        help="adjacent channel offset (Hz), default 5 MHz")
     parser.add_argument("--samples", type=int, default=IDEAL_SAMPLES)
     parser.add_argument("--seed", type=int, default=IDEAL_SEED)
     parser.add_argument("--dbfs-rms", type=float, default=wcdma.DBFS_RMS)
@@ -251,9 +258,9 @@ def main(argv=None):
     try:
         if args.record:
             sample_rate, record = read_envelope(args.record)
-            results = {"record": aclr(record, sample_rate, args.center)}
+            results = {"record": aclr(record, sample_rate, args.center, args.offset)}
         else:
-            results = ideal_figures(args.samples, args.seed, args.dbfs_rms)
+            results = ideal_figures(args.samples, args.seed, args.dbfs_rms, args.offset)
     except ValueError as error:
         print(f"ricfir.aclr: {error}", file=sys.stderr)
         return 1
