@@ -17,7 +17,7 @@ MODEL_GO_ON  := || true
 .PHONY: acpr model-check
 
 # ----------------------------------------------------------------------------
-# ACLR of a long W-CDMA-like record at every corner
+# ACLR at 5 and 10 MHz and EVM of a long W-CDMA-like record at every corner
 # ----------------------------------------------------------------------------
 
 acpr: COST = $(MODEL_OUT)/acpr/cpu.log

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ricfir import F_IF, F_S, aclr, dacmodel, measure, modulator, wcdma
+from ricfir import F_IF, F_S, aclr, dacmodel, evm, measure, modulator, wcdma
 
 ROOT = Path.cwd()
 BENCH = ROOT / "benches" / "model"
@@ -41,13 +41,24 @@ class BenchError(Exception):
     pass
 
 
+# CPU seconds of each simulator run, by its log's name
+COSTS = {}
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(command, cwd, log):
+    start = children_cpu()
     with open(log, "w") as stream:
         result = subprocess.run(command, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT)
+    COSTS[Path(log).stem] = children_cpu() - start
     if result.returncode != 0:
         raise BenchError(f"{shlex.join(map(str, command))} exited with "
                          f"{result.returncode}, see {log}")
@@ -247,15 +258,24 @@ def modulated_tone(folder, vvp, weights):
 
 
 def wcdma_signal(folder, vvp, samples):
-    """ACLR of the W-CDMA-like signal, and its envelope for the datasheet."""
+    """ACLR at 5 and 10 MHz and EVM of the W-CDMA-like signal, and its
+    envelope for the datasheet."""
     codes = wcdma.codes(FILL + samples + 4, WCDMA_SEED, dbfs_rms=WCDMA_DBFS)
     decimate, first, envelope = model(folder, vvp, "wcdma", codes, DECIMATE)
     window = dacmodel.envelope_window(envelope, first, decimate, FILL + 0.5, samples)
     per_sample = dacmodel.STEPS // decimate
     try:
         ratios = aclr.aclr(window, F_S * per_sample, -F_IF)
+        second = aclr.aclr(window, F_S * per_sample, -F_IF, aclr.SECOND_OFFSET_HZ)
     except ValueError as error:
         raise BenchError(f"ACLR: {error}") from None
+
+    # the carrier below fLO is the lower sideband, so the chips come back mirrored
+    chips = wcdma.code_chips(len(codes), WCDMA_SEED)
+    try:
+        quality = evm.evm(window, F_S * per_sample, chips, -F_IF, mirrored=True)
+    except ValueError as error:
+        raise BenchError(f"EVM: {error}") from None
 
     # each written point is the mean of decimate model points
     centre = (decimate - 1) / 2 / dacmodel.STEPS
@@ -263,7 +283,9 @@ def wcdma_signal(folder, vvp, samples):
     np.savetxt(folder / "model_wcdma.txt", np.column_stack([time, window.real, window.imag]),
                fmt="%.12e", header="time_s envelope_re_v envelope_im_v (envelope about fLO, model)")
     return {"acpr_dbc": float(ratios["worst_dbc"]), "acpr_lower_dbc": float(ratios["lower_dbc"]),
-            "acpr_upper_dbc": float(ratios["upper_dbc"])}
+            "acpr_upper_dbc": float(ratios["upper_dbc"]),
+            "aclr2_dbc": float(second["worst_dbc"]), "aclr2_lower_dbc": float(second["lower_dbc"]),
+            "aclr2_upper_dbc": float(second["upper_dbc"]), "evm_pct": quality["evm_pct"]}
 
 
 def block_figures(values, tank, pole, timing, carrier_dbm):
@@ -304,7 +326,8 @@ ORDER = ["oob_suppression_db", "acpr_dbc", "carrier_error_db", "carrier_dbm",
          "supply_bias_ma", "supply_lobuf_ma", "supply_ifswitch_ma", "supply_quad_ma",
          "supply_tank_ma", "supply_core_ma", "supply_vga_ma", "supply_core_mw", "chain_mw",
          "vga_loss_db", "transistor_vga_loss_db", "vga_table_gain_db", "vga_table_top_v",
-         "dac_peak_v", "out_tank_resonance_mhz", "out_tank_q", "dac_common_db"]
+         "dac_peak_v", "out_tank_resonance_mhz", "out_tank_q", "dac_common_db",
+         "aclr2_dbc", "aclr2_lower_dbc", "aclr2_upper_dbc", "evm_pct"]
 
 
 # ----------------------------------------------------------------------------
@@ -361,8 +384,12 @@ def main():
 
     for name in ORDER:
         print(f"{name} = {result[name]:.4f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"model: {usage.ru_utime + usage.ru_stime:.0f} CPU s in simulators", file=sys.stderr)
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"model: {children_cpu():.0f} CPU s in simulators, "
+          f"{own.ru_utime + own.ru_stime:.0f} CPU s in Python", file=sys.stderr)
+    print("model: CPU s by run: " + ", ".join(f"{name} {cost:.1f}" for name, cost in COSTS.items()),
+          file=sys.stderr)
     return 0
 
 

@@ -52,12 +52,16 @@ def corner_folder(out, corner):
 
 
 # ----------------------------------------------------------------------------
-# ACLR of the long W-CDMA-like record at each corner
+# ACLR and EVM of the long W-CDMA-like record at each corner
 # ----------------------------------------------------------------------------
 
-ACPR_FIGURES = (("acpr_dbc", "ACLR, worse side (dBc)", "{:.2f}"),
-                ("acpr_lower_dbc", "Lower (dBc)", "{:.2f}"),
-                ("acpr_upper_dbc", "Upper (dBc)", "{:.2f}"),
+ACPR_FIGURES = (("acpr_dbc", "ACLR 5 MHz, worse side (dBc)", "{:.2f}"),
+                ("acpr_lower_dbc", "5 MHz lower (dBc)", "{:.2f}"),
+                ("acpr_upper_dbc", "5 MHz upper (dBc)", "{:.2f}"),
+                ("aclr2_dbc", "ACLR 10 MHz, worse side (dBc)", "{:.2f}"),
+                ("aclr2_lower_dbc", "10 MHz lower (dBc)", "{:.2f}"),
+                ("aclr2_upper_dbc", "10 MHz upper (dBc)", "{:.2f}"),
+                ("evm_pct", "EVM (%)", "{:.2f}"),
                 ("oob_suppression_db", "Suppression (dB)", "{:.2f}"),
                 ("carrier_error_db", "Carrier error (dB)", "{:.3f}"))
 
@@ -130,7 +134,7 @@ def check_table(model_out, records):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Tables of the long model runs.")
     commands = parser.add_subparsers(dest="command", required=True)
-    acpr = commands.add_parser("acpr", help="ACLR of the long record at each corner")
+    acpr = commands.add_parser("acpr", help="ACLR and EVM of the long record at each corner")
     acpr.add_argument("out", help="--out folder of the signoff sim of the model bench")
     check = commands.add_parser("check", help="model against the top bench, suppression in dB")
     check.add_argument("model_out", help="--out folder of the model bench at tt")
