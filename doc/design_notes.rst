@@ -853,6 +853,20 @@ testbench's tank_resonance_mhz), and the DAC tank carrier falls by 0.3 to
 capacitance. The phase sweep and crossed corners of sections 2 and 3 were
 made with the cell as built and were not run again.
 
+1.40 EVM receiver on the wrong sideband
+---------------------------------------
+
+The first EVM of the model's W-CDMA-like envelope found no chip sequence
+(correlation 0.137 against the 0.5 that the receiver asks). The carrier at
+fLO - fs/4 is the lower sideband of the IF signal, so the envelope about
+fLO carries the conjugate of the sent baseband, and no complex gain maps
+one onto the other. The receiver now conjugates the mixed record when the
+caller marks the channel as mirrored, which the model testbench does, and a
+test checks that the same record read without the mark is refused. The
+first receive filter was the sent pulse itself, whose Kaiser taper left a
+floor of 0.80 % on an error-free record at fs. The plain root-raised cosine
+cut at the same span leaves 0.39 %, and it is kept.
+
 2. Phase window
 ===============
 
@@ -1465,6 +1479,142 @@ changes (0.43 against 0.47 and 0.40) do not set that record apart. The
 codes that the top bench fed were read back from its code file and match
 the record. The mechanism stays open, and the datasheet states the
 difference as a limitation of the model.
+
+8.3 ACLR at 10 MHz and EVM
+--------------------------
+
+The model testbench prints two more figures of the W-CDMA-like record at
+the IP's output. aclr2_dbc is the leakage into the second adjacent channel
+of 3GPP TS 25.101 section 6.6.2.2, the same root-raised-cosine filter as
+acpr's moved to 10 MHz either side of the carrier, with
+aclr2_lower_dbc and aclr2_upper_dbc its sides. It comes from the same
+averaged spectrum as acpr, and ricfir.aclr refuses a record shorter than
+one spectrum segment, a sample rate whose band does not hold the channels
+at 10 MHz, and an offset under the filter's 4.68 MHz span.
+
+evm_pct is the rms error vector of the received chips against the sent
+chips after the best complex gain is removed, over the rms of the scaled
+sent chips. The receiver (ricfir.evm) mixes the carrier to 0 Hz, conjugates
+the lower sideband, and filters with a root-raised cosine of roll-off 0.22
+cut at 17 chips each side. It then correlates the filtered record at eight
+chip phases with the sent chips over every lag, refines the timing by a
+golden-section search of the error to 1e-4 chip, and drops 18 chips at each
+end. The sent chips come from the chip draws of ricfir.wcdma for the
+record's seed, which also make the codes, so the codes did not change. A
+record with fewer than 16 samples a chip or 64 measured chips, or a
+correlation under 0.5, fails with an error. The tapered sent pulse through
+the plain receive filter leaves a floor of 0.39 % on an error-free record.
+
+tests/test_aclr.py feeds records with W-CDMA-like channels of known power at
+-10 MHz, at +10 MHz and at both, in both orders, on complex and real
+records, and reads each within 0.2 dB. tests/test_evm.py feeds the chips
+through the sent pulse with a per-chip error of fixed size (2, 5 and 15 %)
+and with white noise of known power in one chip rate (2 and 6 %), also
+under gains from 0.001 to 12, phases and delays of up to 4.8 chips. Each
+reads within 0.1 % of the expected figure, the error and the floor added
+in quadrature, and the found delay lies within 0.002 chip. Non-finite, misshapen,
+short and mis-rated records, wrong chips and the wrong sideband fail with
+an error.
+
+The table below gives the W-CDMA-like figures of ``signoff sim
+signoff/ricfir.toml model --corner tt`` on commit cf7a3e5 (model against
+schematic cells with the merged extraction of the array, 2^14 samples).
+The receiver found the output 20.1 samples behind the modulator's z^-4, of
+which the FIR's group delay is 19 samples.
+
+===================================  ==========
+Figure                               tt
+===================================  ==========
+acpr_dbc, worse side (dBc)               -40.06
+aclr2_dbc, worse side (dBc)              -36.11
+aclr2_lower_dbc (dBc)                    -37.09
+aclr2_upper_dbc (dBc)                    -36.11
+evm_pct (%)                                2.20
+===================================  ==========
+
+ACLR at 10 MHz is 4 dB worse than at 5 MHz. The noise transfer function
+goes as the fourth power of the offset from fs/4, so the quantization noise
+rises by 12 dB from 5 to 10 MHz, while the FIR falls from -3.1 to -12.1 dB
+and takes back only 9 dB of it. The ideal FIR of section 7 reads -36.5 dBc
+there. TS 25.101 asks 43 dB of a UE at 10 MHz, and no locked row judges
+the figure. The EVM comes mostly from the FIR's droop across the channel,
+which the receiver does not equalize, and the ideal FIR reads 1.97 %.
+
+The same run took 205 CPU s, on a machine shared with other jobs (load 3 to
+7 on 8 cores). The table below gives the bench's own split, which it prints
+to its log.
+
+=========================================  ======
+Part of the model testbench                CPU s
+=========================================  ======
+static.sp (ngspice)                          11.5
+held.sp (ngspice)                            49.1
+tone.sp (ngspice)                            54.1
+vga_table.sp (ngspice)                       33.5
+Icarus, modulated tone, 2^14 samples         19.4
+Icarus, W-CDMA-like record, 2^14 samples     23.0
+Icarus, full-scale tone, two runs             0.2
+Python of the bench                           2
+signoff around the bench                     12
+=========================================  ======
+
+8.4 Record length
+-----------------
+
+The spread of the W-CDMA-like figures over seeds was taken on the ideal
+FIR of the unit counts (ricfir.aclr and ricfir.evm on the package's codes,
+no simulation), at seeds 1 to 32. The table below gives the standard
+deviation over seeds at the default resolution of 8.45 kHz. A resolution
+two and four times coarser averages about two and four times more segments.
+At 2^14 samples it lowers the deviation of acpr from 0.34 to 0.22 dB,
+because three Blackman-Harris segments leave much of the record under the
+window's tails. From 2^15 samples up it moves none of the deviations by
+more than 0.07 dB, because the spread is then set by the record's length
+times the channel's bandwidth.
+
+=========  ========  ===========  ============  ===========  ===============
+Samples    Segments  acpr (dB)    aclr2 (dB)    EVM (%)      Mean acpr (dBc)
+=========  ========  ===========  ============  ===========  ===============
+2^14              3        0.34          0.32        0.075           -39.26
+2^15              7        0.23          0.20        0.053           -39.37
+2^16             15        0.15          0.09        0.030           -39.44
+2^17             31        0.10          0.08        0.023           -39.46
+=========  ========  ===========  ============  ===========  ===============
+
+The difference of two seeds has 1.4 times the deviation, so agreement
+within 0.3 dB needs 2^17 samples, where the widest of the 496 pairs of
+seeds is 0.41 dB. The worse side is the larger of two noisy sides, so
+short records read worse on average, by 0.2 dB at 2^14. The 0.44 dB by
+which the bench's record read better than 2^17 samples at seed 1 is a
+draw of that spread, not a bias. The mean EVM is 1.95 to 1.97 % at every length.
+
+The W-CDMA-like record of 2^17 samples costs 173 CPU s in Icarus at 32
+model points a sample (table below), which puts the bench near 350 CPU s,
+as make acpr's 1053 CPU s for three corners showed. The modulated tone and
+the model's other records do not need the long record, and the W-CDMA-like
+record can run at fewer points a sample. Scratch builds of the model with
+16 and 8 points a sample, with the settling shape taken at every second or
+fourth point and the two poles raised to the same power, were run in Icarus
+outside signoff on the parameters that the testbench wrote at tt on commit
+3535066, which equal those of the run above. The table below compares them
+on 2^17 samples at seed 1.
+
+=====================  ==========  ===========  =========  ============
+Points a sample        acpr (dBc)  aclr2 (dBc)  EVM (%)    Icarus CPU s
+=====================  ==========  ===========  =========  ============
+32                        -39.625      -36.480     2.012           173
+16                        -39.622      -36.477     2.012           109
+8                         -39.621      -36.475     2.013            75
+=====================  ==========  ===========  =========  ============
+
+The ratios move by less than 0.005 dB and the EVM by 0.002 %, while the
+carrier power moves by 0.02 and 0.07 dB, which the ratios do not see. At
+16 points seed 2 reads -39.55 dBc, 0.07 dB from seed 1. A record of 2^17
+samples at 8 points a sample would keep the bench near 260 CPU s a corner
+on the loaded machine, and 16 points near 290 CPU s. The model's points a
+sample are a constant of the testbench and of the parameter writer, so the
+change waits for the modulator's new loop, and the bench stays at 2^14
+samples at 32 points until then.
 
 9. RF VGA
 =========
