@@ -1647,13 +1647,32 @@ Points a sample        acpr (dBc)  aclr2 (dBc)  EVM (%)    Icarus CPU s
 =====================  ==========  ===========  =========  ============
 
 The ratios move by less than 0.005 dB and the EVM by 0.002 %, while the
-carrier power moves by 0.02 and 0.07 dB, which the ratios do not see. At
-16 points seed 2 reads -39.55 dBc, 0.07 dB from seed 1. A record of 2^17
-samples at 8 points a sample would keep the bench near 260 CPU s a corner
-on the loaded machine, and 16 points near 290 CPU s. The model's points a
-sample are a constant of the testbench and of the parameter writer, so the
-change waits for the modulator's new loop, and the bench stays at 2^14
-samples at 32 points until then.
+carrier power moves by 0.02 and 0.07 dB, which the ratios do not see. The
+model now runs at 16 points a sample everywhere (dacmodel.STEPS and the
+testbench's STEPS), and the bench's W-CDMA-like record is 2^17 samples
+long. The modulated tone keeps its 2^14 samples. With the loop of section
+10 the ideal FIR reads the seeds' spread of the table above again (seeds 1
+to 16, 2^17 samples): 0.09 dB of deviation on acpr, 0.10 dB on aclr2 and
+0.024 % on EVM, and the widest of the 120 pairs of seeds lies 0.30 dB
+apart on acpr. The bench's model itself was run on seeds 2 and 3 with the
+parameters of the tt run below, outside signoff, and the three seeds agree
+within 0.28 dB.
+
+=====  ==========  ===========  =======
+Seed   acpr (dBc)  aclr2 (dBc)  EVM (%)
+=====  ==========  ===========  =======
+1         -46.69       -38.88     2.37
+2         -46.59       -38.95     2.38
+3         -46.41       -39.01     2.40
+=====  ==========  ===========  =======
+
+The tt run (signoff sim of the model bench, schematic cells with the
+extracted array, loop of section 10 with the earlier unit counts) took
+277 CPU s on the shared machine, 111 s of it in the W-CDMA-like record.
+Its model_agreement reads 0.09 dB against 0.10 dB at 32 points a sample.
+Halving the points did not halve the Icarus time of a record (17.4 against
+19.4 CPU s for the modulated tone), because the per-sample work of the
+logic and the tap sums stays.
 
 9. RF VGA
 =========

@@ -5,8 +5,8 @@
 
 module ricfir_dac #(
   parameter int TAPS    = 20,
-  parameter int STEPS   = 32,
-  parameter int SHAPE   = 96,
+  parameter int STEPS   = 16,
+  parameter int SHAPE   = 3 * STEPS,
   parameter int HISTORY = 3,
   parameter int LEVELS  = 128
 ) (

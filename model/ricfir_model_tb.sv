@@ -6,7 +6,7 @@
 module ricfir_model_tb;
 
   localparam int TAPS  = 20;
-  localparam int STEPS = 32;
+  localparam int STEPS = 16;
   localparam int LEAD  = 4;    // samples in reset before the first code
 
   logic            clk, tick, rst_n, code_x, code_y;

@@ -357,7 +357,10 @@ def test_rf_amplitudes_put_the_lower_sideband_on_the_carrier():
 # Suppression on the envelope
 # ------------------------------------------------------------------------------
 
-def nrz_envelope(codes, weights, samples, skip=48, delay_points=8, per_sample=8):
+STEPS = dacmodel.STEPS
+
+
+def nrz_envelope(codes, weights, samples, skip=48, delay_points=STEPS // 4, per_sample=8):
     """Envelope of the FIR output held over each sample, from the fall after
     rise skip, each level starting delay_points model points after its fall."""
     output = coefficients.fir_output(codes, weights)
@@ -378,8 +381,12 @@ def test_suppression_matches_the_coefficient_design(tone_codes):
     figures = dacmodel.suppression_figures(window, tone_codes, 48, samples, UNITS)
     ideal = coefficients.suppression_db(tone_codes, skip=48, samples=samples)
     assert figures["oob_suppression_db"] == pytest.approx(ideal, abs=0.1)
-    # each record point is the mean of four model points, 1.5 points late
-    assert figures["window_offset_samples"] == pytest.approx((8 - 1.5) / 32, abs=0.03)
+    # The level changes between model points STEPS / 4 - 1 and STEPS / 4, and
+    # each record point is the mean of STEPS / 8 model points, centred
+    # (STEPS / 8 - 1) / 2 points after the point that labels it.
+    late = (STEPS // 8 - 1) / 2
+    assert figures["window_offset_samples"] == pytest.approx(
+        (STEPS // 4 - 0.5 - late) / STEPS, abs=0.03)
 
 
 def test_crossed_tap_loses_the_suppression(tone_codes):
@@ -393,7 +400,7 @@ def test_crossed_tap_loses_the_suppression(tone_codes):
 
 def test_suppression_refuses_a_late_window(tone_codes):
     samples = 256
-    window = nrz_envelope(tone_codes, UNITS, samples, delay_points=16)
+    window = nrz_envelope(tone_codes, UNITS, samples, delay_points=STEPS // 2)
     with pytest.raises(dacmodel.ModelError, match="lags"):
         dacmodel.suppression_figures(window, tone_codes, 48, samples, UNITS)
 
@@ -404,12 +411,14 @@ def test_suppression_refuses_a_late_window(tone_codes):
 
 def test_read_envelope_and_window(tmp_path):
     path = tmp_path / "envelope.txt"
-    rows = [f"{index} {index * 0.5:.6e} {-index:.6e}" for index in range(-128, 2048, 4)]
-    path.write_text("# lead 4 steps 32 decimate 4 node out\n" + "\n".join(rows) + "\n")
+    rows = [f"{index} {index * 0.5:.6e} {-index:.6e}"
+            for index in range(-4 * STEPS, 64 * STEPS, 4)]
+    path.write_text(f"# lead 4 steps {STEPS} decimate 4 node out\n" + "\n".join(rows) + "\n")
     decimate, first, envelope = dacmodel.read_envelope(path)
-    assert (decimate, first) == (4, -128)
+    assert (decimate, first) == (4, -4 * STEPS)
     window = dacmodel.envelope_window(envelope, first, decimate, 2.5, 4)
-    assert len(window) == 32 and window[0] == pytest.approx(40 - 80j)
+    start = 2.5 * STEPS
+    assert len(window) == STEPS and window[0] == pytest.approx(start / 2 - start * 1j)
     with pytest.raises(dacmodel.ModelError, match="not on a record point"):
         dacmodel.envelope_window(envelope, first, decimate, 2.51, 4)
     with pytest.raises(dacmodel.ModelError, match="too short"):
@@ -423,13 +432,13 @@ def test_read_envelope_refuses_bad_files(tmp_path):
     path.write_text("0 1 2\n4 1 2\n")
     with pytest.raises(dacmodel.ModelError, match="header"):
         dacmodel.read_envelope(path)
-    path.write_text("# lead 4 steps 32 decimate 4 node out\n0 1 2\n8 1 2\n")
+    path.write_text(f"# lead 4 steps {STEPS} decimate 4 node out\n0 1 2\n8 1 2\n")
     with pytest.raises(dacmodel.ModelError, match="consecutive"):
         dacmodel.read_envelope(path)
-    path.write_text("# lead 4 steps 32 decimate 4 node out\n0 1 2\n4 1\n")
+    path.write_text(f"# lead 4 steps {STEPS} decimate 4 node out\n0 1 2\n4 1\n")
     with pytest.raises(dacmodel.ModelError, match="index, real, imaginary"):
         dacmodel.read_envelope(path)
-    path.write_text("# lead 4 steps 32 decimate 4 node dac\n0 1 2\n4 1 2\n")
+    path.write_text(f"# lead 4 steps {STEPS} decimate 4 node dac\n0 1 2\n4 1 2\n")
     with pytest.raises(dacmodel.ModelError, match="at dac, expected out"):
         dacmodel.read_envelope(path)
 
@@ -499,7 +508,7 @@ def test_model_follows_the_fir_after_the_clk_fall(tmp_path, tone_codes):
     weights = UNITS * 1e-5
     weights[9] = -weights[9]
     decimate, first, envelope = run_model(tmp_path, ideal_parameters(weights), codes)
-    window = dacmodel.envelope_window(envelope, first, decimate, 48.5, 64).reshape(64, 32)
+    window = dacmodel.envelope_window(envelope, first, decimate, 48.5, 64).reshape(64, STEPS)
     expected = coefficients.fir_output(codes, weights)
     assert np.allclose(window[:, 1:].real, expected[48:112, None], atol=1e-12)
     assert np.allclose(window[:, 0].real, expected[47:111], atol=1e-12)

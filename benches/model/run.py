@@ -29,6 +29,7 @@ TONE_DBFS    = -3.0
 WCDMA_SEED   = 1
 WCDMA_DBFS   = -9.0
 SAMPLES      = 2 ** 14
+WCDMA_SAMPLES = 2 ** 17   # two seeds agree within 0.3 dB on ACLR (design notes 8.4)
 DECIMATE     = 4         # model points averaged into one written point
 DAC_NODES    = ("v(dac_p)", "v(dac_n)")
 
@@ -338,7 +339,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    wcdma_samples = float(os.environ.get("SIGNOFF_WCDMA_SAMPLES", SAMPLES))
+    wcdma_samples = float(os.environ.get("SIGNOFF_WCDMA_SAMPLES", WCDMA_SAMPLES))
     if wcdma_samples != int(wcdma_samples) or wcdma_samples < SAMPLES or wcdma_samples % 4:
         print(f"model: wcdma_samples={wcdma_samples:g}, need a multiple of 4 and at "
               f"least {SAMPLES}", file=sys.stderr)

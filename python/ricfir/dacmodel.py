@@ -14,7 +14,7 @@ from ricfir import F_CARRIER, F_IF, F_LO, F_S, measure
 # ------------------------------------------------------------------------------
 
 TAPS          = 20
-STEPS         = 32                 # model points per sample
+STEPS         = 16                 # model points per sample
 QUAD_CELL     = "quad"
 METERED_PINS  = ("ifp", "ifn", "dump")
 METER_PREFIX  = "vmeter_"
