@@ -29,6 +29,32 @@ def test_units_come_from_the_design():
     assert coefficients.design_units() == coefficients.UNIT_COUNTS
 
 
+def test_search_raises_suppression_under_floor():
+    noise = coefficients.record_noise()
+    start = coefficients.quantize(coefficients.prototype(), coefficients.TOTAL_UNITS)
+    units, figure = coefficients.optimise(start, noise)
+    assert units == coefficients.UNIT_COUNTS
+    assert sum(units) == coefficients.TOTAL_UNITS
+    assert min(units) == coefficients.MIN_UNITS
+    assert figure == pytest.approx(coefficients.band_suppression_db(units, noise), abs=1e-6)
+    assert coefficients.band_suppression_db(start, noise) == pytest.approx(38.43, abs=0.01)
+    assert figure == pytest.approx(41.86, abs=0.01)
+
+    # channel-edge droop of the chosen set against the rounded window
+    edge = coefficients.response_db([1.92e6], units)[0]
+    assert edge - coefficients.response_db([1.92e6], start)[0] == pytest.approx(-0.02, abs=0.01)
+
+
+def test_search_holds_droop_when_asked():
+    noise = coefficients.record_noise()
+    start = coefficients.quantize(coefficients.prototype(), coefficients.TOTAL_UNITS)
+    limit = coefficients.response_db([1.92e6], start)[0]
+    units, figure = coefficients.optimise(start, noise, droop_db=limit)
+    assert units[:10] == (2, 2, 2, 4, 8, 13, 19, 25, 29, 31)
+    assert coefficients.response_db([1.92e6], units)[0] >= limit
+    assert figure == pytest.approx(39.75, abs=0.01)
+
+
 def test_units_meet_array_constraints():
     assert len(UNITS) == 20
     assert np.array_equal(UNITS, UNITS[::-1])
@@ -85,7 +111,7 @@ def test_design_figure_on_committed_tone():
     codes = measure.read_codes(TONE_FILE)
     figure = coefficients.suppression_db(codes)
     assert figure == pytest.approx(coefficients.DESIGN_SUPPRESSION_DB, abs=0.05)
-    assert 35 <= figure <= 42
+    assert 40 <= figure <= 46
 
 
 def test_records_mean_on_long_run():

@@ -205,54 +205,12 @@ def ntf_weights(resonator=None):
     return offsets, nrz * 10 ** (modulator.ntf_db(F_IF + offsets, resonator) / 10)
 
 
-def record_weights(seed=RECORD_SEED, samples=LONG_SAMPLES):
-    """Noise of a long -3 dBFS record in the band, held NRZ."""
-    codes = modulator.tone(SQNR_DBFS, samples, seed).astype(float)
-    power = np.abs(np.fft.rfft(codes)) ** 2
-    offsets = np.fft.rfftfreq(samples, 1 / F_S) - F_IF
-    low, high = measure.BAND_HZ
-    band = (np.abs(offsets) >= low) & (np.abs(offsets) <= high)
-    return offsets[band], power[band] * np.sinc((F_IF + offsets[band]) / F_S) ** 2
-
-
 def weighted_suppression(units, weights):
-    offsets, noise = weights
-    gain = 10 ** (coefficients.response_db(offsets, units) / 10)
-    return 10 * np.log10(noise.sum() / (noise * gain).sum())
+    return coefficients.band_suppression_db(units, weights)
 
 
 def passband_db(units):
     return coefficients.response_db([PASSBAND_HZ], units)[0]
-
-
-def optimise(start, weights, floor=coefficients.MIN_UNITS, droop=True):
-    """Move one or two units between symmetric tap pairs while the suppression
-    rises, with the droop at the channel edge held within the start's."""
-    half = list(start[:len(start) // 2])
-    limit = passband_db(start) if droop else -np.inf
-
-    def whole(values):
-        return tuple(values) + tuple(values[::-1])
-
-    best = weighted_suppression(whole(half), weights)
-    improved = True
-    while improved:
-        improved = False
-        for size in (1, 2):
-            for source in range(len(half)):
-                for target in range(len(half)):
-                    if source == target or half[source] - size < floor:
-                        continue
-                    trial = list(half)
-                    trial[source] -= size
-                    trial[target] += size
-                    units = whole(trial)
-                    if passband_db(units) < limit:
-                        continue
-                    figure = weighted_suppression(units, weights)
-                    if figure > best + 1e-6:
-                        half, best, improved = trial, figure, True
-    return whole(half), best
 
 
 def long_suppression(units, seed, samples=LONG_SAMPLES):
@@ -261,21 +219,23 @@ def long_suppression(units, seed, samples=LONG_SAMPLES):
 
 
 def coefficient_study():
-    committed = coefficients.UNIT_COUNTS
-    records = coefficients.suppression_records(modulator.tone(SQNR_DBFS, RECORD_SAMPLES,
-                                                              RECORD_SEED))
-    print(f"committed units, {len(records)} records of {coefficients.BENCH_SAMPLES} samples, "
-          f"seed {RECORD_SEED}: mean {records.mean():.2f} dB, standard deviation "
-          f"{records.std():.2f} dB")
-
-    weights = record_weights()
+    weights = coefficients.record_noise(SQNR_DBFS, LONG_SAMPLES, RECORD_SEED)
+    rounded = coefficients.quantize(coefficients.prototype(), coefficients.TOTAL_UNITS)
     unfloored = coefficients.quantize(coefficients.prototype(), coefficients.TOTAL_UNITS, 0)
     sets = {
-        "committed": committed,
+        "Kaiser rounded with the floor": tuple(int(n) for n in rounded),
         "rounded without the floor": tuple(int(n) for n in unfloored),
-        "optimised under the floor, droop held": optimise(committed, weights)[0],
-        "optimised under the floor, droop free": optimise(committed, weights, droop=False)[0],
+        "optimised under the floor, droop held": coefficients.optimise(
+            rounded, weights, droop_db=passband_db(rounded), edge_hz=PASSBAND_HZ)[0],
+        "optimised under the floor, droop free": coefficients.optimise(rounded, weights)[0],
     }
+    for name, units in sets.items():
+        records = coefficients.suppression_records(
+            modulator.tone(SQNR_DBFS, RECORD_SAMPLES, RECORD_SEED), units)
+        print(f"{name}, {len(records)} records of {coefficients.BENCH_SAMPLES} samples, "
+              f"seed {RECORD_SEED}: mean {records.mean():.2f} dB, standard deviation "
+              f"{records.std():.2f} dB")
+
     for name, units in sets.items():
         figures = [worse_aclr(("resonator", None), seed, units=units)["worst_dbc"]
                    for seed in ACLR_SEEDS]

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from ricfir import F_S, measure
+from ricfir import F_IF, F_S, measure, modulator
 
 # ------------------------------------------------------------------------------
 # Design settings
@@ -34,27 +34,32 @@ INNER_DIFF    = 0.38e-6 # shared diffusion between fingers (kit z2)
 BENCH_SKIP    = 48      # codes that fill the delay line before the record
 BENCH_SAMPLES = 64
 
+SEARCH_DBFS    = -3.0   # tone of the search record
+SEARCH_SEED    = 7
+SEARCH_SAMPLES = 32768
+SEARCH_STEPS   = (1, 2) # units moved between two tap pairs
+
 # ------------------------------------------------------------------------------
 # Unit counts
 # ------------------------------------------------------------------------------
 
 # Units of tap k = 0..19, H(z) = sum n_k (-z^-2)^k. These are the output of
 # design_units() with the settings above and must be kept equal to it. The
-# 2-unit floor of the end taps and the rounding to whole units, not the
-# window, limit the suppression. On long records the unrounded window gives
-# about 49.6 dB and rounding without the floor 44.1 dB, and the total of 270
-# units was picked for a rounded figure near 38 dB.
-UNIT_COUNTS = (2, 2, 2, 4, 8, 14, 19, 24, 29, 31,
-               31, 29, 24, 19, 14, 8, 4, 2, 2, 2)
+# Kaiser window is rounded to whole units with the 2-unit floor, then units
+# are moved between symmetric tap pairs while the suppression on the search
+# record rises. The floor, not the window, limits the suppression. On long
+# records the unrounded window gives about 49.6 dB, rounding without the
+# floor 44.1 dB and the rounded window with the floor 38.4 dB.
+UNIT_COUNTS = (2, 2, 3, 5, 8, 13, 19, 24, 28, 31,
+               31, 28, 24, 19, 13, 8, 5, 3, 2, 2)
 
 
 # Out-of-band suppression of these units at IF on the committed -3 dBFS tone
 # (codes 48 to 111, as the whole-circuit testbench records them), with the edge
 # bins of the band weighted by their overlap with it. Over the 511 back-to-back
-# records of a 32768-sample run at seed 7 the mean is 38.5 dB with a standard
-# deviation of 1.3 dB.
-DESIGN_SUPPRESSION_DB = 38.52
-RECORDS_MEAN_DB       = 38.49
+# records of a 32768-sample run at seed 7 the mean is RECORDS_MEAN_DB.
+DESIGN_SUPPRESSION_DB = 43.15
+RECORDS_MEAN_DB       = 41.74
 
 
 def unit_counts():
@@ -92,8 +97,71 @@ def quantize(weights, total, minimum=MIN_UNITS):
     raise ValueError(f"no rounding of the weights sums to {total} units")
 
 
+def record_noise(dbfs=SEARCH_DBFS, samples=SEARCH_SAMPLES, seed=SEARCH_SEED):
+    """Offsets from fs/4 and NRZ-held code power of the 20 to 60 MHz band."""
+    codes = modulator.tone(dbfs, samples, seed).astype(float)
+    power = np.abs(np.fft.rfft(codes)) ** 2
+    offsets = np.fft.rfftfreq(samples, 1 / F_S) - F_IF
+    low, high = measure.BAND_HZ
+    band = (np.abs(offsets) >= low) & (np.abs(offsets) <= high)
+    return offsets[band], power[band] * np.sinc((F_IF + offsets[band]) / F_S) ** 2
+
+
+def band_suppression_db(units, noise):
+    """Suppression (dB) of the ideal FIR on the noise of record_noise()."""
+    offsets, power = noise
+    gain = 10 ** (response_db(offsets, units) / 10)
+    return 10 * np.log10(power.sum() / (power * gain).sum())
+
+
+def optimise(start, noise, floor=MIN_UNITS, droop_db=None, edge_hz=1.92e6):
+    """Move units between symmetric tap pairs while the suppression rises.
+
+    Steps of SEARCH_STEPS units are tried from every pair to every other,
+    and the first that raises the suppression is taken, until none does. A
+    step that leaves a tap under the floor is skipped, and so is one whose
+    gain at edge_hz falls under droop_db when that is given. Returns the
+    units and their suppression.
+    """
+    half = np.array(start[:len(start) // 2], dtype=int)
+
+    # A symmetric set has the amplitude 2 sum n_k cos(theta (k - 9.5)) over
+    # the first half, so the search works on real products of half the size.
+    centre = np.arange(len(half)) - (len(start) - 1) / 2
+    cosines = 2 * np.cos(4 * np.pi * np.outer(noise[0], centre) / F_S)
+    edge = 2 * np.cos(4 * np.pi * edge_hz * centre / F_S)
+    weight = noise[1]
+
+    def figure(values):
+        gain = (cosines @ values) ** 2 / (2 * values.sum()) ** 2
+        return 10 * np.log10(weight.sum() / (weight * gain).sum())
+
+    def droop(values):
+        return 20 * np.log10(abs(edge @ values) / (2 * values.sum()))
+
+    best = figure(half)
+    improved = True
+    while improved:
+        improved = False
+        for size in SEARCH_STEPS:
+            for source in range(len(half)):
+                for target in range(len(half)):
+                    if source == target or half[source] - size < floor:
+                        continue
+                    trial = half.copy()
+                    trial[source] -= size
+                    trial[target] += size
+                    if droop_db is not None and droop(trial) < droop_db:
+                        continue
+                    value = figure(trial)
+                    if value > best + 1e-6:
+                        half, best, improved = trial, value, True
+    return tuple(int(n) for n in np.concatenate([half, half[::-1]])), float(best)
+
+
 def design_units(total=TOTAL_UNITS, cutoff=CUTOFF, beta=KAISER_BETA, taps=TAPS):
-    return tuple(int(n) for n in quantize(prototype(taps, cutoff, beta), total))
+    start = quantize(prototype(taps, cutoff, beta), total)
+    return optimise(start, record_noise())[0]
 
 
 def check_units(units):
