@@ -67,10 +67,12 @@ if {$rows % 2 == 0 || $columns % 2 == 0 || $rows * $columns - 1 < $total} {
 # ------------------------------------------------------------------------------
 
 # Every even tap is built of point pairs about the centre. An odd tap also
-# takes a triplet (0, 2t), (a, -t), (-a, -t), so its centroid is the centre
-# without the centre cell. Small taps are placed first, nearest the middle
-# column, where their tracks are shortest, and each tap fills its columns
-# from one end so that one track serves both halves of a column.
+# takes a triplet (0, y), (a, s), (-a, -y - s) with s = floor(-y/2), so its
+# centroid is the centre without the centre cell, and the triplets of a
+# mirrored pair of odd taps are point images of each other. Small taps are
+# placed first, nearest the middle column, where their tracks are shortest,
+# and each tap fills its columns from one end so that one track serves both
+# halves of a column.
 
 for {set x -$half_cols} {$x <= $half_cols} {incr x} {
     for {set y -$half_rows} {$y <= $half_rows} {incr y} {
@@ -101,12 +103,18 @@ set tap_order [lmap entry [lsort -integer -index 0 [lsort -integer -index 1 $tap
     lindex $entry 2
 }]
 
+# Centre rows of the triplets, even rows first. An odd row puts the two side
+# cells of a triplet on neighbouring rows.
+set centre_rows {}
+for {set y 2} {$y <= $half_rows} {incr y 2} {lappend centre_rows $y}
+for {set y 1} {$y <= $half_rows} {incr y 2} {lappend centre_rows $y}
+
 set t 0
 foreach k $tap_order {
     if {[lindex $units $k] % 2 == 0} continue
-    set t_row($k) [expr {1 + $t / 2}]
-    if {2 * $t_row($k) > $half_rows} {error "csarray: too many odd taps for $rows rows"}
-    set centre_y($k) [expr {[top_side $k] ? 2 * $t_row($k) : -2 * $t_row($k)}]
+    set row [lindex $centre_rows [expr {$t / 2}]]
+    if {$row eq ""} {error "csarray: too many odd taps for $rows rows"}
+    set centre_y($k) [expr {[top_side $k] ? $row : -$row}]
     unset free(0,$centre_y($k))
     incr t
 }
@@ -120,16 +128,17 @@ foreach k $tap_order {
     set left [lindex $units $k]
     if {$left % 2} {
         set y $centre_y($k)
-        set side_y [expr {-$y / 2}]
+        set side_y  [expr {-$y / 2}]
+        set other_y [expr {-$y - $side_y}]
         set a 0
         for {set x 1} {$x <= $half_cols && $a == 0} {incr x} {
-            if {[info exists free($x,$side_y)] && [info exists free(-$x,$side_y)]} {set a $x}
+            if {[info exists free($x,$side_y)] && [info exists free(-$x,$other_y)]} {set a $x}
         }
         if {$a == 0} {error "csarray: no room for the triplet of tap [expr {$k + 1}]"}
         set free(0,$y) 1
         take $k 0 $y
         take $k $a $side_y
-        take $k -$a $side_y
+        take $k -$a $other_y
         incr left -3
     }
     foreach cell $pairs {
