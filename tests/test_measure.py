@@ -307,7 +307,7 @@ def tone_codes():
 @pytest.fixture(scope="module")
 def fir_record(tmp_path_factory, tone_codes):
     path = tmp_path_factory.mktemp("fir") / "top.txt"
-    return render_rf(path, coefficients.fir_output(tone_codes))
+    return render_rf(path, coefficients.fir_output(tone_codes), step=1e-12, harmonics=31)
 
 
 def test_ideal_tap_against_itself(tmp_path, tone_codes):
@@ -341,13 +341,19 @@ def test_rf_rendering_matches_design_figure(tmp_path, tone_codes, fir_record):
     assert figures["window_offset_samples"] == pytest.approx(0, abs=0.02)
 
 
-def test_rf_rendering_per_side(tone_codes, fir_record):
-    record = measure.read_record(fir_record, COLUMNS)
-    figures = measure.top_figures(record, tone_codes, 48, 64, 48 / F_S + 0.3e-9)
+# The -3 dBFS record's two sides lie within 0.2 dB of each other through the
+# unit counts, so this test takes the -6 dBFS record, whose sides differ by
+# 1.5 dB, to tell a swap of the sides.
+def test_rf_rendering_per_side(tmp_path):
+    codes = measure.read_codes(TONE_FILE.with_name("tone_m6dbfs.txt"))[:112]
+    path = render_rf(tmp_path / "top.txt", coefficients.fir_output(codes), step=1e-12,
+                     harmonics=31)
+    record = measure.read_record(path, COLUMNS)
+    figures = measure.top_figures(record, codes, 48, 64, 48 / F_S + 0.3e-9)
     window = slice(48, 112)
     expected = measure.suppression(
-        measure.nrz_band(tone_codes[window])[:3],
-        measure.nrz_band(coefficients.fir_output(tone_codes)[window])[:3])
+        measure.nrz_band(codes[window])[:3],
+        measure.nrz_band(coefficients.fir_output(codes)[window])[:3])
     for name in ("oob_lower_db", "oob_upper_db"):
         assert figures[name] == pytest.approx(expected[name], abs=0.5)
     assert expected["oob_lower_db"] != pytest.approx(expected["oob_upper_db"], abs=1)
@@ -497,7 +503,8 @@ def test_window_off_by_more_than_a_quarter_sample_fails(tmp_path, long_codes, sh
 def test_cli_fails_on_a_window_one_sample_out(tmp_path, long_codes, late):
     codes_path = tmp_path / "codes.txt"
     codes_path.write_text("# bench codes\n" + "\n".join(map(str, long_codes)) + "\n")
-    record = render_rf(tmp_path / "top.txt", coefficients.fir_output(long_codes))
+    record = render_rf(tmp_path / "top.txt", coefficients.fir_output(long_codes),
+                       step=1e-12, harmonics=31)
     t0 = (48 + late) / F_S + 0.3e-9
     result = run_cli("top", str(record), "--codes", str(codes_path),
                      "--skip", "48", "--samples", "64", "--t0", repr(t0))

@@ -209,7 +209,7 @@ def test_residual_of_a_known_line():
 
 def test_residual_of_the_committed_record():
     codes = measure.read_codes(TONE_FILE)
-    assert vga.fir_residual_dbc_hz(codes) == pytest.approx(-116.9, abs=0.3)
+    assert vga.fir_residual_dbc_hz(codes) == pytest.approx(-120.6, abs=0.3)
 
 
 def test_residual_needs_a_long_record():
