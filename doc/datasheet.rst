@@ -279,16 +279,33 @@ testbench.
 5.4 Coefficients
 ----------------
 
-Tap k (k = 0 to 19) holds the unit count below, the Kaiser-windowed
-(beta 3) design of python/ricfir/coefficients.py rounded to whole units
-with at least 2 units a tap.
+Tap k (k = 0 to 19) holds the unit count below. The Kaiser-windowed
+(beta 3) design of python/ricfir/coefficients.py is rounded to 270 whole
+units with at least 2 units a tap, and units are then moved between
+symmetric tap pairs while the out-of-band suppression of the ideal FIR on a
+fixed -3 dBFS modulator record rises.
 
 ========  ======================================
 Taps      Units
 ========  ======================================
-0 to 9    2, 2, 2, 4, 8, 14, 19, 24, 29, 31
-10 to 19  31, 29, 24, 19, 14, 8, 4, 2, 2, 2
+0 to 9    2, 2, 3, 5, 8, 13, 19, 24, 28, 31
+10 to 19  31, 28, 24, 19, 13, 8, 5, 3, 2, 2
 ========  ======================================
+
+The table below gives the ideal FIR of these counts (Python on the
+package, python/ricfir/coefficients.py and ``benches/modulator/study.py
+coefficients``).
+
+=======================================================  ===============
+Figure                                                   Ideal FIR
+=======================================================  ===============
+Gain at fs/4 +- 1.92 MHz                                 -0.49 dB
+Gain at fs/4 +- 5 MHz                                    -3.28 dB
+Highest gain, 20 to 60 MHz from fs/4                     -34.2 dB
+Out-of-band suppression, -3 dBFS tone, 32768 samples     41.9 dB
+Out-of-band suppression, 511 records of 64 samples       41.7 dB mean
+ACLR at 5 MHz, W-CDMA-like signal at -9 dBFS rms         -47.3 dBc
+=======================================================  ===============
 
 5.5 VGA gain code
 -----------------
@@ -479,7 +496,9 @@ notes, sections 2 and 3.
   table of section 3), so the -40 dBc stretch row is out of reach of this
   coefficient set even without circuit errors (ricfir design notes,
   section 7). The 2-unit floor on the end taps also limits the ideal
-  out-of-band suppression to about 38 dB (design review R19).
+  out-of-band suppression, to a mean of 41.7 dB over 64-sample records
+  with the optimised counts against 43.7 dB for the rounded window without
+  the floor (Python on the package, ricfir design notes, section 11).
 * LO feedthrough is judged on 10 mismatch samples a corner with no trim,
   which says little of its tail beyond those samples. In the rf testbench
   it also moved by 2.0 to 3.8 dB between reltol 2e-3 and 1e-4 (ricfir

@@ -53,12 +53,15 @@ grid (273 cells for 270 units) are dummies too.
 Each even tap is built of point pairs, a unit at (x, y) and one at (-x, -y)
 about the centre cell. With an odd number of rows and columns an odd tap can
 also have its centroid exactly on the centre without the centre cell: it
-takes a triplet (0, 2t), (a, -t), (-a, -t) and point pairs for the rest. The
-six odd taps use t = 1, 2 and 3, with the middle-column unit above the centre
-for taps that leave at the top edge and below it for the others. The taps are
-placed smallest first, starting at the middle column, and each fills its
-columns from the top row down, so that one drain track serves the units of a
-tap in both halves of a column.
+takes a triplet (0, y), (a, s), (-a, -y - s) with s = floor(-y/2) and point
+pairs for the rest. The middle-column unit lies above the centre for taps
+that leave at the top edge and below it for the others, and the triplets of
+a mirror pair are point images of each other. The ten odd taps (3, 5, 13,
+19 and 31 units) use the even rows y = 2, 4 and 6 first and then the odd
+rows 1 and 3, where the two side units of a triplet lie on neighbouring
+rows. The taps are placed smallest first, starting at the middle column,
+and each fills its columns from the top row down, so that one drain track
+serves the units of a tap in both halves of a column.
 
 The table below gives each tap's centroid and spread, taken from the floorplan
 report of ``make layout``. The centroid is the mean of the unit positions
@@ -69,26 +72,26 @@ from the centre along each axis.
 Tap   Units  Columns  Centroid x   Centroid y   rms x      rms y
                       (um)         (um)         (um)       (um)
 ====  =====  =======  ===========  ===========  =========  =========
-1     2      1        0.000        0.000        0.0        14.0
-2     2      1        0.000        0.000        0.0        70.0
-3     2      2        0.000        0.000        10.0       70.0
-4     4      2        0.000        0.000        10.0       35.7
-5     8      2        0.000        0.000        10.0       38.3
-6     14     2        0.000        0.000        20.0       31.3
-7     19     3        0.000        0.000        29.2       46.8
+1     2      1        0.000        0.000        0.0        70.0
+2     2      2        0.000        0.000        10.0       70.0
+3     3      3        0.000        0.000        8.2        19.8
+4     5      3        0.000        0.000        8.9        40.6
+5     8      2        0.000        0.000        10.0       64.9
+6     13     5        0.000        0.000        21.1       33.4
+7     19     3        0.000        0.000        29.2       51.4
 8     24     4        0.000        0.000        46.1       54.4
-9     29     5        0.000        0.000        64.1       50.7
-10    31     5        0.000        0.000        85.4       52.7
-11    31     5        0.000        0.000        96.5       54.4
-12    29     5        0.000        0.000        74.6       50.8
+9     28     4        0.000        0.000        65.2       50.5
+10    31     5        0.000        0.000        85.4       51.9
+11    31     5        0.000        0.000        96.5       52.0
+12    28     4        0.000        0.000        75.9       50.6
 13    24     4        0.000        0.000        55.2       54.5
-14    19     5        0.000        0.000        38.0       44.3
-15    14     4        0.000        0.000        24.8       67.6
-16    8      4        0.000        0.000        15.8       77.3
-17    4      2        0.000        0.000        10.0       9.9
-18    2      2        0.000        0.000        10.0       56.0
-19    2      2        0.000        0.000        10.0       84.0
-20    2      1        0.000        0.000        0.0        42.0
+14    19     5        0.000        0.000        38.0       43.8
+15    13     5        0.000        0.000        22.9       67.0
+16    8      2        0.000        0.000        20.0       64.9
+17    5      3        0.000        0.000        8.9        30.7
+18    3      3        0.000        0.000        8.2        19.8
+19    2      2        0.000        0.000        10.0       56.0
+20    2      2        0.000        0.000        10.0       84.0
 ====  =====  =======  ===========  ===========  =========  =========
 
 The map below shows the tap of every cell, top row first, as the floorplan
@@ -96,19 +99,19 @@ report prints it (``..`` is a dummy).
 
 ::
 
-   .. 11 10 12  9 13  8  7 15 16 10 19 16 15 14  8 13  9 12 10 11
-   11 11 10 12  9 13  8  7 15 16  2  3 16 15 14  8 13  9 12 10 11
-   11 10 10 12  9 13  8  7 15  5  9 18  6 15 14  8 13  9 12 10 11
-   11 11 10 12  9 13  8  7 15  5 20  4  6  7 14  8 13  9 12 11 11
-   11 10 10 12  9 13  8  7  6  5  7  4  6  7 14  8 13 12 12 10 11
-   11 10 12 12  9 13 14 14  6  5  1 17  6 14 14  8 13  9 12 10 11
-   11 10 12  9  9  8 14  7  6 17 .. 17  6  7 14  8  9  9 12 10 11
-   11 10 12  9 13  8 14  7  6 17  1  5  6  7 14 13  9 12 12 10 11
-   11 10 12  9 13  8 14  7  6  4 14  5  6  7  8 13  9  9 10 10 11
-   11 10 12  9 13  8 14  7  6  4 20  5 15  7  8 13  9 12 10 10 11
-   11 10 12  9 13  8 14 15  6 18 12  5 15  7  8 13  9 12 10 10 11
-   11 10 12  9 13  8 14 15 16  3  2 16 15  7  8 13  9 12 10 11 11
-   11 10 12  9 13  8 14 15 16 19 11 16 15  7  8 13  9 12 10 11 ..
+   .. 11 10 12  9 13  8  7 15  5  6 20 16 15 14  8 13  9 12 10 11
+   11 11 10 12  9 13  8  7 15  5  1  2 16  7 14  8 13  9 12 10 11
+   11 10 10 12  9 13  8  7 15  5  4 19 16  7 14  8 13  9 12 10 11
+   11 10 10 12  9 13  8 15 15  5 10  4 16 15 14  8 13  9 12 10 11
+   11 11 10 12  9 13  8  7  6 17  3 17  6  7 14  8 13  9 12 10 11
+   11 10 12 12  9 13 14 14  6 18  7 18  6  7 14  8 13  9 12 11 11
+   11 10 12  9  9  8 14  7  6 17 .. 17  6 14 14  8  9  9 12 10 11
+   11 10 12  9 13  8 14  7  6  3 14  3  6  7 14 13  9 12 12 10 11
+   11 10 12  9 13  8 14  7  6  4 18  4  6  7  8 13  9 12 10 10 11
+   11 10 12  9 13  8 14  6 16  4 11  5 15  6  8 13  9 12 10 10 11
+   11 10 12  9 13  8 14  7 16 19 17  5 15  7  8 13  9 12 10 10 11
+   11 10 12  9 13  8 14  7 16  2  1  5 15  7  8 13  9 12 10 11 11
+   11 10 12  9 13  8 14 15 16 20 15  5 15  7  8 13  9 12 10 11 ..
 
 Every tap cancels a linear gradient exactly. A parabolic gradient does not
 cancel, because the small taps sit in the middle columns and the largest
@@ -134,48 +137,52 @@ floorplan report. The capacitances are from the extracted netlist of
 summed over every capacitor on the tap's drain net and split by the net at
 the other plate. Substrate capacitance appears as capacitance to vss, because
 the ties join the substrate to vss. The junction capacitance of the drains is
-in the device models (ad, pd) and is not included. The last column is the
-estimate that the schematic carried before the array was drawn.
+in the device models (ad, pd) and is not included.
 
-====  =====  ========  =========  =========  =======  ======  ======  =========  ==========
-Tap   Units  Metal3    Metal2     Metal2     Total    To vss  To vb   To other   Former
-             track     bus        stubs      (fF)     (fF)    (fF)    taps (fF)  estimate
-             (um)      (um)       (um)                                           (fF)
-====  =====  ========  =========  =========  =======  ======  ======  =========  ==========
-1     2      115       1          6          15.9     5.6     4.8     5.6        32
-2     2      174       1          4          21.8     4.8     5.9     11.2       32
-3     2      212       21         6          27.3     10.5    6.9     9.9        32
-4     4      231       21         7          33.2     6.3     8.8     18.1       34
-5     8      264       21         5          40.6     9.5     13.8    17.3       38
-6     14     311       41         34         53.9     20.5    26.3    7.1        44
-7     19     445       61         44         77.7     27.6    35.3    14.7       49
-8     24     613       101        43         98.7     41.7    47.0    10.0       54
-9     29     743       141        51         122.0    49.1    55.9    17.0       59
-10    31     727       181        56         125.5    54.7    57.6    13.3       61
-11    31     859       201        13         132.9    62.9    58.3    11.7       61
-12    29     805       161        51         129.2    52.3    57.5    19.4       59
-13    24     651       121        43         103.9    45.1    48.3    10.5       54
-14    19     725       81         29         98.8     37.1    41.1    20.5       49
-15    14     562       61         14         72.3     27.2    30.3    14.8       44
-16    8      511       41         17         62.8     21.6    21.7    19.5       38
-17    4      251       20         5          34.7     7.0     8.8     18.9       34
-18    2      232       20         5          30.2     6.3     6.1     17.7       32
-19    2      227       25         4          28.8     11.1    6.8     10.9       32
-20    2      153       1          6          17.9     7.8     6.4     3.6        32
-====  =====  ========  =========  =========  =======  ======  ======  =========  ==========
+====  =====  ========  =========  =========  =======  ======  ======  =========
+Tap   Units  Metal3    Metal2     Metal2     Total    To vss  To vb   To other
+             track     bus        stubs      (fF)     (fF)    (fF)    taps (fF)
+             (um)      (um)       (um)
+====  =====  ========  =========  =========  =======  ======  ======  =========
+1     2      171       1          6          21.3     8.4     6.3     6.5
+2     2      208       21         6          27.3     10.3    6.9     10.1
+3     3      319       21         6          43.4     7.3     8.7     27.3
+4     5      340       21         4          47.9     7.4     10.8    29.7
+5     8      264       20         2          41.9     8.6     12.8    20.5
+6     13     623       61         30         82.3     33.0    30.6    18.7
+7     19     487       61         18         77.0     20.6    32.8    23.5
+8     24     613       101        43         98.6     41.6    46.9    10.0
+9     28     650       141        50         111.4    46.8    53.2    11.4
+10    31     769       181        57         130.3    57.0    58.7    14.6
+11    31     873       201        14         134.9    64.4    58.3    12.2
+12    28     689       161        50         116.3    49.5    54.3    12.4
+13    24     651       121        43         104.0    45.2    48.4    10.4
+14    19     725       81         32         101.4    36.2    40.5    24.8
+15    13     699       61         11         84.2     31.2    31.0    22.0
+16    8      283       41         19         40.9     16.0    17.6    7.3
+17    5      355       20         6          48.7     8.5     11.4    28.8
+18    3      348       15         8          40.9     14.6    10.4    15.9
+19    2      227       25         4          32.0     6.0     6.0     20.0
+20    2      222       24         4          30.1     10.7    6.5     12.8
+====  =====  ========  =========  =========  =======  ======  ======  =========
 
-The 2-unit taps carry 16 to 30 fF, below the former estimate of 32 fF, and
-the smallest taps have the shortest wiring. The large taps carry up to
-133 fF, about twice the former estimate. Every tap has 1.9 to 2.4 fF a unit
-to vb, which points to the unit itself (the drain contact strip runs beside
-both gates over its 12 um) and which the former estimate left out. The rest
-is mostly track and bus capacitance to the substrate. Per unit of tap current the large taps
-carry 4.3 fF a unit against 8 to 15 fF a unit for the 2-unit taps. With
-this wiring the settling testbench of the whole circuit reads 0.86 to
-1.06 ns at the slow corner over a whole LO period of clock phases (design
-notes, section 2).
+The 2-unit taps carry 21 to 32 fF, at or below the 32 fF that the schematic
+estimated for them before the array was drawn, and the smallest taps have
+the shortest wiring. The large taps carry up to 135 fF, about twice the
+schematic's 61 fF. Every tap has 1.6 to 3.5 fF a unit to vb, which points
+to the unit itself (the drain contact strip runs beside both gates over its
+12 um) and which the estimate left out. The rest is mostly track and bus
+capacitance to the substrate. The large taps carry 4.0 to 4.4 fF a unit,
+the 2-unit taps 11 to 16 fF a unit, the 3-unit taps 14 fF a unit and the
+5-unit taps 10 fF a unit. The odd taps' triplets put the units of taps 3,
+4, 17 and 18 in three columns, so their tracks and the neighbouring taps'
+tracks share columns, and 16 to 30 fF of their wiring is to other taps. Tap
+6 and tap 15 (13 units) take five columns and carry 82 and 84 fF, against
+54 and 72 fF for the 14-unit taps of the former counts. The settling
+testbench of the whole circuit gives the effect on settling (design notes,
+section 11).
 
-Mirror taps (k and 21 - k) differ by up to 22 fF (taps 5 and 16), because
+Mirror taps (k and 21 - k) differ by up to 24 fF (taps 7 and 14), because
 the placement fills columns in order rather than in mirror pairs. Placing
 each mirror pair on the two diagonals of shared quads made the two exactly
 alike but lengthened the Metal3 of the largest taps by about 40 %
@@ -228,19 +235,22 @@ four times the allowance.
 5. Verification
 ===============
 
-The results below are from ``signoff run signoff/csarray.toml`` on this
-layout, which ended in SIGNOFF PASS.
+The results below are from ``signoff run signoff/csarray.toml --only
+drc,lvs,pex,faults`` and from ``signoff sim signoff/csarray.toml array`` at
+each corner on this layout, with the unit counts of the design notes,
+section 11. Every check passed.
 
 ===============================  ==============================================
 Check                            Result
 ===============================  ==============================================
 DRC, kit KLayout deck            No error. Density and antenna rules not run
 LVS, Magic and netgen            Match with build/xschem/csarray.spice
-tap_current, array bench         0.80 / 1.02 / 0.63 % at tt / slow / fast,
+tap_current, array bench         0.82 / 1.03 / 0.64 % at tt / slow / fast,
                                  mean + 3 sigma of 30 samples, extracted array
-                                 alone, against 2 %
+                                 alone, against 2 % (0.80 / 1.02 / 0.63 % for
+                                 the former counts in CI)
 Fault unit_on_wrong_tap          Caught by LVS (tap 5 W = 168 um against
-                                 192 um, tap 6 W = 360 um against 336 um)
+                                 192 um, tap 6 W = 336 um against 312 um)
 ===============================  ==============================================
 
 The array bench (benches/array.sp) holds every tap drain at 0.3 V and takes
