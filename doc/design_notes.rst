@@ -890,6 +890,42 @@ to the 31st harmonic on a 1 ps grid, and the 0.02-sample tolerance and the
 top measurement are unchanged. It passes at every shift and adds about 17 s
 to the test suite.
 
+1.42 Odd taps of the optimised unit counts
+------------------------------------------
+
+The first ``make all`` with the unit counts of section 11 stopped in
+layout/csarray.tcl with "too many odd taps for 13 rows". Every odd tap
+takes one middle-column cell for the triplet that puts its centroid on the
+array centre, and the script used only the even rows 2, 4 and 6 of each
+half for those cells, which allows three mirrored pairs of odd taps. The
+Kaiser set had three (19, 29 and 31 units), and the optimised set has five
+(3, 5, 13, 19 and 31 units). A triplet now also takes an odd middle-column
+row y, with its two side cells on rows floor(-y/2) and the row next to it,
+so the centroid stays exactly on the centre and the triplets of a mirror
+pair stay point images. The even rows are used first, so the Kaiser set
+is placed as before. The script's centroid check passes, and DRC and LVS
+are clean on the new placement (section 11).
+
+1.43 Measurement tests on the optimised unit counts
+---------------------------------------------------
+
+With the unit counts of section 11, three measurement tests failed on the
+ideal FIR output that they render. test_rf_rendering_matches_design_figure
+read a window offset of 0.032 samples against its 0.02, and
+test_cli_fails_on_a_window_one_sample_out read -0.965 and 1.036 samples
+against -1 and 1 within 0.02. Rendered with the LO cut at its 7th harmonic
+on a 5 ps grid, the committed record read 0.032 samples and 42.84 dB, and
+with 31 harmonics on a 1 ps grid 0.006 samples and 43.12 dB against the
+package's 43.15 dB, so the error is the truncated LO of section 1.41 and
+not the measurement. Both tests now render with 31 harmonics on a 1 ps
+grid, with their tolerances unchanged.
+test_rf_rendering_per_side asks that the two sides of its record differ by
+more than 1 dB, so that a swap of the sides would be seen. Through the new
+counts the -3 dBFS record's sides read 43.24 and 43.10 dB. The test now
+takes the -6 dBFS record (40.80 and 39.32 dB), rendered the same way. The
+-12 dBFS record was tried first and refused by the measurement, because
+its 64-sample window holds a stronger line at 19.8 MHz than the carrier.
+
 2. Phase window
 ===============
 
@@ -1600,7 +1636,9 @@ At code 4, where the carrier is 40 dB lower, the VGA's noise lies 15.7,
 band at tt, slow and fast (signoff sim of the vga_noise testbench,
 schematic). The residual is -116.6 dBc/Hz on a long record of the -3 dBFS
 tone through the ideal FIR (``python -m ricfir.vga``). The datasheet gives
-the figures of the CI run.
+the figures of the CI run. With the unit counts of section 11 the residual
+falls to -120.1 dBc/Hz, and the margin to 12.2, 9.0 and 14.7 dB (section
+11.3).
 
 
 10. Modulator
@@ -1761,6 +1799,9 @@ tone_m9dbfs.txt     -9     4     40.33
 tone_m12dbfs.txt    -12    5     38.91
 ==================  =====  ====  ==================
 
+The ideal FIR of this table is that of the former unit counts. Section 11.2
+gives the same records through the counts that replaced them.
+
 The top testbench at tt on the new -3 dBFS record (``signoff sim
 signoff/ricfir.toml top --corner tt``, schematic cells with the extracted
 array, records of commit 34e2731) gives the figures below against the CI
@@ -1790,36 +1831,130 @@ earlier loop and were not run again.
 11. FIR unit counts with the new loop
 =====================================
 
-The unit counts stay as committed. The table below gives the out-of-band
-suppression of several sets at the same total of 270 units, for the noise
-of the new loop: on the -3 dBFS tone of seed 7 (32768 samples) taken as one
-record and on one 32768-sample record at seed 1, with the droop at the
-channel edge (1.92 MHz) and ACLR at 5 MHz of the W-CDMA-like signal at
+11.1 Search under the floor
+---------------------------
+
+design_units() rounds the Kaiser window to 270 whole units with the 2-unit
+floor and then searches from that set. A step moves 1 or 2 units from one
+symmetric tap pair to another, never leaving a tap under 2 units, so the
+total and the symmetry hold. The pairs are tried in a fixed order, the first
+step that raises the suppression is taken, and the search ends when no step
+does. The objective is the out-of-band suppression of the ideal FIR on one
+fixed record: the NRZ-held code power of the -3 dBFS tone at seed 7 over
+32768 samples, 20 to 60 MHz either side of fs/4, against the same power
+through the FIR's gain. The search holds no droop or ACLR constraint, and
+those figures are judged on its result below. It can hold the droop at the
+channel edge (1.92 MHz) to that of the starting set instead, which gives
+the droop-held set of the table. The search takes about 0.2 s, so the
+coefficient tests run it and compare its result with UNIT_COUNTS.
+
+11.2 Choice of the set
+----------------------
+
+The table below gives the out-of-band suppression of the candidate sets at
+the same total of 270 units, for the noise of the loop of section 10: on the
+search record (seed 7) and on one 32768-sample record at seed 1, with the
+droop at the channel edge and ACLR at 5 MHz of the W-CDMA-like signal at
 -9 dBFS rms through the set, seeds 1 and 2 (``benches/modulator/study.py
-coefficients``, Python on the package, commit f4cdc87). The committed set's
-511 records of 64 samples at seed 7 average 38.49 dB with a standard
-deviation of 1.32 dB, the figure that the coefficient tests hold.
+coefficients``, Python on the package of this change).
 
 ========================================  ==================================  ========  ========  =======  ===============
 Set                                       Units, taps 0 to 9 (symmetric)      Seed 7    Seed 1    Droop    ACLR, seeds
                                                                               (dB)      (dB)      (dB)     1 / 2 (dBc)
 ========================================  ==================================  ========  ========  =======  ===============
-Committed, Kaiser rounded with the floor  2, 2, 2, 4, 8, 14, 19, 24, 29, 31      38.43     38.34    -0.46  -47.16 / -47.10
+Kaiser rounded with the floor (former)    2, 2, 2, 4, 8, 14, 19, 24, 29, 31      38.43     38.34    -0.46  -47.16 / -47.10
 Optimised, floor and droop held           2, 2, 2, 4, 8, 13, 19, 25, 29, 31      39.75     39.68    -0.46  -47.11 / -47.05
-Optimised, floor held, droop free         2, 2, 3, 5, 8, 13, 19, 24, 28, 31      41.86     41.78    -0.49  -47.35 / -47.29
+Optimised, floor held, droop free (kept)  2, 2, 3, 5, 8, 13, 19, 24, 28, 31      41.86     41.78    -0.49  -47.35 / -47.29
 Kaiser rounded without the floor          0, 0, 1, 4, 9, 14, 20, 25, 30, 32      44.10     44.11    -0.37  -46.54 / -46.48
 Kaiser unrounded                          weights of the window                  49.61      none     none  none
 ========================================  ==================================  ========  ========  =======  ===============
 
-The optimised sets come from a search that moves one or two units between
-symmetric tap pairs while the suppression on the seed-7 record rises. The
-best set under the 2-unit floor gives 41.9 dB, 3.4 dB over the committed
-set, with 0.03 dB more droop at the channel edge and 0.2 dB better ACLR. The
-floor limits the suppression. The Kaiser weights of the three end taps on
-each side are -0.8, -0.2 and 1.5 units, and the floor raises them to a flat
-2-unit pedestal whose sidelobes fall in the 20 to 60 MHz band, which costs
-5.7 dB against the same rounding without the floor. The search takes back 3.4 dB
-of it by reshaping the other taps around the pedestal, and rounding to
-whole units costs another 5.5 dB against the unrounded weights. The new
-loop's noise leaves these figures within 0.5 dB of the earlier loop's
-(38.0 dB, 44.2 dB and 49.5 dB in the design review).
+The droop-free set is kept. It gives 3.4 dB more suppression than the
+former set and 2.1 dB more than the droop-held one, and its ACLR is 0.2 dB
+better than both, because it is 0.16 dB further down at 5 MHz. It costs
+0.02 dB more droop at the channel edge (-0.485 against -0.463 dB), far
+below anything that EVM or the carrier rows can see. The floor still limits
+the suppression. The Kaiser weights of the three end taps on each side are
+-0.8, -0.2 and 1.5 units, and the floor raises them to a flat 2-unit
+pedestal whose sidelobes fall in the 20 to 60 MHz band, which costs 5.7 dB
+against the same rounding without the floor. The search takes back 3.4 dB
+of it by reshaping the other taps around the pedestal.
+
+On the bench's window the kept set gives the figures below against the
+former set (Python on the package of this change). The committed record's
+window is the one the top testbench measures. The 511 records are 64-sample
+records back to back on 32768 samples at seed 7.
+
+======================================  ==========  ==========
+Figure                                  Former set  Kept set
+======================================  ==========  ==========
+tone_m3dbfs.txt, codes 48 to 111        38.52       43.15
+tone_m6dbfs.txt, codes 48 to 111        39.59       39.83
+tone_m1dbfs.txt, codes 48 to 111        40.11       39.25
+tone_m9dbfs.txt, codes 48 to 111        40.33       40.45
+tone_m12dbfs.txt, codes 48 to 111       38.91       43.17
+511 records, mean (dB)                  38.49       41.74
+511 records, standard deviation (dB)    1.32        1.31
+511 records, lowest (dB)                34.57       37.50
+Gain at 1.92 MHz (dB)                   -0.46       -0.49
+Gain at 5 MHz (dB)                      -3.12       -3.28
+Highest gain, 20 to 60 MHz (dB)         -31.2       -34.2
+======================================  ==========  ==========
+
+The committed -3 dBFS record is a favourable draw for the kept set, 1.4 dB
+over the records' mean. DESIGN_SUPPRESSION_DB (43.15 dB) and
+RECORDS_MEAN_DB (41.74 dB) in python/ricfir/coefficients.py are these
+figures.
+
+The kept set has five mirrored pairs of odd taps against three, which the
+array's placement first refused (section 1.42).
+
+11.3 Rows on the new counts
+---------------------------
+
+The array was drawn and extracted again from the kept set (``make all``),
+and every row that the unit counts can move was run one bench and corner at
+a time with ``signoff sim`` on commit 5a29223. The table below gives the
+figures against the clean-clone CI run of commit 05a4b74 on the former
+counts. Every row is met.
+
+====================  ===================  ==========================  =====================  =====================
+Row                   Corner               Source                      Former counts (CI)     New counts
+====================  ===================  ==========================  =====================  =====================
+tap_current           tt / slow / fast     schematic cells, extracted  1.10 / 1.49 / 0.82 %   0.97 / 1.34 / 0.72 %
+                                           array, taps bench
+tap_current           tt / slow / fast     extracted array alone,      0.80 / 1.02 / 0.63 %   0.82 / 1.03 / 0.64 %
+                                           array bench of csarray
+tap_settling          slow, -30 / 85 C     schematic cells, extracted  1.023 / 1.059 ns       1.023 / 1.059 ns
+                                           array, settling bench
+main_function         tt                   schematic cells, extracted  38.01 dB               41.76 dB
+                                           array, top bench
+supply_power          tt                   as above                    24.6 mW                24.63 mW
+oob_noise             tt                   model, model bench          37.94 dB               41.95 dB
+model_agreement       tt                   model against transistors   0.104 dB               0.103 dB
+vga_noise_margin      tt / slow / fast     schematic, vga_noise bench  15.7 / 12.5 / 18.2 dB  12.2 / 9.0 / 14.7 dB
+csarray DRC and LVS   none                 drawn array                 clean, match           clean, match
+====================  ===================  ==========================  =====================  =====================
+
+The top testbench reads 1.39 dB under the ideal FIR of its window
+(43.15 dB), against 0.43 dB on the former counts with the same record
+(section 10.6). Taken as powers, the error that the transistors add is
+47.4 dB under an unfiltered DAC now and 48.3 dB before, so it barely
+changed and shows more against the better filter. Its window offset reads
+0.090 samples against 0.026, and the model testbench's 0.075, inside the
+0.25 limit. The model's oob_noise and acpr figures of the CI run were taken
+with the earlier modulator loop, and acpr now reads -45.63 dBc at tt, a
+change that is mostly the loop's. vga_noise_margin falls because the FIR's
+residual noise falls to -120.1 dBc/Hz while the VGA's noise stays. The
+settling times fall on the record's 12 ps grid, and both match the former
+ones. At 85 C every tap settles in 1.035 to 1.059 ns, so the figure follows
+what all taps share, the switch cells and vsw, rather than one tap's drain
+wiring. At -30 C tap 4 (8 units, index 4, a count that did not change) is
+the slowest at 1.023 ns and the others lie at 0.867 to 0.879 ns. The top
+testbench took 9.5 CPU minutes.
+
+The fault unit_on_wrong_tap was regenerated for the new placement script,
+and ``signoff run signoff/csarray.toml --only drc,lvs,pex,faults`` caught
+it by LVS (tap 5 W = 168 um against 192 um, tap 6 W = 336 um against
+312 um). crossed_tap applies unchanged, because it patches ricfir_core and
+tap 9 keeps its 31 units.
