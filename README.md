@@ -68,6 +68,23 @@ The table below gives every row of the specification, the rows of the project's 
 | csarray DRC, LVS | 0 errors, match | 0 errors (density and antenna rules not run), match | | drawn array | met |
 | Planted faults | caught | startup_open (bias_startup), unit_on_wrong_tap (LVS), crossed_tap (oob_noise), missing_odd_sign (logic_bench), vga_bleed_swapped (vga_step) | | | caught |
 
+The FIR's unit counts changed after that run. The coefficient design now rounds the Kaiser window to 270 units with the 2-unit floor and then moves units between symmetric tap pairs while the ideal FIR's out-of-band suppression on a fixed -3 dBFS record rises. Taps 0 to 9 hold 2, 2, 3, 5, 8, 13, 19, 24, 28 and 31 units (mirrored for taps 10 to 19), against 2, 2, 2, 4, 8, 14, 19, 24, 29 and 31 before. The ideal FIR's suppression over 64-sample records rises from a mean of 38.5 to 41.7 dB, with 0.02 dB more droop at 1.92 MHz and 0.2 dB better ACLR (Python on the package, design notes section 11). The array is drawn and extracted again from the new counts. The rows that the counts can move were rerun one bench and corner at a time with `signoff sim` on commit 5a29223, whose circuit is that of the new counts, and the table below gives them against the CI run.
+
+| Row | Limit | CI run, former counts | New counts | Corner | Source |
+|---|---|---|---|---|---|
+| tap_current | ≤ 2 % | 1.10 / 1.49 / 0.82 % | 0.97 / 1.34 / 0.72 % | tt / slow / fast, 30 samples | schematic cells, extracted array, taps bench |
+| tap_current (array alone) | ≤ 2 % | 0.80 / 1.02 / 0.63 % | 0.82 / 1.03 / 0.64 % | tt / slow / fast, 30 samples | extracted array, array bench of csarray.toml |
+| tap_settling | ≤ 1.2 ns | 1.023 / 1.059 ns | 1.023 / 1.059 ns | slow at -30 / 85 C | schematic cells, extracted array, settling bench |
+| main_function_typical, main_function | ≥ 20 dB | 38.0 dB (38.09 dB on the new loop's record) | 41.76 dB | tt | schematic cells, extracted array, top bench |
+| supply_power | ≤ 30 mW | 24.6 mW | 24.63 mW | tt | schematic cells, extracted array, top bench |
+| oob_noise | ≥ 20 dB | 37.94 dB (earlier modulator loop) | 41.95 dB | tt | model, model bench |
+| model_agreement | ≤ 1 dB | 0.10 dB | 0.10 dB | tt | model against the chain's transistors |
+| vga_noise_margin (the project's own) | ≥ 0 dB | 15.7 / 12.5 / 18.2 dB | 12.2 / 9.0 / 14.7 dB (FIR residual -120.1 dBc/Hz) | tt / slow / fast | schematic, estimate from .noise, vga_noise bench |
+| csarray DRC, LVS | 0 errors, match | 0 errors, match | 0 errors, match | | drawn array, `signoff run signoff/csarray.toml --only drc,lvs,pex,faults` |
+| unit_on_wrong_tap | caught | caught (LVS) | caught (LVS) | | same run |
+
+The top bench reads 1.39 dB under the ideal FIR of the same window (43.15 dB), against 0.43 dB before. The error that the transistors add is about the same in both, 47 to 48 dB under an unfiltered DAC, so it shows more against the better filter. The model bench's acpr at tt reads -45.6 dBc on its 2^14 samples, against -40.06 dBc in the CI run, which was taken with the earlier modulator loop, so the change is mostly the loop's. vga_noise_margin falls because the FIR's residual noise falls while the VGA's own noise stays.
+
 The VGA is a pseudo-differential pair without tails, whose current a replica of its input units sets from the bias cell's reference. Five recorded attempts on its topology are in doc/design_notes.rst section 1.39, after the thirteen on the split-tail pair in section 1.33. The model carries the VGA's large-signal transfer, taken at every corner from a block run of the VGA alone: its gain at the carrier against the DAC tank's amplitude, and its mixing of the DAC tank's common mode at 2 fLO with the carrier (design notes sections 1.36 and 8). On the chain at code 0 with the full-scale tone the VGA delivers 0.12 / 0.20 / 0.19 dB (tt / slow / fast) less carrier than its small-signal gain on the transistors, and 0.06 / 0.14 / 0.11 dB in the model (model bench of the same CI run). Its supply at tt is 13.4 mW with the full-scale tone (vga_large bench). The VGA's code-0 carrier at slow reads -9.20 dBm on the rf bench against the -9 dBm planned, with the -12 dBm row met.
 
 `make acpr` runs the model on 2^17 samples and reads -39.62 / -39.66 / -39.46 dBc at the IP's output with the VGA (model, `make acpr` on commit 1181b78, whose circuit and benches are those of the CI run). On the same W-CDMA-like codes at -9 dBFS rms an ideal single-tap DAC reads -35.4 dBc and the ideal FIR of the same unit counts -39.5 dBc (`python -m ricfir.aclr`, 2^17 samples at seed 1), so the stretch row is out of reach of this coefficient set and noise transfer function, not of the circuit (doc/design_notes.rst sections 7 and 8). The W-CDMA-like signal peaks 6.5 dB under the full-scale tone's bursts at the FIR's output, where the VGA is nearly linear.
@@ -158,7 +175,7 @@ The time of each bench, from the `.ci/run` on a clean clone that made the figure
 
 | Bench | Runs in `signoff run` | Time a run | Total |
 |---|---|---|---|
-| top | 3 corners | 26.4 to 27.0 min (13.5 CPU min at tt when run alone before the VGA's change, `/usr/bin/time` around `signoff sim`) | 80.1 min |
+| top | 3 corners | 26.4 to 27.0 min (13.5 CPU min at tt when run alone before the VGA's change, and 9.5 CPU min at tt on commit 5a29223, `/usr/bin/time` around `signoff sim`) | 80.1 min |
 | rf | 3 corners, 30 mismatch samples | 112 to 180 s | 78.0 min |
 | model | 3 corners | 280 to 322 s (158 to 165 CPU s in the simulators) | 14.7 min |
 | taps | 3 corners, 30 mismatch samples | 3 to 17 s | 9.0 min |
@@ -173,7 +190,7 @@ The time of each bench, from the `.ci/run` on a clean clone that made the figure
 | faults startup_open, crossed_tap, missing_odd_sign, vga_bleed_swapped | their rows at every corner (crossed_tap reruns the model bench, vga_bleed_swapped the vga bench) | | 422 s of wall time together |
 | csarray.toml | DRC, LVS, extraction, 90 array runs, fault unit_on_wrong_tap | 3 to 9 s an array run | 6.8 min of run spans |
 
-The whole run took 125 CPU minutes (user and system time of `.ci/run`, 7,492 s), and `make check` took 34 minutes of wall time on the shared 8 cores. pytest takes about 45 s. On a 2-core machine the same run should take about 65 to 70 minutes, estimated from the CPU time and not measured. The longest chain is the three top runs, about 40 CPU minutes, which two cores share with the rest. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost. The model bench's block runs of the VGA add about 35 to 55 CPU s a corner (measured at each corner alone before and after).
+The whole run took 125 CPU minutes (user and system time of `.ci/run`, 7,492 s), and `make check` took 34 minutes of wall time on the shared 8 cores. pytest takes about 45 s (61 s on the shared machine with the unit counts of design notes section 11, 59 s before them). On a 2-core machine the same run should take about 65 to 70 minutes, estimated from the CPU time and not measured. The longest chain is the three top runs, about 40 CPU minutes, which two cores share with the rest. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost. The model bench's block runs of the VGA add about 35 to 55 CPU s a corner (measured at each corner alone before and after).
 
 Outside CI, the phase sweep and the crossings take 96.5 CPU minutes together, against the 60 that were planned. doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending. `make acpr` took 17.6 CPU minutes on the chain. `make model-check` took about 38 CPU minutes before the VGA was added and was not run again with it, so its table in doc/design_notes.rst section 8 is of the RF DAC alone.
 
