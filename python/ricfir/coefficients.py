@@ -159,6 +159,9 @@ def optimise(start, noise, floor=MIN_UNITS, droop_db=None, edge_hz=1.92e6):
     return tuple(int(n) for n in np.concatenate([half, half[::-1]])), float(best)
 
 
+# The search holds no droop limit. Its set droops 0.02 dB more at 1.92 MHz
+# than the rounded window and gives 0.2 dB better ACLR at 5 MHz, which is
+# why it was kept over the droop-held one.
 def design_units(total=TOTAL_UNITS, cutoff=CUTOFF, beta=KAISER_BETA, taps=TAPS):
     start = quantize(prototype(taps, cutoff, beta), total)
     return optimise(start, record_noise())[0]
