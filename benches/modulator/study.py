@@ -229,9 +229,9 @@ def coefficient_study():
             rounded, weights, droop_db=passband_db(rounded), edge_hz=PASSBAND_HZ)[0],
         "optimised under the floor, droop free": coefficients.optimise(rounded, weights)[0],
     }
+    record = modulator.tone(SQNR_DBFS, RECORD_SAMPLES, RECORD_SEED)
     for name, units in sets.items():
-        records = coefficients.suppression_records(
-            modulator.tone(SQNR_DBFS, RECORD_SAMPLES, RECORD_SEED), units)
+        records = coefficients.suppression_records(record, units)
         print(f"{name}, {len(records)} records of {coefficients.BENCH_SAMPLES} samples, "
               f"seed {RECORD_SEED}: mean {records.mean():.2f} dB, standard deviation "
               f"{records.std():.2f} dB")
