@@ -1957,4 +1957,6 @@ The fault unit_on_wrong_tap was regenerated for the new placement script,
 and ``signoff run signoff/csarray.toml --only drc,lvs,pex,faults`` caught
 it by LVS (tap 5 W = 168 um against 192 um, tap 6 W = 336 um against
 312 um). crossed_tap applies unchanged, because it patches ricfir_core and
-tap 9 keeps its 31 units.
+tap 9 keeps its 31 units. On a copy of the project with that patch, the
+model testbench at tt (``signoff sim``, model) read oob_noise 10.58 dB
+against the row's 20 dB, so the fault is still caught.

@@ -82,6 +82,7 @@ The FIR's unit counts changed after that run. The coefficient design now rounds 
 | vga_noise_margin (the project's own) | ≥ 0 dB | 15.7 / 12.5 / 18.2 dB | 12.2 / 9.0 / 14.7 dB (FIR residual -120.1 dBc/Hz) | tt / slow / fast | schematic, estimate from .noise, vga_noise bench |
 | csarray DRC, LVS | 0 errors, match | 0 errors, match | 0 errors, match | | drawn array, `signoff run signoff/csarray.toml --only drc,lvs,pex,faults` |
 | unit_on_wrong_tap | caught | caught (LVS) | caught (LVS) | | same run |
+| crossed_tap | caught | caught (oob_noise) | caught, oob_noise 10.58 dB on a patched copy | tt | model, model bench |
 
 The top bench reads 1.39 dB under the ideal FIR of the same window (43.15 dB), against 0.43 dB before. The error that the transistors add is about the same in both, 47 to 48 dB under an unfiltered DAC, so it shows more against the better filter. The model bench's acpr at tt reads -45.6 dBc on its 2^14 samples, against -40.06 dBc in the CI run, which was taken with the earlier modulator loop, so the change is mostly the loop's. vga_noise_margin falls because the FIR's residual noise falls while the VGA's own noise stays.
 
