@@ -219,9 +219,12 @@ The table lists the findings in the order they were raised.
        coefficient set to 38.0 dB on long records at -3 dBFS, against 49.5 dB
        unrounded and 44.2 dB rounded without the floor.
      - Low
-     - Not changed: the limit is 20 dB. Signed end taps, or coefficients
-       optimised under the floor, are later work.
-     - Coefficient tests; main_function (38.1 to 38.6 dB on transistors)
+     - The counts are now optimised under the floor. Units move between
+       symmetric tap pairs while the suppression on a fixed record rises,
+       which gives a mean of 41.7 dB over 64-sample records (Python on the
+       package, design notes section 11). Signed end taps are not used.
+     - Coefficient tests, which rerun the search; main_function (41.76 dB
+       at tt on transistors, ``signoff sim`` on commit 5a29223)
    * - R20
      - The level-dependent loss stays on the extracted design. On records
        the project had not used, at tt, the transistors give 36.0 dB against
