@@ -285,13 +285,40 @@ def results_table(rows, runs, pending):
 
 
 def ideal_table():
-    figures = aclr.ideal_figures()
+    first = aclr.ideal_figures()
+    second = aclr.ideal_figures(offset_hz=aclr.SECOND_OFFSET_HZ)
     names = {"source": "W-CDMA-like input, before the modulator",
              "one_tap": "Codes through one ideal tap (unfiltered DAC)",
              "fir": "Codes through the ideal 20-tap FIR of the design's unit counts"}
-    rows = [[names[key], f"{figures[key]['lower_dbc']:.1f}", f"{figures[key]['upper_dbc']:.1f}",
-             f"{figures[key]['worst_dbc']:.1f}"] for key in ("source", "one_tap", "fir")]
-    return list_table(["Record", "Lower (dBc)", "Upper (dBc)", "Worst (dBc)"], rows, [52, 16, 16, 16])
+    rows = [[names[key]] + [f"{figures[key][side]:.1f}" for figures in (first, second)
+                            for side in ("lower_dbc", "upper_dbc", "worst_dbc")]
+            for key in ("source", "one_tap", "fir")]
+    header = ["Record", "5 MHz, lower", "5 MHz, upper", "5 MHz, worse",
+              "10 MHz, lower", "10 MHz, upper", "10 MHz, worse"]
+    return list_table(header, rows, [52, 12, 12, 12, 13, 13, 13])
+
+
+def wcdma_table(runs):
+    remedy = "run signoff sim signoff/ricfir.toml model, or signoff run"
+    names = [("acpr_dbc", "ACLR at 5 MHz, worse side (dBc)"),
+             ("acpr_lower_dbc", "ACLR at 5 MHz, lower side (dBc)"),
+             ("acpr_upper_dbc", "ACLR at 5 MHz, upper side (dBc)"),
+             ("aclr2_dbc", "ACLR at 10 MHz, worse side (dBc)"),
+             ("aclr2_lower_dbc", "ACLR at 10 MHz, lower side (dBc)"),
+             ("aclr2_upper_dbc", "ACLR at 10 MHz, upper side (dBc)"),
+             ("evm_pct", "EVM (%)")]
+    run, found = bench_figures(runs, "acpr", "model", [name for name, _ in names], remedy)
+    return "\n".join([
+        "The table below gives the W-CDMA-like signal at the IP's output with the VGA at "
+        f"code 0, {wcdma.DBFS_RMS:g} dBFS rms, on the model bench's record of 2^17 samples "
+        "(model, parameters from schematic cells with the extracted array, "
+        f"{run.label()}). Lower and upper are at RF. EVM is the rms error of the chips "
+        "after a root-raised-cosine receive filter, against the sent chips, with the best "
+        "gain and phase removed.",
+        "",
+        list_table(["Figure", "tt", "slow", "fast"], figure_rows(found, names), [40, 16, 16, 16]),
+        "",
+    ])
 
 
 def write_table(rows, runs, pending, path=TABLE):
@@ -311,7 +338,7 @@ def write_table(rows, runs, pending, path=TABLE):
         "",
         results_table(rows, runs, pending),
         "",
-        "The table below gives the ACLR at 5 MHz of ideal DACs on the same W-CDMA-like "
+        "The table below gives the ACLR at 5 and 10 MHz of ideal DACs on the same W-CDMA-like "
         f"codes at {wcdma.DBFS_RMS:g} dBFS rms ({aclr.IDEAL_SAMPLES} samples, seed "
         f"{aclr.IDEAL_SEED}, ``python -m ricfir.aclr``). Lower and upper are on the IF "
         "side and swap at RF.",
@@ -322,6 +349,7 @@ def write_table(rows, runs, pending, path=TABLE):
         supply_table(runs),
         vga_tables(runs),
         model_vga_table(runs),
+        wcdma_table(runs),
         "The run folders read were: " + (", ".join(f"``{name}``" for name in used) if used
                                          else "none") + ".",
         "",
