@@ -17,7 +17,8 @@ The plan of the RF VGA was reviewed twice by calculation, as a draft (V1 to
 V5) and against the measured DAC (V6 to V10). V11 was found while the VGA
 was designed and is kept here with the review's findings. A review of the
 VGA's landing ran the clean-clone check, read the cell, its testbenches and
-the model, and raised R25 to R29. The table gives
+the model, and raised R25 to R29. R30 was found while ACLR at 10 MHz was
+added to the model. The table gives
 the bench, row or test that covers each finding. Where the covering part is
 not built yet, the entry says so, and the part stands in signoff/pending.
 
@@ -242,16 +243,22 @@ The table lists the findings in the order they were raised.
        because the noise transfer function (1 + z^-2)^2 puts both notch
        pairs at fs/4.
      - Low (stretch row)
-     - Open. One notch pair is to move toward the adjacent channels, and
-       ACLR at 10 MHz and EVM are to join the model's figures.
-     - acpr_stretch, printed and gating nothing; signoff/pending row
-       acpr-stretch with its figure
+     - The modulator's noise transfer function is now 1 + (2 - g) z^-2 + z^-4
+       with g = 7/128, which puts its zeros at fs/4 +- 4.73 MHz. The ideal
+       FIR reads -47.2 dBc at 5 MHz on 2^17 samples (design notes section
+       10). ACLR at 10 MHz and EVM are printed by the model bench.
+     - acpr_stretch at every corner on the model bench; model.aclr2_dbc and
+       model.evm_pct; tests/test_modulator.py (measured notches, in-band
+       SQNR); tests/test_aclr.py and tests/test_evm.py
    * - R22
      - The model's ACLR on 2^14 samples reads about 0.5 dB better than on
        2^17 samples, a spread as large as the stretch row's margin.
      - Low
-     - Open. A record long enough that two seeds agree within 0.3 dB.
-     - make acpr on 2^17 samples (README); signoff/pending row acpr-stretch
+     - The model bench's W-CDMA-like record is 2^17 samples long, and the
+       model runs at 16 points a sample to stay within 5 CPU minutes a
+       corner. Over seeds the 0.5 dB was a draw, not a bias. Three seeds of
+       the model agree within 0.28 dB (design notes section 8.4).
+     - acpr and acpr_stretch on 2^17 samples in CI; README cost table
    * - R23
      - The output's spurs were in no document. The image at fLO + fIF is
        as large as the carrier and the sampling image at fLO - 3 fIF is about
@@ -421,3 +428,15 @@ The table lists the findings in the order they were raised.
        gives 0.8 dB less carrier than the DAC's tank there, and the chain
        draws 38.3 mW with the full-scale tone (model testbench at tt).
      - top.chain_mw, printed and gating nothing
+   * - R30
+     - Found while ACLR at 10 MHz was added, not by the review. The second
+       adjacent channel reads -38.9 to -39.0 dBc on the model at tt (three
+       seeds, 2^17 samples) and -39.1 dBc through the ideal FIR, against
+       the 43 dB that 3GPP TS 25.101 section 6.6.2.2 asks of a handset.
+       The quantization noise rises about 12 dB from 5 to 10 MHz while the
+       FIR takes back about 9 dB.
+     - Low (no row of the specification)
+     - Open. A lower FIR cutoff trades droop in the channel, and the
+       modulator's order is fixed by the specification.
+     - model.aclr2_dbc, printed and gating nothing; signoff/pending key
+       aclr2-standard
