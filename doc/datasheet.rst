@@ -491,14 +491,25 @@ notes, sections 2 and 3.
 * The settling aim of 1.0 ns on the schematic is missed at phase 3 and
   85 C, where the large taps dip by about 1 % after the transfer. The row's
   1.2 ns holds (ricfir design notes, section 1.12).
-* On the W-CDMA-like codes at -9 dBFS rms an ideal single-tap DAC reads
-  about -35.4 dBc of ACLR and the ideal FIR about -39.5 dBc (the ideal
-  table of section 3), so the -40 dBc stretch row is out of reach of this
-  coefficient set even without circuit errors (ricfir design notes,
-  section 7). The 2-unit floor on the end taps also limits the ideal
-  out-of-band suppression, to a mean of 41.7 dB over 64-sample records
-  with the optimised counts against 43.7 dB for the rounded window without
-  the floor (Python on the package, ricfir design notes, section 11).
+* ACLR at 10 MHz, the second adjacent channel, reads about -39 dBc on the
+  model and -39.5 dBc through the ideal FIR of the same W-CDMA-like codes
+  at -9 dBFS rms (the ideal table of section 3), against the 43 dB that
+  3GPP TS 25.101 section 6.6.2.2 asks of a handset. The modulator's noise
+  rises by about 12 dB from 5 to 10 MHz while the FIR's response falls by
+  about 9 dB, and no row of the specification covers that channel (ricfir
+  design notes, section 8.3).
+* The modulator's zeros at fs/4 +- 4.73 MHz leave in-band SQNR at about
+  42 dB for a -3 dBFS tone, against 64 dB with both notches at fs/4. EVM
+  reads near 2.4 % on the model, most of it from the FIR's droop across
+  the channel, which the EVM receiver does not equalize. A constant input to one of the two
+  interleaved loops within about 0.01 of half a step locks it into a
+  noise-free period of 4 or 8 samples, so a CW carrier at -3 dBFS and an
+  IF phase of pi/4 is to be avoided (ricfir design notes, sections 10.4
+  and 10.5).
+* The 2-unit floor on the end taps limits the ideal out-of-band
+  suppression, to a mean of 41.7 dB over 64-sample records with the
+  optimised counts against 43.7 dB for the rounded window without the
+  floor (Python on the package, ricfir design notes, section 11).
 * LO feedthrough is judged on 10 mismatch samples a corner with no trim,
   which says little of its tail beyond those samples. In the rf testbench
   it also moved by 2.0 to 3.8 dB between reltol 2e-3 and 1e-4 (ricfir
