@@ -8,7 +8,8 @@ module ricfir_dac #(
   parameter int STEPS   = 32,
   parameter int SHAPE   = 96,
   parameter int HISTORY = 3,
-  parameter int LEVELS  = 128
+  parameter int LEVELS  = 128,
+  parameter int SIDES   = 16
 ) (
   input logic            clk,
   input logic            tick,
@@ -27,6 +28,11 @@ module ricfir_dac #(
   real source_current [LEVELS];    // A, rising
   real source_level   [LEVELS];    // V, quad-source level at that current
   real shape [SHAPE];              // step reached at point j after the clk fall
+  real dump_share;                 // share of the dumped current in each quad pin
+  int  sides;                      // entries of the side-gain table in use
+  real side_current   [SIDES];     // A, one side of the quad, rising
+  real side_magnitude [SIDES];     // conversion gain at that current over the held run's
+  real side_phase     [SIDES];     // rad, the same ratio's phase
   real gain_re, gain_im;           // V/A, DAC tank envelope per ampere of IF
   real feed_re, feed_im;           // V, LO feedthrough at the DAC tank
   real common_re, common_im;       // V/A, common mode at 2 fLO per ampere in the quad
@@ -53,40 +59,64 @@ module ricfir_dac #(
 
   // The taps' output conductance moves each side's current with its own
   // quad-source level, against the level at which each weight was taken.
-  function automatic real loaded(input real current, input real moment);
-    loaded = current + conductance * (current * quad_source(current) - moment);
+  // The level follows the pin's whole current, any dumped share included.
+  function automatic real loaded(input real current, input real moment, input real pin);
+    loaded = current + conductance * (current * quad_source(pin) - moment);
+  endfunction
+
+  // Each side of the quad converts its own current with a gain that falls
+  // as that current rises. The held run's gain belongs to the whole array
+  // on one side, so the table gives each side's gain as a ratio to it,
+  // linear in current between entries and held beyond the ends.
+  function automatic real side_table(input real current, input bit phase);
+    int  i;
+    real share;
+    if (sides == 1 || current <= side_current[0])
+      return phase ? side_phase[0] : side_magnitude[0];
+    if (current >= side_current[sides-1])
+      return phase ? side_phase[sides-1] : side_magnitude[sides-1];
+    for (i = 1; current > side_current[i]; i++);
+    share = (current - side_current[i-1]) / (side_current[i] - side_current[i-1]);
+    if (phase)
+      return side_phase[i-1] + share * (side_phase[i] - side_phase[i-1]);
+    return side_magnitude[i-1] + share * (side_magnitude[i] - side_magnitude[i-1]);
   endfunction
 
   // step holds the change of the settled IF current at the latest fall
   // (index 0) and the HISTORY - 1 falls before it. settled is the current
-  // before those, whose steps are complete. The quad's whole current, both
+  // before those, whose steps are complete. The IF current is complex,
+  // each side scaled by its own gain ratio. The quad's whole current, both
   // sides added, follows the same shape in the common_ terms.
-  real step [HISTORY], common_step [HISTORY];
-  real settled, target, common_settled, common_target;
+  real step_re [HISTORY], step_im [HISTORY], common_step [HISTORY];
+  real settled_re, settled_im, target_re, target_im, common_settled, common_target;
   int  since;
 
   initial begin
     if (HISTORY * STEPS < SHAPE)
       $fatal(1, "ricfir_dac: %0d falls of history do not span the %0d-point shape", HISTORY, SHAPE);
     for (int m = 0; m < HISTORY; m++) begin
-      step[m] = 0.0;
+      step_re[m] = 0.0;
+      step_im[m] = 0.0;
       common_step[m] = 0.0;
     end
-    settled = 0.0;
-    target = 0.0;
+    settled_re = 0.0;
+    settled_im = 0.0;
+    target_re = 0.0;
+    target_im = 0.0;
     common_settled = 0.0;
     common_target = 0.0;
     since = SHAPE;
   end
 
   always @(negedge clk) begin : latch
-    real plus, minus, plus_moment, minus_moment, current, next, common_next;
+    real plus, minus, plus_moment, minus_moment, current, dumped, next_re, next_im, common_next;
 
     // each tap adds its weight to the side it feeds
     plus = 0.0;
     minus = 0.0;
     plus_moment = 0.0;
     minus_moment = 0.0;
+    dumped = 0.0;
     for (int k = 0; k < TAPS; k++) begin
       current = 0.0;
       if (sw_p[k] && !sw_n[k])
@@ -99,21 +129,35 @@ module ricfir_dac #(
       end else if (current < 0.0) begin
         minus -= current;
         minus_moment -= current * level[k];
+      end else begin
+        dumped += (weight[k] < 0.0) ? -weight[k] : weight[k];
       end
     end
-    next = loaded(plus, plus_moment) - loaded(minus, minus_moment);
-    common_next = loaded(plus, plus_moment) + loaded(minus, minus_moment);
+
+    // share of the dumped current that returns through each quad pin
+    dumped *= dump_share;
+    plus = loaded(plus, plus_moment, plus + dumped) + dumped;
+    minus = loaded(minus, minus_moment, minus + dumped) + dumped;
+    next_re = plus * side_table(plus, 0) * $cos(side_table(plus, 1))
+            - minus * side_table(minus, 0) * $cos(side_table(minus, 1));
+    next_im = plus * side_table(plus, 0) * $sin(side_table(plus, 1))
+            - minus * side_table(minus, 0) * $sin(side_table(minus, 1));
+    common_next = plus + minus;
 
     // retire the oldest step, push the new one
-    settled += step[HISTORY-1];
+    settled_re += step_re[HISTORY-1];
+    settled_im += step_im[HISTORY-1];
     common_settled += common_step[HISTORY-1];
     for (int m = HISTORY - 1; m > 0; m--) begin
-      step[m] = step[m-1];
+      step_re[m] = step_re[m-1];
+      step_im[m] = step_im[m-1];
       common_step[m] = common_step[m-1];
     end
-    step[0] = next - target;
+    step_re[0] = next_re - target_re;
+    step_im[0] = next_im - target_im;
     common_step[0] = common_next - common_target;
-    target = next;
+    target_re = next_re;
+    target_im = next_im;
     common_target = common_next;
     since = 0;
   end
@@ -122,7 +166,7 @@ module ricfir_dac #(
   // Output at each point
   // ==========================================================================
 
-  real if_current, quad_current, envelope_re, envelope_im, dac_re, dac_im;
+  real if_re, if_im, quad_current, envelope_re, envelope_im, dac_re, dac_im;
   real cm_re, cm_im, out_re, out_im;
   logic stage_tick;
 
@@ -137,21 +181,24 @@ module ricfir_dac #(
   end
 
   always @(posedge tick) begin : point
-    real re, im;
+    real re, im, reached;
     int  j;
 
     // IF current into the quad sources, each step on its settling shape
-    if_current = settled;
+    if_re = settled_re;
+    if_im = settled_im;
     quad_current = common_settled;
     for (int m = 0; m < HISTORY; m++) begin
       j = since + m * STEPS;
-      if_current += step[m] * ((j < SHAPE) ? shape[j] : 1.0);
-      quad_current += common_step[m] * ((j < SHAPE) ? shape[j] : 1.0);
+      reached = (j < SHAPE) ? shape[j] : 1.0;
+      if_re += step_re[m] * reached;
+      if_im += step_im[m] * reached;
+      quad_current += common_step[m] * reached;
     end
 
     // tank envelope about fLO, one complex pole, unity at fLO
-    re = pole_re * envelope_re - pole_im * envelope_im + (1.0 - pole_re) * if_current;
-    im = pole_re * envelope_im + pole_im * envelope_re - pole_im * if_current;
+    re = pole_re * envelope_re - pole_im * envelope_im + (1.0 - pole_re) * if_re + pole_im * if_im;
+    im = pole_re * envelope_im + pole_im * envelope_re + (1.0 - pole_re) * if_im - pole_im * if_re;
     envelope_re = re;
     envelope_im = im;
 

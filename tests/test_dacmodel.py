@@ -309,6 +309,67 @@ def test_held_record_must_switch(tmp_path):
         dacmodel.held_parameters(record, windows)
 
 
+# ------------------------------------------------------------------------------
+# Sides run
+# ------------------------------------------------------------------------------
+
+def side_ratio(current, top=10e-3):
+    """A side gain that rises and turns as the side's current falls."""
+    return (1 + 0.4 * (1 - current / top)) * np.exp(0.3j * (1 - current / top))
+
+
+def sides_record(tmp_path, first=2.2 * SAMPLE):
+    """A quad whose side gain follows side_ratio(), stepped through the
+    groups of the sides run. Each state starts a quarter sample before its
+    window, and each group's current is its share of 10 mA."""
+    step = 1.0 / (F_LO * 32)
+    states = dacmodel.side_states()
+    count = len(states)
+    time = np.arange(int(round((first / SAMPLE + count + 0.5) * SAMPLE / step)) + 1) * step
+    state = np.floor((time - first + SAMPLE / 4) / SAMPLE).astype(int)
+    active = (state >= 0) & (state < count)
+    units = states[np.clip(state, 0, count - 1)] @ UNITS
+    current = np.where(active, units / UNITS.sum() * 10e-3, 0.0)
+    gain = Z_LOAD * 4 / np.pi * side_ratio(np.abs(current))
+    lo = np.exp(2j * np.pi * F_LO * time)
+    output = np.real(gain * current * lo + FEED * lo)
+    names = ["time", "dac_p", "dac_n", "clk", "i_ifp", "i_ifn"]
+    write_table(tmp_path / "sides.txt", names,
+                np.column_stack([time, output, 0 * time, 0 * time,
+                                 np.maximum(current, 0), np.maximum(-current, 0)]))
+    return dacmodel.read_table(tmp_path / "sides.txt", names[1:]), (first, SAMPLE, 1.2)
+
+
+def test_side_states_put_each_group_on_both_sides():
+    states = dacmodel.side_states()
+    assert states.shape == (2 * len(dacmodel.SIDE_GROUPS), dacmodel.TAPS)
+    assert list(np.nonzero(states[2])[0]) == [9]
+    assert np.all(states[-2] == 1) and np.all(states[-1] == -1)
+    lines = dacmodel.side_drive().splitlines()
+    assert len(lines) == 4 * dacmodel.TAPS
+    assert lines[0].startswith("vp0 p0 0 pwl(0 {0*vdd} ")
+    assert "xdrive19 p19 n19 d19 sp19 sn19 sd19 tap_drive" in lines
+
+
+def test_side_gains_follow_the_side_current(tmp_path):
+    sides = dacmodel.side_gains(*sides_record(tmp_path))
+    groups = [sum(UNITS[list(group)]) for group in dacmodel.SIDE_GROUPS]
+    expected = np.array(groups) / UNITS.sum() * 10e-3
+    assert sides["current"] == pytest.approx(expected, rel=1e-9)
+    ratio = side_ratio(expected) / side_ratio(expected[-1])
+    assert sides["magnitude"] == pytest.approx(np.abs(ratio), rel=1e-6)
+    assert sides["phase"] == pytest.approx(np.angle(ratio), abs=1e-6)
+
+
+def test_side_gains_refuse_a_dead_group(tmp_path):
+    record, windows = sides_record(tmp_path)
+    record["i_ifn"] = 0 * record["i_ifn"]
+    with pytest.raises(dacmodel.ModelError, match="group 0: IF current"):
+        dacmodel.side_gains(record, windows)
+    with pytest.raises(dacmodel.ModelError, match="every tap"):
+        dacmodel.side_gains(record, windows, dacmodel.SIDE_GROUPS[:-1])
+
+
 def test_lo_phasor_known_line_and_grid():
     step = 1.0 / (F_LO * 32)
     time = np.arange(3200) * step
@@ -446,6 +507,10 @@ def ideal_parameters(weights, **changes):
         "feed": 0j,
         "pole": 0j,
         "common": 0j,
+        "dump_share": 0.0,
+        "side_current": np.array([1.0]),
+        "side_magnitude": np.array([1.0]),
+        "side_phase": np.array([0.0]),
     }
     parameters.update(changes)
     return parameters
@@ -533,6 +598,65 @@ def test_model_common_mode_follows_the_quad_current(tmp_path):
     quad = np.sum(weights) * (1 - 0.01 * 0.1)
     dac = gain * held
     assert envelope[-1] == pytest.approx(dac + mix * common * quad * np.conj(dac), rel=1e-9)
+
+
+def test_model_scales_each_side_by_its_own_gain(tmp_path):
+    """Each side's current meets the side-gain table at its own level, linear
+    in magnitude and phase between entries, before the tank and the held
+    gain."""
+    codes = np.ones(64, dtype=int)
+    weights = UNITS * 1e-5
+    weights[9] = -weights[9]
+    gain = 3.0 - 4.0j
+    table = {"side_current": np.array([0.5e-3, 2e-3]), "side_magnitude": np.array([1.3, 1.0]),
+             "side_phase": np.array([0.25, 0.0])}
+    parameters = ideal_parameters(weights, gain=gain, **table)
+    decimate, first, envelope = run_model(tmp_path, parameters, codes)
+
+    signed = weights * (-1.0) ** np.arange(20)
+    plus, minus = np.sum(signed[signed > 0]), -np.sum(signed[signed < 0])
+    assert (plus, minus) == pytest.approx((1.66e-3, 1.04e-3))
+
+    def ratio(current):
+        share = (current - 0.5e-3) / 1.5e-3
+        return (1.3 - 0.3 * share) * np.exp(1j * 0.25 * (1 - share))
+
+    expected = gain * (plus * ratio(plus) - minus * ratio(minus))
+    assert envelope[-1] == pytest.approx(expected, rel=1e-9)
+    assert abs(expected - gain * (plus - minus)) > 0.1 * abs(expected)
+
+
+def test_model_puts_the_dump_share_on_both_sides(tmp_path):
+    """Where the dumped current returns through the quad, each pin carries
+    half of it on top of its own taps, and the side gains are read there."""
+    codes = np.tile([1, 1, 0, 0], 30)
+    weights = UNITS * 1e-5
+    table = {"side_current": np.array([0.5e-3, 2e-3]), "side_magnitude": np.array([1.3, 1.0]),
+             "side_phase": np.array([0.25, 0.0]), "dump_share": 0.5}
+    decimate, first, envelope = run_model(tmp_path, ideal_parameters(weights, **table), codes)
+    window = dacmodel.envelope_window(envelope, first, decimate, 48.5, 64).reshape(64, 32)
+
+    def ratio(current):
+        share = np.clip((current - 0.5e-3) / 1.5e-3, 0.0, 1.0)
+        return (1.3 - 0.3 * share) * np.exp(1j * 0.25 * (1 - share))
+
+    signed = np.array([[weights[k] * (-1) ** k * codes[n - 2 * k] if n >= 2 * k else 0.0
+                        for k in range(20)] for n in range(len(codes))])
+    dumped = np.sum(np.where(signed == 0, weights, 0.0), axis=1) / 2
+    plus = np.sum(np.maximum(signed, 0), axis=1) + dumped
+    minus = np.sum(np.maximum(-signed, 0), axis=1) + dumped
+    expected = plus * ratio(plus) - minus * ratio(minus)
+    assert np.allclose(window[:, 1:], expected[48:112, None], rtol=1e-9, atol=1e-15)
+    assert np.all(dumped[48:112] > 0)
+
+
+def test_dump_share_from_the_state_sweep(tmp_path):
+    states = read_states(tmp_path, UNITS * 1e-5)
+    assert dacmodel.dump_share(states, UNITS * 1e-5) == pytest.approx(0.0, abs=1e-6)
+    states["i_ifp"][0] = states["i_ifn"][0] = np.sum(UNITS) * 1e-5 / 2
+    assert dacmodel.dump_share(states, UNITS * 1e-5) == pytest.approx(0.5)
+    with pytest.raises(dacmodel.ModelError, match="carries 0.600"):
+        dacmodel.side_parameters({"current": [1.0], "magnitude": [1.0], "phase": [0.0]}, 0.6)
 
 
 # ------------------------------------------------------------------------------

@@ -158,6 +158,25 @@ def parameters(folder):
     return values, tank, pole, timing
 
 
+def side_table(folder, weights):
+    """Each quad side's gain against its current, from the sides run, with
+    the share of the dumped current in each pin from the state sweep, and
+    the figures: the gain of the smallest group against every tap's."""
+    states = dacmodel.read_table(folder / "model_states.txt",
+                                 ["i_ifp", "i_ifn", "v_ifp", "v_ifn"], rows=dacmodel.STATE_ROWS)
+    share = dacmodel.dump_share(states, weights)
+    record = dacmodel.read_table(folder / "model_sides.txt",
+                                 ["dac_p", "dac_n", "clk", "i_ifp", "i_ifn"])
+    windows = [float(value) for value in (folder / "model_sides_window.txt").read_text().split()]
+    if len(windows) != 3:
+        raise BenchError("model_sides_window.txt does not hold three values")
+    sides = dacmodel.side_gains(record, windows)
+    figures = {"side_gain_low_db": 20 * np.log10(sides["magnitude"][0]),
+               "side_phase_low_deg": float(np.degrees(sides["phase"][0])),
+               "side_low_ma": sides["current"][0] * 1e3, "dump_share": share}
+    return dacmodel.side_parameters(sides, share), figures
+
+
 # The drive of the VGA's block run tops out at VGA_DRIVE times the largest
 # DAC tank envelope that the model can make (every tap's current on one side,
 # which the full-scale tone's bursts reach), and the table must reach
@@ -304,7 +323,8 @@ ORDER = ["oob_suppression_db", "acpr_dbc", "carrier_error_db", "carrier_dbm",
          "supply_bias_ma", "supply_lobuf_ma", "supply_ifswitch_ma", "supply_quad_ma",
          "supply_tank_ma", "supply_core_ma", "supply_vga_ma", "supply_core_mw", "chain_mw",
          "vga_loss_db", "transistor_vga_loss_db", "vga_table_gain_db", "vga_table_top_v",
-         "dac_peak_v", "out_tank_resonance_mhz", "out_tank_q", "dac_common_db"]
+         "dac_peak_v", "out_tank_resonance_mhz", "out_tank_q", "dac_common_db",
+         "side_gain_low_db", "side_phase_low_deg", "side_low_ma", "dump_share"]
 
 
 # ----------------------------------------------------------------------------
@@ -325,10 +345,13 @@ def main():
         saves, measures = supply_lines(instrument(folder, netlist))
         variables = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist,
                      "SIGNOFF_DIR": folder, "ROOT": ROOT,
-                     "SUPPLY_SAVES": saves, "SUPPLY_MEASURES": measures}
-        for deck in ("static", "held", "tone"):
+                     "SUPPLY_SAVES": saves, "SUPPLY_MEASURES": measures,
+                     "SIDE_GROUPS": len(dacmodel.SIDE_GROUPS), "SIDE_DRIVE": dacmodel.side_drive()}
+        for deck in ("static", "held", "sides", "tone"):
             spice(deck, folder, variables)
         values, tank, pole, timing = parameters(folder)
+        sides, side_figures = side_table(folder, values["weights"])
+        values.update(sides)
 
         common = dacmodel.common_drive(timing["common"])
         variables.update({"VGA_TOP": f"{vga_top(values):.6e}",
@@ -354,6 +377,7 @@ def main():
         result.update(wcdma_signal(folder, vvp, int(wcdma_samples)))
         result.update(block_figures(values, tank, pole, timing, result["carrier_dbm"]))
         result.update(stage_figures(table, out_tank))
+        result.update(side_figures)
         result.update(supply_figures(folder, float(os.environ["SIGNOFF_VDD"])))
     except (BenchError, dacmodel.ModelError, measure.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

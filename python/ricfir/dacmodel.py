@@ -536,6 +536,109 @@ def held_parameters(record, windows):
 
 
 # ------------------------------------------------------------------------------
+# Sides run: conversion gain of a quad side against its current
+# ------------------------------------------------------------------------------
+
+# Taps of each group, rising in current, the last one every tap. The side
+# currents of the modulated records reach about two thirds of the array's.
+SIDE_GROUPS = ((4,), (9,), (9, 10), (8, 9, 10), (8, 9, 10, 11), (7, 8, 9, 10, 11),
+               (7, 8, 9, 10, 11, 12), tuple(range(TAPS)))
+MAX_SIDES = 16                     # size of the model's side-gain table
+
+
+def side_states(groups=SIDE_GROUPS):
+    """Code of every tap in each state of the sides run: group g at +1 in
+    state 2g and at -1 in state 2g + 1, every other tap dumped."""
+    states = np.zeros((2 * len(groups), TAPS), dtype=int)
+    for index, group in enumerate(groups):
+        states[2 * index, list(group)] = 1
+        states[2 * index + 1, list(group)] = -1
+    return states
+
+
+def side_drive(groups=SIDE_GROUPS):
+    """Switch-input sources of the sides run. Every tap dumps before state 0,
+    and state m starts tco after clk rise first + m."""
+    states = side_states(groups)
+    lines = []
+    for tap in range(TAPS):
+        codes = [0] + list(states[:, tap])
+        for pin, wanted in (("p", 1), ("n", -1), ("d", 0)):
+            level = [int(code == wanted) for code in codes]
+            points = ["0", "{%d*vdd}" % level[0]]
+            for state in range(1, len(level)):
+                if level[state] != level[state - 1]:
+                    start = "(first+%d)*ts+tphase+tco" % (state - 1)
+                    points += ["{%s}" % start, "{%d*vdd}" % level[state - 1],
+                               "{%s+100p}" % start, "{%d*vdd}" % level[state]]
+            points += ["{t_stop}", "{%d*vdd}" % level[-1]]
+            lines.append(f"v{pin}{tap} {pin}{tap} 0 pwl({' '.join(points)})")
+        lines.append(f"xdrive{tap} p{tap} n{tap} d{tap} sp{tap} sn{tap} sd{tap} tap_drive")
+    return "\n".join(lines)
+
+
+def side_gains(record, windows, groups=SIDE_GROUPS):
+    """Current (A) of the side that a group feeds, and the conversion gain of
+    each group of the sides run as a ratio to the last group's, which holds
+    every tap.
+
+    windows holds the start of state 0's window, the sample period and VDD.
+    Each window is the last half of its state's sample. The side current is
+    that pin's whole current, so it holds any share of the dumped current
+    that returns through the quad. The +1 and -1 states of a group put the
+    same current on opposite sides, so their difference leaves out the LO
+    feedthrough.
+    """
+    if tuple(groups[-1]) != tuple(range(TAPS)):
+        raise ModelError("the last group of the sides run must hold every tap")
+    time = record["scale"]
+    first, sample, _ = windows
+    differential = record["dac_p"] - record["dac_n"]
+    if_current = record["i_ifp"] - record["i_ifn"]
+
+    currents, gains = [], []
+    for index in range(len(groups)):
+        phasors, means, pins = [], [], []
+        for state, pin in ((2 * index, "i_ifp"), (2 * index + 1, "i_ifn")):
+            start = first + state * sample
+            stop = start + sample / 2
+            inside = (time >= start) & (time < stop)
+            phasors.append(lo_phasor(time, differential, start, stop))
+            means.append(float(np.mean(if_current[inside])))
+            pins.append(float(np.mean(record[pin][inside])))
+        if not means[0] > MIN_CURRENT or not means[1] < -MIN_CURRENT:
+            raise ModelError(f"sides run, group {index}: IF current {means[0]:.3g} A "
+                             f"at +1 and {means[1]:.3g} A at -1")
+        currents.append((pins[0] + pins[1]) / 2)
+        gains.append((phasors[0] - phasors[1]) / (means[0] - means[1]))
+
+    currents = np.array(currents)
+    if not np.all(np.diff(currents) > 0):
+        raise ModelError(f"sides run currents {np.round(currents * 1e3, 3)} mA do not rise")
+    ratio = np.array(gains) / gains[-1]
+    return {"current": currents, "magnitude": np.abs(ratio),
+            "phase": np.unwrap(np.angle(ratio))}
+
+
+def dump_share(states, weights):
+    """Share of the dumped current that each quad pin carries, from the state
+    sweep's row with every tap dumped: 0 where the dump returns to its own
+    node, 0.5 where it returns through the quad."""
+    check_sweep(states, STATE_ROWS, "state")
+    return float((states["i_ifp"][0] + states["i_ifn"][0]) / 2 / np.sum(np.abs(weights)))
+
+
+def side_parameters(sides, share):
+    """The side-gain table and the dump share in the model's names."""
+    if not -0.01 <= share <= 0.51:
+        raise ModelError(f"each quad pin carries {share:.3f} of the dumped current")
+    return {"dump_share": float(share),
+            "side_current": np.asarray(sides["current"], dtype=float),
+            "side_magnitude": np.asarray(sides["magnitude"], dtype=float),
+            "side_phase": np.asarray(sides["phase"], dtype=float)}
+
+
+# ------------------------------------------------------------------------------
 # Parameter file of the SystemVerilog model
 # ------------------------------------------------------------------------------
 
@@ -557,7 +660,7 @@ def point_response(pole, offset):
 
 
 def model_parameters(weights, levels, conductance, source, held, pole):
-    """Everything the DAC model reads, in its own units."""
+    """Everything the DAC model reads, in its own units, but the side gains."""
     currents, volts = source
     if len(currents) > MAX_LEVELS:
         raise ModelError(f"{len(currents)} quad-source levels, the model holds {MAX_LEVELS}")
@@ -592,6 +695,16 @@ def write_parameters(path, parameters, command):
                          f"expected {SHAPE_SAMPLES * STEPS}")
     for j, value in enumerate(parameters["shape"]):
         lines.append(f"shape[{j}] = {value:.12e};")
+    if "side_current" not in parameters:
+        raise ModelError("no side-gain table for the model")
+    sides = len(parameters["side_current"])
+    if not 1 <= sides <= MAX_SIDES:
+        raise ModelError(f"{sides} side gains, the model holds 1 to {MAX_SIDES}")
+    lines.append(f"sides = {sides};")
+    lines.append(f"dump_share = {parameters['dump_share']:.12e};")
+    for i in range(sides):
+        for name in ("side_current", "side_magnitude", "side_phase"):
+            lines.append(f"{name}[{i}] = {parameters[name][i]:.12e};")
     for name in ("gain", "feed", "pole", "common"):
         value = parameters[name]
         lines.append(f"{name}_re = {value.real:.12e};")
