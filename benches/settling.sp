@@ -47,9 +47,9 @@ vt0 tune0 0 0
 xbias vdd 0 vb vt vcm vq vsw 0 bias
 xarray t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 vb 0 csarray
 xbank vdd 0 vsw clk p0 n0 d0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ t16 t17 t18 t19 ifp ifn dump switch_bank
++ t16 t17 t18 t19 ifp ifn switch_bank
 xlobuf vdd 0 lo_p lo_n gate_p gate_n vt vcm vq lobuf
-xquad ifp ifn gate_p gate_n out_p out_n 0 vdd dump quad
+xquad ifp ifn gate_p gate_n out_p out_n 0 quad
 xtank vdd out_p out_n tune1 tune0 0 tank
 xload out_p out_n 0 out_load
 
@@ -59,10 +59,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
-  save v.xbank.xtap{$k}.vplus#branch
+  save v.xbank.xtap{$k}.vplus#branch v.xbank.xtap{$k}.vminus#branch
 end
 
-* step record, then the held record, each with its +1 current a tap
+* step record, then the held record, each with the IF current of every tap,
+* its +1 path less its -1 path, because a dumped tap feeds both
 echo $&t_fall > settling_window.txt
 foreach record step held
   strcmp later "$record" "held"
@@ -72,7 +73,7 @@ foreach record step held
   end
   tran $&dt $&t_stop 0 $&dt
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
-    let tap$k=v.xbank.xtap{$k}.vplus#branch
+    let tap$k=v.xbank.xtap{$k}.vplus#branch-v.xbank.xtap{$k}.vminus#branch
   end
   linearize tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19
   wrdata settling_{$record}.txt tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19

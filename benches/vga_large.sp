@@ -46,7 +46,7 @@ xtune_rf tune_rf1 tune_rf0 0 tune_pins vhigh={vdd} code={tune_rf}
 
 xlo lo_p lo_n 0 lo_source
 xlobuf vdd 0 lo_p lo_n quad_gp quad_gn vt vcm vq lobuf
-xquad ifp ifn quad_gp quad_gn in_p in_n 0 vdd dump quad
+xquad ifp ifn quad_gp quad_gn in_p in_n 0 quad
 
 * Tap 9's switch cell, on inputs that change tco after a clk rise as the
 * logic's do, gives the switches' timing at the corner. One device a path
@@ -56,11 +56,12 @@ xclk clk 0 clk_source vhigh={vdd} t_first={ts+tphase}
 vcode_p code_p 0 pulse(0 {vdd} {ts+tphase+tco} {edge} {edge} {ts-edge} {tif})
 vcode_n code_n 0 pulse(0 {vdd} {3*ts+tphase+tco} {edge} {edge} {ts-edge} {tif})
 vcode_d code_d 0 pulse({vdd} 0 {ts+tphase+tco} {edge} {edge} {ts-edge} {2*ts})
-xcell vdd 0 vsw clk code_p code_n code_d tap9 ifp ifn dump ifswitch units={units9}
+xcell vdd 0 vsw clk code_p code_n code_d tap9 ifp ifn ifswitch units={units9}
 .param units_rest={units_total-units9}
 xsp ifp gate_plus tap 0 sg13_lv_nmos w=2.5u l=0.3u ng=1 m={units_rest} as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xsn ifn gate_minus tap 0 sg13_lv_nmos w=2.5u l=0.3u ng=1 m={units_rest} as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xsd dump gate_dump tap 0 sg13_lv_nmos w=2.5u l=0.3u ng=1 m={units_rest} as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xsdp ifp gate_dump tap 0 sg13_lv_nmos w=1.25u l=0.3u ng=1 m={units_rest} as=0.425p ad=0.425p ps=3.18u pd=3.18u
+xsdn ifn gate_dump tap 0 sg13_lv_nmos w=1.25u l=0.3u ng=1 m={units_rest} as=0.425p ad=0.425p ps=3.18u pd=3.18u
 bplus gate_plus 0 v=v(xcell.gp)
 bminus gate_minus 0 v=v(xcell.gn)
 bdump gate_dump 0 v=v(xcell.gd)

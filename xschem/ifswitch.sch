@@ -18,7 +18,6 @@ C {ipin.sym} -360 180 0 0 {name=p6 lab=d}
 C {iopin.sym} -360 210 0 0 {name=p7 lab=tap}
 C {iopin.sym} -360 240 0 0 {name=p8 lab=ifp}
 C {iopin.sym} -360 270 0 0 {name=p9 lab=ifn}
-C {iopin.sym} -360 300 0 0 {name=p10 lab=dump}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MC1
 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -217,12 +216,21 @@ C {lab_pin.sym} 1060 1560 0 0 {name=l128 lab=bd}
 C {lab_pin.sym} 1100 1530 0 1 {name=l129 lab=vsw}
 C {lab_pin.sym} 1100 1560 0 1 {name=l130 lab=vsw}
 T {driver pull-up on vsw in its own well, 2 um a unit} 1120 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1560 0 0 {name=MSD
-l=0.3u w=2.5u ng=1 m=units model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1560 0 0 {name=MSDP
+l=0.3u w=1.25u ng=1 m=units model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.85p ad=0.85p ps=5.68u pd=5.68u}
-C {lab_pin.sym} 1460 1530 0 1 {name=l133 lab=dump}
+as=0.425p ad=0.425p ps=3.18u pd=3.18u}
+C {lab_pin.sym} 1460 1530 0 1 {name=l133 lab=ifp}
 C {lab_pin.sym} 1420 1560 0 0 {name=l134 lab=gd}
 C {lab_pin.sym} 1460 1590 0 1 {name=l135 lab=tap}
 C {lab_pin.sym} 1460 1560 0 1 {name=l136 lab=vss}
-T {dump switch: same as +1, drains to the quad's dump replica} 1480 1605 0 0 0.2 0.2 {}
+T {dump half to ifp: half the +1 switch's width, the same current density at half the current} 1480 1605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1760 0 0 {name=MSDN
+l=0.3u w=1.25u ng=1 m=units model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.425p ad=0.425p ps=3.18u pd=3.18u}
+C {lab_pin.sym} 1460 1730 0 1 {name=l137 lab=ifn}
+C {lab_pin.sym} 1420 1760 0 0 {name=l138 lab=gd}
+C {lab_pin.sym} 1460 1790 0 1 {name=l139 lab=tap}
+C {lab_pin.sym} 1460 1760 0 1 {name=l140 lab=vss}
+T {dump half to ifn: the dumped current returns through the quad as common mode, so the quad's current stays constant} 1480 1805 0 0 0.2 0.2 {}

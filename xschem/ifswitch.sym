@@ -38,8 +38,5 @@ T {ifp} 75 -46 0 1 0.2 0.2 {}
 B 5 97.5 -22.5 102.5 -17.5 {name=ifn dir=inout}
 L 4 80 -20 100 -20 {}
 T {ifn} 75 -26 0 1 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=dump dir=inout}
-L 4 80 0 100 0 {}
-T {dump} 75 -6 0 1 0.2 0.2 {}
 T {@symname} -60 85 0 0 0.3 0.3 {}
 T {@name} -60 -105 0 0 0.3 0.3 {}

@@ -6,7 +6,6 @@ S {}
 E {}
 T {quad: double-balanced Gilbert quad} -400 -420 0 0 0.5 0.5 {}
 T {gates AC-coupled from lobuf and biased at VDD} -400 -360 0 0 0.25 0.25 {}
-T {dump return: diode from VDD sized like the quad, keeps the dump drains at the quad-source level} -400 -330 0 0 0.25 0.25 {}
 C {iopin.sym} -360 0 0 0 {name=p0 lab=ifp}
 C {iopin.sym} -360 30 0 0 {name=p1 lab=ifn}
 C {ipin.sym} -360 60 0 0 {name=p2 lab=lo_p}
@@ -14,8 +13,6 @@ C {ipin.sym} -360 90 0 0 {name=p3 lab=lo_n}
 C {iopin.sym} -360 120 0 0 {name=p4 lab=out_p}
 C {iopin.sym} -360 150 0 0 {name=p5 lab=out_n}
 C {iopin.sym} -360 180 0 0 {name=p6 lab=vss}
-C {iopin.sym} -360 210 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -360 240 0 0 {name=p8 lab=dump}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=0.2u w=200u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -75,16 +72,3 @@ C {sg13g2_pr/cap_cpara.sym} 1800 260 0 0 {name=C6 model=cparasitic C=30f spicepr
 C {lab_pin.sym} 1800 230 0 1 {name=l27 lab=out_n}
 C {lab_pin.sym} 1800 290 0 1 {name=l28 lab=vss}
 T {route to the tank, 150 um wide} 1840 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M5
-l=0.2u w=200u ng=5 m=3 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=44p ad=44p ps=242.2u pd=242.2u}
-C {lab_pin.sym} 20 490 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} -20 520 0 0 {name=l30 lab=vdd}
-C {lab_pin.sym} 20 550 0 1 {name=l31 lab=dump}
-C {lab_pin.sym} 20 520 0 1 {name=l32 lab=vss}
-T {dump return: 3 quad devices, source at the LO-averaged ifp level, 7 to 16 mA} 40 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 360 520 0 0 {name=C7 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 360 490 0 1 {name=l33 lab=dump}
-C {lab_pin.sym} 360 550 0 1 {name=l34 lab=vss}
-T {dump bus past 20 switch cells, 400 um} 400 565 0 0 0.2 0.2 {}

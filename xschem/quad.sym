@@ -29,11 +29,5 @@ T {out_n} 75 -16 0 1 0.2 0.2 {}
 B 5 97.5 7.5 102.5 12.5 {name=vss dir=inout}
 L 4 80 10 100 10 {}
 T {vss} 75 4 0 1 0.2 0.2 {}
-B 5 97.5 47.5 102.5 52.5 {name=vdd dir=inout}
-L 4 80 50 100 50 {}
-T {vdd} 75 44 0 1 0.2 0.2 {}
-B 5 97.5 27.5 102.5 32.5 {name=dump dir=inout}
-L 4 80 30 100 30 {}
-T {dump} 75 24 0 1 0.2 0.2 {}
 T {@symname} -60 75 0 0 0.3 0.3 {}
 T {@name} -60 -95 0 0 0.3 0.3 {}

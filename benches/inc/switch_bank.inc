@@ -18,13 +18,15 @@ rd d sd 3.7k
 * One driven switch cell with ammeters on its drain and +1 paths
 * ---------------------------------------------------------------------------
 
-* The tap current enters at tap through vtap, and the +1 current leaves
-* through vplus into ifp: i(v.xbank.xtap5.vtap), v(xbank.xtap5.xcell.gp).
-.subckt driven_switch vdd vss vsw clk p n d tap ifp ifn dump units=1
+* The tap current enters at tap through vtap and leaves through vplus into
+* ifp and vminus into ifn: i(v.xbank.xtap5.vtap), v(xbank.xtap5.xcell.gp).
+* A dumped tap sends half its current through each.
+.subckt driven_switch vdd vss vsw clk p n d tap ifp ifn units=1
 xdrive p n d sp sn sd tap_drive
 vtap ts tap 0
-xcell vdd vss vsw clk sp sn sd ts ip ifn dump ifswitch units={units}
+xcell vdd vss vsw clk sp sn sd ts ip in ifswitch units={units}
 vplus ifp ip 0
+vminus ifn in 0
 .ends driven_switch
 
 * ---------------------------------------------------------------------------
@@ -32,27 +34,27 @@ vplus ifp ip 0
 * ---------------------------------------------------------------------------
 
 .subckt switch_bank vdd vss vsw clk p n d t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10
-+ t11 t12 t13 t14 t15 t16 t17 t18 t19 ifp ifn dump
-xtap0 vdd vss vsw clk p n d t0 ifp ifn dump driven_switch units={units0}
-xtap1 vdd vss vsw clk p n d t1 ifp ifn dump driven_switch units={units1}
-xtap2 vdd vss vsw clk p n d t2 ifp ifn dump driven_switch units={units2}
-xtap3 vdd vss vsw clk p n d t3 ifp ifn dump driven_switch units={units3}
-xtap4 vdd vss vsw clk p n d t4 ifp ifn dump driven_switch units={units4}
-xtap5 vdd vss vsw clk p n d t5 ifp ifn dump driven_switch units={units5}
-xtap6 vdd vss vsw clk p n d t6 ifp ifn dump driven_switch units={units6}
-xtap7 vdd vss vsw clk p n d t7 ifp ifn dump driven_switch units={units7}
-xtap8 vdd vss vsw clk p n d t8 ifp ifn dump driven_switch units={units8}
-xtap9 vdd vss vsw clk p n d t9 ifp ifn dump driven_switch units={units9}
-xtap10 vdd vss vsw clk p n d t10 ifp ifn dump driven_switch units={units10}
-xtap11 vdd vss vsw clk p n d t11 ifp ifn dump driven_switch units={units11}
-xtap12 vdd vss vsw clk p n d t12 ifp ifn dump driven_switch units={units12}
-xtap13 vdd vss vsw clk p n d t13 ifp ifn dump driven_switch units={units13}
-xtap14 vdd vss vsw clk p n d t14 ifp ifn dump driven_switch units={units14}
-xtap15 vdd vss vsw clk p n d t15 ifp ifn dump driven_switch units={units15}
-xtap16 vdd vss vsw clk p n d t16 ifp ifn dump driven_switch units={units16}
-xtap17 vdd vss vsw clk p n d t17 ifp ifn dump driven_switch units={units17}
-xtap18 vdd vss vsw clk p n d t18 ifp ifn dump driven_switch units={units18}
-xtap19 vdd vss vsw clk p n d t19 ifp ifn dump driven_switch units={units19}
++ t11 t12 t13 t14 t15 t16 t17 t18 t19 ifp ifn
+xtap0 vdd vss vsw clk p n d t0 ifp ifn driven_switch units={units0}
+xtap1 vdd vss vsw clk p n d t1 ifp ifn driven_switch units={units1}
+xtap2 vdd vss vsw clk p n d t2 ifp ifn driven_switch units={units2}
+xtap3 vdd vss vsw clk p n d t3 ifp ifn driven_switch units={units3}
+xtap4 vdd vss vsw clk p n d t4 ifp ifn driven_switch units={units4}
+xtap5 vdd vss vsw clk p n d t5 ifp ifn driven_switch units={units5}
+xtap6 vdd vss vsw clk p n d t6 ifp ifn driven_switch units={units6}
+xtap7 vdd vss vsw clk p n d t7 ifp ifn driven_switch units={units7}
+xtap8 vdd vss vsw clk p n d t8 ifp ifn driven_switch units={units8}
+xtap9 vdd vss vsw clk p n d t9 ifp ifn driven_switch units={units9}
+xtap10 vdd vss vsw clk p n d t10 ifp ifn driven_switch units={units10}
+xtap11 vdd vss vsw clk p n d t11 ifp ifn driven_switch units={units11}
+xtap12 vdd vss vsw clk p n d t12 ifp ifn driven_switch units={units12}
+xtap13 vdd vss vsw clk p n d t13 ifp ifn driven_switch units={units13}
+xtap14 vdd vss vsw clk p n d t14 ifp ifn driven_switch units={units14}
+xtap15 vdd vss vsw clk p n d t15 ifp ifn driven_switch units={units15}
+xtap16 vdd vss vsw clk p n d t16 ifp ifn driven_switch units={units16}
+xtap17 vdd vss vsw clk p n d t17 ifp ifn driven_switch units={units17}
+xtap18 vdd vss vsw clk p n d t18 ifp ifn driven_switch units={units18}
+xtap19 vdd vss vsw clk p n d t19 ifp ifn driven_switch units={units19}
 .ends switch_bank
 
 * ---------------------------------------------------------------------------
