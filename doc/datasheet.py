@@ -484,15 +484,14 @@ def model_vga_table(runs):
 
 def supply_table(runs):
     remedy = "run signoff sim signoff/ricfir.toml model, or signoff run"
-    names = ["supply_quad_ma", "supply_tank_ma", "supply_lobuf_ma", "supply_bias_ma",
+    names = ["supply_tank_ma", "supply_lobuf_ma", "supply_bias_ma",
              "supply_ifswitch_ma", "supply_core_ma", "supply_core_mw", "supply_vga_ma", "chain_mw"]
     run, found = bench_figures(runs, "model_agreement", "model", names, remedy, nominal=True)
 
     def value(corner, name):
         return found[corner][0][name]
 
-    blocks = [("Array, through the tank and the quad's dump replica (mA)",
-               lambda corner: value(corner, "supply_quad_ma") + value(corner, "supply_tank_ma")),
+    blocks = [("Array, through the tank and the quad (mA)", lambda corner: value(corner, "supply_tank_ma")),
               ("LO buffer (mA)", lambda corner: value(corner, "supply_lobuf_ma")),
               ("Bias with the vsw source (mA)", lambda corner: value(corner, "supply_bias_ma")),
               ("Switch cells (mA)", lambda corner: value(corner, "supply_ifswitch_ma")),

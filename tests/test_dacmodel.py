@@ -23,24 +23,23 @@ DT = SAMPLE / dacmodel.STEPS
 
 CORE = """* core
 .subckt core vdd a b
-xsw1 vdd a b ifp ifn dump sw
+xsw1 vdd a b ifp ifn sw
 xquad ifp ifn
-+ gate_p gate_n out_p out_n vss vdd dump quad
++ gate_p gate_n out_p out_n vss quad
 xtank vdd out_p out_n tank
 .ends core
 """
-QUAD_PORTS = ["ifp", "ifn", "lo_p", "lo_n", "out_p", "out_n", "vss", "vdd", "dump"]
+QUAD_PORTS = ["ifp", "ifn", "lo_p", "lo_n", "out_p", "out_n", "vss"]
 
 
 def test_instrument_core_meters_the_quad_nets():
     text = dacmodel.instrument_core(CORE, QUAD_PORTS)
     lines = text.splitlines()
-    assert "xquad meter_ifp meter_ifn gate_p gate_n out_p out_n vss vdd meter_dump quad" in lines
+    assert "xquad meter_ifp meter_ifn gate_p gate_n out_p out_n vss quad" in lines
     assert "vmeter_ifp ifp meter_ifp 0" in lines
     assert "vmeter_ifn ifn meter_ifn 0" in lines
-    assert "vmeter_dump dump meter_dump 0" in lines
-    assert "xsw1 vdd a b ifp ifn dump sw" in lines
-    assert len(lines) == len(CORE.splitlines()) - 1 + 3
+    assert "xsw1 vdd a b ifp ifn sw" in lines
+    assert len(lines) == len(CORE.splitlines()) - 1 + 2
 
 
 def test_instrument_core_takes_nets_from_the_instance():
@@ -53,11 +52,11 @@ def test_instrument_core_takes_nets_from_the_instance():
 def test_instrument_core_needs_one_quad():
     with pytest.raises(dacmodel.ModelError, match="0 instances"):
         dacmodel.instrument_core(CORE.replace(" quad\n", " quad2\n"), QUAD_PORTS)
-    doubled = CORE.replace("xtank", "xquad2 a b c d e f g h i quad\nxtank")
+    doubled = CORE.replace("xtank", "xquad2 a b c d e f g quad\nxtank")
     with pytest.raises(dacmodel.ModelError, match="2 instances"):
         dacmodel.instrument_core(doubled, QUAD_PORTS)
     with pytest.raises(dacmodel.ModelError, match="no port"):
-        dacmodel.instrument_core(CORE, [port for port in QUAD_PORTS if port != "dump"])
+        dacmodel.instrument_core(CORE, [port for port in QUAD_PORTS if port != "ifn"])
 
 
 def test_subckt_ports():
@@ -343,7 +342,7 @@ def sides_record(tmp_path, first=2.2 * SAMPLE):
 def test_side_states_put_each_group_on_both_sides():
     states = dacmodel.side_states()
     assert states.shape == (2 * len(dacmodel.SIDE_GROUPS), dacmodel.TAPS)
-    assert list(np.nonzero(states[2])[0]) == [9]
+    assert list(np.nonzero(states[2])[0]) == [8, 9, 10]
     assert np.all(states[-2] == 1) and np.all(states[-1] == -1)
     lines = dacmodel.side_drive().splitlines()
     assert len(lines) == 4 * dacmodel.TAPS
@@ -652,9 +651,9 @@ def test_model_puts_the_dump_share_on_both_sides(tmp_path):
 
 def test_dump_share_from_the_state_sweep(tmp_path):
     states = read_states(tmp_path, UNITS * 1e-5)
-    assert dacmodel.dump_share(states, UNITS * 1e-5) == pytest.approx(0.0, abs=1e-6)
+    assert dacmodel.dump_share(states) == pytest.approx(0.0, abs=1e-6)
     states["i_ifp"][0] = states["i_ifn"][0] = np.sum(UNITS) * 1e-5 / 2
-    assert dacmodel.dump_share(states, UNITS * 1e-5) == pytest.approx(0.5)
+    assert dacmodel.dump_share(states) == pytest.approx(0.5)
     with pytest.raises(dacmodel.ModelError, match="carries 0.600"):
         dacmodel.side_parameters({"current": [1.0], "magnitude": [1.0], "phase": [0.0]}, 0.6)
 
@@ -669,12 +668,11 @@ xsw0 vdd vss a b ifswitch units=2
 xsw1 vdd vss
 + b a ifswitch units=4
 xlobuf vdd vss lo lobuf
-xquad a b vdd vss quad
 xtank vdd a b tank
 .ends core
 """
 SUPPLY_PORTS = {"bias": ["vdd", "vss", "vb"], "ifswitch": ["vdd", "vss", "p", "n"],
-                "lobuf": ["vdd", "vss", "lo"], "quad": ["ifp", "ifn", "vdd", "vss"],
+                "lobuf": ["vdd", "vss", "lo"],
                 "tank": ["vdd", "out_p", "out_n"]}
 
 
@@ -684,10 +682,8 @@ def test_meter_supplies_puts_a_meter_on_every_supply_pin():
     assert meters["ifswitch"] == ["vmeter_vdd_xsw0", "vmeter_vdd_xsw1"]
     assert "xsw1 vdd_xsw1 vss b a ifswitch units=4" in lines
     assert "vmeter_vdd_xsw1 vdd vdd_xsw1 0" in lines
-    assert "xquad a b vdd_xquad vss quad" in lines
-    assert "vmeter_vdd_xquad vdd vdd_xquad 0" in lines
     assert lines[0] == ".subckt core vdd vss a b" and lines[-1] == ".ends core"
-    assert sum(len(names) for names in meters.values()) == 6
+    assert sum(len(names) for names in meters.values()) == 5
 
 
 def test_meter_supplies_fails_on_a_missing_cell_or_a_pin_off_vdd():

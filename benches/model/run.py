@@ -158,13 +158,13 @@ def parameters(folder):
     return values, tank, pole, timing
 
 
-def side_table(folder, weights):
+def side_table(folder):
     """Each quad side's gain against its current, from the sides run, with
     the share of the dumped current in each pin from the state sweep, and
     the figures: the gain of the smallest group against every tap's."""
     states = dacmodel.read_table(folder / "model_states.txt",
                                  ["i_ifp", "i_ifn", "v_ifp", "v_ifn"], rows=dacmodel.STATE_ROWS)
-    share = dacmodel.dump_share(states, weights)
+    share = dacmodel.dump_share(states)
     record = dacmodel.read_table(folder / "model_sides.txt",
                                  ["dac_p", "dac_n", "clk", "i_ifp", "i_ifn"])
     windows = [float(value) for value in (folder / "model_sides_window.txt").read_text().split()]
@@ -320,8 +320,8 @@ ORDER = ["oob_suppression_db", "acpr_dbc", "carrier_error_db", "carrier_dbm",
          "window_offset_samples", "it_ma", "held_if_ma", "held_drift_pct",
          "output_conductance_pct_per_v", "switch_delay_ns", "conversion_gain_ohm",
          "lo_feedthrough_dbc", "tank_resonance_mhz", "tank_q", "tank_error_db", "vga_gain_db",
-         "supply_bias_ma", "supply_lobuf_ma", "supply_ifswitch_ma", "supply_quad_ma",
-         "supply_tank_ma", "supply_core_ma", "supply_vga_ma", "supply_core_mw", "chain_mw",
+         "supply_bias_ma", "supply_lobuf_ma", "supply_ifswitch_ma", "supply_tank_ma",
+         "supply_core_ma", "supply_vga_ma", "supply_core_mw", "chain_mw",
          "vga_loss_db", "transistor_vga_loss_db", "vga_table_gain_db", "vga_table_top_v",
          "dac_peak_v", "out_tank_resonance_mhz", "out_tank_q", "dac_common_db",
          "side_gain_low_db", "side_phase_low_deg", "side_low_ma", "dump_share"]
@@ -350,7 +350,7 @@ def main():
         for deck in ("static", "held", "sides", "tone"):
             spice(deck, folder, variables)
         values, tank, pole, timing = parameters(folder)
-        sides, side_figures = side_table(folder, values["weights"])
+        sides, side_figures = side_table(folder)
         values.update(sides)
 
         common = dacmodel.common_drive(timing["common"])

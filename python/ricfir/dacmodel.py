@@ -16,9 +16,9 @@ from ricfir import F_CARRIER, F_IF, F_LO, F_S, measure
 TAPS          = 20
 STEPS         = 32                 # model points per sample
 QUAD_CELL     = "quad"
-METERED_PINS  = ("ifp", "ifn", "dump")
+METERED_PINS  = ("ifp", "ifn")
 METER_PREFIX  = "vmeter_"
-SUPPLY_CELLS  = ("bias", "lobuf", "ifswitch", "quad", "tank")
+SUPPLY_CELLS  = ("bias", "lobuf", "ifswitch", "tank")
 SUPPLY_PORT   = "vdd"
 
 SHAPE_SAMPLES = 3                  # span of the settling table after the clk fall
@@ -186,7 +186,14 @@ STATE_ROWS = 1 + 2 * TAPS
 
 def tap_weights(states):
     """Signed weight (A) of each tap, current into ifp minus into ifn with
-    that tap alone at +1, and the quad-source level (V) on the side it fed."""
+    that tap alone at +1, and the quad-source level (V) on the side it fed.
+
+    Where the dumped taps return their current through the quad, the lone
+    tap's own current moves the two pins apart and so shifts the dumped
+    halves against it (4 % at tt, LO static). The weights are therefore
+    scaled so that they add up to the array current of the last row, every
+    tap at +1, where no tap dumps.
+    """
     check_sweep(states, STATE_ROWS, "state")
     rows = slice(1, 1 + TAPS)
     weights = states["i_ifp"][rows] - states["i_ifn"][rows]
@@ -194,7 +201,13 @@ def tap_weights(states):
     if not np.all(np.abs(weights) > MIN_CURRENT):
         dead = [k for k in range(TAPS) if not abs(weights[k]) > MIN_CURRENT]
         raise ModelError(f"taps {dead} carry no current at +1")
+    weights = weights * array_current(states) / np.sum(np.abs(weights))
     return weights, levels
+
+
+def array_current(states):
+    """Array current (A) with every tap at +1, both pins added."""
+    return float(states["i_ifp"][-1] + states["i_ifn"][-1])
 
 
 def source_table(states):
@@ -539,10 +552,11 @@ def held_parameters(record, windows):
 # Sides run: conversion gain of a quad side against its current
 # ------------------------------------------------------------------------------
 
-# Taps of each group, rising in current, the last one every tap. The side
-# currents of the modulated records reach about two thirds of the array's.
-SIDE_GROUPS = ((4,), (9,), (9, 10), (8, 9, 10), (8, 9, 10, 11), (7, 8, 9, 10, 11),
-               (7, 8, 9, 10, 11, 12), tuple(range(TAPS)))
+# Taps of each group, rising in current, the last one every tap. With half
+# the dumped current in each pin, a side carries half to all of the array
+# current, and five groups span that at 55 to 100 %.
+SIDE_GROUPS = ((9,), (8, 9, 10), (7, 8, 9, 10, 11), (6, 7, 8, 9, 10, 11, 12, 13),
+               tuple(range(TAPS)))
 MAX_SIDES = 16                     # size of the model's side-gain table
 
 
@@ -620,12 +634,12 @@ def side_gains(record, windows, groups=SIDE_GROUPS):
             "phase": np.unwrap(np.angle(ratio))}
 
 
-def dump_share(states, weights):
+def dump_share(states):
     """Share of the dumped current that each quad pin carries, from the state
     sweep's row with every tap dumped: 0 where the dump returns to its own
     node, 0.5 where it returns through the quad."""
     check_sweep(states, STATE_ROWS, "state")
-    return float((states["i_ifp"][0] + states["i_ifn"][0]) / 2 / np.sum(np.abs(weights)))
+    return float((states["i_ifp"][0] + states["i_ifn"][0]) / 2 / array_current(states))
 
 
 def side_parameters(sides, share):
