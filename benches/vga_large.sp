@@ -60,8 +60,8 @@ xcell vdd 0 vsw clk code_p code_n code_d tap9 ifp ifn ifswitch units={units9}
 .param units_rest={units_total-units9}
 xsp ifp gate_plus tap 0 sg13_lv_nmos w=2.5u l=0.3u ng=1 m={units_rest} as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xsn ifn gate_minus tap 0 sg13_lv_nmos w=2.5u l=0.3u ng=1 m={units_rest} as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xsdp ifp gate_dump tap 0 sg13_lv_nmos w=1.25u l=0.3u ng=1 m={units_rest} as=0.425p ad=0.425p ps=3.18u pd=3.18u
-xsdn ifn gate_dump tap 0 sg13_lv_nmos w=1.25u l=0.3u ng=1 m={units_rest} as=0.425p ad=0.425p ps=3.18u pd=3.18u
+xsdp ifp gate_dump tap 0 sg13_lv_nmos w=1.32u l=0.3u ng=1 m={units_rest} as=0.449p ad=0.449p ps=3.32u pd=3.32u
+xsdn ifn gate_dump tap 0 sg13_lv_nmos w=1.32u l=0.3u ng=1 m={units_rest} as=0.449p ad=0.449p ps=3.32u pd=3.32u
 bplus gate_plus 0 v=v(xcell.gp)
 bminus gate_minus 0 v=v(xcell.gn)
 bdump gate_dump 0 v=v(xcell.gd)

@@ -217,18 +217,18 @@ C {lab_pin.sym} 1100 1530 0 1 {name=l129 lab=vsw}
 C {lab_pin.sym} 1100 1560 0 1 {name=l130 lab=vsw}
 T {driver pull-up on vsw in its own well, 2 um a unit} 1120 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1560 0 0 {name=MSDP
-l=0.3u w=1.25u ng=1 m=units model=sg13_lv_nmos spiceprefix=X
+l=0.3u w=1.32u ng=1 m=units model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.425p ad=0.425p ps=3.18u pd=3.18u}
+as=0.449p ad=0.449p ps=3.32u pd=3.32u}
 C {lab_pin.sym} 1460 1530 0 1 {name=l133 lab=ifp}
 C {lab_pin.sym} 1420 1560 0 0 {name=l134 lab=gd}
 C {lab_pin.sym} 1460 1590 0 1 {name=l135 lab=tap}
 C {lab_pin.sym} 1460 1560 0 1 {name=l136 lab=vss}
-T {dump half to ifp: half the +1 switch's width, the same current density at half the current} 1480 1605 0 0 0.2 0.2 {}
+T {dump half to ifp: 1.32 um a unit, 6 % over half the +1 switch, so that the narrow device holds the unit drain at its +1 level} 1480 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1760 0 0 {name=MSDN
-l=0.3u w=1.25u ng=1 m=units model=sg13_lv_nmos spiceprefix=X
+l=0.3u w=1.32u ng=1 m=units model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.425p ad=0.425p ps=3.18u pd=3.18u}
+as=0.449p ad=0.449p ps=3.32u pd=3.32u}
 C {lab_pin.sym} 1460 1730 0 1 {name=l137 lab=ifn}
 C {lab_pin.sym} 1420 1760 0 0 {name=l138 lab=gd}
 C {lab_pin.sym} 1460 1790 0 1 {name=l139 lab=tap}
