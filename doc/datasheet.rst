@@ -19,10 +19,10 @@ tank with a lumped coil of Q 10, returned to VDD and loaded by 100 ohm
 differential.
 
 The current source, the IF switch and the quad share one 1.2 V stack. The
-switch drivers run from a reduced rail (vsw), so all three switches of a
-tap work as saturated cascodes, and the dumped current returns through a
-replica of the quad devices. The unit drain therefore sits at one level in
-every state. The LO and the fs = fLO/8 sample clock come from outside the
+switch drivers run from a reduced rail (vsw), so every switch of a tap
+works as a saturated cascode. A dumped tap splits its current between the
+quad's two sources, so the unit drain sits at one level in every state and
+the quad carries the whole array current whatever the codes. The LO and the fs = fLO/8 sample clock come from outside the
 block.
 
 The RF VGA follows the DAC and sets the transmitted power in steps of
@@ -47,7 +47,7 @@ The block diagram below shows the cells and the signals between them.
                       v                                   v
         ifswitch x20: latches open while clk is low, drivers on vsw
                       ^ tap k drain         | +1 to ifp, -1 to ifn,
-   bias --vb--> csarray: 20 taps, 270 units | dump to the quad replica
+   bias --vb--> csarray: 20 taps, 270 units | dump half to each
    (constant gm, start-up;                  v
     vb vt vcm vq vsw)
    lo_p, lo_n --> lobuf (CML) --AC--> quad (Gilbert) --> dac_p, dac_n
@@ -66,9 +66,9 @@ bias       Weak-inversion constant-gm bias with start-up, rppd          schemati
            resistor, outputs vb, vt, vcm, vq, vsw and the VGA's
            reference current ivga
 csarray    20 taps of 24 um / 4 um NMOS units, common centroid          drawn
-ifswitch   Clocked-inverter latches, drivers on vsw, three NMOS         schematic
-           switches, sized by the tap's unit count
-quad       Gilbert quad and the dump replica                            schematic
+ifswitch   Clocked-inverter latches, drivers on vsw, four NMOS          schematic
+           switches (+1, -1, two dump halves), sized by the unit count
+quad       Gilbert quad                                                 schematic
 lobuf      AC-coupled CML LO buffer with 100 ohm input termination      schematic
 tank       Lumped coil and a 2-bit switched cmim bank, used twice      schematic
 vga        100 ohm load of the DAC tank, divider, pseudo-differential   schematic
@@ -343,10 +343,11 @@ sg13_lv devices. The table below lists what changed and why.
      - One unit drain level at 1.14 V
    * - Dump path
      - Third switch of each cell
-     - Third switch into a node held at the quad-source level by a replica
-       of three quad devices
+     - Two half switches, one into each quad source
      - The unit drain moved with the dump switch's Vds and coupled into vb
-       (ricfir design notes, section 1.6)
+       (ricfir design notes, section 1.6), and a replica that took the
+       dumped current let the quad's current, and with it the conversion
+       gain, follow the codes (section 1.40)
    * - Retiming
      - Pseudo-NMOS flip-flops
      - One clocked-inverter latch per path in each switch cell, open while
@@ -442,11 +443,7 @@ following were not run:
 * any noise analysis of the RF DAC, because devices are silent in an
   ngspice transient (the VGA's noise is an estimate from .noise at a static
   code, section 3);
-* layout of any cell but the array, and LVS of the routed logic;
-* the whole circuit on the -6 dBFS record of the model check to a figure,
-  because its output follows the ideal FIR in the noise band with a
-  coherence of only 0.65, under the 0.8 that the top measurement asks for
-  to time its window.
+* layout of any cell but the array, and LVS of the routed logic.
 
 The phase sweep and seven crossed corners (ss and ff at 1.14 V and 85 C,
 ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs
@@ -494,10 +491,13 @@ notes, sections 2 and 3.
 * The VGA's noise is an estimate from .noise at a static code and leaves
   out the load's own noise.
 * The model gives every tap one settling shape and no code-dependent
-  switching charge. On the -3 and -1 dBFS records of the model check it
-  follows the ideal FIR within 0.1 dB and the transistors within 0.5 and
-  1.1 dB. On the -6 dBFS record the transistors, read without the window
-  timing check, give 38.9 dB against 41.9 dB for the ideal FIR and 42.0 dB
-  for the model, so the model is optimistic by about 3 dB at low signal
-  levels (ricfir design notes, section 8). Every figure stays above the
-  20 dB of the out-of-band rows.
+  switching charge. On the -3, -6 and -1 dBFS records of the model check
+  it lies within 0.37, 0.01 and 0.62 dB of the transistors at tt, which lie
+  0.48, 0.02 and 0.92 dB under the ideal FIR (ricfir design notes,
+  section 8.3).
+* Splitting the dumped current between the quad's sources ties LO
+  feedthrough to the matching of the dump half switches. The worst of the
+  rf testbench's 10 samples read -44.0, -45.1 and -42.6 dBc at tt, slow
+  and fast with half switches of 1.25 um a unit, against -49.1, -50.0 and
+  -47.1 dBc with the earlier dump replica (ricfir design notes,
+  section 1.40).

@@ -127,7 +127,8 @@ Splitting the dump current equally into ifp and ifn was also considered. It
 would hold the three drain levels exactly equal, but it ties LO feedthrough
 to the matching of 540 half switches. An estimate from their threshold
 matching gives about -42 dBc at one sigma, too close to the row's -30 dBc at
-three sigma.
+three sigma. Section 1.40 took the split after all, because the replica let
+the quad's current, and with it the conversion gain, follow the codes.
 
 The taps bench now prints the unit drain of tap 9 (31 units) and tap 0
 (2 units) with every tap at +1, at -1 and at dump. The table below gives the
@@ -853,6 +854,79 @@ testbench's tank_resonance_mhz), and the DAC tank carrier falls by 0.3 to
 capacitance. The phase sweep and crossed corners of sections 2 and 3 were
 made with the cell as built and were not run again.
 
+1.40 Conversion gain that follows the quad's current
+-----------------------------------------------------
+
+Each pair of the quad converts its own source current with a gain that
+falls as that current rises. At tt the gain at 0.32 mA lies 3.1 dB above
+the gain at the whole array's 10.95 mA, with up to 10 degrees of phase
+(sides run of the model bench, section 8.3). While the dumped current
+returned to its own node through the replica of section 1.6, the dump codes
+moved the current of each pair, and so its gain, at the rate of the codes'
+magnitudes. That fluctuation multiplied the carrier, put noise 4 to 28 MHz
+either side of it and cost 3.7 dB of suppression on the -6 dBFS record
+(section 8.3).
+
+Each switch cell now dumps through two half switches, one into ifp and one
+into ifn, so the quad carries the whole array current in every state and
+the dumped share adds the same current to both pairs. The replica device
+and the dump node are gone. Section 1.6 estimated the split's LO
+feedthrough at about -42 dBc at one sigma. With half switches of 1.25 um a
+unit the rf bench read a worst of -44.0, -45.1 and -42.6 dBc over its 10
+samples at tt, slow and fast, against -49.1, -50.0 and -47.1 dBc before,
+and a carrier of -5.52, -9.21 and -3.37 dBm against -5.60, -9.20 and
+-3.34 dBm (signoff sim, schematic cells with the extracted array).
+
+The half switches first had exactly half the width of a +1 switch,
+1.25 um a unit. The narrow device needs a higher Vgs at the same current
+density, so the unit drain sat 5.3 mV lower in the dump state than at +1
+(taps bench, nominal, tt), against 2.2 mV with the replica. At slow and
+-30 C the settling bench then refused its records, because the step record
+ended 0.13 % from the held value, over the 0.1 % that it accepts: the drain
+step had reached vb through the units' Cgd, as in section 1.6. At 1.32 um a
+unit the table below holds (taps bench, nominal, schematic cells with the
+extracted array), and tap_settling reads 1.107 ns at slow at both
+temperatures with the step record 0.05 and 0.03 % from the held value
+(signoff sim of a copy with that width).
+
+======================  =========  =========  =========
+Figure                  tt         slow       fast
+======================  =========  =========  =========
+Unit drain at +1        0.335 V    0.372 V    0.307 V
+Dump less +1, 1.25 um   -5.3 mV
+Dump less +1, 1.32 um   +0.0 mV    -3.0 mV    +3.7 mV
+======================  =========  =========  =========
+
+The table below gives the rows that the change touches after it (signoff
+sim of each bench at each corner, schematic cells with the extracted array,
+the rf and top figures at slow and fast with the 1.25 um half switches).
+Before the change, main_function read 38.01, 38.54 and 38.40 dB, tap_current
+1.10, 1.49 and 0.82 %, tap_settling 1.059 ns, acpr -40.06, -40.05 and
+-39.93 dBc and model_agreement 0.104, 0.137 and 0.007 dB.
+
+==================================  ===========  ===========  ===========
+Row                                 tt           slow         fast
+==================================  ===========  ===========  ===========
+main_function (dB)                  38.11        38.18        38.46
+carrier_power (dBm)                 -5.53        -9.21        -3.37
+lo_feedthrough, worst sample (dBc)  -44.3        -45.1        -42.6
+tap_current (%)                     1.05         1.42         0.80
+tap_settling, -30 / 85 C (ns)                    1.107/1.119
+oob_noise (dB)                      37.80        37.69        38.08
+acpr (dBc)                          -39.56       -39.36       -39.87
+model_agreement (dB)                0.042        0.196        0.027
+==================================  ===========  ===========  ===========
+
+supply_power reads 24.64 mW at tt against 24.63 mW before.
+
+A first version kept the dump node and replaced the replica with two
+devices of 1.5 quad devices each, gate on VDD, from the dump node to ifp and
+to ifn. It held the quad's current as well (42.2 dB on the -6 dBFS record
+against 41.9 dB for the ideal FIR), but their drains loaded the quad
+sources, and the carrier of that record fell by 3.3 dB against 1.4 dB for
+the split switch (scratch runs of the top bench at tt, schematic cells with
+the extracted array). The split switch was kept.
+
 2. Phase window
 ===============
 
@@ -1159,10 +1233,13 @@ modulator order, not a better circuit.
 The model (model/ricfir_dac.sv) runs in Icarus around the unchanged
 ricfir_taps, and model/ricfir_model_tb.sv feeds it a code file and writes
 its output. At each clk fall every tap adds its signed weight to the quad
-source that it feeds. Each side's sum is corrected for the taps' output
-conductance against the quad-source level that the sum sets, and each
-change of the IF current (ifp less ifn) follows the measured settling shape
-over 32 points a sample. The DAC's envelope about fLO is the IF current
+source that it feeds, and each pin also carries its share of the dumped
+current (half of it since section 1.40). Each side's sum is corrected for
+the taps' output conductance against the quad-source level that the pin
+current sets, and is then scaled by that side's own conversion gain at the
+pin current, as a ratio to the held run's gain (section 8.3). Each change
+of the IF current (ifp less ifn), now complex, follows the measured
+settling shape over 32 points a sample. The DAC's envelope about fLO is the IF current
 through a one-pole model of the tank, unity at fLO, times the conversion
 gain, plus the LO feedthrough phasor. A hard-switched quad turns a held IF
 current I into a line of (4/pi) I Z at fLO and an IF tone of peak I1 into
@@ -1176,8 +1253,8 @@ every block of the core, for the datasheet's supply table.
 
 The command bench ``model`` (benches/model/run.py) takes every parameter
 from runs of ricfir_core and of the VGA at the corner, through a copy of
-the core with 0 V sources between the quad's ifp, ifn and dump pins and
-their nets. It writes the parameters to ricfir_dac_params.svh and
+the core with 0 V sources between the quad's ifp and ifn pins and their
+nets. It writes the parameters to ricfir_dac_params.svh and
 ricfir_vga_params.svh in its run folder. The table below lists the runs.
 
 .. list-table::
@@ -1199,6 +1276,12 @@ ricfir_vga_params.svh in its run folder. The table below lists the runs.
        (held.sp)
    * - Conversion gain and LO feedthrough
      - Same run, fLO phasors over one sample held at +1 and one at -1
+   * - Conversion gain of a quad side against its current
+     - Transient, five groups of taps each at +1 for a sample, then at
+       -1, LO and clock running, fLO phasors over the last half of each
+       sample (sides.sp, section 8.3)
+   * - Share of the dumped current in each quad pin
+     - State sweep, every tap at dump
    * - Common mode at 2 fLO per ampere in the quad
      - Same run and samples, 2 fLO phasor of (dac_p + dac_n) / 2 over the
        current into ifp and ifn together
@@ -1430,41 +1513,153 @@ so it reads the stretch row as met at tt and slow. The three corners took
 ``make model-check`` runs the model and the top bench at tt on the same
 64-sample windows of three records, the committed -3 dBFS tone and tones at
 -6 dBFS (seed 2) and -1 dBFS (seed 3) written by the modulator into
-tests/cases. The table below compares each with the ideal FIR of the same
-window, from a run before the VGA stage.
+tests/cases. Section 8.3 gives its figures.
 
-===========  =========  =====  ===========  =============  ===================
-Record       Ideal FIR  Model  Transistors  Model - ideal  Transistors - ideal
-===========  =========  =====  ===========  =============  ===================
-tone_m3dbfs      38.58  38.59        38.13          +0.00                -0.46
-tone_m6dbfs      41.93  42.02         none          +0.09                 none
-tone_m1dbfs      36.59  36.60        37.65          +0.01                +1.06
-===========  =========  =====  ===========  =============  ===================
+8.3 Level-dependent loss
+------------------------
 
-The model follows the ideal FIR within 0.1 dB, and the transistors depart
-from it by -0.5 and +1.1 dB. On the -6 dBFS record the top bench gives no
-figure, because its output follows the ideal FIR in the noise band with a
-coherence of only 0.65 against the 0.8 that the window timing asks for.
-Read without that check, the same record gives 38.9 dB, 3.0 dB under the
-ideal. The transistors therefore add band content near 40 dB under an
-unfiltered DAC that does not come from the FIR, and the model has no part
-in it. Tap-to-tap differences of switch timing would do this, because each
-tap's own code is unfiltered and the model gives every tap one shape, but
-this was not traced. The check took 37.5 CPU minutes.
+Before the split dump switch of section 1.40, the transistors followed the
+ideal FIR of the same codes on the -3 and -1 dBFS records of the model check
+but lost about 3.7 dB of suppression on the -6 dBFS record, where the top
+measurement refused the window (coherence 0.63 against 0.8). The model then
+followed the ideal FIR within 0.1 dB on all three. The table below gives the
+three records (top bench at tt, schematic cells with the extracted array,
+the -6 dBFS figure read without the coherence check).
 
-A scratch comparison of the three top records, bin by bin over the noise
-band, with the ideal FIR of the same codes at the measured delay, gives a
-coherence of 0.98 and 0.99 on the -3 and -1 dBFS records, where every
-transistor bin follows the ideal within about 2 dB down to 75 dB under the
-carrier. On the -6 dBFS record the transistor bins lie 41 to 58 dB under
-the carrier with no fixed phase to the ideal, whose bins lie 41 to 73 dB
-under it. The error is therefore of the size of the FIR's residual noise on
-that record alone. It is not a floor that the other records share, and the
-fraction of dump codes (0.47 against 0.42 and 0.38) and of dump-to-signal
-changes (0.43 against 0.47 and 0.40) do not set that record apart. The
-codes that the top bench fed were read back from its code file and match
-the record. The mechanism stays open, and the datasheet states the
-difference as a limitation of the model.
+===========  =========  ===========  =========
+Record       Ideal FIR  Transistors  Coherence
+===========  =========  ===========  =========
+tone_m3dbfs      38.58        38.01       0.97
+tone_m6dbfs      41.93        38.18       0.63
+tone_m1dbfs      36.59        37.68       1.00
+===========  =========  ===========  =========
+
+The error was taken as the transistor output less the ideal FIR output of
+the same codes, both as spectra about the carrier over 4 to 60 MHz either
+side, the ideal timed by the top measurement's delay search and scaled to
+the transistor carrier. Each code pattern below was then fitted to the
+error by least squares with one complex coefficient, and the table gives
+the share of the error power that the fit removes. S is the quad's whole
+current, the FIR of the codes' magnitudes, and y the FIR output. A
+regressor of random numbers removes about 0.03.
+
+=======================================  =======  =======  =======
+Pattern                                  -6 dBFS  -3 dBFS  -1 dBFS
+=======================================  =======  =======  =======
+Error over 4 to 60 MHz (dBc)              -22.9    -27.9    -47.2
+Ideal FIR residual, same bins (dBc)       -32.2    -31.2    -33.8
+S times y                                 0.977    0.990    0.749
+S alone (and the dump count)              0.013    0.001    0.006
+Taps entering a signal state from dump    0.107    0.452    0.203
+Taps leaving a signal state into dump     0.250    0.369    0.188
+Taps changing sign                        0.091    0.140    0.164
+Every change of state                     0.121    0.291    0.640
+Best single tap's own code                0.013    0.116    0.075
+=======================================  =======  =======  =======
+
+The error envelope about the carrier also follows the low-frequency part of
+S in time, with a correlation of 0.99 and 1.00 on the -6 and -3 dBFS
+records. On the -1 dBFS record the error lies 13 dB under the FIR's own
+residual and no pattern stands out.
+
+Each run in the table below changed one thing in a copy of the project and
+ran the top bench at tt on the -6 dBFS record (scratch runs, schematic cells
+with the extracted array). The quad current was held by ideal current
+sources that drew the dumped current again from ifp and ifn, half each. vsw
+and vb came from ideal sources held at their operating points. The same
+gate drive replaced every cell's latches and drivers by ideal latches
+driving the switch gates from vsw with 100 ps and 125 ps edges at one delay
+after the clk fall. The ideal dump node followed the mean quad-source level
+through a 20 ns filter, and the ideal LO drove the quad gates with sines at
+the buffer's amplitude, phase and level. The error columns give the error
+power 4 to 28 and 20 to 60 MHz either side of the carrier with its change
+against the first row, and the last column the share that S times y
+removes.
+
+========================  ===========  =========  =============  =============  =====
+Change                    Suppression  Coherence  4 to 28 MHz    20 to 60 MHz   S y
+                          (dB)                    (dBc)          (dBc)
+========================  ===========  =========  =============  =============  =====
+None                            38.18       0.63  -23.0          -33.7          0.98
+Quad current held               42.08       1.00  -47.1 (-24.1)  -57.7 (-24.0)  0.39
+Stiff vsw                       38.22       0.63  -23.0 (0.0)    -33.8 (-0.1)   0.98
+Stiff vb                        38.16       0.63  -23.0 (0.0)    -33.7 (0.0)    0.98
+Same gate drive                 37.94       0.60  -22.7 (+0.3)   -33.4 (+0.3)   0.98
+Ideal dump node                 38.15       0.62  -23.0 (0.0)    -33.7 (0.0)    0.98
+Ideal LO at the gates           37.88       0.61  -22.4 (+0.6)   -33.3 (+0.4)   0.97
+Split dump switch               41.90       1.00  -46.1 (-23.1)  -54.9 (-21.1)  0.68
+========================  ===========  =========  =============  =============  =====
+
+Only the run that holds the quad's current removes the error, and the ideal
+LO leaves it, so the loss comes from the quad itself. Each pair's conversion
+gain follows its own current, and the dump codes move that current. The
+last row is the fix of section 1.40. The sides run of the model bench measures that
+gain. Groups of taps each hold +1 for a sample and then -1, and the ratio
+of the fLO phasor to the IF current over the last half of each sample gives
+the gain of the side that the group feeds. The table below gives it at tt
+before the split dump switch, from a first version of the run with eight
+groups of 8 to 270 units, as a ratio to the gain with every tap on one
+side.
+
+============  =========  ===========
+Side current  Gain       Phase
+(mA)          (dB)       (degrees)
+============  =========  ===========
+0.32              +3.07         1.2
+1.26              +2.46         8.9
+2.52              +1.80        10.2
+3.69              +1.33         8.7
+4.87              +0.98         6.9
+5.85              +0.76         5.4
+6.82              +0.57         4.1
+10.95              0.00         0.0
+============  =========  ===========
+
+The model now scales each side's current by this ratio at that side's pin
+current, linear in magnitude and phase between entries. On the circuit
+before the split it read 38.31, 39.23 and 37.68 dB on the -3, -6 and -1 dBFS
+records, within 0.30, 1.05 and 0.01 dB of the transistors (scratch run of
+the model bench at tt, the -6 dBFS figure read without the coherence
+check), where the ideal FIR, which the model without the term followed
+within 0.1 dB, lies 0.57, 3.75 and 1.09 dB from them. The residual of
+the -6 dBFS record falls from -22.9 to -35.2 dBc. The same model put acpr
+at -28.0 dBc at tt, where the model without the term read -40.1 dBc. A top
+run at tt on 64 samples of the W-CDMA-like codes at seed 1 confirmed it.
+The transistor output departed from the ideal FIR by -20.3 dB of its power
+within 60 MHz of the carrier, and from the model's prediction by -34.9 dB.
+The acpr row was therefore missed on transistors, and only the model's lack
+of the mechanism hid it.
+
+With the split dump switch both quad pins carry half the dumped current, so
+the side currents stay between half and all of the array current, and the
+ratio moves them together. The table below gives the model check after the
+change, with half switches of 1.32 um a unit (model and top bench at tt,
+schematic cells with the extracted array).
+
+===========  =========  =====  ===========  =============  ===================  ===================
+Record       Ideal FIR  Model  Transistors  Model - ideal  Transistors - ideal  Model - transistors
+===========  =========  =====  ===========  =============  ===================  ===================
+tone_m3dbfs      38.58  38.48        38.11          -0.11                -0.48                +0.37
+tone_m6dbfs      41.93  41.93        41.91          -0.00                -0.02                +0.01
+tone_m1dbfs      36.59  36.28        35.66          -0.30                -0.92                +0.62
+===========  =========  =====  ===========  =============  ===================  ===================
+
+Every record now passes the top measurement's coherence check, and the
+model lies within 0.62 dB of the transistors. The -1 dBFS record lost 2.0 dB
+against the circuit before the split, where the gain that fell with the
+side current had lowered its noise by chance, and the modulated carriers
+lie 1.3 to 1.4 dB lower, because both pairs now carry at least half the
+array current. The full-scale tone keeps its carrier, since its +1 and -1
+states dump nothing. The model bench at tt reads 37.80 dB of suppression,
+-39.56 dBc of acpr and 0.042 dB of carrier error, and its side table falls
+to -0.36 dB and -2.2 degrees at the lowest group against every tap's.
+
+The sides run adds 11.5 samples of transient to the bench, about 60 s at
+tt. The whole bench took 218 CPU s in its simulators and 232 s in all at
+tt, against 176 s in its simulators before (signoff sim, other jobs sharing
+the machine). The first version of the run, with eight groups, took 87 s
+and brought the bench to 296 s, at the 5-minute budget, so the groups were
+cut to five.
 
 9. RF VGA
 =========

@@ -230,10 +230,16 @@ The table lists the findings in the order they were raised.
        low-frequency fluctuation of the quad's common-mode current. acpr and
        oob_noise are judged on a model that lacks the mechanism.
      - Medium
-     - Open. The mechanism is to be traced by runs that change one thing at
-       a time, then removed in the circuit or given to the model.
-     - Not covered in this landing: signoff/pending row model-level-loss;
-       make model-check (three records) in the design notes section 8
+     - Fixed. Each quad pair's conversion gain falls as its own current
+       rises, and the dump codes moved that current; only the run that held
+       the quad's current removed the error (design notes section 8.3). It
+       had also put acpr near -28 dBc. Each switch cell now dumps through two
+       half switches into ifp and ifn, so the quad carries the whole array
+       current in every state (section 1.40), and the model carries each
+       side's gain against its pin current from the sides run.
+     - make model-check (three records, model within 0.62 dB of the
+       transistors, section 8.3); sides run of the model bench;
+       tests/test_dacmodel.py side-gain and dump-share cases
    * - R21
      - acpr_stretch misses, -39.4 dBc on 2^17 samples against -40 dBc,
        because the noise transfer function (1 + z^-2)^2 puts both notch

@@ -1,17 +1,17 @@
 # ricfir
 
-ricfir is a 2 GHz bandpass sigma-delta RF DAC for a W-CDMA handset transmitter, on IHP SG13G2 at 1.2 V. A 3-level stream at fs = fLO/8 drives a 20-tap semi-digital FIR: each tap is an integer number of matched NMOS unit current sources, steered into the positive or negative source of a Gilbert quad or dumped. The tap currents add at the quad's sources, so the FIR removes the modulator's out-of-band quantization noise before the mixer output. The quad drives a tunable LC tank returned to VDD and a 100 Ω differential load. The current source, IF switch and quad share one 1.2 V stack, and the dumped current returns through a replica of the quad so that the unit drains sit at one level in every state. An RF VGA follows the DAC and sets the output power in four 10 dB steps: a pseudo-differential NMOS pair with its sources on vss, split into five groups of unit devices, each group with its own cascode to the output and bleed device to vdd_rf, so that every step is a ratio of unit counts.
+ricfir is a 2 GHz bandpass sigma-delta RF DAC for a W-CDMA handset transmitter, on IHP SG13G2 at 1.2 V. A 3-level stream at fs = fLO/8 drives a 20-tap semi-digital FIR: each tap is an integer number of matched NMOS unit current sources, steered into the positive or negative source of a Gilbert quad or dumped. The tap currents add at the quad's sources, so the FIR removes the modulator's out-of-band quantization noise before the mixer output. The quad drives a tunable LC tank returned to VDD and a 100 Ω differential load. The current source, IF switch and quad share one 1.2 V stack, and a dumped tap splits its current between the quad's two sources, so that the unit drains sit at one level in every state and the quad's current, which sets its conversion gain, does not follow the codes. An RF VGA follows the DAC and sets the output power in four 10 dB steps: a pseudo-differential NMOS pair with its sources on vss, split into five groups of unit devices, each group with its own cascode to the output and bleed device to vdd_rf, so that every step is a ratio of unit counts.
 
 ```
  code_x, code_y --> ricfir_taps (SystemVerilog, fs) --> sw_p, sw_n, sw_d [19:0]
  clk (fs) ------------+-----------------------------------------+
                       v                                         v
         ifswitch x20: clocked-inverter latches open while clk is low, drivers on vsw
-                      ^ tap k drain          | +1 to ifp, -1 to ifn, dump to the quad replica
+                      ^ tap k drain          | +1 to ifp, -1 to ifn, dump half to each
  bias --vb--> csarray: 20 taps, 270 units    |
  (weak-inversion constant gm, start-up;      v
   vb vt vcm vq vsw)
- lo_p, lo_n --> lobuf (CML) --AC--> quad (Gilbert, dump replica) --> dac_p, dac_n --> tank to VDD
+ lo_p, lo_n --> lobuf (CML) --AC--> quad (Gilbert) --> dac_p, dac_n --> tank to VDD
                                                                              |
  ivga (bias leg) --> vga: 100 ohm on chip, divider, five unit groups <-------+
  vga_code[3:0] -----^      |  cascodes to out_p, out_n, bleed devices to vdd_rf
@@ -186,9 +186,9 @@ The points below depart from the first plan of the circuit, for the reasons give
 | Core ports | ricfir_core has its own array return pin, vss_array | IT can be measured, and quad and switch ground currents stay out of the unit sources' common source |
 | tank | A vss port for the switch bodies and bias resistors | No global substrate net in the netlist |
 | Array unit | 24 um / 4 um in two 12 um fingers on a shared drain | Four times the first unit's gate area at the same W/L, so the 2-unit taps hold 2 % at the slow corner where gm/ID is highest, with the same headroom |
-| Dump path | The dump switches drain into a node held by a replica of three quad devices, diode-connected from VDD | The unit drain sits within 3.1 mV in the +1, -1 and dump states (taps bench, nominal), so no code-dependent step reaches vb through Cgd |
+| Dump path | Two half switches a cell, one into ifp and one into ifn | The unit drain sits at one level in every state, and the quad carries the whole array current whatever the codes, so its conversion gain, which falls as a pair's current rises, does not follow them (design notes section 1.40) |
 | vb | Driven straight from a 16-unit replica, no series filter resistor | The 197 pF array gate is held by the replica alone, so a drain disturbance no longer leaves a memory of the code history on vb |
-| Switch-cell latches | A clocked inverter per path, driving the switch drivers directly, 23 MOS a cell and 489 MOS in the core | Two stages fewer than the first latch, so the switch gate crosses 50 % 320 ps after the clk fall |
+| Switch-cell latches | A clocked inverter per path, driving the switch drivers directly, 24 MOS a cell and 509 MOS in the core | Two stages fewer than the first latch, so the switch gate crosses 50 % 320 ps after the clk fall |
 | vsw | Replica switch over a diode level, 3.2 mA from a PMOS source, 39 pF to ground and 39 pF to the source's gate | The switch gates draw their charge from vsw when every tap switches on one edge, and the capacitor to the source's gate makes the source recharge vsw within a sample. The loop this closes has its own stability row |
 | LO-to-clock phase | Bench parameter in eighths of an LO period; rf runs at phase 1 and settling at phase 3 | The edges of the window one eighth of an LO period either side of the nominal phase 2 where each figure is worst (phase sweep) |
 | Solver | reltol=2e-3 for every bench but rf, which sets reltol=1e-4 | LO feedthrough moved by 2.0 to 3.7 dB between the two settings; no other figure moved by more than 0.1 dB, and top would take 3.1 times as long |
