@@ -67,7 +67,7 @@ bias       Weak-inversion constant-gm bias with start-up, rppd          schemati
            reference current ivga
 csarray    20 taps of 24 um / 4 um NMOS units, common centroid          drawn
 ifswitch   Clocked-inverter latches, drivers on vsw, four NMOS          schematic
-           switches (+1, -1, two dump halves), sized by the unit count
+           switches (+1, -1, two dump halves) sized by the units
 quad       Gilbert quad                                                 schematic
 lobuf      AC-coupled CML LO buffer with 100 ohm input termination      schematic
 tank       Lumped coil and a 2-bit switched cmim bank, used twice      schematic
