@@ -234,10 +234,16 @@ The table lists the findings in the order they were raised.
        low-frequency fluctuation of the quad's common-mode current. acpr and
        oob_noise are judged on a model that lacks the mechanism.
      - Medium
-     - Open. The mechanism is to be traced by runs that change one thing at
-       a time, then removed in the circuit or given to the model.
-     - Not covered in this landing: signoff/pending row model-level-loss;
-       make model-check (three records) in the design notes section 8
+     - Fixed. Each quad pair's conversion gain falls as its own current
+       rises, and the dump codes moved that current; only the run that held
+       the quad's current removed the error (design notes section 8.3). It
+       had also put acpr near -28 dBc. Each switch cell now dumps through two
+       half switches into ifp and ifn, so the quad carries the whole array
+       current in every state (section 1.45), and the model carries each
+       side's gain against its pin current from the sides run.
+     - make model-check (three records, model within 0.62 dB of the
+       transistors, section 8.3); sides run of the model bench;
+       tests/test_dacmodel.py side-gain and dump-share cases
    * - R21
      - acpr_stretch misses, -39.4 dBc on 2^17 samples against -40 dBc,
        because the noise transfer function (1 + z^-2)^2 puts both notch
@@ -257,7 +263,7 @@ The table lists the findings in the order they were raised.
      - The model bench's W-CDMA-like record is 2^17 samples long, and the
        model runs at 16 points a sample to stay within 5 CPU minutes a
        corner. Over seeds the 0.5 dB was a draw, not a bias. Three seeds of
-       the model agree within 0.28 dB (design notes section 8.4).
+       the model agree within 0.28 dB (design notes section 8.5).
      - acpr and acpr_stretch on 2^17 samples in CI; README cost table
    * - R23
      - The output's spurs were in no document. The image at fLO + fIF is
