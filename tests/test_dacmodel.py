@@ -642,7 +642,7 @@ def test_model_puts_the_dump_share_on_both_sides(tmp_path):
     table = {"side_current": np.array([0.5e-3, 2e-3]), "side_magnitude": np.array([1.3, 1.0]),
              "side_phase": np.array([0.25, 0.0]), "dump_share": 0.5}
     decimate, first, envelope = run_model(tmp_path, ideal_parameters(weights, **table), codes)
-    window = dacmodel.envelope_window(envelope, first, decimate, 48.5, 64).reshape(64, 32)
+    window = dacmodel.envelope_window(envelope, first, decimate, 48.5, 64).reshape(64, STEPS)
 
     def ratio(current):
         share = np.clip((current - 0.5e-3) / 1.5e-3, 0.0, 1.0)
