@@ -534,10 +534,13 @@ notes, sections 2 and 3.
 * The VGA's noise is an estimate from .noise at a static code and leaves
   out the load's own noise.
 * The model gives every tap one settling shape and no code-dependent
-  switching charge. On the -3, -6 and -1 dBFS records of the model check
-  it lies within 0.37, 0.01 and 0.62 dB of the transistors at tt, which lie
-  0.48, 0.02 and 0.92 dB under the ideal FIR (ricfir design notes,
-  section 8.3).
+  switching charge. On the -3, -6, -1 and -9 dBFS records of the model
+  check it lies within 0.50, 0.10, 0.59 and 0.30 dB of the transistors at
+  tt, which lie 0.80, 0.12, 0.75 and 0.29 dB under the ideal FIR. The
+  -12 dBFS record is refused by the measurement on both, because its
+  64-sample window of unfiltered codes holds a noise line stronger than the
+  carrier, so the model is not compared there (ricfir design notes,
+  section 8.3, make model-check on commit 40ba1f1).
 * Splitting the dumped current between the quad's sources ties LO
   feedthrough to the matching of the dump half switches. The worst of the
   rf testbench's 10 samples read -44.0, -45.1 and -42.6 dBc at tt, slow

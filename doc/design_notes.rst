@@ -1580,31 +1580,34 @@ check of signoff, run on a scratch configuration with ``--only faults``,
 failed oob_noise at all three corners with 10.51 to 10.52 dB. Its clean
 baseline, which reruns every row, was stopped before it finished.
 
-``make acpr`` runs the bench at every corner with a W-CDMA-like record of
-2^17 samples. The table below gives its figures on commit 1181b78, with
-the pseudo-differential VGA and the model's VGA stage, so ACLR is taken at
-the IP's output.
+``make acpr`` runs the bench at every corner with the W-CDMA-like record
+of 2^17 samples, which the bench now takes by default (section 8.5). The
+table below gives its figures on commit 40ba1f1, with the modulator loop of
+section 10, the unit counts of section 11, the split dump switch of section
+1.45 and the model's side gains, so ACLR is taken at the IP's output
+through the VGA stage (model, parameters from schematic cells with the
+extracted array).
 
-======  =======  ======================  ===========  ===========  ================  ==================
-Corner  Samples  ACLR, worse side (dBc)  Lower (dBc)  Upper (dBc)  Suppression (dB)  Carrier error (dB)
-======  =======  ======================  ===========  ===========  ================  ==================
-tt       131072                  -39.62       -40.08       -39.62             37.94               0.104
-slow     131072                  -39.66       -40.11       -39.66             37.96               0.137
-fast     131072                  -39.46       -39.90       -39.46             37.95               0.006
-======  =======  ======================  ===========  ===========  ================  ==================
+======  ================  ===================  =================  ===================  =======  ================  ==================
+Corner  ACLR 5 MHz (dBc)  Lower / upper (dBc)  ACLR 10 MHz (dBc)  Lower / upper (dBc)  EVM (%)  Suppression (dB)  Carrier error (dB)
+======  ================  ===================  =================  ===================  =======  ================  ==================
+tt                -46.76      -46.83 / -46.76             -39.23      -40.06 / -39.23     2.40             41.70               0.030
+slow              -46.29      -46.35 / -46.29             -39.20      -40.00 / -39.20     2.40             41.60               0.168
+fast              -47.01      -47.15 / -47.01             -39.32      -40.16 / -39.32     2.41             42.05               0.036
+======  ================  ===================  =================  ===================  =======  ================  ==================
 
-Before the VGA stage the same target read -39.44, -39.45 and -39.44 dBc
-with the split-tail VGA's small-signal gain. The model stays within 0.2 dB
-of the ideal FIR of section 7, so the acpr row holds by 3.5 dB and the
-stretch row misses by 0.3 to 0.5 dB at every corner. The 2^14-sample bench
-averages three spectra and reads 0.4 to 0.5 dB better than the long record,
-so it reads the stretch row as met at tt and slow. The three corners took
-1053 CPU s.
+The acpr row holds by 10 dB and the stretch row by 6 dB at every corner.
+The ideal FIR of the same codes reads -47.35 dBc at 5 MHz and -39.51 dBc
+at 10 MHz (``python -m ricfir.aclr``), so the model lies within 1.1 dB of
+it at 5 MHz and 0.3 dB at 10 MHz. The three corners took 781 CPU s, 258 s
+a corner, of which the W-CDMA-like record took 88 to 92 s and the sides run
+44 to 46 s. With the earlier loop, counts and dump path the same target
+read -39.62, -39.66 and -39.46 dBc on commit 1181b78.
 
 ``make model-check`` runs the model and the top bench at tt on the same
-64-sample windows of three records, the committed -3 dBFS tone and tones at
--6 dBFS (seed 2) and -1 dBFS (seed 3) written by the modulator into
-tests/cases. Section 8.3 gives its figures.
+64-sample windows of five records written by the modulator into
+tests/cases, the committed -3 dBFS tone (seed 1) and tones at -6, -1, -9
+and -12 dBFS (seeds 2 to 5). Section 8.3 gives its figures.
 
 8.3 Level-dependent loss
 ------------------------
@@ -1751,6 +1754,36 @@ tt, against 176 s in its simulators before (signoff sim, other jobs sharing
 the machine). The first version of the run, with eight groups, took 87 s
 and brought the bench to 296 s, at the 5-minute budget, so the groups were
 cut to five.
+
+With the modulator loop of section 10, the unit counts of section 11 and
+the model at 16 points a sample, ``make model-check`` on commit 40ba1f1
+gives the table below (model and top bench at tt, schematic cells with the
+extracted array). It took 45 CPU minutes for the five top runs and the
+model bench.
+
+============  =========  =======  ===========  =============  ===================  ===================
+Record        Ideal FIR    Model  Transistors  Model - ideal  Transistors - ideal  Model - transistors
+============  =========  =======  ===========  =============  ===================  ===================
+tone_m3dbfs       43.15    42.85        42.35          -0.30                -0.80                +0.50
+tone_m6dbfs       39.83    39.80        39.70          -0.03                -0.12                +0.10
+tone_m1dbfs       39.25    39.10        38.51          -0.16                -0.75                +0.59
+tone_m9dbfs       40.45    40.46        40.15          +0.01                -0.29                +0.30
+tone_m12dbfs      43.17  refused      refused           none                 none                 none
+============  =========  =======  ===========  =============  ===================  ===================
+
+The model lies within 0.59 dB of the transistors on the four records that
+the measurement accepts. On the -12 dBFS record the measurement refuses
+both the model's and the transistors' window before it compares them,
+because in the 64-sample window of the unfiltered codes a noise line 43.5
+MHz under the carrier is stronger than the carrier itself (the line
+check of python/ricfir/measure.py). A -12 dBFS tone carries 0.031 of power
+against about 0.03 of the 1.5-bit codes' shaped noise in one 3.96 MHz bin
+that far from fs/4, so a 64-sample window cannot resolve that record. The
+ideal FIR figure of that row comes from the package's own computation,
+which takes the carrier bin by its frequency. A longer top window would
+resolve it, at about three times the cost of a top run for 256 samples.
+The check therefore stands at four records, and make model-check exits
+with an error that names the refused record.
 
 8.4 ACLR at 10 MHz and EVM
 --------------------------

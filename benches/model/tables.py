@@ -115,17 +115,31 @@ def check_table(model_out, records):
             raise TableError(f"{path}: {len(codes)} codes, need {count}")
         decimate, first, envelope = bench.model(folder, vvp, f"check_{name}", codes[:count], 1)
         window = dacmodel.envelope_window(envelope, first, decimate, TOP_SKIP + 0.5, TOP_SAMPLES)
-        model_db = dacmodel.suppression_figures(window, codes, TOP_SKIP, TOP_SAMPLES,
-                                                weights / np.mean(np.abs(weights)))["oob_suppression_db"]
         ideal_db = coefficients.suppression_db(codes)
         top_db = top_figure(top)
-        if top_db is None:
+
+        # The measurement refuses a window whose codes or output it cannot
+        # time or find the carrier in. The record then stays in the table as
+        # refused, and the check fails.
+        try:
+            model_db = dacmodel.suppression_figures(
+                window, codes, TOP_SKIP, TOP_SAMPLES,
+                weights / np.mean(np.abs(weights)))["oob_suppression_db"]
+        except (dacmodel.ModelError, measure.MeasureError) as error:
+            model_db = None
+            print(f"tables: {name}: {error}", file=sys.stderr)
+        if top_db is None or model_db is None:
             missing.append(name)
-            top_cells = ["none", "none", "none"]
-        else:
-            top_cells = [f"{top_db:.2f}", f"{top_db - ideal_db:+.2f}", f"{model_db - top_db:+.2f}"]
-        rows.append([name, f"{ideal_db:.2f}", f"{model_db:.2f}", top_cells[0],
-                     f"{model_db - ideal_db:+.2f}"] + top_cells[1:])
+
+        def cell(value):
+            return "refused" if value is None else f"{value:.2f}"
+
+        def difference(first, second):
+            return "none" if first is None or second is None else f"{first - second:+.2f}"
+
+        rows.append([name, f"{ideal_db:.2f}", cell(model_db), cell(top_db),
+                     difference(model_db, ideal_db), difference(top_db, ideal_db),
+                     difference(model_db, top_db)])
     table = sweep_tables.simple_table(["Record", "Ideal FIR", "Model", "Transistors", "Model - ideal",
                        "Transistors - ideal", "Model - transistors"], rows)
     return table, missing
@@ -154,7 +168,7 @@ def main(argv=None):
             table, missing = check_table(args.model_out, records)
             print(table)
             if missing:
-                print(f"tables: the top bench gave no figure for {', '.join(missing)}",
+                print(f"tables: no figure of the model or the top bench for {', '.join(missing)}",
                       file=sys.stderr)
                 return 1
     except (TableError, bench.BenchError, dacmodel.ModelError, measure.MeasureError,
