@@ -1016,6 +1016,21 @@ sources, and the carrier of that record fell by 3.3 dB against 1.4 dB for
 the split switch (scratch runs of the top bench at tt, schematic cells with
 the extracted array). The split switch was kept.
 
+1.46 Sides run on the crossed_tap fault
+---------------------------------------
+
+The first clean-clone check with the sides run of section 8.3 failed its
+planted fault crossed_tap. The patch crosses tap 9's +1 and -1 inputs, so
+group 0 of the sides run, tap 9 alone, put its current on ifn in its +1
+state, and the run stopped with an IF current of the wrong sign instead of
+giving the model a figure. oob_noise then gave no value, and signoff does
+not count a row that stops as a fault caught. The sides run now reads each
+state's side from the sign of its IF current, takes that pin's current and
+sorts the table by it, and stops only where a group carries no current or
+the same sign in both states. On a patched copy the model bench at tt then
+read oob_noise 10.40 dB against the row's 20 dB (signoff sim, schematic
+cells with the extracted array), and a test of a crossed tap was added.
+
 2. Phase window
 ===============
 

@@ -317,25 +317,26 @@ def side_ratio(current, top=10e-3):
     return (1 + 0.4 * (1 - current / top)) * np.exp(0.3j * (1 - current / top))
 
 
-def sides_record(tmp_path, first=2.2 * SAMPLE):
+def sides_record(tmp_path, first=2.2 * SAMPLE, signs=None):
     """A quad whose side gain follows side_ratio(), stepped through the
     groups of the sides run. Each state starts a quarter sample before its
-    window, and each group's current is its share of 10 mA."""
+    window, and each group's current is its share of 10 mA. signs gives each
+    tap's wiring, -1 for a tap whose +1 and -1 inputs are crossed."""
     step = 1.0 / (F_LO * 32)
-    states = dacmodel.side_states()
+    states = dacmodel.side_states() * (np.ones(dacmodel.TAPS) if signs is None else signs)
     count = len(states)
     time = np.arange(int(round((first / SAMPLE + count + 0.5) * SAMPLE / step)) + 1) * step
     state = np.floor((time - first + SAMPLE / 4) / SAMPLE).astype(int)
     active = (state >= 0) & (state < count)
-    units = states[np.clip(state, 0, count - 1)] @ UNITS
-    current = np.where(active, units / UNITS.sum() * 10e-3, 0.0)
-    gain = Z_LOAD * 4 / np.pi * side_ratio(np.abs(current))
+    taps = states[np.clip(state, 0, count - 1)] * UNITS / UNITS.sum() * 10e-3
+    plus = np.where(active, np.maximum(taps, 0).sum(axis=1), 0.0)
+    minus = np.where(active, np.maximum(-taps, 0).sum(axis=1), 0.0)
+    output = Z_LOAD * 4 / np.pi * (plus * side_ratio(plus) - minus * side_ratio(minus))
     lo = np.exp(2j * np.pi * F_LO * time)
-    output = np.real(gain * current * lo + FEED * lo)
+    output = np.real(output * lo + FEED * lo)
     names = ["time", "dac_p", "dac_n", "clk", "i_ifp", "i_ifn"]
     write_table(tmp_path / "sides.txt", names,
-                np.column_stack([time, output, 0 * time, 0 * time,
-                                 np.maximum(current, 0), np.maximum(-current, 0)]))
+                np.column_stack([time, output, 0 * time, 0 * time, plus, minus]))
     return dacmodel.read_table(tmp_path / "sides.txt", names[1:]), (first, SAMPLE, 1.2)
 
 
@@ -358,6 +359,17 @@ def test_side_gains_follow_the_side_current(tmp_path):
     ratio = side_ratio(expected) / side_ratio(expected[-1])
     assert sides["magnitude"] == pytest.approx(np.abs(ratio), rel=1e-6)
     assert sides["phase"] == pytest.approx(np.angle(ratio), abs=1e-6)
+
+
+def test_side_gains_with_a_crossed_tap(tmp_path):
+    # tap 9 alone is group 0, and crossed it feeds ifn in the group's +1 state
+    signs = np.ones(dacmodel.TAPS)
+    signs[9] = -1
+    sides = dacmodel.side_gains(*sides_record(tmp_path, signs=signs))
+    assert np.all(np.diff(sides["current"]) > 0)
+    assert sides["current"][0] == pytest.approx(31 / UNITS.sum() * 10e-3, rel=1e-9)
+    assert sides["current"][-1] == pytest.approx((UNITS.sum() - 31) / UNITS.sum() * 10e-3,
+                                                 rel=1e-9)
 
 
 def test_side_gains_refuse_a_dead_group(tmp_path):

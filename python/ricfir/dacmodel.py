@@ -594,7 +594,7 @@ def side_drive(groups=SIDE_GROUPS):
 def side_gains(record, windows, groups=SIDE_GROUPS):
     """Current (A) of the side that a group feeds, and the conversion gain of
     each group of the sides run as a ratio to the last group's, which holds
-    every tap.
+    every tap, in rising order of the side current.
 
     windows holds the start of state 0's window, the sample period and VDD.
     Each window is the last half of its state's sample. The side current is
@@ -613,23 +613,30 @@ def side_gains(record, windows, groups=SIDE_GROUPS):
     currents, gains = [], []
     for index in range(len(groups)):
         phasors, means, pins = [], [], []
-        for state, pin in ((2 * index, "i_ifp"), (2 * index + 1, "i_ifn")):
+        for state in (2 * index, 2 * index + 1):
             start = first + state * sample
             stop = start + sample / 2
             inside = (time >= start) & (time < stop)
             phasors.append(lo_phasor(time, differential, start, stop))
             means.append(float(np.mean(if_current[inside])))
+
+            # the side that the group's net current reaches, so that a tap
+            # wired to the wrong side moves the table instead of stopping it
+            pin = "i_ifp" if means[-1] > 0 else "i_ifn"
             pins.append(float(np.mean(record[pin][inside])))
-        if not means[0] > MIN_CURRENT or not means[1] < -MIN_CURRENT:
+        if not (abs(means[0]) > MIN_CURRENT and abs(means[1]) > MIN_CURRENT
+                and means[0] * means[1] < 0):
             raise ModelError(f"sides run, group {index}: IF current {means[0]:.3g} A "
                              f"at +1 and {means[1]:.3g} A at -1")
         currents.append((pins[0] + pins[1]) / 2)
         gains.append((phasors[0] - phasors[1]) / (means[0] - means[1]))
 
-    currents = np.array(currents)
-    if not np.all(np.diff(currents) > 0):
-        raise ModelError(f"sides run currents {np.round(currents * 1e3, 3)} mA do not rise")
     ratio = np.array(gains) / gains[-1]
+    order = np.argsort(currents)
+    currents = np.array(currents)[order]
+    if not np.all(np.diff(currents) > 0):
+        raise ModelError(f"sides run currents {np.round(currents * 1e3, 3)} mA are not distinct")
+    ratio = ratio[order]
     return {"current": currents, "magnitude": np.abs(ratio),
             "phase": np.unwrap(np.angle(ratio))}
 

@@ -121,8 +121,8 @@ The targets below serve design work. None of them runs in CI.
 | `make crossings` | rf, taps, settling, startup, vga and vga_large at seven crossed corners |
 | `make solver-check` | rf and top at tt with reltol=1e-4 against the CI setting |
 | `make sweep-cost` | CPU time of the sweeps above |
-| `make acpr` | The model bench at every corner with a 2^17-sample W-CDMA-like record, and a table of its ACLR (build/model/acpr.rst, about 18 CPU minutes) |
-| `make model-check` | The model and the top bench at tt on three code records, against the ideal FIR of each (build/model/check.rst, about 40 CPU minutes) |
+| `make acpr` | The model bench at every corner with its 2^17-sample W-CDMA-like record, and a table of ACLR at 5 and 10 MHz and EVM (build/model/acpr.rst, about 13 CPU minutes) |
+| `make model-check` | The model and the top bench at tt on five code records, against the ideal FIR of each (build/model/check.rst, about 45 CPU minutes) |
 | `make datasheet` | Writes doc/datasheet_values.rst and the plots under doc/img/ from the runs that signoff left under build/signoff (after `make check`) and from the phase sweep's figures in doc/data/phase_sweep.csv; fails and names the run to make where one is missing |
 
 CI runs `.ci/run`, which installs the Python packages (with matplotlib, so that `make datasheet` works on the same checkout afterwards), builds everything and runs `make check`.
@@ -204,7 +204,7 @@ The points below depart from the first plan of the circuit, for the reasons give
 | Core ports | ricfir_core has its own array return pin, vss_array | IT can be measured, and quad and switch ground currents stay out of the unit sources' common source |
 | tank | A vss port for the switch bodies and bias resistors | No global substrate net in the netlist |
 | Array unit | 24 um / 4 um in two 12 um fingers on a shared drain | Four times the first unit's gate area at the same W/L, so the 2-unit taps hold 2 % at the slow corner where gm/ID is highest, with the same headroom |
-| Dump path | Two half switches a cell, one into ifp and one into ifn | The unit drain sits at one level in every state, and the quad carries the whole array current whatever the codes, so its conversion gain, which falls as a pair's current rises, does not follow them (design notes section 1.40) |
+| Dump path | Two half switches a cell, one into ifp and one into ifn | The unit drain sits at one level in every state, and the quad carries the whole array current whatever the codes, so its conversion gain, which falls as a pair's current rises, does not follow them (design notes section 1.45) |
 | vb | Driven straight from a 16-unit replica, no series filter resistor | The 197 pF array gate is held by the replica alone, so a drain disturbance no longer leaves a memory of the code history on vb |
 | Switch-cell latches | A clocked inverter per path, driving the switch drivers directly, 24 MOS a cell and 509 MOS in the core | Two stages fewer than the first latch, so the switch gate crosses 50 % 320 ps after the clk fall |
 | vsw | Replica switch over a diode level, 3.2 mA from a PMOS source, 39 pF to ground and 39 pF to the source's gate | The switch gates draw their charge from vsw when every tap switches on one edge, and the capacitor to the source's gate makes the source recharge vsw within a sample. The loop this closes has its own stability row |
@@ -212,7 +212,7 @@ The points below depart from the first plan of the circuit, for the reasons give
 | Solver | reltol=2e-3 for every bench but rf, which sets reltol=1e-4 | LO feedthrough moved by 2.0 to 3.7 dB between the two settings; no other figure moved by more than 0.1 dB, and top would take 3.1 times as long |
 | Extracted array | Each tap's 2n fingers merged into one device with m = 2n for the whole-circuit benches | The 690-device extraction made the rf bench 2.2 times slower. One instance with m = n draws the same mismatch spread for a tap's total, and the nominal rf figures were identical. csarray.toml simulates the unmerged extraction |
 | Logic clock-to-output in the benches | 1.10 ns, from the flow's routed slow-corner figure of 1.072 ns | The clock tree and the output buffers add 0.75 ns to the flip-flop's own 0.43 ns. The outputs still arrive 0.87 ns before the clk fall that opens the switch cells' latches, and the flow bench fails if the benches' figure falls below the routed one |
-| Model's view of the IF current | The model bench writes a copy of ricfir_core.spice with 0 V sources at the quad's ifp, ifn and dump pins | ngspice ignores `.probe` on an instance inside a subcircuit. The copy keeps every other line of the file, so a wiring slip in the core reaches the model's tap weights |
+| Model's view of the IF current | The model bench writes a copy of ricfir_core.spice with 0 V sources at the quad's ifp and ifn pins | ngspice ignores `.probe` on an instance inside a subcircuit. The copy keeps every other line of the file, so a wiring slip in the core reaches the model's tap weights |
 | Logic's minimum output delay | -0.15 ns in the SDC, so the outputs hold until 0.15 ns after the clk rise, against the 0.25 ns of the first timing budget | The switch cell's latch closes fully when its own clkb falls, 56 ps after the clk rise (ngspice, ifswitch of 31 units at ss, 1.14 V, -30 C), and 0.15 ns covers that and the clk wire across the array. The hold slack at the fast corner is 0.107 ns with this setting |
 | VGA steps | The pair split into five groups of 5, 11, 34, 108 and 342 input units, each group with its own drain node, cascode and bleed device | With one bleed node a side, as first planned, the node's capacitance takes a code-dependent share of the current at 2 GHz and the steps read 5.4 to 9.5 dB (doc/design_notes.rst section 1.27). Split, every node carries the same current density at every code |
 | VGA figures | The compression and the VGA's supply are printed by the vga_large bench, as vga_large.compression_db and vga_large.supply_mw | signoff names a figure after the bench that prints it, and the AC bench vga prints the locked vga.step_error_db |
