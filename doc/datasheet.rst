@@ -143,12 +143,16 @@ used on the model only. ACLR is measured as the root-raised-cosine weighted
 power in 3.84 MHz at 5 MHz either side of the channel against the channel's
 own, as 3GPP TS 25.101, section 6.6.2.2 defines it (python/ricfir/aclr.py,
 Blackman-Harris segments with 50 % overlap, resolution at most a tenth of
-the 845 kHz roll-off band).
+the 845 kHz roll-off band), and at 10 MHz in the same way for the second
+adjacent channel. EVM is the rms error of the received chips after a
+root-raised-cosine receive filter, against the sent chips, with the best
+gain and phase removed (python/ricfir/evm.py). Both use the model bench's
+record of 2^17 samples.
 
 The figures below come from the signoff runs of signoff/ricfir.toml and
-signoff/csarray.toml that CI made on a clean clone of commit 05a4b74. Both
-ended in SIGNOFF PASS. The stretch row acpr_stretch, which gates nothing,
-is missed at fast.
+signoff/csarray.toml that CI made on a clean clone of commit ce432a0. Both
+ended in SIGNOFF PASS, and the stretch row acpr_stretch is met at every
+corner.
 
 .. include:: datasheet_values.rst
 
@@ -515,15 +519,23 @@ notes, sections 2 and 3.
   clock jitter are not simulated.
 * The unit drain dips below the 0.23 V allowed for Vdsat for about 100 ps
   at each change of state (ricfir design notes, section 1.4).
-* With mismatch, the drain level of a 2-unit tap differs by up to 9.5 mV
-  between its three states (ricfir design notes, section 1.6).
+* With mismatch, the drain level of a 2-unit tap differed by up to 9.5 mV
+  between its three states with the earlier dump replica (ricfir design
+  notes, section 1.6). With the split dump switch the nominal dump level
+  lies within 3.7 mV of the +1 level at every corner (section 1.45), and
+  the mismatch spread was not run again.
 * Density and antenna rules were not run on the array, and no other cell
   is drawn.
-* The phase sweep and the crossed corners take 96.5 CPU minutes against
+* The whole-circuit testbench's output lags its code window by 0.230
+  sample at slow, against the quarter sample that its measurement accepts
+  (0.196 at tt and 0.157 at fast), so a slower corner than the three
+  locked ones could leave main_function unmeasured (ricfir design notes,
+  section 5).
+* The phase sweep and the crossed corners take 91.1 CPU minutes against
   the 60 planned (ricfir design notes, section 6).
 * On the whole chain at code 0 the VGA delivers 0.12 dB (tt), 0.20 dB
-  (slow) and 0.19 dB (fast) less carrier than its small-signal gain. The
-  model carries that loss from a block run of the VGA and reads 0.06, 0.14
+  (slow) and 0.14 dB (fast) less carrier than its small-signal gain. The
+  model carries that loss from a block run of the VGA and reads 0.07, 0.19
   and 0.11 dB (ricfir design notes, sections 1.39 and 8).
 * The VGA's code-0 carrier at slow is about -9.2 dBm, against -9 dBm
   planned. The carrier_power row of -12 dBm holds.
@@ -543,7 +555,6 @@ notes, sections 2 and 3.
   section 8.3, make model-check on commit 40ba1f1).
 * Splitting the dumped current between the quad's sources ties LO
   feedthrough to the matching of the dump half switches. The worst of the
-  rf testbench's 10 samples read -44.0, -45.1 and -42.6 dBc at tt, slow
-  and fast with half switches of 1.25 um a unit, against -49.1, -50.0 and
-  -47.1 dBc with the earlier dump replica (ricfir design notes,
-  section 1.45).
+  rf testbench's 10 samples reads -43.8, -44.6 and -42.4 dBc at tt, slow
+  and fast (CI run of ce432a0), against -49.1, -50.0 and -47.1 dBc with
+  the earlier dump replica (ricfir design notes, section 1.45).

@@ -1062,14 +1062,14 @@ Settling is in ns, and carrier power (dBm) and LO feedthrough (dBc) are at the I
 =====  ==========  ==============  =============  ==========  ============  ============  =====  =======  =======
 Phase  Shift (ps)  Settling -30 C  Settling 85 C  Carrier tt  Carrier slow  Carrier fast  LO tt  LO slow  LO fast
 =====  ==========  ==============  =============  ==========  ============  ============  =====  =======  =======
-0               0           1.028          1.040       -5.52         -9.20         -3.44  -61.9    -65.9    -67.6
-1              62           1.002          1.014       -5.60         -9.20         -3.33  -64.4    -66.6    -69.8
-2             123           0.869          1.025       -5.70         -9.18         -3.45  -64.1    -66.1    -68.0
-3             185           1.023          1.059       -5.60         -9.22         -3.57  -65.7    -67.3    -68.5
-4             247           1.033          1.033       -5.52         -9.20         -3.44  -65.6    -67.4    -69.3
-5             308           0.996          1.008       -5.59         -9.20         -3.33  -64.0    -69.2    -73.3
-6             370           0.862          1.018       -5.70         -9.18         -3.45  -67.0    -67.5    -68.6
-7             432           1.028          1.064       -5.61         -9.22         -3.57  -64.8    -65.2    -70.3
+0               0           1.112          1.088       -5.49         -9.09         -3.52  -62.7    -65.2    -66.5
+1              62           1.086          1.074       -5.53         -9.21         -3.38  -68.5    -66.8    -66.6
+2             123           1.073          1.097       -5.68         -9.23         -3.48  -69.4    -70.8    -66.3
+3             185           1.107          1.119       -5.65         -9.07         -3.61  -63.6    -71.2    -68.1
+4             247           1.117          1.093       -5.50         -9.08         -3.52  -70.2    -65.4    -66.2
+5             308           1.092          1.080       -5.53         -9.21         -3.38  -70.0    -67.8    -69.7
+6             370           1.078          1.102       -5.68         -9.23         -3.48  -68.4    -71.0    -70.4
+7             432           1.100          1.112       -5.64         -9.07         -3.61  -67.2    -70.3    -71.0
 =====  ==========  ==============  =============  ==========  ============  ============  =====  =======  =======
 
 The window of one eighth of an LO period either side of phase 2 spans phases 1 to 3.
@@ -1077,27 +1077,29 @@ The window of one eighth of an LO period either side of phase 2 spans phases 1 t
 ==================================  ============  =======  =======  =======  ==========
 Figure                              Row limit     Phase 1  Phase 2  Phase 3  Worse edge
 ==================================  ============  =======  =======  =======  ==========
-Settling, worse temperature (ns)    at most 1.2     1.014    1.025    1.059     phase 3
-Carrier, worst corner (dBm)         at least -12    -9.20    -9.18    -9.22     phase 3
-LO feedthrough, worst corner (dBc)  at most -30     -64.4    -64.1    -65.7     phase 1
+Settling, worse temperature (ns)    at most 1.2     1.086    1.097    1.119     phase 3
+Carrier, worst corner (dBm)         at least -12    -9.21    -9.23    -9.07     phase 1
+LO feedthrough, worst corner (dBc)  at most -30     -66.6    -66.3    -63.6     phase 3
 ==================================  ============  =======  =======  =======  ==========
 
 Every row holds over the window: yes.
 
 Every row holds at every phase, not only over the window. Settling stays
-between 0.86 and 1.06 ns, the output carrier moves by less than 0.25 dB at
-each corner, and LO feedthrough stays between -61.9 and -73.3 dBc. Phase 3
-is the worse edge of the window for settling (1.059 ns at 85 C) and phase 1
-for LO feedthrough, so the settling deck sets ``phase`` to 3 and the rf
-deck sets it to 1, and CI runs both there. The other decks stay at phase 2.
+between 1.07 and 1.12 ns, the output carrier moves by less than 0.25 dB at
+each corner, and LO feedthrough stays between -62.7 and -71.2 dBc. Phase 3
+is the worse edge of the window for settling (1.119 ns at 85 C) and phase 1
+for the carrier (-9.21 dBm at slow), so the settling deck sets ``phase`` to
+3 and the rf deck sets it to 1, and CI runs both there. The other decks
+stay at phase 2. These tables come from ``make phase-sweep`` on commit
+1d80635, with the unit counts of section 11 and the split dump switch of
+section 1.45.
 
-With the split-tail VGA phase 1 was also the worse edge for the carrier.
-With the pseudo-differential VGA the slow carrier reads 0.02 dB lower at
-phase 3 (-9.22 dBm) than at phase 1 (-9.20 dBm), while LO feedthrough
-reads 1.3 dB worse at phase 1. The rf deck stays at phase 1, so CI judges
-carrier_power 0.02 dB above its worse edge, where the row holds by 2.8 dB.
-On the RF DAC alone the carrier read 2.3 to 3.3 dB higher at its own tank,
-and LO feedthrough -58.3 to -71.3 dBc.
+LO feedthrough reads 3.0 dB worse at phase 3 (-63.6 dBc at tt) than at
+phase 1, so CI judges it on the better edge of the window, where the row
+holds by 33 dB on the nominal runs. Before the split dump switch and the
+new counts (commit b177f5d) settling read 0.86 to 1.06 ns and the carrier's
+worse edge was phase 3 by 0.02 dB. On the RF DAC alone the carrier read 2.3
+to 3.3 dB higher at its own tank, and LO feedthrough -58.3 to -71.3 dBc.
 
 The same sweep on the first landing's schematic missed 1.2 ns at 85 C at
 every phase (1.286 to 1.315 ns). The changes of sections 1.6 to 1.12 removed
@@ -1133,13 +1135,13 @@ crossings are held to the same 1.2 ns.
 =======  =======  ========  ========  ============  ==============  ========  =============  =============  =============  =======  ============  ============
 Process  VDD (V)  Temp (C)  Passives  Output (dBm)  DAC tank (dBm)  LO (dBc)  Tap error (%)  Settling (ns)  Start-up (us)  IT (mA)  Unit Vds (V)  Quad Vds (V)
 =======  =======  ========  ========  ============  ==============  ========  =============  =============  =============  =======  ============  ============
-ss          1.14        85       wcs         -6.52           -4.80     -66.3           0.91          1.059           0.48    11.08         0.244         0.210
-ff          1.14        85       bcs         -4.82           -4.09     -73.1           0.83          0.987           0.27    14.69         0.219         0.182
-ff          1.32       -30       bcs         -5.07           -5.19     -64.3           1.34          0.855           0.00    10.76         0.224         0.144
-ss          1.14       -30       bcs         -8.32           -6.53     -63.5           1.37          1.011           0.25     9.28         0.295         0.221
-ff          1.32        85       wcs         -3.85           -3.73     -64.5           0.89          0.903           0.43    12.55         0.213         0.159
-sf          1.20        27       typ         -5.69           -4.78     -62.7           1.09          0.759           0.01    10.92         0.265         0.180
-fs          1.20        27       typ         -5.52           -4.93     -65.3           1.11          0.939           0.21    10.86         0.201         0.157
+ss          1.14        85       wcs         -6.56           -4.88     -82.4           0.76          1.119           0.48    11.09         0.247         0.204
+ff          1.14        85       bcs         -4.86           -4.17     -76.4           0.70          1.011           0.27    14.72         0.220         0.178
+ff          1.32       -30       bcs         -4.98           -5.13     -66.7           1.14          0.831           0.00    10.77         0.225         0.141
+ss          1.14       -30       bcs         -8.31           -6.52     -83.6           1.17          1.071           0.25     9.29         0.296         0.217
+ff          1.32        85       wcs         -3.87           -3.80     -61.9           0.75          0.927           0.43    12.57         0.213         0.155
+sf          1.20        27       typ         -5.61           -4.71     -76.0           0.92          0.951           0.01    10.93         0.265         0.174
+fs          1.20        27       typ         -5.48           -4.89     -69.5           0.93          0.999           0.21    10.87         0.201         0.152
 =======  =======  ========  ========  ============  ==============  ========  =============  =============  =============  =======  ============  ============
 
 The table below gives the VGA's figures at the same crossings. The step
@@ -1149,29 +1151,29 @@ output carrier come from one nominal run on the DAC's full-scale waveform.
 =======  =======  ========  ========  ===============  ================  =================
 Process  VDD (V)  Temp (C)  Passives  Step error (dB)  Compression (dB)  VGA carrier (dBm)
 =======  =======  ========  ========  ===============  ================  =================
-ss          1.14        85       wcs            0.300             0.047              -6.41
-ff          1.14        85       bcs            0.319             0.287              -4.61
-ff          1.32       -30       bcs            0.314             0.075              -5.08
-ss          1.14       -30       bcs            0.339            -0.097              -8.39
-ff          1.32        85       wcs            0.363             0.337              -3.77
-sf          1.20        27       typ            0.294            -0.010              -5.59
-fs          1.20        27       typ            0.294             0.085              -5.34
+ss          1.14        85       wcs            0.300             0.024              -6.41
+ff          1.14        85       bcs            0.319             0.264              -4.72
+ff          1.32       -30       bcs            0.314             0.056              -5.07
+ss          1.14       -30       bcs            0.339            -0.117              -8.29
+ff          1.32        85       wcs            0.363             0.318              -3.85
+sf          1.20        27       typ            0.294            -0.038              -5.57
+fs          1.20        27       typ            0.294             0.076              -5.30
 =======  =======  ========  ========  ===============  ================  =================
 
 Every crossing ran, printed all its figures and met every row. The carrier
-at the output is at least -8.32 dBm (ss, 1.14 V, -30 C, bcs), LO
-feedthrough at most -62.7 dBc, the tap error at most 1.37 %, settling at
-most 1.059 ns (ss, 1.14 V, 85 C) and the VGA's step error at most
+at the output is at least -8.31 dBm (ss, 1.14 V, -30 C, bcs), LO
+feedthrough at most -61.9 dBc, the tap error at most 1.17 %, settling at
+most 1.119 ns (ss, 1.14 V, 85 C) and the VGA's step error at most
 0.363 dB. vga_large raised the VGA's input by 3 dB or more at every
-crossing (section 1.38), and the compression reaches 0.337 dB at ff,
-1.32 V, 85 C, wcs. The thinnest margin of the chain is now settling, 0.14 ns
-under its 1.2 ns. With the split-tail VGA the compression reached 0.983 dB
-at ss, 1.14 V, 85 C on the lighter drive of section 1.38, and 1.005 dB at
-ff, 1.32 V, 85 C, wcs with its tank at code 0 (section 1.31). The tap
-errors read higher than on the RF DAC alone (at most 1.15 % before)
-because the VGA's reference leg moves the mismatch draws (section 1.28).
-These tables come from ``make crossings`` on commit b177f5d, with the
-pseudo-differential VGA of section 1.39.
+crossing (section 1.38), and the compression reaches 0.318 dB at ff,
+1.32 V, 85 C, wcs. The thinnest margin of the chain is settling, 0.08 ns
+under its 1.2 ns, 0.06 ns less than before the split dump switch, whose
+half switches add drain capacitance to each tap. These tables come from
+``make crossings`` on commit 1d80635, with the unit counts of section 11
+and the split dump switch of section 1.45. On commit b177f5d, before both,
+settling read at most 1.059 ns and the tap error at most 1.37 %. With the
+split-tail VGA the compression reached 0.983 dB at ss, 1.14 V, 85 C on the
+lighter drive of section 1.38.
 
 On the first landing's schematic settling missed 1.2 ns at ss, 1.14 V, 85 C
 (1.288 ns) and at ff, 1.14 V, 85 C (1.423 ns). Both meet the row with the
@@ -1266,36 +1268,46 @@ the carrier (4 and 8 MHz) the output differed from the ideal output by 6 to
 traced. The estimate now uses the noise band alone, where the coherence is
 0.994.
 
+With the split dump switch of section 1.45 and the unit counts of section
+11 the output lags the code window by more. The top testbench of the
+clean-clone run on commit 1d80635 reads a window offset of 0.196, 0.230 and
+0.157 sample at tt, slow and fast, against 0.08 to 0.12 sample before, so
+the measurement's quarter-sample limit is 0.02 sample away at slow. A
+slower crossing could make the measurement refuse its record rather than
+judge it. The testbench's window was not moved toward the circuit's delay
+in this change, and the top testbench was not run at the crossings.
+
 6. Cost of the sweeps
 =====================
 
 The phase sweep and the crossings were planned to stay under 60 CPU
 minutes together. ``make sweep-cost`` writes the table below from the CPU
 time that each target logs for its signoff sim runs (user and system time).
-The phase sweep ran with -j 2 and the crossings with -j 3, at once and
-beside a clean-clone CI run on 8 cores, so each run is timed under load.
+The phase sweep and the crossings ran with -j 2 each, at once and beside a
+clean-clone CI run on 8 cores, so each run is timed under load (commit
+1d80635).
 
 =========  =========  =============  ====  =========  ===========
 Sweep      Bench      Runs in        Runs  CPU (min)  Per run (s)
 =========  =========  =============  ====  =========  ===========
-phase      settling   settling         16       17.1           64
-phase      rf         rf               24       36.0           90
-crossings  rf         rf                7        9.3           80
-crossings  taps       taps            210       17.5            5
-crossings  startup    startup          14        1.7            7
-crossings  settling   settling_hot      3        2.7           55
-crossings  settling   settling_cold     2        2.2           66
+phase      settling   settling         16       16.4           61
+phase      rf         rf               24       34.9           87
+crossings  rf         rf                7       10.2           87
+crossings  taps       taps            210       13.8            4
+crossings  startup    startup          14        1.5            7
+crossings  settling   settling_hot      3        3.4           67
+crossings  settling   settling_cold     2        2.2           67
 crossings  settling   settling_room     2        2.1           63
-crossings  vga        vga              70        0.6            1
-crossings  vga_large  vga_large         7        7.2           62
+crossings  vga        vga              70        0.7            1
+crossings  vga_large  vga_large         7        5.9           51
 =========  =========  =============  ====  =========  ===========
 
-The phase sweep and the crossings take 96.5 CPU minutes together, against 60.
+The phase sweep and the crossings take 91.1 CPU minutes together, against 60.
 
-The budget is missed by 37 minutes. The rf testbench takes 45 of the 97
-minutes (31 runs at about 90 s), twice its earlier cost since it runs at
+The budget is missed by 31 minutes. The rf testbench takes 45 of the 91
+minutes (31 runs at about 87 s), twice its earlier cost since it runs at
 reltol=1e-4 (section 4) and a little more since it holds the VGA, and the
-210 mismatch runs of the taps testbench at the crossings take 18. Running
+210 mismatch runs of the taps testbench at the crossings take 14. Running
 the taps testbench nominally at the crossings would save about 18 minutes,
 but tap_current is a 3-sigma row and a nominal run says nothing of it. Both
 targets stay as they are, and the miss is listed in signoff/pending.

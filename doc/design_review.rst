@@ -241,8 +241,10 @@ The table lists the findings in the order they were raised.
        half switches into ifp and ifn, so the quad carries the whole array
        current in every state (section 1.45), and the model carries each
        side's gain against its pin current from the sides run.
-     - make model-check (three records, model within 0.62 dB of the
-       transistors, section 8.3); sides run of the model bench;
+     - make model-check (five records: the model within 0.59 dB of the
+       transistors on four, and the -12 dBFS window refused by the
+       measurement on both, section 8.3; signoff/pending); sides run of the
+       model bench; the crossed_tap fault;
        tests/test_dacmodel.py side-gain and dump-share cases
    * - R21
      - acpr_stretch misses, -39.4 dBc on 2^17 samples against -40 dBc,
@@ -436,8 +438,8 @@ The table lists the findings in the order they were raised.
      - top.chain_mw, printed and gating nothing
    * - R30
      - Found while ACLR at 10 MHz was added, not by the review. The second
-       adjacent channel reads -38.9 to -39.0 dBc on the model at tt (three
-       seeds, 2^17 samples) and -39.1 dBc through the ideal FIR, against
+       adjacent channel reads -39.2 to -39.3 dBc on the model at the three
+       corners (2^17 samples) and -39.5 dBc through the ideal FIR, against
        the 43 dB that 3GPP TS 25.101 section 6.6.2.2 asks of a handset.
        The quantization noise rises about 12 dB from 5 to 10 MHz while the
        FIR takes back about 9 dB.

@@ -38,67 +38,63 @@ The IP is the subcircuit ricfir in spice/ricfir.spice, with the pins below. The 
 
 ## 1. Results
 
-The table below gives every row of the specification, the rows of the project's own, and the run that made each figure. Every figure comes from the `signoff run signoff/ricfir.toml` and `signoff run signoff/csarray.toml` that `.ci/run` made on a clean clone of commit 05a4b74 with an empty HOME. Both ended in SIGNOFF PASS. acpr_stretch, a stretch row that gates nothing, is printed as missed at fast. The whole-circuit benches simulate the IP, ricfir, at VGA code 0 into 100 ohm differential with 150 fF a side. In them the current-source array is its extracted layout (Magic, capacitance only, each tap's fingers merged, section 5) and every other cell is its xschem schematic with junction areas and estimated wire loads, tagged "schematic cells, extracted array" below. signoff's table calls these rows "met on the schematic" because the other cells are not drawn. The VGA's own benches hold no array and are tagged "schematic". The model rows judge the real-number model, whose parameters come from runs of the same netlists at the same corner.
+The table below gives every row of the specification, the rows of the project's own, and the run that made each figure. Every figure comes from the `signoff run signoff/ricfir.toml` and `signoff run signoff/csarray.toml` that `.ci/run` made on a clean clone of commit ce432a0 with an empty HOME. Both ended in SIGNOFF PASS. The whole-circuit benches simulate the IP, ricfir, at VGA code 0 into 100 ohm differential with 150 fF a side. In them the current-source array is its extracted layout (Magic, capacitance only, each tap's fingers merged, section 5) and every other cell is its xschem schematic with junction areas and estimated wire loads, tagged "schematic cells, extracted array" below. signoff's table calls these rows "met on the schematic" because the other cells are not drawn. The VGA's own benches hold no array and are tagged "schematic". The model rows judge the real-number model, whose parameters come from runs of the same netlists at the same corner.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| carrier_power | ≥ -12 dBm | -5.60 / -9.20 / -3.33 dBm at the IP's output | tt / slow / fast, LO-to-clock phase 1 | schematic cells, extracted array, rf bench | met |
-| lo_feedthrough | ≤ -30 dBc | -49.1 / -50.0 / -47.1 dBc at the IP's output, worst of 10 samples | tt / slow / fast, phase 1 | schematic cells, extracted array, rf bench | met |
-| tap_current | ≤ 2 % | 1.10 / 1.49 / 0.82 % (mean + 3 sigma of 30) | tt / slow / fast | schematic cells, extracted array, taps bench | met |
-| tap_current (array alone) | ≤ 2 % | 0.80 / 1.02 / 0.63 % (mean + 3 sigma of 30) | tt / slow / fast | extracted array, array bench of csarray.toml | met |
-| tap_settling | ≤ 1.2 ns | 1.023 / 1.059 ns | slow at -30 / 85 C, phase 3 | schematic cells, extracted array, settling bench | met |
-| supply_power | ≤ 30 mW | 24.6 mW on ricfir_core's vdd (the chain with the VGA: 37.4 mW) | tt | schematic cells, extracted array, top bench | met |
+| carrier_power | ≥ -12 dBm | -5.53 / -9.21 / -3.38 dBm at the IP's output | tt / slow / fast, LO-to-clock phase 1 | schematic cells, extracted array, rf bench | met |
+| lo_feedthrough | ≤ -30 dBc | -43.8 / -44.6 / -42.4 dBc at the IP's output, worst of 10 samples | tt / slow / fast, phase 1 | schematic cells, extracted array, rf bench | met |
+| tap_current | ≤ 2 % | 0.93 / 1.27 / 0.69 % (mean + 3 sigma of 30) | tt / slow / fast | schematic cells, extracted array, taps bench | met |
+| tap_current (array alone) | ≤ 2 % | 0.82 / 1.03 / 0.64 % (mean + 3 sigma of 30) | tt / slow / fast | extracted array, array bench of csarray.toml | met |
+| tap_settling | ≤ 1.2 ns | 1.107 / 1.119 ns | slow at -30 / 85 C, phase 3 | schematic cells, extracted array, settling bench | met |
+| supply_power | ≤ 30 mW | 24.6 mW on ricfir_core's vdd (the chain with the VGA: 37.3 mW) | tt | schematic cells, extracted array, top bench | met |
 | bias_startup | ≤ 5 us | 0.01 / 0.31 / 0.19 us after a 1 us ramp, 0 after 100 us | tt / slow / fast | schematic cells, extracted array, startup bench | met |
-| main_function_typical | ≥ 20 dB | 38.0 dB | tt | schematic cells, extracted array, with ricfir_taps in d_cosim, top bench | met |
-| main_function | ≥ 20 dB | 38.0 / 38.5 / 38.4 dB | tt / slow / fast | as above | met |
-| vga_step | ≤ 1 dB | 0.29 / 0.37 / 0.33 dB, worst step of the worst of 10 samples | tt / slow / fast | schematic, vga bench | met |
-| oob_noise | ≥ 20 dB | 37.94 / 37.96 / 37.95 dB | tt / slow / fast | model, model bench | met |
-| acpr | ≤ -36 dBc | -40.06 / -40.05 / -39.93 dBc at the IP's output with the VGA (2^14 samples) | tt / slow / fast | model, model bench | met |
-| acpr_stretch | ≤ -40 dBc | as acpr; -39.62 / -39.66 / -39.46 dBc on 2^17 samples (make acpr) | tt / slow / fast | model, model bench | met at tt and slow on 2^14 samples, missed at fast and on 2^17 samples (stretch, gates nothing; signoff/pending) |
-| model_agreement | ≤ 1 dB | 0.10 / 0.14 / 0.01 dB | tt / slow / fast | model against the rf stimulus on the chain's transistors (schematic cells, extracted array) | met |
+| main_function_typical | ≥ 20 dB | 42.4 dB | tt | schematic cells, extracted array, with ricfir_taps in d_cosim, top bench | met |
+| main_function | ≥ 20 dB | 42.4 / 42.3 / 42.7 dB | tt / slow / fast | as above | met |
+| vga_step | ≤ 1 dB | 0.29 / 0.36 / 0.33 dB, worst step of the worst of 10 samples | tt / slow / fast | schematic, vga bench | met |
+| oob_noise | ≥ 20 dB | 41.70 / 41.60 / 42.05 dB | tt / slow / fast | model, model bench | met |
+| acpr | ≤ -36 dBc | -46.76 / -46.29 / -47.01 dBc at the IP's output with the VGA (2^17 samples) | tt / slow / fast | model, model bench | met |
+| acpr_stretch | ≤ -40 dBc | as acpr | tt / slow / fast | model, model bench | met (stretch) |
+| model_agreement | ≤ 1 dB | 0.03 / 0.17 / 0.04 dB | tt / slow / fast | model against the rf stimulus on the chain's transistors (schematic cells, extracted array) | met |
 | logic_bench | 0 failures | 0 (247,000 tap checks, 12,000 random codes) | once | RTL in Icarus, logic bench | met |
 | logic_reset | 0 unknown | 0 | once | RTL in Icarus, logic bench | met |
 | logic_setup_slow, logic_hold_slow | ≥ 0 ns | 0.125, 0.260 ns | slow Liberty, 5 % derate | routed, flow bench | met |
 | logic_setup_fast, logic_hold_fast | ≥ 0 ns | 0.738, 0.107 ns | fast Liberty, 5 % derate | routed, flow bench | met |
 | logic_routing | 0 | 0 violations | once | routed, flow bench | met |
-| vga_compression (the project's own) | ≤ 1 dB | 0.03 / -0.20 / 0.33 dB with the VGA's input raised by 3.62 / 3.69 / 3.28 dB | tt / slow / fast | schematic cells, extracted array, vga_large bench | met |
-| vga_noise_margin (the project's own) | ≥ 0 dB | 15.7 / 12.5 / 18.2 dB (code-4 noise -132.3 / -129.2 / -134.8 dBc/Hz against the FIR's -116.6 dBc/Hz) | tt / slow / fast | schematic, estimate from .noise, vga_noise bench | met |
-| vsw_stability (the project's own) | ≤ 10 % | 0.0 % overshoot, monotonic recovery in 2.5 to 3.5 ns | tt / slow / fast | schematic cells, extracted array, vsw bench | met |
+| vga_compression (the project's own) | ≤ 1 dB | 0.01 / -0.21 / 0.31 dB with the VGA's input raised by 3.60 / 3.64 / 3.34 dB | tt / slow / fast | schematic cells, extracted array, vga_large bench | met |
+| vga_noise_margin (the project's own) | ≥ 0 dB | 12.2 / 9.0 / 14.7 dB (code-4 noise -132.3 / -129.2 / -134.8 dBc/Hz against the FIR's -120.1 dBc/Hz) | tt / slow / fast | schematic, estimate from .noise, vga_noise bench | met |
+| vsw_stability (the project's own) | ≤ 10 % | 0.0 % overshoot | tt / slow / fast | schematic cells, extracted array, vsw bench | met |
 | logic_tco_covered (the project's own) | ≥ 0 ns | 0.028 ns (bench tco 1.10 ns against 1.072 ns routed) | slow Liberty | routed, flow bench | met |
 | csarray DRC, LVS | 0 errors, match | 0 errors (density and antenna rules not run), match | | drawn array | met |
 | Planted faults | caught | startup_open (bias_startup), unit_on_wrong_tap (LVS), crossed_tap (oob_noise), missing_odd_sign (logic_bench), vga_bleed_swapped (vga_step) | | | caught |
 
-The FIR's unit counts changed after that run. The coefficient design now rounds the Kaiser window to 270 units with the 2-unit floor and then moves units between symmetric tap pairs while the ideal FIR's out-of-band suppression on a fixed -3 dBFS record rises. Taps 0 to 9 hold 2, 2, 3, 5, 8, 13, 19, 24, 28 and 31 units (mirrored for taps 10 to 19), against 2, 2, 2, 4, 8, 14, 19, 24, 29 and 31 before. The ideal FIR's suppression over 64-sample records rises from a mean of 38.5 to 41.7 dB, with 0.02 dB more droop at 1.92 MHz and 0.2 dB better ACLR (Python on the package, design notes section 11). The array is drawn and extracted again from the new counts. The rows that the counts can move were rerun one bench and corner at a time with `signoff sim` on commit 5a29223, whose circuit is that of the new counts, and the table below gives them against the CI run.
+The model bench also prints the standard's other figures for the W-CDMA-like signal at -9 dBFS rms at the IP's output, on its 2^17-sample record (model, same CI run). They have no row of the specification. ACLR at 10 MHz misses the 43 dB that 3GPP TS 25.101 section 6.6.2.2 asks of a handset by about 4 dB, and signoff/pending lists it.
 
-| Row | Limit | CI run, former counts | New counts | Corner | Source |
-|---|---|---|---|---|---|
-| tap_current | ≤ 2 % | 1.10 / 1.49 / 0.82 % | 0.97 / 1.34 / 0.72 % | tt / slow / fast, 30 samples | schematic cells, extracted array, taps bench |
-| tap_current (array alone) | ≤ 2 % | 0.80 / 1.02 / 0.63 % | 0.82 / 1.03 / 0.64 % | tt / slow / fast, 30 samples | extracted array, array bench of csarray.toml |
-| tap_settling | ≤ 1.2 ns | 1.023 / 1.059 ns | 1.023 / 1.059 ns | slow at -30 / 85 C | schematic cells, extracted array, settling bench |
-| main_function_typical, main_function | ≥ 20 dB | 38.0 dB (38.09 dB on the new loop's record) | 41.76 dB | tt | schematic cells, extracted array, top bench |
-| supply_power | ≤ 30 mW | 24.6 mW | 24.63 mW | tt | schematic cells, extracted array, top bench |
-| oob_noise | ≥ 20 dB | 37.94 dB (earlier modulator loop) | 41.95 dB | tt | model, model bench |
-| model_agreement | ≤ 1 dB | 0.10 dB | 0.10 dB | tt | model against the chain's transistors |
-| vga_noise_margin (the project's own) | ≥ 0 dB | 15.7 / 12.5 / 18.2 dB | 12.2 / 9.0 / 14.7 dB (FIR residual -120.1 dBc/Hz) | tt / slow / fast | schematic, estimate from .noise, vga_noise bench |
-| csarray DRC, LVS | 0 errors, match | 0 errors, match | 0 errors, match | | drawn array, `signoff run signoff/csarray.toml --only drc,lvs,pex,faults` |
-| unit_on_wrong_tap | caught | caught (LVS) | caught (LVS) | | same run |
-| crossed_tap | caught | caught (oob_noise) | caught, oob_noise 10.58 dB on a patched copy | tt | model, model bench |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| ACLR at 5 MHz, worse side (dBc) | -46.76 | -46.29 | -47.01 |
+| ACLR at 10 MHz, worse side (dBc) | -39.23 | -39.20 | -39.32 |
+| EVM (%) | 2.40 | 2.40 | 2.41 |
 
-The top bench reads 1.39 dB under the ideal FIR of the same window (43.15 dB), against 0.43 dB before. The error that the transistors add is about the same in both, 47 to 48 dB under an unfiltered DAC, so it shows more against the better filter. The model bench's acpr at tt reads -45.6 dBc on its 2^14 samples, against -40.06 dBc in the CI run, which was taken with the earlier modulator loop, so the change is mostly the loop's. vga_noise_margin falls because the FIR's residual noise falls while the VGA's own noise stays.
+Three changes of this landing set these figures. The modulator's noise transfer function is now 1 + (2 - g) z^-2 + z^-4 with g = 7/128, a resonator feedback of the lowpass prototype, which puts its four zeros at fs/4 ± 4.73 MHz, toward the adjacent channels, instead of the double notch of (1 + z^-2)^2 at fs/4. Through the ideal FIR this moves ACLR at 5 MHz from -39.5 to -47.2 dBc, while the in-band SQNR of a -3 dBFS tone falls from 64 to 42 dB (Python on the package, design notes section 10). The datasheet plots the transfer function and lists its zeros (section 4.7), and the plot below is computed from the package. The FIR's unit counts are now optimised under the 2-unit floor of the end taps: 2, 2, 3, 5, 8, 13, 19, 24, 28 and 31 for taps 0 to 9, mirrored for taps 10 to 19, which lifts the ideal FIR's suppression over 64-sample records from a mean of 38.5 to 41.7 dB (section 11). Each switch cell now dumps its tap through two half switches into both quad sources, so the quad carries the whole array current in every state (section 1.45).
 
-The VGA is a pseudo-differential pair without tails, whose current a replica of its input units sets from the bias cell's reference. Five recorded attempts on its topology are in doc/design_notes.rst section 1.39, after the thirteen on the split-tail pair in section 1.33. The model carries the VGA's large-signal transfer, taken at every corner from a block run of the VGA alone: its gain at the carrier against the DAC tank's amplitude, and its mixing of the DAC tank's common mode at 2 fLO with the carrier (design notes sections 1.36 and 8). On the chain at code 0 with the full-scale tone the VGA delivers 0.12 / 0.20 / 0.19 dB (tt / slow / fast) less carrier than its small-signal gain on the transistors, and 0.06 / 0.14 / 0.11 dB in the model (model bench of the same CI run). Its supply at tt is 13.4 mW with the full-scale tone (vga_large bench). The VGA's code-0 carrier at slow reads -9.20 dBm on the rf bench against the -9 dBm planned, with the -12 dBm row met.
+![Noise transfer function of the modulator](doc/img/datasheet_ntf.png)
 
-`make acpr` runs the model on 2^17 samples and reads -39.62 / -39.66 / -39.46 dBc at the IP's output with the VGA (model, `make acpr` on commit 1181b78, whose circuit and benches are those of the CI run). On the same W-CDMA-like codes at -9 dBFS rms an ideal single-tap DAC reads -35.4 dBc and the ideal FIR of the same unit counts -39.5 dBc (`python -m ricfir.aclr`, 2^17 samples at seed 1), so the stretch row is out of reach of this coefficient set and noise transfer function, not of the circuit (doc/design_notes.rst sections 7 and 8). The W-CDMA-like signal peaks 6.5 dB under the full-scale tone's bursts at the FIR's output, where the VGA is nearly linear.
+That last change removes the level-dependent loss. Each pair of the quad converts its own current with a gain that falls as the current rises, 3.1 dB from 0.32 mA to the array's 10.95 mA at tt, and while dump codes took current out of the quad that gain followed the codes and multiplied the carrier. Scratch runs of the top bench at tt, each changing one thing, removed the error only where the quad's current was held constant (design notes section 8.3). Given that mechanism, the model put acpr of the earlier circuit at -28.0 dBc against the -36 dBc row, which the model without it had read as -40.1 dBc. The model now also carries each quad side's conversion gain against its current, from a block run at the corner. `make model-check` on commit 40ba1f1 compares the model and the top bench at tt on five code records: the model lies within 0.50, 0.10, 0.59 and 0.30 dB of the transistors on the -3, -6, -1 and -9 dBFS records, and the measurement refuses the -12 dBFS record's 64-sample window on both, because a noise line of the unfiltered codes is stronger than its carrier there (signoff/pending).
+
+`make acpr` on commit 40ba1f1 reads the same ACLR and EVM as the table above within 0.01 dB, since the bench now takes the 2^17-sample record by default. Three seeds of the W-CDMA-like record agree within 0.28 dB on the model (design notes section 8.5).
+
+The VGA is a pseudo-differential pair without tails, whose current a replica of its input units sets from the bias cell's reference (design notes section 1.39). The model carries its large-signal transfer, taken at every corner from a block run of the VGA alone (sections 1.36 and 8). On the chain at code 0 with the full-scale tone the VGA delivers 0.12 / 0.20 / 0.14 dB (tt / slow / fast) less carrier than its small-signal gain on the transistors, and 0.07 / 0.19 / 0.11 dB in the model (model bench of the same CI run). Its supply at tt is 13.5 mW with the full-scale tone (vga_large bench). The VGA's code-0 carrier at slow reads -9.21 dBm on the rf bench against the -9 dBm planned, with the -12 dBm row met.
 
 The rf and vsw benches also print the operating margins of the RF DAC, given below for the nominal runs of the same CI run. The lowest unit Vds is a dip of about 100 ps at each change of state. The datasheet gives the VGA's gain of every code, its large-signal and noise figures, the output's spurs and the supply of every block.
 
 | Corner | IT | Lowest unit Vds | Lowest quad Vds | Lowest ifp, ifn | vsw | vsw source Vds | DAC tank carrier |
 |---|---|---|---|---|---|---|---|
-| tt (1.20 V, 27 C) | 10.9 mA | 0.235 V | 0.169 V | 0.62 V | 0.872 V | 0.328 V | -4.83 dBm |
-| slow (ss, 1.14 V, -30 C) | 7.50 mA | 0.302 V | 0.228 V | 0.54 V | 0.957 V | 0.183 V | -7.26 dBm |
-| fast (ff, 1.32 V, 85 C) | 15.6 mA | 0.226 V | 0.173 V | 0.74 V | 0.806 V | 0.514 V | -3.20 dBm |
+| tt (1.20 V, 27 C) | 10.9 mA | 0.235 V | 0.162 V | 0.64 V | 0.873 V | 0.327 V | -4.77 dBm |
+| slow (ss, 1.14 V, -30 C) | 7.51 mA | 0.302 V | 0.221 V | 0.56 V | 0.958 V | 0.182 V | -7.27 dBm |
+| fast (ff, 1.32 V, 85 C) | 15.6 mA | 0.227 V | 0.172 V | 0.77 V | 0.807 V | 0.513 V | -3.31 dBm |
 
-Every transistor row also holds over a whole LO period of LO-to-clock phases and at seven crossings of the specified ranges (ss and ff at 1.14 V and 85 C, ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs passives, sf and fs at 27 C), on the chain with the pseudo-differential VGA. The VGA's compression reaches 0.34 dB at ff, 1.32 V, 85 C, wcs, and the thinnest margin there is settling, 1.059 ns against 1.2 ns at ss, 1.14 V, 85 C. Those runs are outside CI, and their tables are in doc/design_notes.rst, sections 2 and 3. The datasheet, doc/datasheet.rst, gives the same figures with their curves.
+Every transistor row also holds over a whole LO period of LO-to-clock phases and at seven crossings of the specified ranges (ss and ff at 1.14 V and 85 C, ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs passives, sf and fs at 27 C), on the chain with the split dump switch and the optimised unit counts (`make phase-sweep` and `make crossings` on commit 1d80635). The VGA's compression reaches 0.32 dB at ff, 1.32 V, 85 C, wcs, and the thinnest margin there is settling, 1.119 ns against 1.2 ns at ss, 1.14 V, 85 C. Those runs are outside CI, and their tables are in doc/design_notes.rst, sections 2 and 3. The top bench's output lags its code window by 0.230 sample at slow, close to the quarter sample that its measurement accepts (design notes section 5). The datasheet, doc/datasheet.rst, gives the same figures with their curves.
 
 ## 2. Using it
 
@@ -172,28 +168,28 @@ The picture is drawn from build/layout/csarray.gds by layout/png.py.
 
 ## 6. Cost
 
-The time of each bench, from the `.ci/run` on a clean clone that made the figures above. Each run's time is the span from the first to the last file of its run folder. A run uses one thread (the flow two, the top bench's Icarus a second process), and signoff runs 8 at once on 8 cores. The phase sweep, the crossings and `make acpr` shared the machine with this run (12 to 13 runnable processes on 8 cores), so the spans include waiting and read about a third longer than on an idle machine, and they add up to more than the run's CPU time.
+The time of each bench, from the `.ci/run` on a clean clone of ce432a0 that made the figures above. Each run's time is the span from the first to the last file of its run folder. A run uses one thread (the flow two, the top bench's Icarus a second process), and signoff runs 8 at once on 8 cores. Nothing else ran on the machine during that run.
 
 | Bench | Runs in `signoff run` | Time a run | Total |
 |---|---|---|---|
-| top | 3 corners | 26.4 to 27.0 min (13.5 CPU min at tt when run alone before the VGA's change, and 9.5 CPU min at tt on commit 5a29223, `/usr/bin/time` around `signoff sim`) | 80.1 min |
-| rf | 3 corners, 30 mismatch samples | 112 to 180 s | 78.0 min |
-| model | 3 corners | 280 to 322 s (158 to 165 CPU s in the simulators) | 14.7 min |
-| taps | 3 corners, 30 mismatch samples | 3 to 17 s | 9.0 min |
-| vga_large | 3 corners | 87 to 108 s | 5.0 min |
-| settling | 2 temperatures at slow | 89 to 96 s | 3.1 min |
-| flow | once, two threads | 146 s | 2.4 min |
-| startup | 3 corners, 2 ramps | 3 to 20 s | 1.1 min |
-| vga | 3 corners, 10 mismatch samples | under 2 s | 0.4 min |
-| vsw | 3 corners | 6 to 7 s | 0.3 min |
-| vga_noise | 3 corners | about 2 s, and its post script's long FIR record | 0.1 min |
-| logic | once | 6 s | 0.1 min |
-| faults startup_open, crossed_tap, missing_odd_sign, vga_bleed_swapped | their rows at every corner (crossed_tap reruns the model bench, vga_bleed_swapped the vga bench) | | 422 s of wall time together |
-| csarray.toml | DRC, LVS, extraction, 90 array runs, fault unit_on_wrong_tap | 3 to 9 s an array run | 6.8 min of run spans |
+| top | 3 corners | 18.7 to 18.9 min | 56.5 min |
+| rf | 3 corners, 30 mismatch samples | 51 to 93 s | 41.6 min |
+| model | 3 corners | 273 to 295 s (266 to 288 CPU s in the simulators, as the bench prints) | 14.2 min |
+| taps | 3 corners, 30 mismatch samples | 3 to 6 s | 6.3 min |
+| vga_large | 3 corners | 46 to 57 s | 2.6 min |
+| settling | 2 temperatures at slow | 54 to 60 s | 1.9 min |
+| flow | once, two threads | 86 s | 1.4 min |
+| startup | 3 corners, 2 ramps | 2 to 14 s | 0.8 min |
+| vga | 3 corners, 10 mismatch samples | under 1 s | 0.3 min |
+| vsw | 3 corners | 4 s | 0.2 min |
+| vga_noise | 3 corners | about 1.5 s, and its post script's long FIR record | 0.1 min |
+| logic | once | 5 s | 0.1 min |
+| faults startup_open, crossed_tap, missing_odd_sign, vga_bleed_swapped | their rows at every corner (crossed_tap reruns the model bench, vga_bleed_swapped the vga bench) | | 587 s of wall time together |
+| csarray.toml | DRC, LVS, extraction, 90 array runs, fault unit_on_wrong_tap | 2 to 4 s an array run | 3.3 min of run spans |
 
-The whole run took 125 CPU minutes (user and system time of `.ci/run`, 7,492 s), and `make check` took 34 minutes of wall time on the shared 8 cores. pytest takes about 45 s (61 s on the shared machine with the unit counts of design notes section 11, 59 s before them). On a 2-core machine the same run should take about 65 to 70 minutes, estimated from the CPU time and not measured. The longest chain is the three top runs, about 40 CPU minutes, which two cores share with the rest. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost. The model bench's block runs of the VGA add about 35 to 55 CPU s a corner (measured at each corner alone before and after).
+The whole run took 122 CPU minutes (user and system time of `.ci/run`, 7,343 s), and `make check` took 28.7 minutes of wall time on 8 cores. pytest takes about 77 s. On a 2-core machine the same run should take about 65 minutes, estimated from the CPU time and not measured. The longest chain is the three top runs, about 30 to 40 CPU minutes, which two cores share with the rest. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost. The model bench's W-CDMA-like record of 2^17 samples takes about 90 CPU s a corner and its sides run about 45 s.
 
-Outside CI, the phase sweep and the crossings take 96.5 CPU minutes together, against the 60 that were planned. doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending. `make acpr` took 17.6 CPU minutes on the chain. `make model-check` took about 38 CPU minutes before the VGA was added and was not run again with it, so its table in doc/design_notes.rst section 8 is of the RF DAC alone.
+Outside CI, the phase sweep and the crossings take 91.1 CPU minutes together, against the 60 that were planned. doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending. `make acpr` took 13.0 CPU minutes for the three corners and `make model-check` 45 CPU minutes for five top runs and the model bench, both on commit 40ba1f1.
 
 ## 7. Design choices
 
