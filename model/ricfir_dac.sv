@@ -68,19 +68,24 @@ module ricfir_dac #(
   // as that current rises. The held run's gain belongs to the whole array
   // on one side, so the table gives each side's gain as a ratio to it,
   // linear in current between entries and held beyond the ends.
-  function automatic real side_table(input real current, input bit phase);
+  task automatic side_gain(input real current, output real re, output real im);
     int  i;
-    real share;
-    if (sides == 1 || current <= side_current[0])
-      return phase ? side_phase[0] : side_magnitude[0];
-    if (current >= side_current[sides-1])
-      return phase ? side_phase[sides-1] : side_magnitude[sides-1];
-    for (i = 1; current > side_current[i]; i++);
-    share = (current - side_current[i-1]) / (side_current[i] - side_current[i-1]);
-    if (phase)
-      return side_phase[i-1] + share * (side_phase[i] - side_phase[i-1]);
-    return side_magnitude[i-1] + share * (side_magnitude[i] - side_magnitude[i-1]);
-  endfunction
+    real share, magnitude, phase;
+    if (sides == 1 || current <= side_current[0]) begin
+      magnitude = side_magnitude[0];
+      phase = side_phase[0];
+    end else if (current >= side_current[sides-1]) begin
+      magnitude = side_magnitude[sides-1];
+      phase = side_phase[sides-1];
+    end else begin
+      for (i = 1; current > side_current[i]; i++);
+      share = (current - side_current[i-1]) / (side_current[i] - side_current[i-1]);
+      magnitude = side_magnitude[i-1] + share * (side_magnitude[i] - side_magnitude[i-1]);
+      phase = side_phase[i-1] + share * (side_phase[i] - side_phase[i-1]);
+    end
+    re = magnitude * $cos(phase);
+    im = magnitude * $sin(phase);
+  endtask
 
   // step holds the change of the settled IF current at the latest fall
   // (index 0) and the HISTORY - 1 falls before it. settled is the current
@@ -110,6 +115,7 @@ module ricfir_dac #(
 
   always @(negedge clk) begin : latch
     real plus, minus, plus_moment, minus_moment, current, dumped, next_re, next_im, common_next;
+    real plus_gain_re, plus_gain_im, minus_gain_re, minus_gain_im;
 
     // each tap adds its weight to the side it feeds
     plus = 0.0;
@@ -138,10 +144,10 @@ module ricfir_dac #(
     dumped *= dump_share;
     plus = loaded(plus, plus_moment, plus + dumped) + dumped;
     minus = loaded(minus, minus_moment, minus + dumped) + dumped;
-    next_re = plus * side_table(plus, 0) * $cos(side_table(plus, 1))
-            - minus * side_table(minus, 0) * $cos(side_table(minus, 1));
-    next_im = plus * side_table(plus, 0) * $sin(side_table(plus, 1))
-            - minus * side_table(minus, 0) * $sin(side_table(minus, 1));
+    side_gain(plus, plus_gain_re, plus_gain_im);
+    side_gain(minus, minus_gain_re, minus_gain_im);
+    next_re = plus * plus_gain_re - minus * minus_gain_re;
+    next_im = plus * plus_gain_im - minus * minus_gain_im;
     common_next = plus + minus;
 
     // retire the oldest step, push the new one
