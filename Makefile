@@ -12,9 +12,9 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists typ corners layout acpr datasheet check test signoff clean
+.PHONY: all netlists metered-ip typ corners layout acpr datasheet check test signoff clean
 
-all: netlists rtl tone-codes
+all: netlists rtl tone-codes metered-ip
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
@@ -30,6 +30,18 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/$(@D) -N $(@F) $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 	@if [ $* = ifswitch ]; then sed -i '/^\.subckt ifswitch /s/$$/ units=1/' $@; fi
+
+# ----------------------------------------------------------------------------
+# The IP with ammeters on each tap's IF paths, for the settling bench
+# ----------------------------------------------------------------------------
+
+METERED_IP := build/bench/settling/ricfir.spice
+
+metered-ip: $(METERED_IP)
+
+$(METERED_IP): spice/ricfir.spice spice/ricfir_core.spice spice/ricfir_units.spice \
+               build/xschem/ifswitch.spice benches/inc/metered_ip.py python/ricfir/dacmodel.py
+	$(PYTHON) benches/inc/metered_ip.py --switch-netlist build/xschem/ifswitch.spice --out $(@D)
 
 include mk/rtl.mk
 include mk/layout.mk

@@ -46,6 +46,7 @@ VGA_STEPS  = (("0", "0000", 500), ("1", "0001", 158), ("2", "0011", 50),
               ("3", "0111", 16), ("4", "1111", 5))
 VGA_UNITS  = 500
 SETTLING_ROW = "tap_settling"
+STEP_TITLES  = {"dump_plus": "dump to +1", "plus_minus": "+1 to -1", "minus_plus": "-1 to +1"}
 
 
 class DatasheetError(Exception):
@@ -783,25 +784,28 @@ def plot_settling(runs, images):
     for axes, temp in zip(np.atleast_1d(panels), wanted):
         folder = temps[temp]
         try:
-            step = measure.read_record(needed(folder / "settling_step.txt", remedy), columns)
-            held = measure.read_record(needed(folder / "settling_held.txt", remedy), columns)
+            post = dict(line.split(" = ") for line in
+                        needed(folder / "post.log", remedy).read_text().splitlines() if " = " in line)
+            name, held_name = settle.STEPS[int(post["slowest_step"])]
+            step = measure.read_record(needed(folder / f"settling_{name}.txt", remedy), columns)
+            held = measure.read_record(needed(folder / f"settling_{held_name}.txt", remedy), columns)
             t_fall = float(needed(folder / "settling_window.txt", remedy).read_text().split()[0])
-            for k, name in enumerate(columns):
-                final = settle.held_value(held.time, held[name])
-                error = (settle.lo_average(step[name], step.step) / final - 1) * 100
+            for k, column in enumerate(columns):
+                final = settle.held_value(held.time, held[column])
+                error = (settle.lo_average(step[column], step.step) / final - 1) * 100
                 axes.plot((step.time - t_fall) * 1e9, error, lw=0.7,
                           color=("C3" if coefficients.UNIT_COUNTS[k] == 2 else "C0"))
-        except (IndexError, ValueError, measure.MeasureError) as error:
+        except (IndexError, KeyError, ValueError, measure.MeasureError) as error:
             raise DatasheetError(f"{relative(folder)}: {error}") from None
         axes.axhspan(-1, 1, color="0.9", lw=0)
         axes.axvline(1.2, color="0.3", ls="--", lw=0.8)
         axes.set_xlim(-0.2, 3.0)
         axes.set_ylim(-4, 4)
-        axes.set_xlabel("Time after the clk fall (ns)")
-        axes.set_title(f"slow corner, {temp:g} C", fontsize=9)
+        axes.set_xlabel("Time after the clk pin's fall (ns)")
+        axes.set_title(f"slow corner, {temp:g} C, {STEP_TITLES[name]}", fontsize=9)
         axes.grid(alpha=0.3)
     np.atleast_1d(panels)[0].set_ylabel("LO-averaged tap current error (%)")
-    figure.suptitle("Dump to +1 step of every tap against its held current; "
+    figure.suptitle("Slowest step of every tap against its held current; "
                     "red: 2-unit taps; band: 1 %; dashed: 1.2 ns", fontsize=9)
     figure.subplots_adjust(bottom=0.2, top=0.86, wspace=0.08)
     return save(figure, images, "datasheet_settling.png", relative(run.folder / "spec" / "settling"),

@@ -697,8 +697,8 @@ SUPPLY_PORTS = {"bias": ["vdd", "vss", "vb"], "ifswitch": ["vdd", "vss", "p", "n
                 "tank": ["vdd", "out_p", "out_n"]}
 
 
-def test_meter_supplies_puts_a_meter_on_every_supply_pin():
-    text, meters = dacmodel.meter_supplies(SUPPLY_CORE, SUPPLY_PORTS)
+def test_meter_port_puts_a_meter_on_every_supply_pin():
+    text, meters = dacmodel.meter_port(SUPPLY_CORE, SUPPLY_PORTS)
     lines = text.splitlines()
     assert meters["ifswitch"] == ["vmeter_vdd_xsw0", "vmeter_vdd_xsw1"]
     assert "xsw1 vdd_xsw1 vss b a ifswitch units=4" in lines
@@ -707,12 +707,12 @@ def test_meter_supplies_puts_a_meter_on_every_supply_pin():
     assert sum(len(names) for names in meters.values()) == 5
 
 
-def test_meter_supplies_fails_on_a_missing_cell_or_a_pin_off_vdd():
+def test_meter_port_fails_on_a_missing_cell_or_a_pin_off_vdd():
     with pytest.raises(dacmodel.ModelError, match="no instance of lobuf"):
-        dacmodel.meter_supplies(SUPPLY_CORE.replace("xlobuf vdd vss lo lobuf\n", ""),
+        dacmodel.meter_port(SUPPLY_CORE.replace("xlobuf vdd vss lo lobuf\n", ""),
                                 SUPPLY_PORTS)
     with pytest.raises(dacmodel.ModelError, match="vss on its vdd pin"):
-        dacmodel.meter_supplies(SUPPLY_CORE.replace("xtank vdd", "xtank vss"), SUPPLY_PORTS)
+        dacmodel.meter_port(SUPPLY_CORE.replace("xtank vdd", "xtank vss"), SUPPLY_PORTS)
 
 
 def test_flat_vga_table_gives_the_small_signal_model(tmp_path):

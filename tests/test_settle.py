@@ -7,7 +7,8 @@ import pytest
 
 from ricfir import F_LO, F_S
 from ricfir.measure import MeasureError
-from ricfir.settle import end_mean, final_offset, held_value, main, settling_time, window_mean
+from ricfir.settle import (end_mean, final_offset, held_value, main, settling_time, slowest_step,
+                           window_mean)
 
 STEP = 1.0 / (F_LO * 64)
 T_STEP = 10e-9
@@ -123,13 +124,13 @@ def held_file(path, names, stop=20e-9):
     write(path, time, {name: current for name in names})
 
 
-def records(tmp_path, time, currents, held_names=None):
-    """Write step.txt and held.txt; the command line up to its columns."""
-    step = tmp_path / "step.txt"
-    hold = tmp_path / "held.txt"
+def records(tmp_path, time, currents, held_names=None, name="up"):
+    """Write a step record and its held record; the command line up to its columns."""
+    step = tmp_path / f"{name}.txt"
+    hold = tmp_path / f"{name}_held.txt"
     write(step, time, currents)
     held_file(hold, list(currents) if held_names is None else held_names)
-    return [str(step), str(hold), "--t-step", str(T_STEP), "--columns"]
+    return ["--step", name, str(step), str(hold), "--t-step", str(T_STEP), "--columns"]
 
 
 @pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
@@ -174,7 +175,7 @@ def test_missing_held_record_fails(tmp_path, capsys):
     time, fast = exponential(0.1e-9)
     step = tmp_path / "step.txt"
     write(step, time, {"a": fast})
-    assert main([str(step), str(tmp_path / "held.txt"), "--t-step", str(T_STEP),
+    assert main(["--step", "up", str(step), str(tmp_path / "held.txt"), "--t-step", str(T_STEP),
                  "--columns", "a"]) == 1
     assert "time_ns" not in capsys.readouterr().out
 
@@ -182,9 +183,57 @@ def test_missing_held_record_fails(tmp_path, capsys):
 def test_garbled_held_record_fails(tmp_path, capsys):
     time, fast = exponential(0.1e-9)
     command = records(tmp_path, time, {"a": fast})
-    hold = tmp_path / "held.txt"
+    hold = tmp_path / "up_held.txt"
     text = hold.read_text().splitlines()
     text[40] = text[40].split()[0] + " nan"
     hold.write_text("\n".join(text) + "\n")
     assert main([*command, "a"]) == 1
+    assert "time_ns" not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Command line: slowest of several steps, in both orders
+# ------------------------------------------------------------------------------
+
+def two_steps(tmp_path, first, second):
+    """Command line of two steps, each with its own held record."""
+    time, fast = exponential(0.1e-9)
+    _, slow = exponential(0.3e-9)
+    currents = {"fast": fast, "slow": slow}
+    command = []
+    for name in (first, second):
+        part = records(tmp_path, time, {"a": currents[name]}, name=name)
+        command += part[:4]
+    return command + ["--t-step", str(T_STEP), "--columns", "a"]
+
+
+@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
+def test_slowest_step_is_reported(tmp_path, capsys, order):
+    assert main(two_steps(tmp_path, *order)) == 0
+    lines = figures(capsys)
+    assert float(lines["time_ns"]) == pytest.approx(0.3 * np.log(100.0), abs=0.2)
+    assert float(lines["time_slow_ns"]) > 2 * float(lines["time_fast_ns"])
+    assert order[int(lines["slowest_step"])] == "slow"
+
+
+@pytest.mark.parametrize("order", [("early", "late"), ("late", "early")])
+def test_slowest_step_picks_the_largest_time(order):
+    results = {"early": (0.9e-9, "tap0", 0.0), "late": (1.1e-9, "tap3", 0.0)}
+    assert slowest_step({name: results[name] for name in order}) == "late"
+
+
+def test_no_steps_fails():
+    with pytest.raises(MeasureError):
+        slowest_step({})
+
+
+def test_step_named_twice_fails(tmp_path, capsys):
+    assert main(two_steps(tmp_path, "fast", "fast")) == 1
+    assert "time_ns" not in capsys.readouterr().out
+
+
+def test_one_missing_step_record_fails(tmp_path, capsys):
+    command = two_steps(tmp_path, "fast", "slow")
+    (tmp_path / "slow.txt").unlink()
+    assert main(command) == 1
     assert "time_ns" not in capsys.readouterr().out

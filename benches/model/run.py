@@ -86,7 +86,7 @@ def instrument(folder, netlist):
     cells = Path(netlist).read_text()
     ports = dacmodel.subckt_ports(cells, dacmodel.QUAD_CELL)
     supply_ports = {cell: dacmodel.subckt_ports(cells, cell) for cell in dacmodel.SUPPLY_CELLS}
-    text, meters = dacmodel.meter_supplies(dacmodel.instrument_core(CORE.read_text(), ports),
+    text, meters = dacmodel.meter_port(dacmodel.instrument_core(CORE.read_text(), ports),
                                            supply_ports)
     (folder / CORE.name).write_text(text)
     shutil.copy(TOP, folder / TOP.name)

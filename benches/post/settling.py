@@ -1,5 +1,5 @@
 # ============================================================================
-# settling.py: slowest switched tap current from the settling bench
+# settling.py: slowest switched tap current of the slowest step
 # ============================================================================
 
 import os
@@ -14,9 +14,11 @@ def main():
     run = os.environ["SIGNOFF_DIR"]
     with open(os.path.join(run, "settling_window.txt")) as window:
         t_fall = window.read().split()[0]
-    columns = [f"tap{k}" for k in range(TAPS)]
-    return settle.main([os.path.join(run, "settling_step.txt"), os.path.join(run, "settling_held.txt"),
-                        "--t-step", t_fall, "--columns", *columns])
+    arguments = ["--t-step", t_fall, "--columns", *[f"tap{k}" for k in range(TAPS)]]
+    for step, held in settle.STEPS:
+        arguments += ["--step", step, os.path.join(run, f"settling_{step}.txt"),
+                      os.path.join(run, f"settling_{held}.txt")]
+    return settle.main(arguments)
 
 
 if __name__ == "__main__":

@@ -97,12 +97,12 @@ def instrument_core(text, quad_ports, pins=METERED_PINS):
     return "\n".join(result) + "\n"
 
 
-def meter_supplies(text, cell_ports, cells=SUPPLY_CELLS, port=SUPPLY_PORT):
-    """Core netlist with a 0 V source between vdd and the supply pin of every
+def meter_port(text, cell_ports, cells=SUPPLY_CELLS, port=SUPPLY_PORT):
+    """Core netlist with a 0 V source between net port and pin port of every
     instance of the named cells, and the meters of each cell.
 
-    The current into instance x's supply pin is i(v.xcore.vmeter_vdd_x) for
-    an instance xcore of the core.
+    The current into instance x's vdd pin is i(v.xcore.vmeter_vdd_x) for an
+    instance xcore of the core.
     """
     physical, lines = logical_lines(text)
     meters = {cell: [] for cell in cells}

@@ -14,6 +14,9 @@ TOLERANCE      = 0.01    # settled within 1 % of the held value
 HELD_PERIODS   = 2       # held value: mean over the last sample periods
 MAX_OFFSET_PCT = 0.1     # step record's end against the held value
 
+# Steps of the settling bench, each with the held record of its final state
+STEPS = (("dump_plus", "held_plus"), ("plus_minus", "held_minus"), ("minus_plus", "held_plus"))
+
 
 def lo_average(values, step):
     """Centred moving average over one LO period, NaN where it runs off the record."""
@@ -91,35 +94,58 @@ def worst_settling(step_record, held_record, columns, t_step):
     return times[slowest], slowest, offset
 
 
+def slowest_step(results):
+    """Name of the step whose slowest column settles last, from a mapping of
+    step names to (time, column, offset)."""
+    if not results:
+        raise MeasureError("no steps to compare")
+    return max(results, key=lambda name: results[name][0])
+
+
 def parse_args(argv):
     parser = argparse.ArgumentParser(prog="python -m ricfir.settle")
-    parser.add_argument("step_record", help="dump to +1 step of every tap")
-    parser.add_argument("held_record", help="every tap held at +1 from t = 0")
+    parser.add_argument("--step", nargs=3, action="append", required=True,
+                        metavar=("NAME", "STEP_RECORD", "HELD_RECORD"),
+                        help="a step of every tap and the record held in its final state")
     parser.add_argument("--t-step", type=float, required=True, help="clk fall that switches the taps (s)")
     parser.add_argument("--columns", nargs="+", required=True)
     parser.add_argument("--max-offset-pct", type=float, default=MAX_OFFSET_PCT,
-                        help="largest offset of the step record's end from the held value")
+                        help="largest offset of a step record's end from its held value")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     args = parse_args(sys.argv[1:] if argv is None else argv)
+    names = [name for name, _, _ in args.step]
+    if len(set(names)) != len(names):
+        print(f"ricfir.settle: a step is named twice in {' '.join(names)}", file=sys.stderr)
+        return 1
+    results = {}
     try:
-        step_record = read_record(args.step_record, args.columns)
-        held_record = read_record(args.held_record, args.columns)
-        worst, name, offset = worst_settling(step_record, held_record, args.columns, args.t_step)
+        for name, step_path, held_path in args.step:
+            step_record = read_record(step_path, args.columns)
+            held_record = read_record(held_path, args.columns)
+            results[name] = worst_settling(step_record, held_record, args.columns, args.t_step)
+        slowest = slowest_step(results)
     except MeasureError as error:
         print(f"ricfir.settle: {error}", file=sys.stderr)
         return 1
+    offset = max(result[2] for result in results.values())
     print(f"final_offset_pct = {offset * 100:.4f}")
-    # A step record that ends away from the held value has not settled, so
+
+    # A step record that ends away from its held value has not settled, so
     # its settling time would be read against the wrong final.
     if offset * 100 > args.max_offset_pct:
-        print(f"ricfir.settle: step record ends {offset * 100:.3f} % from the held value, "
+        print(f"ricfir.settle: a step record ends {offset * 100:.3f} % from its held value, "
               f"more than {args.max_offset_pct} %", file=sys.stderr)
         return 1
-    print(f"time_ns = {worst * 1e9:.4f}")
-    print(f"slowest_column = {args.columns.index(name)}")
+    for name, (time, column, _) in results.items():
+        print(f"time_{name}_ns = {time * 1e9:.4f}")
+        print(f"slowest_column_{name} = {args.columns.index(column)}")
+    time, column, _ = results[slowest]
+    print(f"time_ns = {time * 1e9:.4f}")
+    print(f"slowest_step = {names.index(slowest)}")
+    print(f"slowest_column = {args.columns.index(column)}")
     return 0
 
 
