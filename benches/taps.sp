@@ -32,7 +32,7 @@ xarray t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 vb 
 xbank vdd 0 vsw clk p0 n0 d0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 ifp ifn switch_bank
 xlobuf vdd 0 lo_p lo_n gate_p gate_n vt vcm vq lobuf
-xquad ifp ifn gate_p gate_n out_p out_n 0 quad
+xquad ifp ifn gate_p gate_n out_p out_n 0 vb vsw quad
 xtank vdd out_p out_n tune1 tune0 0 tank
 xload out_p out_n 0 out_load
 

@@ -46,7 +46,7 @@ xtune_rf tune_rf1 tune_rf0 0 tune_pins vhigh={vdd} code={tune_rf}
 
 xlo lo_p lo_n 0 lo_source
 xlobuf vdd 0 lo_p lo_n quad_gp quad_gn vt vcm vq lobuf
-xquad ifp ifn quad_gp quad_gn in_p in_n 0 quad
+xquad ifp ifn quad_gp quad_gn in_p in_n 0 vb vsw quad
 
 * Tap 9's switch cell, on inputs that change tco after a clk rise as the
 * logic's do, gives the switches' timing at the corner. One device a path

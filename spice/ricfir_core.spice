@@ -44,6 +44,6 @@ xsw19 vdd vss vsw clk sw_p19 sw_n19 sw_d19 tap19 ifp ifn ifswitch units={units19
 
 * LO path, quad and tank
 xlobuf vdd vss lo_p lo_n gate_p gate_n vt vcm vq lobuf
-xquad ifp ifn gate_p gate_n out_p out_n vss quad
+xquad ifp ifn gate_p gate_n out_p out_n vss vb vsw quad
 xtank vdd out_p out_n tune1 tune0 vss tank
 .ends ricfir_core
