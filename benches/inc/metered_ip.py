@@ -4,8 +4,6 @@
 # ============================================================================
 
 import argparse
-import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -39,13 +37,7 @@ def main(argv=None):
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    (out / CORE.name).write_text(text)
-    shutil.copy(TOP, out / TOP.name)
-    for source in (CORE, TOP):
-        for match in re.finditer(r"^\s*\.include\s+(\S+)", source.read_text(), re.M | re.I):
-            name = match[1].strip("'\"")
-            if name != CORE.name:
-                shutil.copy(source.parent / name, out / name)
+    dacmodel.write_copy(text, CORE, TOP, out)
     return 0
 
 

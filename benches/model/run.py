@@ -7,7 +7,6 @@ import os
 import re
 import resource
 import shlex
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -87,14 +86,8 @@ def instrument(folder, netlist):
     ports = dacmodel.subckt_ports(cells, dacmodel.QUAD_CELL)
     supply_ports = {cell: dacmodel.subckt_ports(cells, cell) for cell in dacmodel.SUPPLY_CELLS}
     text, meters = dacmodel.meter_port(dacmodel.instrument_core(CORE.read_text(), ports),
-                                           supply_ports)
-    (folder / CORE.name).write_text(text)
-    shutil.copy(TOP, folder / TOP.name)
-    for source in (CORE, TOP):
-        for match in re.finditer(r"^\s*\.include\s+(\S+)", source.read_text(), re.M | re.I):
-            name = match[1].strip("'\"")
-            if not os.path.isabs(name) and name != CORE.name:
-                shutil.copy(source.parent / name, folder / name)
+                                       supply_ports)
+    dacmodel.write_copy(text, CORE, TOP, folder)
     return meters
 
 

@@ -3,7 +3,10 @@
 # ==============================================================================
 
 import math
+import os
 import re
+import shutil
+from pathlib import Path
 
 import numpy as np
 
@@ -135,6 +138,20 @@ def meter_port(text, cell_ports, cells=SUPPLY_CELLS, port=SUPPLY_PORT):
     if missing:
         raise ModelError(f"no instance of {', '.join(missing)} in the core")
     return "\n".join(result + physical[position:]) + "\n", meters
+
+
+def write_copy(core_text, core, top, folder):
+    """Write core_text under the core's file name in folder, beside copies of
+    the top level and of the files that both include, so that the top level
+    reads the copy."""
+    core, top, folder = Path(core), Path(top), Path(folder)
+    (folder / core.name).write_text(core_text)
+    shutil.copy(top, folder / top.name)
+    for source in (core, top):
+        for match in re.finditer(r"^\s*\.include\s+(\S+)", source.read_text(), re.M | re.I):
+            name = match[1].strip("'\"")
+            if not os.path.isabs(name) and name != core.name:
+                shutil.copy(source.parent / name, folder / name)
 
 
 # ------------------------------------------------------------------------------
