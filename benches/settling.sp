@@ -9,7 +9,7 @@ settling.sp: dump to +1, +1 to -1 and -1 to +1 steps of every tap of ricfir
 
 * LO-to-clock phase at the worst edge for settling of the window one
 * eighth of an LO period either side of the nominal phase (phase sweep).
-.param phase=3
+.param phase=1
 
 * Each record holds every tap in state before (+1, -1 or 0 for dump) from
 * t = 0 and changes it to state after on the clk fall of sample step. A
@@ -29,6 +29,8 @@ settling.sp: dump to +1, +1 to -1 and -1 to +1 steps of every tap of ricfir
 .csparam t_fall={t_fall}
 .csparam t_stop={t_stop}
 .csparam vhalf={vdd/2}
+.csparam v90={0.9*vdd}
+.csparam v10={0.1*vdd}
 
 * ---------------------------------------------------------------------------
 * Supplies, LO, clock, control pins, load
@@ -91,6 +93,9 @@ foreach index 1 2 3 4 5
   if $index = 1
     meas tran t_pin when v(clk)=$&vhalf fall=1 td=$&t_fall
     echo $&t_pin > settling_window.txt
+    meas tran clk_fall trig v(clk) val=$&v90 fall=1 td=$&t_fall targ v(clk) val=$&v10 fall=1 td=$&t_fall
+    let clk_fall_ps=clk_fall*1e12
+    echo "clk_fall_ps = $&clk_fall_ps"
   end
 
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
