@@ -41,6 +41,11 @@ BAND_LOW, BAND_HIGH = measure.BAND_HZ
 # Benches whose deck holds no current-source array
 ARRAY_FREE = ("vga", "vga_noise")
 
+# The start-up bench holds the bias cell and the array alone, with the array
+# drains on a fixed level, vsw and the LO buffer's bias outputs unloaded and
+# ivga on ground.
+BIAS_ONLY  = ("startup",)
+
 # VGA steps: code, vga_code[3:0] and the input units routed to the output
 VGA_STEPS  = (("0", "0000", 500), ("1", "0001", 158), ("2", "0011", 50),
               ("3", "0111", 16), ("4", "1111", 5))
@@ -234,6 +239,8 @@ class Result:
 
 def netlist_tag(bench, netlist):
     """Tag of a figure: the array is always its extraction where a bench holds it."""
+    if netlist == "schematic" and bench in BIAS_ONLY:
+        return "bias schematic and extracted array alone"
     if netlist == "schematic" and bench not in ARRAY_FREE:
         return "schematic cells, extracted array"
     return netlist
@@ -333,7 +340,9 @@ def write_table(rows, runs, pending, path=TABLE):
         "column gives the tag of the figure: model for the real-number model, "
         "schematic cells, extracted array for the benches of signoff/ricfir.toml that "
         "hold the current-source array, where the array is its extracted layout and "
-        "every other cell its schematic, schematic for the VGA's own benches, which "
+        "every other cell its schematic, bias schematic and extracted array alone for "
+        "the start-up bench, which holds no other cell, with the array drains held at "
+        "0.33 V, schematic for the VGA's own benches, which "
         "hold no array, extracted for signoff/csarray.toml, RTL for the logic's "
         "testbench in Icarus and routed for the flow's figures.",
         "",

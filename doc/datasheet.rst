@@ -22,8 +22,10 @@ The current source, the IF switch and the quad share one 1.2 V stack. The
 switch drivers run from a reduced rail (vsw), so every switch of a tap
 works as a saturated cascode. A dumped tap splits its current between the
 quad's two sources, so the unit drain sits at one level in every state and
-the quad carries the whole array current whatever the codes. The LO and the fs = fLO/8 sample clock come from outside the
-block.
+the quad carries the whole array current whatever the codes. Each quad
+source also carries a constant keep-alive current of 8 array units, so a
+source that loses every tap keeps conducting and settles quickly. The LO
+and the fs = fLO/8 sample clock come from outside the block.
 
 The RF VGA follows the DAC and sets the transmitted power in steps of
 10 dB. The DAC's tank is loaded on chip by the VGA's 100 ohm input, and a
@@ -68,7 +70,8 @@ bias       Weak-inversion constant-gm bias with start-up, rppd          schemati
 csarray    20 taps of 24 um / 4 um NMOS units, common centroid          drawn
 ifswitch   Clocked-inverter latches, drivers on vsw, four NMOS          schematic
            switches (+1, -1, two dump halves) sized by the units
-quad       Gilbert quad                                                 schematic
+quad       Gilbert quad, a keep-alive sink of 8 array units under a       schematic
+           cascode on each source
 lobuf      AC-coupled CML LO buffer with 100 ohm input termination      schematic
 tank       Lumped coil and a 2-bit switched cmim bank, used twice      schematic
 vga        100 ohm load of the DAC tank, divider, pseudo-differential   schematic
@@ -90,10 +93,13 @@ vdd                 supply     RF DAC, 1.14 to 1.32 V
 vdd_rf              supply     RF VGA and its tank, 1.14 to 1.32 V
 vss                 ground     Bias, buffer, quad, switch, tank and VGA return
 vss_array           ground     Return of the current-source array, carries IT
-lo_p, lo_n          input      LO at 2027 MHz, 0 dBm available from 50 ohm a side, AC-coupled
-                               and terminated in 100 ohm differential
+lo_p, lo_n          input      LO at 2027 MHz, 0 dBm differential (-3 dBm available from
+                               50 ohm a side), AC-coupled and terminated in 100 ohm
+                               differential
 clk                 input      Sample clock at fs, 0 to VDD. The switch latches are open
-                               while clk is low
+                               while clk is low. Every figure holds for a 50 ohm source
+                               with 60 ps edges, which falls from 90 to 10 % in 102 ps at
+                               the pin at slow
 sw_p[19:0]          input      Tap k to +1 (into ifp), one-hot with sw_n and sw_d
 sw_n[19:0]          input      Tap k to -1 (into ifn)
 sw_d[19:0]          input      Tap k to dump
@@ -197,8 +203,14 @@ the DAC tank's envelope on the full-scale tone in the model.
 4.4 Tap settling
 ----------------
 
-The LO-averaged current of every tap after a dump to +1 step at the slow
-corner, against the current held at +1 with the LO and clock running.
+The testbench steps every tap of the IP as shipped from dump to +1, from +1
+to -1 and from -1 to +1, each against a record held in the step's final
+state with the LO and clock running. The plot gives the LO-averaged current
+of every tap on the slowest step at the slow corner. Time, and tap_settling,
+count from the 50 % fall of clk at the IP's pin, which opens the switch
+latches. The figures hold for the testbench's clk drive of section 2, and a
+slower edge at the pin delays the switches and every settling time with
+them.
 
 .. image:: img/datasheet_settling.png
    :width: 650
@@ -207,7 +219,10 @@ corner, against the current held at +1 with the LO and clock running.
 -----------------
 
 The array current after a supply ramp at every corner, against a second
-bias powered from t = 0.
+bias powered from t = 0. The testbench holds the bias cell and the array
+alone, with the array drains held at 0.33 V, ivga on ground and no load on
+vsw or the LO buffer's bias outputs, so these figures are of those two
+cells and not of the IP as shipped.
 
 .. image:: img/datasheet_startup.png
    :width: 650
@@ -265,20 +280,22 @@ against the LO zero crossings. The testbenches set this phase in eighths of
 an LO period (61.7 ps a step) with the parameter phase, nominally 2. Every
 row holds from phase 1 to phase 3, one eighth of an LO period either side
 of the nominal phase, and the sweep of section 4.6 found every row held at
-all eight phases (ricfir design notes, section 2). CI runs the rf testbench
-at phase 1 and the settling testbench at phase 3, the edges of that window
-where each figure is worst.
+all eight phases (ricfir design notes, section 2). CI runs the rf and the
+settling testbenches at phase 1, the edge of that window where both
+figures are worst.
 
 5.3 Start-up and reset
 ----------------------
 
 The bias starts on its own after the supply ramp, and its start-up branch
-turns off once the core conducts. The rows hold for ramps of 1 us and
-100 us. While rst_n is low every tap dumps, so the array current flows and
-the output carries no code. The switch latches are transparent while clk
-is low, so with clk held low the DC state of every switch is set by its
-inputs. The LO should run before the first code is sent, as in every
-testbench.
+turns off once the core conducts. The bias_startup figures hold for ramps
+of 1 us and 100 us on the bias cell and the array alone (section 4.5).
+While rst_n is low, and clk runs or is held low, every tap dumps, so the
+array current flows and the output carries no code. The switch latches are
+transparent while clk is low, so with clk held low the DC state of every
+switch is set by its inputs. With clk held high they are dynamic and keep
+their state only as long as their stored charge lasts. The LO should run
+before the first code is sent, as in every testbench.
 
 5.4 Coefficients
 ----------------
@@ -382,6 +399,11 @@ sg13_lv devices. The table below lists what changed and why.
        (ricfir design notes, section 1.6), and a replica that took the
        dumped current let the quad's current, and with it the conversion
        gain, follow the codes (section 1.45)
+   * - Quad sources
+     - The tap currents, summed and sent to the quad (section 4.1)
+     - A keep-alive sink of 8 array units under a cascode on each source
+     - A source that lost every tap crept up for nanoseconds, and full
+       swings settled over 1.2 ns (ricfir design notes, section 1.47)
    * - Retiming
      - Pseudo-NMOS flip-flops
      - One clocked-inverter latch per path in each switch cell, open while
@@ -489,9 +511,10 @@ notes, sections 2 and 3.
 9. Limitations
 ==============
 
-* The settling aim of 1.0 ns on the schematic is missed at phase 3 and
-  85 C, where the large taps dip by about 1 % after the transfer. The row's
-  1.2 ns holds (ricfir design notes, section 1.12).
+* The settling aim of 1.0 ns is missed by the full swings at -30 C at
+  phases 1, 5 and 6 (1.004 to 1.024 ns, make phase-sweep on commit
+  8aa7b71, schematic cells with the extracted array). The row's 1.2 ns
+  holds at every phase (ricfir design notes, sections 1.47 and 2).
 * ACLR at 10 MHz, the second adjacent channel, reads about -39 dBc on the
   model and -39.5 dBc through the ideal FIR of the same W-CDMA-like codes
   at -9 dBFS rms (the ideal table of section 3), against the 43 dB that
@@ -531,14 +554,15 @@ notes, sections 2 and 3.
   (0.196 at tt and 0.157 at fast), so a slower corner than the three
   locked ones could leave main_function unmeasured (ricfir design notes,
   section 5).
-* The phase sweep and the crossed corners take 91.1 CPU minutes against
+* The phase sweep and the crossed corners take 124.7 CPU minutes against
   the 60 planned (ricfir design notes, section 6).
 * On the whole chain at code 0 the VGA delivers 0.12 dB (tt), 0.20 dB
   (slow) and 0.14 dB (fast) less carrier than its small-signal gain. The
   model carries that loss from a block run of the VGA and reads 0.07, 0.19
   and 0.11 dB (ricfir design notes, sections 1.39 and 8).
-* The VGA's code-0 carrier at slow is about -9.2 dBm, against -9 dBm
-  planned. The carrier_power row of -12 dBm holds.
+* The VGA's code-0 carrier at slow is about -9.4 dBm, against -9 dBm
+  planned, and the quad's keep-alive sinks take 0.17 dB of it (ricfir
+  design notes, section 1.47). The carrier_power row of -12 dBm holds.
 * vga_compression's larger run raises the DAC tank's return by 0.3 V so
   that the quad keeps its headroom, because a larger current alone raised
   the VGA's input by only 1.6 to 2.6 dB (ricfir design notes, section

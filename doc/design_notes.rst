@@ -1031,6 +1031,69 @@ the same sign in both states. On a patched copy the model bench at tt then
 read oob_noise 10.40 dB against the row's 20 dB (signoff sim, schematic
 cells with the extracted array), and a test of a crossed tap was added.
 
+1.47 Full swings of every tap over 1.2 ns
+-----------------------------------------
+
+The settling bench stepped every tap from dump to +1 on ricfir_core with a
+resistive load on the DAC tank and ivga on ground. Stepped on ricfir as
+shipped, with the VGA on the tank and on ivga, and also from +1 to -1 and
+from -1 to +1, each against its own held record and counted from the clk
+pin's 50 % fall, it read 1.261 ns at slow and -30 C and 1.201 ns at 85 C
+for both full swings, and 1.165 / 1.117 ns from dump to +1 (signoff sim,
+schematic cells with the extracted array).
+
+A full swing moves the whole array current from one quad source to the
+other. The source left without current had no device to hold its level,
+which crept up by 430 mV over several nanoseconds, lifted by the LO through
+the quad devices. Each tap's off switch and dump half switch see that rise
+on their drains, and its displacement current reads as IF current of the
+wrong sign: 0.7 to 1.0 % of tap 4's current 1.0 to 1.2 ns after the clk
+fall. The vsw droop of 32 mV, 20 mV of it still there at 1.2 ns, takes a
+further 0.3 to 0.5 % from the units through the tap nodes and vb (scratch
+runs of the settling deck at slow and -30 C with the other nodes saved).
+
+Each quad source now has a keep-alive sink, 8 array units on vb under a
+cascode of 8 switch units on vsw, so a source that loses its taps keeps
+conducting, with the gm of the quad devices at the sink's current. The cascode holds
+the sink's drain at the taps' level and keeps the quad source's steps off
+vb. The table below lists the attempts (settling bench at slow, schematic
+cells with the extracted array; the rows without a 85 C figure are scratch
+runs of the deck at -30 C on the +1 to -1 step).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Slowest step, -30 C / 85 C
+   * - 1
+     - Sinks of 4, 8 and 16 units a side on vb, no cascode
+     - 1.141, 0.949 and 0.709 ns
+   * - 2
+     - Sinks of 4, 8, 12 and 16 units a side under cascodes (signoff sim
+       for 4, 8 and 16)
+     - 1.141 / 1.045, 0.961 / 0.877, 0.913 / 0.757 and 0.745 / 0.769 ns
+   * - 3
+     - 4 units a side, latch input and clock NMOS 0.2 to 0.4 um a unit
+     - 1.153 ns
+   * - 4
+     - 8 units a side, vsw reservoir CS doubled; CS and CB doubled
+     - 1.069 ns; 1.021 ns
+   * - 5
+     - 8 units a side, ideal vsw source (diagnostic only)
+     - 0.925 ns
+
+The sink costs carrier, because the quad's conversion gain falls as a
+side's current rises (section 1.45): the rf bench at slow read -9.21,
+-9.29, -9.38 and -9.54 dBm at its output for 0, 4, 8 and 16 units a side
+(signoff sim, nominal, phase 1). 8 units a side was taken, the least that
+keeps 0.2 ns of margin at both temperatures. The faster latch and the
+larger vsw reservoir did not shorten the slowest step, and with the sink in
+place even an ideal vsw gains only 0.04 ns. At tt the core draws 25.41 mW
+against 24.6 mW and main_function reads 42.37 dB (signoff sim of top),
+and the model reads oob_noise 41.75 dB, acpr -46.94 dBc and
+model_agreement 0.02 dB (signoff sim of the model bench).
+
 2. Phase window
 ===============
 
@@ -1047,12 +1110,12 @@ at phases 0 to 7. It uses signoff/ricfir.toml, so the array is the merged
 extraction of build/layout/csarray.gds and every other cell is its
 schematic (build/xschem/\*.spice with the SPICE levels in spice/).
 benches/sweeps/tables.py wrote the tables below from those runs, made with
-the logic's clock-to-output at 1.10 ns (section 1.20). The rf testbench
-simulates ricfir at VGA code 0 with the VGA tank at code 1, so carrier and
-LO feedthrough are taken at the IP's output, with the pseudo-differential
-VGA of section 1.39. The settling runs do not hold
-the VGA and repeat the figures of the RF DAC alone. The same figures are
-kept in doc/data/phase_sweep.csv for the datasheet's plot.
+the logic's clock-to-output at 1.10 ns (section 1.20). The rf and settling
+testbenches simulate ricfir at VGA code 0 with the VGA tank at code 1, so
+carrier and LO feedthrough are taken at the IP's output, with the
+pseudo-differential VGA of section 1.39, and settling is the slowest tap of
+the slowest of the three steps of section 1.47 on the IP as shipped. The
+same figures are kept in doc/data/phase_sweep.csv for the datasheet's plot.
 
 The table below gives each figure at each phase. Figures that miss the limit
 of their row would be marked (miss).
@@ -1062,14 +1125,14 @@ Settling is in ns, and carrier power (dBm) and LO feedthrough (dBc) are at the I
 =====  ==========  ==============  =============  ==========  ============  ============  =====  =======  =======
 Phase  Shift (ps)  Settling -30 C  Settling 85 C  Carrier tt  Carrier slow  Carrier fast  LO tt  LO slow  LO fast
 =====  ==========  ==============  =============  ==========  ============  ============  =====  =======  =======
-0               0           1.112          1.088       -5.49         -9.09         -3.52  -62.7    -65.2    -66.5
-1              62           1.086          1.074       -5.53         -9.21         -3.38  -68.5    -66.8    -66.6
-2             123           1.073          1.097       -5.68         -9.23         -3.48  -69.4    -70.8    -66.3
-3             185           1.107          1.119       -5.65         -9.07         -3.61  -63.6    -71.2    -68.1
-4             247           1.117          1.093       -5.50         -9.08         -3.52  -70.2    -65.4    -66.2
-5             308           1.092          1.080       -5.53         -9.21         -3.38  -70.0    -67.8    -69.7
-6             370           1.078          1.102       -5.68         -9.23         -3.48  -68.4    -71.0    -70.4
-7             432           1.100          1.112       -5.64         -9.07         -3.61  -67.2    -70.3    -71.0
+0               0           0.738          0.762       -5.63         -9.25         -3.73  -67.1    -75.2    -66.0
+1              62           1.024          0.772       -5.69         -9.38         -3.57  -66.7    -70.8    -64.7
+2             123           0.999          0.950       -5.87         -9.35         -3.69  -69.5    -68.4    -67.4
+3             185           0.961          0.877       -5.80         -9.22         -3.84  -63.9    -68.4    -71.5
+4             247           0.731          0.755       -5.63         -9.25         -3.73  -72.0    -70.2    -65.0
+5             308           1.018          0.777       -5.68         -9.38         -3.57  -69.9    -71.0    -69.2
+6             370           1.004          0.944       -5.86         -9.35         -3.69  -70.0    -74.1    -64.8
+7             432           0.954          0.882       -5.80         -9.22         -3.84  -66.7    -67.8    -70.7
 =====  ==========  ==============  =============  ==========  ============  ============  =====  =======  =======
 
 The window of one eighth of an LO period either side of phase 2 spans phases 1 to 3.
@@ -1077,29 +1140,38 @@ The window of one eighth of an LO period either side of phase 2 spans phases 1 t
 ==================================  ============  =======  =======  =======  ==========
 Figure                              Row limit     Phase 1  Phase 2  Phase 3  Worse edge
 ==================================  ============  =======  =======  =======  ==========
-Settling, worse temperature (ns)    at most 1.2     1.086    1.097    1.119     phase 3
-Carrier, worst corner (dBm)         at least -12    -9.21    -9.23    -9.07     phase 1
-LO feedthrough, worst corner (dBc)  at most -30     -66.6    -66.3    -63.6     phase 3
+Settling, worse temperature (ns)    at most 1.2     1.024    0.999    0.961     phase 1
+Carrier, worst corner (dBm)         at least -12    -9.38    -9.35    -9.22     phase 1
+LO feedthrough, worst corner (dBc)  at most -30     -64.7    -67.4    -63.9     phase 3
 ==================================  ============  =======  =======  =======  ==========
 
 Every row holds over the window: yes.
 
 Every row holds at every phase, not only over the window. Settling stays
-between 1.07 and 1.12 ns, the output carrier moves by less than 0.25 dB at
-each corner, and LO feedthrough stays between -62.7 and -71.2 dBc. Phase 3
-is the worse edge of the window for settling (1.119 ns at 85 C) and phase 1
-for the carrier (-9.21 dBm at slow), so the settling deck sets ``phase`` to
-3 and the rf deck sets it to 1, and CI runs both there. The other decks
-stay at phase 2. These tables come from ``make phase-sweep`` on commit
-1d80635, with the unit counts of section 11 and the split dump switch of
-section 1.45.
+between 0.73 and 1.03 ns, the output carrier moves by less than 0.25 dB at
+each corner, and LO feedthrough stays between -63.9 and -75.2 dBc. Phase 1
+is the worse edge of the window for settling (1.024 ns at -30 C, the +1 to
+-1 and -1 to +1 steps) and for the carrier (-9.38 dBm at slow), so the
+settling and rf decks both set ``phase`` to 1, and CI runs both there. The
+other decks stay at phase 2. These tables come from ``make phase-sweep`` on
+commit 8aa7b71, with the keep-alive sinks of section 1.47.
 
-LO feedthrough reads 3.0 dB worse at phase 3 (-63.6 dBc at tt) than at
-phase 1, so CI judges it on the better edge of the window, where the row
-holds by 33 dB on the nominal runs. Before the split dump switch and the
-new counts (commit b177f5d) settling read 0.86 to 1.06 ns and the carrier's
-worse edge was phase 3 by 0.02 dB. On the RF DAC alone the carrier read 2.3
-to 3.3 dB higher at its own tank, and LO feedthrough -58.3 to -71.3 dBc.
+Settling follows the LO period's half: phases k and k + 4 read within
+0.01 ns, because the quad is double balanced. At phases 0 and 4 dump to +1
+is the slowest step, at 0.73 to 0.76 ns. At every other phase the full
+swings are, and at -30 C they take about 1.0 ns at phases 1, 2, 5 and 6.
+LO feedthrough reads
+0.8 dB worse at phase 3 (-63.9 dBc at tt) than at phase 1 (-64.7 dBc at
+fast), and CI judges it at phase 1, where the row holds by 34 dB on the
+nominal runs.
+
+Before the keep-alive sinks (commit 1d80635), the settling runs stepped
+only dump to +1 on ricfir_core without the VGA and read 1.07 to 1.12 ns,
+the worse edge was phase 3, and the carrier at slow read -9.07 to
+-9.23 dBm. Before the split dump switch and the new counts (commit b177f5d)
+settling read 0.86 to 1.06 ns on the same step. On the RF DAC alone the
+carrier read 2.3 to 3.3 dB higher at its own tank, and LO feedthrough
+-58.3 to -71.3 dBc.
 
 The same sweep on the first landing's schematic missed 1.2 ns at 85 C at
 every phase (1.286 to 1.315 ns). The changes of sections 1.6 to 1.12 removed
@@ -1132,45 +1204,47 @@ the limit of its row would be marked (miss), and a run that stops working
 would show no figure. tap_settling binds at the slow corner only, and the
 crossings are held to the same 1.2 ns.
 
+Carrier power is given at the IP's output (out_p, out_n) and at the DAC tank, with the VGA at code 0.
+
 =======  =======  ========  ========  ============  ==============  ========  =============  =============  =============  =======  ============  ============
 Process  VDD (V)  Temp (C)  Passives  Output (dBm)  DAC tank (dBm)  LO (dBc)  Tap error (%)  Settling (ns)  Start-up (us)  IT (mA)  Unit Vds (V)  Quad Vds (V)
 =======  =======  ========  ========  ============  ==============  ========  =============  =============  =============  =======  ============  ============
-ss          1.14        85       wcs         -6.56           -4.88     -82.4           0.76          1.119           0.48    11.09         0.247         0.204
-ff          1.14        85       bcs         -4.86           -4.17     -76.4           0.70          1.011           0.27    14.72         0.220         0.178
-ff          1.32       -30       bcs         -4.98           -5.13     -66.7           1.14          0.831           0.00    10.77         0.225         0.141
-ss          1.14       -30       bcs         -8.31           -6.52     -83.6           1.17          1.071           0.25     9.29         0.296         0.217
-ff          1.32        85       wcs         -3.87           -3.80     -61.9           0.75          0.927           0.43    12.57         0.213         0.155
-sf          1.20        27       typ         -5.61           -4.71     -76.0           0.92          0.951           0.01    10.93         0.265         0.174
-fs          1.20        27       typ         -5.48           -4.89     -69.5           0.93          0.999           0.21    10.87         0.201         0.152
+ss          1.14        85       wcs         -6.78           -5.06     -78.3           0.76          0.772           0.48    11.09         0.246         0.211
+ff          1.14        85       bcs         -5.09           -4.37     -71.1           0.70          0.733           0.27    14.72         0.220         0.185
+ff          1.32       -30       bcs         -5.10           -5.22     -71.9           1.14          0.637           0.00    10.77         0.225         0.147
+ss          1.14       -30       bcs         -8.46           -6.64     -67.8           1.17          0.724           0.25     9.29         0.296         0.225
+ff          1.32        85       wcs         -4.02           -3.93     -60.9           0.75          0.733           0.43    12.57         0.213         0.161
+sf          1.20        27       typ         -5.77           -4.83     -70.7           0.92          0.626           0.01    10.93         0.264         0.182
+fs          1.20        27       typ         -5.64           -5.01     -64.3           0.93          0.699           0.21    10.87         0.201         0.159
 =======  =======  ========  ========  ============  ==============  ========  =============  =============  =============  =======  ============  ============
 
-The table below gives the VGA's figures at the same crossings. The step
-error is the worst of 10 mismatch samples, and compression and the VGA's
-output carrier come from one nominal run on the DAC's full-scale waveform.
+The VGA step error is the worst of 10 mismatch samples. Compression and the VGA's output carrier are from one nominal run on the DAC's full-scale waveform.
 
 =======  =======  ========  ========  ===============  ================  =================
 Process  VDD (V)  Temp (C)  Passives  Step error (dB)  Compression (dB)  VGA carrier (dBm)
 =======  =======  ========  ========  ===============  ================  =================
-ss          1.14        85       wcs            0.300             0.024              -6.41
-ff          1.14        85       bcs            0.319             0.264              -4.72
-ff          1.32       -30       bcs            0.314             0.056              -5.07
-ss          1.14       -30       bcs            0.339            -0.117              -8.29
-ff          1.32        85       wcs            0.363             0.318              -3.85
-sf          1.20        27       typ            0.294            -0.038              -5.57
-fs          1.20        27       typ            0.294             0.076              -5.30
+ss          1.14        85       wcs            0.300             0.015              -6.62
+ff          1.14        85       bcs            0.319             0.248              -4.93
+ff          1.32       -30       bcs            0.314             0.045              -5.20
+ss          1.14       -30       bcs            0.339            -0.119              -8.45
+ff          1.32        85       wcs            0.363             0.302              -4.02
+sf          1.20        27       typ            0.294            -0.051              -5.71
+fs          1.20        27       typ            0.294             0.058              -5.45
 =======  =======  ========  ========  ===============  ================  =================
 
 Every crossing ran, printed all its figures and met every row. The carrier
-at the output is at least -8.31 dBm (ss, 1.14 V, -30 C, bcs), LO
-feedthrough at most -61.9 dBc, the tap error at most 1.17 %, settling at
-most 1.119 ns (ss, 1.14 V, 85 C) and the VGA's step error at most
+at the output is at least -8.46 dBm (ss, 1.14 V, -30 C, bcs), LO
+feedthrough at most -60.9 dBc, the tap error at most 1.17 %, settling at
+most 0.772 ns (ss, 1.14 V, 85 C) and the VGA's step error at most
 0.363 dB. vga_large raised the VGA's input by 3 dB or more at every
-crossing (section 1.38), and the compression reaches 0.318 dB at ff,
-1.32 V, 85 C, wcs. The thinnest margin of the chain is settling, 0.08 ns
-under its 1.2 ns, 0.06 ns less than before the split dump switch, whose
-half switches add drain capacitance to each tap. These tables come from
-``make crossings`` on commit 1d80635, with the unit counts of section 11
-and the split dump switch of section 1.45. On commit b177f5d, before both,
+crossing (section 1.38), and the compression reaches 0.302 dB at ff,
+1.32 V, 85 C, wcs. Settling now runs at phase 1 on the three steps of
+section 1.47, where no crossing is as slow as the slow corner at -30 C.
+These tables come from ``make crossings`` on commit 230fded, with the
+keep-alive sinks of section 1.47. On commit 1d80635, before them and with
+the dump to +1 step alone at phase 3, settling read at most 1.119 ns, the
+carrier at least -8.31 dBm and LO feedthrough at most -61.9 dBc. On commit
+b177f5d, before the split dump switch and the unit counts of section 11,
 settling read at most 1.059 ns and the tap error at most 1.37 %. With the
 split-tail VGA the compression reached 0.983 dB at ss, 1.14 V, 85 C on the
 lighter drive of section 1.38.
@@ -1283,34 +1357,37 @@ in this change, and the top testbench was not run at the crossings.
 The phase sweep and the crossings were planned to stay under 60 CPU
 minutes together. ``make sweep-cost`` writes the table below from the CPU
 time that each target logs for its signoff sim runs (user and system time).
-The phase sweep and the crossings ran with -j 2 each, at once and beside a
-clean-clone CI run on 8 cores, so each run is timed under load (commit
-1d80635).
+The phase sweep ran with -j 4 on 8 cores, beside a run of the top
+testbench for its first 15 minutes, and the crossings ran
+after it with -j 4 on its own (phase sweep on commit 8aa7b71, crossings on
+commit 230fded).
 
 =========  =========  =============  ====  =========  ===========
 Sweep      Bench      Runs in        Runs  CPU (min)  Per run (s)
 =========  =========  =============  ====  =========  ===========
-phase      settling   settling         16       16.4           61
-phase      rf         rf               24       34.9           87
-crossings  rf         rf                7       10.2           87
-crossings  taps       taps            210       13.8            4
-crossings  startup    startup          14        1.5            7
-crossings  settling   settling_hot      3        3.4           67
-crossings  settling   settling_cold     2        2.2           67
-crossings  settling   settling_room     2        2.1           63
+phase      settling   settling         16       43.3          162
+phase      rf         rf               24       24.7           62
+crossings  rf         rf                7        7.7           66
+crossings  taps       taps            210       16.0            5
+crossings  startup    startup          14        1.7            7
+crossings  settling   settling_hot      3        9.1          182
+crossings  settling   settling_cold     2        6.5          195
+crossings  settling   settling_room     2        6.5          196
 crossings  vga        vga              70        0.7            1
-crossings  vga_large  vga_large         7        5.9           51
+crossings  vga_large  vga_large         7        8.5           73
 =========  =========  =============  ====  =========  ===========
 
-The phase sweep and the crossings take 91.1 CPU minutes together, against 60.
+The phase sweep and the crossings take 124.7 CPU minutes together, against 60.
 
-The budget is missed by 31 minutes. The rf testbench takes 45 of the 91
-minutes (31 runs at about 87 s), twice its earlier cost since it runs at
-reltol=1e-4 (section 4) and a little more since it holds the VGA, and the
-210 mismatch runs of the taps testbench at the crossings take 14. Running
-the taps testbench nominally at the crossings would save about 18 minutes,
-but tap_current is a 3-sigma row and a nominal run says nothing of it. Both
-targets stay as they are, and the miss is listed in signoff/pending.
+The budget is missed by 65 minutes. The settling testbench takes 65 of the
+125 minutes (23 runs at about 170 s), three times its earlier cost, since
+it simulates the IP with the VGA and runs five records, three steps and two
+held states, where it ran two. The rf testbench takes 32 minutes (31 runs
+at about 62 s) at reltol=1e-4 (section 4), and the 210 mismatch runs of the
+taps testbench at the crossings take 16. Running the taps testbench
+nominally at the crossings would save about 15 minutes, but tap_current is
+a 3-sigma row and a nominal run says nothing of it. Both targets stay as
+they are, and the miss is listed in signoff/pending.
 
 7. ACLR of the ideal DACs
 =========================

@@ -448,3 +448,10 @@ The table lists the findings in the order they were raised.
        modulator's order is fixed by the specification.
      - model.aclr2_dbc, printed and gating nothing; signoff/pending key
        aclr2-standard
+   * - R31
+     - Full swings of every tap settled in 1.261 ns at slow: the quad
+       source left without current floated for nanoseconds.
+     - High
+     - Cascoded 8-unit keep-alive sink on each quad source (design notes
+       section 1.47).
+     - tap_settling, three steps

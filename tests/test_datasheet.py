@@ -203,6 +203,7 @@ def test_tag_names_the_extracted_array_where_the_bench_holds_it():
     assert datasheet.netlist_tag("rf", "schematic") == "schematic cells, extracted array"
     assert datasheet.netlist_tag("vga", "schematic") == "schematic"
     assert datasheet.netlist_tag("vga_large", "schematic") == "schematic cells, extracted array"
+    assert datasheet.netlist_tag("startup", "schematic") == "bias schematic and extracted array alone"
 
 
 def write_log(run, bench, folder, figures):

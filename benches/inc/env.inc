@@ -35,7 +35,7 @@
 .param tune_rf=1
 
 * ---------------------------------------------------------------------------
-* LO: 0 dBm available from 50 ohm a side, running from t = 0
+* LO: -3 dBm available from 50 ohm a side, 0 dBm differential, from t = 0
 * ---------------------------------------------------------------------------
 
 * 0.447 V open-circuit a side gives +-0.224 V into the matched 100 ohm

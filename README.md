@@ -1,6 +1,6 @@
 # ricfir
 
-ricfir is a 2 GHz bandpass sigma-delta RF DAC for a W-CDMA handset transmitter, on IHP SG13G2 at 1.2 V. A 3-level stream at fs = fLO/8 drives a 20-tap semi-digital FIR: each tap is an integer number of matched NMOS unit current sources, steered into the positive or negative source of a Gilbert quad or dumped. The tap currents add at the quad's sources, so the FIR removes the modulator's out-of-band quantization noise before the mixer output. The quad drives a tunable LC tank returned to VDD and a 100 Ω differential load. The current source, IF switch and quad share one 1.2 V stack, and a dumped tap splits its current between the quad's two sources, so that the unit drains sit at one level in every state and the quad's current, which sets its conversion gain, does not follow the codes. An RF VGA follows the DAC and sets the output power in four 10 dB steps: a pseudo-differential NMOS pair with its sources on vss, split into five groups of unit devices, each group with its own cascode to the output and bleed device to vdd_rf, so that every step is a ratio of unit counts.
+ricfir is a 2 GHz bandpass sigma-delta RF DAC for a W-CDMA handset transmitter, on IHP SG13G2 at 1.2 V. A 3-level stream at fs = fLO/8 drives a 20-tap semi-digital FIR: each tap is an integer number of matched NMOS unit current sources, steered into the positive or negative source of a Gilbert quad or dumped. The tap currents add at the quad's sources, so the FIR removes the modulator's out-of-band quantization noise before the mixer output. The quad drives a tunable LC tank returned to VDD and a 100 Ω differential load. The current source, IF switch and quad share one 1.2 V stack, and a dumped tap splits its current between the quad's two sources, so that the unit drains sit at one level in every state and the quad's current, which sets its conversion gain, does not follow the codes. A keep-alive sink of 8 array units on each quad source keeps a source that loses every tap conducting, so that it settles quickly after a full swing. An RF VGA follows the DAC and sets the output power in four 10 dB steps: a pseudo-differential NMOS pair with its sources on vss, split into five groups of unit devices, each group with its own cascode to the output and bleed device to vdd_rf, so that every step is a ratio of unit counts.
 
 ```
  code_x, code_y --> ricfir_taps (SystemVerilog, fs) --> sw_p, sw_n, sw_d [19:0]
@@ -28,8 +28,8 @@ The IP is the subcircuit ricfir in spice/ricfir.spice, with the pins below. The 
 | vdd | supply | RF DAC, 1.14 to 1.32 V |
 | vdd_rf | supply | RF VGA and its tank, 1.14 to 1.32 V |
 | vss, vss_array | ground | Common return, and the current-source array's own return |
-| lo_p, lo_n | input | LO at 2027 MHz, 0 dBm from 50 ohm a side |
-| clk | input | Sample clock at fs |
+| lo_p, lo_n | input | LO at 2027 MHz, 0 dBm differential: -3 dBm available from 50 ohm a side |
+| clk | input | Sample clock at fs, 0 to VDD. Every figure holds for a 50 ohm source with 60 ps edges, which falls from 90 to 10 % in 102 ps at the pin at slow |
 | sw_p, sw_n, sw_d [19:0] | input | One-hot drive of each tap from ricfir_taps |
 | tune1, tune0 | input | DAC tank code, 0 |
 | tune_rf1, tune_rf0 | input | VGA tank code, 1 |
@@ -48,7 +48,7 @@ The table below gives every row of the specification, the rows of the project's 
 | tap_current (array alone) | ≤ 2 % | 0.82 / 1.03 / 0.64 % (mean + 3 sigma of 30) | tt / slow / fast | extracted array, array bench of csarray.toml | met |
 | tap_settling | ≤ 1.2 ns | 1.107 / 1.119 ns | slow at -30 / 85 C, phase 3 | schematic cells, extracted array, settling bench | met |
 | supply_power | ≤ 30 mW | 24.6 mW on ricfir_core's vdd (the chain with the VGA: 37.3 mW) | tt | schematic cells, extracted array, top bench | met |
-| bias_startup | ≤ 5 us | 0.01 / 0.31 / 0.19 us after a 1 us ramp, 0 after 100 us | tt / slow / fast | schematic cells, extracted array, startup bench | met |
+| bias_startup | ≤ 5 us | 0.01 / 0.31 / 0.19 us after a 1 us ramp, 0 after 100 us | tt / slow / fast | bias schematic and extracted array alone, with the array drains held at 0.33 V, ivga on ground and no load on vsw or the LO buffer's bias outputs, startup bench | met |
 | main_function_typical | ≥ 20 dB | 42.4 dB | tt | schematic cells, extracted array, with ricfir_taps in d_cosim, top bench | met |
 | main_function | ≥ 20 dB | 42.4 / 42.3 / 42.7 dB | tt / slow / fast | as above | met |
 | vga_step | ≤ 1 dB | 0.29 / 0.36 / 0.33 dB, worst step of the worst of 10 samples | tt / slow / fast | schematic, vga bench | met |
@@ -94,7 +94,7 @@ The rf and vsw benches also print the operating margins of the RF DAC, given bel
 | slow (ss, 1.14 V, -30 C) | 7.51 mA | 0.302 V | 0.221 V | 0.56 V | 0.958 V | 0.182 V | -7.27 dBm |
 | fast (ff, 1.32 V, 85 C) | 15.6 mA | 0.227 V | 0.172 V | 0.77 V | 0.807 V | 0.513 V | -3.31 dBm |
 
-Every transistor row also holds over a whole LO period of LO-to-clock phases and at seven crossings of the specified ranges (ss and ff at 1.14 V and 85 C, ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs passives, sf and fs at 27 C), on the chain with the split dump switch and the optimised unit counts (`make phase-sweep` and `make crossings` on commit 1d80635). The VGA's compression reaches 0.32 dB at ff, 1.32 V, 85 C, wcs, and the thinnest margin there is settling, 1.119 ns against 1.2 ns at ss, 1.14 V, 85 C. Those runs are outside CI, and their tables are in doc/design_notes.rst, sections 2 and 3. The top bench's output lags its code window by 0.230 sample at slow, close to the quarter sample that its measurement accepts (design notes section 5). The datasheet, doc/datasheet.rst, gives the same figures with their curves.
+Every transistor row also holds over a whole LO period of LO-to-clock phases and at seven crossings of the specified ranges (ss and ff at 1.14 V and 85 C, ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs passives, sf and fs at 27 C), on the chain with the quad's keep-alive sinks, the split dump switch and the optimised unit counts (`make phase-sweep` on commit 8aa7b71 and `make crossings` on commit 230fded, schematic cells with the extracted array). Over the eight phases settling reads 0.73 to 1.024 ns at slow, the most at phase 1 and -30 C, where CI runs it. At the crossings settling reads at most 0.772 ns, the output carrier at least -8.46 dBm and LO feedthrough at most -60.9 dBc, and the VGA's compression reaches 0.30 dB at ff, 1.32 V, 85 C, wcs. Those runs are outside CI, and their tables are in doc/design_notes.rst, sections 2 and 3. The top bench's output lags its code window by 0.230 sample at slow, close to the quarter sample that its measurement accepts (design notes section 5). The datasheet, doc/datasheet.rst, gives the same figures with their curves.
 
 ## 2. Using it
 
@@ -189,7 +189,7 @@ The time of each bench, from the `.ci/run` on a clean clone of ce432a0 that made
 
 The whole run took 122 CPU minutes (user and system time of `.ci/run`, 7,343 s), and `make check` took 28.7 minutes of wall time on 8 cores. pytest takes about 77 s. On a 2-core machine the same run should take about 65 minutes, estimated from the CPU time and not measured. The longest chain is the three top runs, about 30 to 40 CPU minutes, which two cores share with the rest. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost. The model bench's W-CDMA-like record of 2^17 samples takes about 90 CPU s a corner and its sides run about 45 s.
 
-Outside CI, the phase sweep and the crossings take 91.1 CPU minutes together, against the 60 that were planned. doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending. `make acpr` took 13.0 CPU minutes for the three corners and `make model-check` 45 CPU minutes for five top runs and the model bench, both on commit 40ba1f1.
+Outside CI, the phase sweep and the crossings take 124.7 CPU minutes together, against the 60 that were planned, 65 of them in the settling bench. doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending. `make acpr` took 13.0 CPU minutes for the three corners and `make model-check` 45 CPU minutes for five top runs and the model bench, both on commit 40ba1f1.
 
 ## 7. Design choices
 
@@ -201,10 +201,11 @@ The points below depart from the first plan of the circuit, for the reasons give
 | tank | A vss port for the switch bodies and bias resistors | No global substrate net in the netlist |
 | Array unit | 24 um / 4 um in two 12 um fingers on a shared drain | Four times the first unit's gate area at the same W/L, so the 2-unit taps hold 2 % at the slow corner where gm/ID is highest, with the same headroom |
 | Dump path | Two half switches a cell, one into ifp and one into ifn | The unit drain sits at one level in every state, and the quad carries the whole array current whatever the codes, so its conversion gain, which falls as a pair's current rises, does not follow them (design notes section 1.45) |
+| Quad keep-alive | A sink of 8 array units on vb under a cascode on vsw on each quad source | A source that lost every tap had no device to hold it and crept up for nanoseconds, and the displacement current into the switch drains held full swings over 1.2 ns. Each unit of sink costs about 0.02 dB of carrier, because the quad's gain falls as a side's current rises (design notes section 1.47) |
 | vb | Driven straight from a 16-unit replica, no series filter resistor | The 197 pF array gate is held by the replica alone, so a drain disturbance no longer leaves a memory of the code history on vb |
 | Switch-cell latches | A clocked inverter per path, driving the switch drivers directly, 24 MOS a cell and 509 MOS in the core | Two stages fewer than the first latch, so the switch gate crosses 50 % 320 ps after the clk fall |
 | vsw | Replica switch over a diode level, 3.2 mA from a PMOS source, 39 pF to ground and 39 pF to the source's gate | The switch gates draw their charge from vsw when every tap switches on one edge, and the capacitor to the source's gate makes the source recharge vsw within a sample. The loop this closes has its own stability row |
-| LO-to-clock phase | Bench parameter in eighths of an LO period; rf runs at phase 1 and settling at phase 3 | The edges of the window one eighth of an LO period either side of the nominal phase 2 where each figure is worst (phase sweep) |
+| LO-to-clock phase | Bench parameter in eighths of an LO period; rf and settling both run at phase 1 | The edge of the window one eighth of an LO period either side of the nominal phase 2 where both figures are worst (phase sweep) |
 | Solver | reltol=2e-3 for every bench but rf, which sets reltol=1e-4 | LO feedthrough moved by 2.0 to 3.7 dB between the two settings; no other figure moved by more than 0.1 dB, and top would take 3.1 times as long |
 | Extracted array | Each tap's 2n fingers merged into one device with m = 2n for the whole-circuit benches | The 690-device extraction made the rf bench 2.2 times slower. One instance with m = n draws the same mismatch spread for a tap's total, and the nominal rf figures were identical. csarray.toml simulates the unmerged extraction |
 | Logic clock-to-output in the benches | 1.10 ns, from the flow's routed slow-corner figure of 1.072 ns | The clock tree and the output buffers add 0.75 ns to the flip-flop's own 0.43 ns. The outputs still arrive 0.87 ns before the clk fall that opens the switch cells' latches, and the flow bench fails if the benches' figure falls below the routed one |
