@@ -492,7 +492,8 @@ vga_bleed_swapped   Bleed gates of VGA groups 3 and 4 swapped         vga_step
 ==================  ================================================  ==============================
 
 The model is checked beyond its carrier by ``make model-check`` at tt,
-outside CI, on three code records (ricfir design notes, section 8). The
+outside CI, on five code records, four of which the measurement accepts
+(ricfir design notes, section 8.3). The
 following were not run:
 
 * density and antenna rules on the array;
@@ -571,12 +572,12 @@ notes, sections 2 and 3.
   out the load's own noise.
 * The model gives every tap one settling shape and no code-dependent
   switching charge. On the -3, -6, -1 and -9 dBFS records of the model
-  check it lies within 0.50, 0.10, 0.59 and 0.30 dB of the transistors at
-  tt, which lie 0.80, 0.12, 0.75 and 0.29 dB under the ideal FIR. The
+  check it lies within 0.53, 0.09, 0.44 and 0.27 dB of the transistors at
+  tt, which lie 0.78, 0.09, 0.55 and 0.24 dB under the ideal FIR. The
   -12 dBFS record is refused by the measurement on both, because its
   64-sample window of unfiltered codes holds a noise line stronger than the
   carrier, so the model is not compared there (ricfir design notes,
-  section 8.3, make model-check on commit 40ba1f1).
+  section 8.3, make model-check on commit 230fded).
 * Splitting the dumped current between the quad's sources ties LO
   feedthrough to the matching of the dump half switches. The worst of the
   rf testbench's 10 samples reads -43.8, -44.6 and -42.4 dBc at tt, slow

@@ -1889,6 +1889,25 @@ resolve it, at about three times the cost of a top run for 256 samples.
 The check therefore stands at four records, and make model-check exits
 with an error that names the refused record.
 
+With the keep-alive sinks of section 1.47, ``make model-check`` on commit
+230fded gives the table below (model and top bench at tt, schematic cells
+with the extracted array). It took 58.5 CPU minutes for the five top runs
+and the model bench, run with -j 6 on 8 cores.
+
+============  =========  =======  ===========  =============  ===================  ===================
+Record        Ideal FIR    Model  Transistors  Model - ideal  Transistors - ideal  Model - transistors
+============  =========  =======  ===========  =============  ===================  ===================
+tone_m3dbfs       43.15    42.90        42.37          -0.25                -0.78                +0.53
+tone_m6dbfs       39.83    39.83        39.73          -0.00                -0.09                +0.09
+tone_m1dbfs       39.25    39.15        38.71          -0.10                -0.55                +0.44
+tone_m9dbfs       40.45    40.47        40.20          +0.03                -0.24                +0.27
+tone_m12dbfs      43.17  refused      refused           none                 none                 none
+============  =========  =======  ===========  =============  ===================  ===================
+
+The model lies within 0.53 dB of the transistors on the four records that
+the measurement accepts, and the sinks moved no record by more than
+0.2 dB on either.
+
 8.4 ACLR at 10 MHz and EVM
 --------------------------
 

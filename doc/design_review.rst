@@ -241,7 +241,7 @@ The table lists the findings in the order they were raised.
        half switches into ifp and ifn, so the quad carries the whole array
        current in every state (section 1.45), and the model carries each
        side's gain against its pin current from the sides run.
-     - make model-check (five records: the model within 0.59 dB of the
+     - make model-check (five records: the model within 0.53 dB of the
        transistors on four, and the -12 dBFS window refused by the
        measurement on both, section 8.3; signoff/pending); sides run of the
        model bench; the crossed_tap fault;

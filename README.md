@@ -80,9 +80,9 @@ Three changes of this landing set these figures. The modulator's noise transfer 
 
 ![Noise transfer function of the modulator](doc/img/datasheet_ntf.png)
 
-That last change removes the level-dependent loss. Each pair of the quad converts its own current with a gain that falls as the current rises, 3.1 dB from 0.32 mA to the array's 10.95 mA at tt, and while dump codes took current out of the quad that gain followed the codes and multiplied the carrier. Scratch runs of the top bench at tt, each changing one thing, removed the error only where the quad's current was held constant (design notes section 8.3). Given that mechanism, the model put acpr of the earlier circuit at -28.0 dBc against the -36 dBc row, which the model without it had read as -40.1 dBc. The model now also carries each quad side's conversion gain against its current, from a block run at the corner. `make model-check` on commit 40ba1f1 compares the model and the top bench at tt on five code records: the model lies within 0.50, 0.10, 0.59 and 0.30 dB of the transistors on the -3, -6, -1 and -9 dBFS records, and the measurement refuses the -12 dBFS record's 64-sample window on both, because a noise line of the unfiltered codes is stronger than its carrier there (signoff/pending).
+That last change removes the level-dependent loss. Each pair of the quad converts its own current with a gain that falls as the current rises, 3.1 dB from 0.32 mA to the array's 10.95 mA at tt, and while dump codes took current out of the quad that gain followed the codes and multiplied the carrier. Scratch runs of the top bench at tt, each changing one thing, removed the error only where the quad's current was held constant (design notes section 8.3). Given that mechanism, the model put acpr of the earlier circuit at -28.0 dBc against the -36 dBc row, which the model without it had read as -40.1 dBc. The model now also carries each quad side's conversion gain against its current, from a block run at the corner. `make model-check` on commit 230fded compares the model and the top bench at tt on five code records: the model lies within 0.53, 0.09, 0.44 and 0.27 dB of the transistors on the -3, -6, -1 and -9 dBFS records, and the measurement refuses the -12 dBFS record's 64-sample window on both, because a noise line of the unfiltered codes is stronger than its carrier there (signoff/pending).
 
-`make acpr` on commit 40ba1f1 reads the same ACLR and EVM as the table above within 0.01 dB, since the bench now takes the 2^17-sample record by default. Three seeds of the W-CDMA-like record agree within 0.28 dB on the model (design notes section 8.5).
+On commit 40ba1f1, before the keep-alive sinks, `make acpr` read the same ACLR and EVM as the CI run of that circuit within 0.01 dB, since the model bench takes the 2^17-sample record by default. Three seeds of the W-CDMA-like record agree within 0.28 dB on the model (design notes section 8.5).
 
 The VGA is a pseudo-differential pair without tails, whose current a replica of its input units sets from the bias cell's reference (design notes section 1.39). The model carries its large-signal transfer, taken at every corner from a block run of the VGA alone (sections 1.36 and 8). On the chain at code 0 with the full-scale tone the VGA delivers 0.12 / 0.20 / 0.14 dB (tt / slow / fast) less carrier than its small-signal gain on the transistors, and 0.07 / 0.19 / 0.11 dB in the model (model bench of the same CI run). Its supply at tt is 13.5 mW with the full-scale tone (vga_large bench). The VGA's code-0 carrier at slow reads -9.21 dBm on the rf bench against the -9 dBm planned, with the -12 dBm row met.
 
@@ -118,7 +118,7 @@ The targets below serve design work. None of them runs in CI.
 | `make solver-check` | rf and top at tt with reltol=1e-4 against the CI setting |
 | `make sweep-cost` | CPU time of the sweeps above |
 | `make acpr` | The model bench at every corner with its 2^17-sample W-CDMA-like record, and a table of ACLR at 5 and 10 MHz and EVM (build/model/acpr.rst, about 13 CPU minutes) |
-| `make model-check` | The model and the top bench at tt on five code records, against the ideal FIR of each (build/model/check.rst, about 45 CPU minutes) |
+| `make model-check` | The model and the top bench at tt on five code records, against the ideal FIR of each (build/model/check.rst, about 60 CPU minutes) |
 | `make datasheet` | Writes doc/datasheet_values.rst and the plots under doc/img/ from the runs that signoff left under build/signoff (after `make check`) and from the phase sweep's figures in doc/data/phase_sweep.csv; fails and names the run to make where one is missing |
 
 CI runs `.ci/run`, which installs the Python packages (with matplotlib, so that `make datasheet` works on the same checkout afterwards), builds everything and runs `make check`.
@@ -189,7 +189,7 @@ The time of each bench, from the `.ci/run` on a clean clone of ce432a0 that made
 
 The whole run took 122 CPU minutes (user and system time of `.ci/run`, 7,343 s), and `make check` took 28.7 minutes of wall time on 8 cores. pytest takes about 77 s. On a 2-core machine the same run should take about 65 minutes, estimated from the CPU time and not measured. The longest chain is the three top runs, about 30 to 40 CPU minutes, which two cores share with the rest. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost. The model bench's W-CDMA-like record of 2^17 samples takes about 90 CPU s a corner and its sides run about 45 s.
 
-Outside CI, the phase sweep and the crossings take 124.7 CPU minutes together, against the 60 that were planned, 65 of them in the settling bench. doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending. `make acpr` took 13.0 CPU minutes for the three corners and `make model-check` 45 CPU minutes for five top runs and the model bench, both on commit 40ba1f1.
+Outside CI, the phase sweep and the crossings take 124.7 CPU minutes together, against the 60 that were planned, 65 of them in the settling bench. doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending. `make acpr` took 13.0 CPU minutes for the three corners on commit 40ba1f1, and `make model-check` 58.5 CPU minutes for five top runs and the model bench on commit 230fded.
 
 ## 7. Design choices
 
