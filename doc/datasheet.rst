@@ -156,7 +156,7 @@ gain and phase removed (python/ricfir/evm.py). Both use the model bench's
 record of 2^17 samples.
 
 The figures below come from the signoff runs of signoff/ricfir.toml and
-signoff/csarray.toml that CI made on a clean clone of commit ce432a0. Both
+signoff/csarray.toml that CI made on a clean clone of commit 5563d95. Both
 ended in SIGNOFF PASS, and the stretch row acpr_stretch is met at every
 corner.
 
@@ -550,17 +550,18 @@ notes, sections 2 and 3.
   the mismatch spread was not run again.
 * Density and antenna rules were not run on the array, and no other cell
   is drawn.
-* The whole-circuit testbench's output lags its code window by 0.230
+* The whole-circuit testbench's output lags its code window by 0.224
   sample at slow, against the quarter sample that its measurement accepts
-  (0.196 at tt and 0.157 at fast), so a slower corner than the three
+  (0.200 at tt and 0.163 at fast, CI run of 5563d95), so a slower corner than the three
   locked ones could leave main_function unmeasured (ricfir design notes,
   section 5).
 * The phase sweep and the crossed corners take 124.7 CPU minutes against
   the 60 planned (ricfir design notes, section 6).
-* On the whole chain at code 0 the VGA delivers 0.12 dB (tt), 0.20 dB
-  (slow) and 0.14 dB (fast) less carrier than its small-signal gain. The
-  model carries that loss from a block run of the VGA and reads 0.07, 0.19
-  and 0.11 dB (ricfir design notes, sections 1.39 and 8).
+* On the whole chain at code 0 the VGA delivers 0.16 dB (tt), 0.25 dB
+  (slow) and 0.16 dB (fast) less carrier than its small-signal gain. The
+  model carries that loss from a block run of the VGA and reads 0.12, 0.24
+  and 0.13 dB (ricfir design notes, sections 1.39 and 8, CI run of
+  5563d95).
 * The VGA's code-0 carrier at slow is about -9.4 dBm, against -9 dBm
   planned, and the quad's keep-alive sinks take 0.17 dB of it (ricfir
   design notes, section 1.47). The carrier_power row of -12 dBm holds.
@@ -580,6 +581,6 @@ notes, sections 2 and 3.
   section 8.3, make model-check on commit 230fded).
 * Splitting the dumped current between the quad's sources ties LO
   feedthrough to the matching of the dump half switches. The worst of the
-  rf testbench's 10 samples reads -43.8, -44.6 and -42.4 dBc at tt, slow
-  and fast (CI run of ce432a0), against -49.1, -50.0 and -47.1 dBc with
+  rf testbench's 10 samples reads -43.8, -44.9 and -42.3 dBc at tt, slow
+  and fast (CI run of 5563d95), against -49.1, -50.0 and -47.1 dBc with
   the earlier dump replica (ricfir design notes, section 1.45).

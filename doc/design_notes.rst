@@ -1086,12 +1086,15 @@ runs of the deck at -30 C on the +1 to -1 step).
 The sink costs carrier, because the quad's conversion gain falls as a
 side's current rises (section 1.45): the rf bench at slow read -9.21,
 -9.29, -9.38 and -9.54 dBm at its output for 0, 4, 8 and 16 units a side
-(signoff sim, nominal, phase 1). 8 units a side was taken, the least that
-keeps 0.2 ns of margin at both temperatures. The faster latch and the
-larger vsw reservoir did not shorten the slowest step, and with the sink in
-place even an ideal vsw gains only 0.04 ns. At tt the core draws 25.41 mW
-against 24.6 mW and main_function reads 42.37 dB (signoff sim of top),
-and the model reads oob_noise 41.75 dB, acpr -46.94 dBc and
+(signoff sim, nominal, phase 1). 8 units a side was taken, the fewest tried that
+kept 0.2 ns of margin at both temperatures at phase 3, where the bench then
+ran. The phase sweep then found phase 1 the worse edge of the window
+(section 2), and the CI run of 5563d95 reads 1.024 / 0.772 ns there, with
+the +1 to -1 and -1 to +1 steps the slowest at -30 C. The faster latch and
+the larger vsw reservoir did not shorten the slowest step, and with the
+sink in place even an ideal vsw gains only 0.04 ns. At tt the core draws
+25.41 mW against 24.6 mW and main_function reads 42.37 dB (signoff sim of
+top), and the model reads oob_noise 41.75 dB, acpr -46.94 dBc and
 model_agreement 0.02 dB (signoff sim of the model bench).
 
 2. Phase window

@@ -38,30 +38,30 @@ The IP is the subcircuit ricfir in spice/ricfir.spice, with the pins below. The 
 
 ## 1. Results
 
-The table below gives every row of the specification, the rows of the project's own, and the run that made each figure. Every figure comes from the `signoff run signoff/ricfir.toml` and `signoff run signoff/csarray.toml` that `.ci/run` made on a clean clone of commit ce432a0 with an empty HOME. Both ended in SIGNOFF PASS. The whole-circuit benches simulate the IP, ricfir, at VGA code 0 into 100 ohm differential with 150 fF a side. In them the current-source array is its extracted layout (Magic, capacitance only, each tap's fingers merged, section 5) and every other cell is its xschem schematic with junction areas and estimated wire loads, tagged "schematic cells, extracted array" below. signoff's table calls these rows "met on the schematic" because the other cells are not drawn. The VGA's own benches hold no array and are tagged "schematic". The model rows judge the real-number model, whose parameters come from runs of the same netlists at the same corner.
+The table below gives every row of the specification, the rows of the project's own, and the run that made each figure. Every figure comes from the `signoff run signoff/ricfir.toml` and `signoff run signoff/csarray.toml` that `.ci/run` made on a clean clone of commit 5563d95 with an empty HOME. Both ended in SIGNOFF PASS. The whole-circuit benches simulate the IP, ricfir, at VGA code 0 into 100 ohm differential with 150 fF a side. In them the current-source array is its extracted layout (Magic, capacitance only, each tap's fingers merged, section 5) and every other cell is its xschem schematic with junction areas and estimated wire loads, tagged "schematic cells, extracted array" below. signoff's table calls these rows "met on the schematic" because the other cells are not drawn. The VGA's own benches hold no array and are tagged "schematic". The model rows judge the real-number model, whose parameters come from runs of the same netlists at the same corner.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| carrier_power | ≥ -12 dBm | -5.53 / -9.21 / -3.38 dBm at the IP's output | tt / slow / fast, LO-to-clock phase 1 | schematic cells, extracted array, rf bench | met |
-| lo_feedthrough | ≤ -30 dBc | -43.8 / -44.6 / -42.4 dBc at the IP's output, worst of 10 samples | tt / slow / fast, phase 1 | schematic cells, extracted array, rf bench | met |
+| carrier_power | ≥ -12 dBm | -5.69 / -9.38 / -3.57 dBm at the IP's output | tt / slow / fast, LO-to-clock phase 1 | schematic cells, extracted array, rf bench | met |
+| lo_feedthrough | ≤ -30 dBc | -43.8 / -44.9 / -42.3 dBc at the IP's output, worst of 10 samples | tt / slow / fast, phase 1 | schematic cells, extracted array, rf bench | met |
 | tap_current | ≤ 2 % | 0.93 / 1.27 / 0.69 % (mean + 3 sigma of 30) | tt / slow / fast | schematic cells, extracted array, taps bench | met |
 | tap_current (array alone) | ≤ 2 % | 0.82 / 1.03 / 0.64 % (mean + 3 sigma of 30) | tt / slow / fast | extracted array, array bench of csarray.toml | met |
-| tap_settling | ≤ 1.2 ns | 1.107 / 1.119 ns | slow at -30 / 85 C, phase 3 | schematic cells, extracted array, settling bench | met |
-| supply_power | ≤ 30 mW | 24.6 mW on ricfir_core's vdd (the chain with the VGA: 37.3 mW) | tt | schematic cells, extracted array, top bench | met |
+| tap_settling | ≤ 1.2 ns | 1.024 / 0.772 ns, slowest tap of the slowest of the dump to +1, +1 to -1 and -1 to +1 steps of every tap, from the 50 % fall of clk at the IP's pin | slow at -30 / 85 C, phase 1 | schematic cells, extracted array, settling bench on ricfir | met |
+| supply_power | ≤ 30 mW | 25.4 mW on ricfir_core's vdd (the chain with the VGA: 38.1 mW) | tt | schematic cells, extracted array, top bench | met |
 | bias_startup | ≤ 5 us | 0.01 / 0.31 / 0.19 us after a 1 us ramp, 0 after 100 us | tt / slow / fast | bias schematic and extracted array alone, with the array drains held at 0.33 V, ivga on ground and no load on vsw or the LO buffer's bias outputs, startup bench | met |
 | main_function_typical | ≥ 20 dB | 42.4 dB | tt | schematic cells, extracted array, with ricfir_taps in d_cosim, top bench | met |
-| main_function | ≥ 20 dB | 42.4 / 42.3 / 42.7 dB | tt / slow / fast | as above | met |
+| main_function | ≥ 20 dB | 42.4 / 42.4 / 42.8 dB | tt / slow / fast | as above | met |
 | vga_step | ≤ 1 dB | 0.29 / 0.36 / 0.33 dB, worst step of the worst of 10 samples | tt / slow / fast | schematic, vga bench | met |
-| oob_noise | ≥ 20 dB | 41.70 / 41.60 / 42.05 dB | tt / slow / fast | model, model bench | met |
-| acpr | ≤ -36 dBc | -46.76 / -46.29 / -47.01 dBc at the IP's output with the VGA (2^17 samples) | tt / slow / fast | model, model bench | met |
+| oob_noise | ≥ 20 dB | 41.75 / 41.62 / 42.11 dB | tt / slow / fast | model, model bench | met |
+| acpr | ≤ -36 dBc | -46.94 / -46.42 / -46.97 dBc at the IP's output with the VGA (2^17 samples) | tt / slow / fast | model, model bench | met |
 | acpr_stretch | ≤ -40 dBc | as acpr | tt / slow / fast | model, model bench | met (stretch) |
-| model_agreement | ≤ 1 dB | 0.03 / 0.17 / 0.04 dB | tt / slow / fast | model against the rf stimulus on the chain's transistors (schematic cells, extracted array) | met |
+| model_agreement | ≤ 1 dB | 0.02 / 0.17 / 0.06 dB | tt / slow / fast | model against the rf stimulus on the chain's transistors (schematic cells, extracted array) | met |
 | logic_bench | 0 failures | 0 (247,000 tap checks, 12,000 random codes) | once | RTL in Icarus, logic bench | met |
 | logic_reset | 0 unknown | 0 | once | RTL in Icarus, logic bench | met |
 | logic_setup_slow, logic_hold_slow | ≥ 0 ns | 0.125, 0.260 ns | slow Liberty, 5 % derate | routed, flow bench | met |
 | logic_setup_fast, logic_hold_fast | ≥ 0 ns | 0.738, 0.107 ns | fast Liberty, 5 % derate | routed, flow bench | met |
 | logic_routing | 0 | 0 violations | once | routed, flow bench | met |
-| vga_compression (the project's own) | ≤ 1 dB | 0.01 / -0.21 / 0.31 dB with the VGA's input raised by 3.60 / 3.64 / 3.34 dB | tt / slow / fast | schematic cells, extracted array, vga_large bench | met |
+| vga_compression (the project's own) | ≤ 1 dB | -0.01 / -0.22 / 0.30 dB with the VGA's input raised by 3.63 / 3.68 / 3.37 dB | tt / slow / fast | schematic cells, extracted array, vga_large bench | met |
 | vga_noise_margin (the project's own) | ≥ 0 dB | 12.2 / 9.0 / 14.7 dB (code-4 noise -132.3 / -129.2 / -134.8 dBc/Hz against the FIR's -120.1 dBc/Hz) | tt / slow / fast | schematic, estimate from .noise, vga_noise bench | met |
 | vsw_stability (the project's own) | ≤ 10 % | 0.0 % overshoot | tt / slow / fast | schematic cells, extracted array, vsw bench | met |
 | logic_tco_covered (the project's own) | ≥ 0 ns | 0.028 ns (bench tco 1.10 ns against 1.072 ns routed) | slow Liberty | routed, flow bench | met |
@@ -72,9 +72,9 @@ The model bench also prints the standard's other figures for the W-CDMA-like sig
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| ACLR at 5 MHz, worse side (dBc) | -46.76 | -46.29 | -47.01 |
-| ACLR at 10 MHz, worse side (dBc) | -39.23 | -39.20 | -39.32 |
-| EVM (%) | 2.40 | 2.40 | 2.41 |
+| ACLR at 5 MHz, worse side (dBc) | -46.94 | -46.42 | -46.97 |
+| ACLR at 10 MHz, worse side (dBc) | -39.24 | -39.21 | -39.33 |
+| EVM (%) | 2.39 | 2.40 | 2.41 |
 
 Three changes of this landing set these figures. The modulator's noise transfer function is now 1 + (2 - g) z^-2 + z^-4 with g = 7/128, a resonator feedback of the lowpass prototype, which puts its four zeros at fs/4 ± 4.73 MHz, toward the adjacent channels, instead of the double notch of (1 + z^-2)^2 at fs/4. Through the ideal FIR this moves ACLR at 5 MHz from -39.5 to -47.2 dBc, while the in-band SQNR of a -3 dBFS tone falls from 64 to 42 dB (Python on the package, design notes section 10). The datasheet plots the transfer function and lists its zeros (section 4.7), and the plot below is computed from the package. The FIR's unit counts are now optimised under the 2-unit floor of the end taps: 2, 2, 3, 5, 8, 13, 19, 24, 28 and 31 for taps 0 to 9, mirrored for taps 10 to 19, which lifts the ideal FIR's suppression over 64-sample records from a mean of 38.5 to 41.7 dB (section 11). Each switch cell now dumps its tap through two half switches into both quad sources, so the quad carries the whole array current in every state (section 1.45).
 
@@ -84,17 +84,17 @@ That last change removes the level-dependent loss. Each pair of the quad convert
 
 On commit 40ba1f1, before the keep-alive sinks, `make acpr` read the same ACLR and EVM as the CI run of that circuit within 0.01 dB, since the model bench takes the 2^17-sample record by default. Three seeds of the W-CDMA-like record agree within 0.28 dB on the model (design notes section 8.5).
 
-The VGA is a pseudo-differential pair without tails, whose current a replica of its input units sets from the bias cell's reference (design notes section 1.39). The model carries its large-signal transfer, taken at every corner from a block run of the VGA alone (sections 1.36 and 8). On the chain at code 0 with the full-scale tone the VGA delivers 0.12 / 0.20 / 0.14 dB (tt / slow / fast) less carrier than its small-signal gain on the transistors, and 0.07 / 0.19 / 0.11 dB in the model (model bench of the same CI run). Its supply at tt is 13.5 mW with the full-scale tone (vga_large bench). The VGA's code-0 carrier at slow reads -9.21 dBm on the rf bench against the -9 dBm planned, with the -12 dBm row met.
+The VGA is a pseudo-differential pair without tails, whose current a replica of its input units sets from the bias cell's reference (design notes section 1.39). The model carries its large-signal transfer, taken at every corner from a block run of the VGA alone (sections 1.36 and 8). On the chain at code 0 with the full-scale tone the VGA delivers 0.16 / 0.25 / 0.16 dB (tt / slow / fast) less carrier than its small-signal gain on the transistors, and 0.12 / 0.24 / 0.13 dB in the model (model bench of the same CI run). Its supply at tt is 13.4 mW with the full-scale tone (vga_large bench). The VGA's code-0 carrier at slow reads -9.38 dBm on the rf bench against the -9 dBm planned, 0.17 dB of it lost to the quad's keep-alive sinks, with the -12 dBm row met.
 
-The rf and vsw benches also print the operating margins of the RF DAC, given below for the nominal runs of the same CI run. The lowest unit Vds is a dip of about 100 ps at each change of state. The datasheet gives the VGA's gain of every code, its large-signal and noise figures, the output's spurs and the supply of every block.
+The rf and vsw benches also print the operating margins of the RF DAC, given below for the nominal runs of the same CI run. IT is the array's current at vss_array, without the keep-alive sinks, which return to vss. The lowest unit Vds is a dip of about 100 ps at each change of state. The datasheet gives the VGA's gain of every code, its large-signal and noise figures, the output's spurs and the supply of every block.
 
 | Corner | IT | Lowest unit Vds | Lowest quad Vds | Lowest ifp, ifn | vsw | vsw source Vds | DAC tank carrier |
 |---|---|---|---|---|---|---|---|
-| tt (1.20 V, 27 C) | 10.9 mA | 0.235 V | 0.162 V | 0.64 V | 0.873 V | 0.327 V | -4.77 dBm |
-| slow (ss, 1.14 V, -30 C) | 7.51 mA | 0.302 V | 0.221 V | 0.56 V | 0.958 V | 0.182 V | -7.27 dBm |
-| fast (ff, 1.32 V, 85 C) | 15.6 mA | 0.227 V | 0.172 V | 0.77 V | 0.807 V | 0.513 V | -3.31 dBm |
+| tt (1.20 V, 27 C) | 10.9 mA | 0.235 V | 0.170 V | 0.64 V | 0.873 V | 0.327 V | -4.89 dBm |
+| slow (ss, 1.14 V, -30 C) | 7.51 mA | 0.302 V | 0.228 V | 0.56 V | 0.958 V | 0.182 V | -7.39 dBm |
+| fast (ff, 1.32 V, 85 C) | 15.6 mA | 0.227 V | 0.179 V | 0.77 V | 0.807 V | 0.513 V | -3.48 dBm |
 
-Every transistor row also holds over a whole LO period of LO-to-clock phases and at seven crossings of the specified ranges (ss and ff at 1.14 V and 85 C, ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs passives, sf and fs at 27 C), on the chain with the quad's keep-alive sinks, the split dump switch and the optimised unit counts (`make phase-sweep` on commit 8aa7b71 and `make crossings` on commit 230fded, schematic cells with the extracted array). Over the eight phases settling reads 0.73 to 1.024 ns at slow, the most at phase 1 and -30 C, where CI runs it. At the crossings settling reads at most 0.772 ns, the output carrier at least -8.46 dBm and LO feedthrough at most -60.9 dBc, and the VGA's compression reaches 0.30 dB at ff, 1.32 V, 85 C, wcs. Those runs are outside CI, and their tables are in doc/design_notes.rst, sections 2 and 3. The top bench's output lags its code window by 0.230 sample at slow, close to the quarter sample that its measurement accepts (design notes section 5). The datasheet, doc/datasheet.rst, gives the same figures with their curves.
+Every transistor row also holds over a whole LO period of LO-to-clock phases and at seven crossings of the specified ranges (ss and ff at 1.14 V and 85 C, ff at 1.32 V and -30 C, ss at -30 C with bcs passives, ff at 85 C with wcs passives, sf and fs at 27 C), on the chain with the quad's keep-alive sinks, the split dump switch and the optimised unit counts (`make phase-sweep` on commit 8aa7b71 and `make crossings` on commit 230fded, schematic cells with the extracted array). Over the eight phases settling reads 0.73 to 1.024 ns at slow, the most at phase 1 and -30 C, where CI runs it. At the crossings settling reads at most 0.772 ns, the output carrier at least -8.46 dBm and LO feedthrough at most -60.9 dBc, and the VGA's compression reaches 0.30 dB at ff, 1.32 V, 85 C, wcs. Those runs are outside CI, and their tables are in doc/design_notes.rst, sections 2 and 3. The top bench's output lags its code window by 0.224 sample at slow in the same CI run, close to the quarter sample that its measurement accepts (design notes section 5). The datasheet, doc/datasheet.rst, gives the same figures with their curves.
 
 ## 2. Using it
 
@@ -168,26 +168,26 @@ The picture is drawn from build/layout/csarray.gds by layout/png.py.
 
 ## 6. Cost
 
-The time of each bench, from the `.ci/run` on a clean clone of ce432a0 that made the figures above. Each run's time is the span from the first to the last file of its run folder. A run uses one thread (the flow two, the top bench's Icarus a second process), and signoff runs 8 at once on 8 cores. Nothing else ran on the machine during that run.
+The time of each bench, from the `.ci/run` on a clean clone of 5563d95 that made the figures above. Each run's time is the span from the first to the last file of its run folder. A run uses one thread (the flow two, the top bench's Icarus a second process), and signoff runs 8 at once on 8 cores. Nothing else ran on the machine during that run.
 
 | Bench | Runs in `signoff run` | Time a run | Total |
 |---|---|---|---|
-| top | 3 corners | 18.7 to 18.9 min | 56.5 min |
-| rf | 3 corners, 30 mismatch samples | 51 to 93 s | 41.6 min |
-| model | 3 corners | 273 to 295 s (266 to 288 CPU s in the simulators, as the bench prints) | 14.2 min |
-| taps | 3 corners, 30 mismatch samples | 3 to 6 s | 6.3 min |
-| vga_large | 3 corners | 46 to 57 s | 2.6 min |
-| settling | 2 temperatures at slow | 54 to 60 s | 1.9 min |
-| flow | once, two threads | 86 s | 1.4 min |
-| startup | 3 corners, 2 ramps | 2 to 14 s | 0.8 min |
+| top | 3 corners | 17.8 to 18.2 min | 54.0 min |
+| rf | 3 corners, 10 mismatch samples and the nominal run each | 66 to 83 s | 41.0 min |
+| model | 3 corners | 324 to 329 s (317 to 321 CPU s in the simulators, as the bench prints) | 16.3 min |
+| taps | 3 corners, 30 mismatch samples | 3 to 7 s | 7.0 min |
+| settling | 2 temperatures at slow, five records each | 172 to 190 s | 6.0 min |
+| vga_large | 3 corners | 57 to 70 s | 3.1 min |
+| flow | once, two threads | 96 s | 1.6 min |
+| startup | 3 corners, 2 ramps | 3 to 12 s | 0.7 min |
 | vga | 3 corners, 10 mismatch samples | under 1 s | 0.3 min |
-| vsw | 3 corners | 4 s | 0.2 min |
+| vsw | 3 corners | 4 to 5 s | 0.2 min |
 | vga_noise | 3 corners | about 1.5 s, and its post script's long FIR record | 0.1 min |
 | logic | once | 5 s | 0.1 min |
-| faults startup_open, crossed_tap, missing_odd_sign, vga_bleed_swapped | their rows at every corner (crossed_tap reruns the model bench, vga_bleed_swapped the vga bench) | | 587 s of wall time together |
-| csarray.toml | DRC, LVS, extraction, 90 array runs, fault unit_on_wrong_tap | 2 to 4 s an array run | 3.3 min of run spans |
+| faults startup_open, crossed_tap, missing_odd_sign, vga_bleed_swapped | their rows at every corner (crossed_tap reruns the model bench, vga_bleed_swapped the vga bench) | | 523 s of wall time together |
+| csarray.toml | DRC, LVS, extraction, 90 array runs, fault unit_on_wrong_tap | 2 to 5 s an array run | 3.8 min of run spans |
 
-The whole run took 122 CPU minutes (user and system time of `.ci/run`, 7,343 s), and `make check` took 28.7 minutes of wall time on 8 cores. pytest takes about 77 s. On a 2-core machine the same run should take about 65 minutes, estimated from the CPU time and not measured. The longest chain is the three top runs, about 30 to 40 CPU minutes, which two cores share with the rest. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost. The model bench's W-CDMA-like record of 2^17 samples takes about 90 CPU s a corner and its sides run about 45 s.
+The whole run took 125 CPU minutes (user and system time of `.ci/run`, 7,495 s), and `make check` took 26.9 minutes of wall time on 8 cores. pytest takes about 87 s. On a 2-core machine the same run should take about 65 minutes, estimated from the CPU time and not measured. The longest chain is the three top runs, about 30 to 40 CPU minutes, which two cores share with the rest. The rf bench runs at reltol=1e-4 (section 7), which doubles its cost. The model bench's W-CDMA-like record of 2^17 samples took 115 to 119 CPU s a corner in Icarus in this run, against about 90 s in the CI run of ce432a0 for the same work, and its sides run 46 to 50 s. The bench's 317 to 321 CPU s in its simulators exceed the 5 CPU minutes a corner planned for it, and signoff/pending lists the miss.
 
 Outside CI, the phase sweep and the crossings take 124.7 CPU minutes together, against the 60 that were planned, 65 of them in the settling bench. doc/design_notes.rst section 6 gives the breakdown, and the miss is listed in signoff/pending. `make acpr` took 13.0 CPU minutes for the three corners on commit 40ba1f1, and `make model-check` 58.5 CPU minutes for five top runs and the model bench on commit 230fded.
 
