@@ -99,7 +99,7 @@ lo_p, lo_n          input      LO at 2027 MHz, 0 dBm differential (-3 dBm availa
 clk                 input      Sample clock at fs, 0 to VDD. The switch latches are open
                                while clk is low. Every figure holds for a 50 ohm source
                                with 60 ps edges, which falls from 90 to 10 % in 102 ps at
-                               the pin at slow
+                               the pin at slow (settling testbench, schematic cells)
 sw_p[19:0]          input      Tap k to +1 (into ifp), one-hot with sw_n and sw_d
 sw_n[19:0]          input      Tap k to -1 (into ifn)
 sw_d[19:0]          input      Tap k to dump

@@ -29,7 +29,7 @@ The IP is the subcircuit ricfir in spice/ricfir.spice, with the pins below. The 
 | vdd_rf | supply | RF VGA and its tank, 1.14 to 1.32 V |
 | vss, vss_array | ground | Common return, and the current-source array's own return |
 | lo_p, lo_n | input | LO at 2027 MHz, 0 dBm differential: -3 dBm available from 50 ohm a side |
-| clk | input | Sample clock at fs, 0 to VDD. Every figure holds for a 50 ohm source with 60 ps edges, which falls from 90 to 10 % in 102 ps at the pin at slow |
+| clk | input | Sample clock at fs, 0 to VDD. Every figure holds for a 50 ohm source with 60 ps edges, which falls from 90 to 10 % in 102 ps at the pin at slow (settling bench of the CI run below, schematic cells) |
 | sw_p, sw_n, sw_d [19:0] | input | One-hot drive of each tap from ricfir_taps |
 | tune1, tune0 | input | DAC tank code, 0 |
 | tune_rf1, tune_rf0 | input | VGA tank code, 1 |
