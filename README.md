@@ -38,7 +38,7 @@ The IP is the subcircuit ricfir in spice/ricfir.spice, with the pins below. The 
 
 ## 1. Results
 
-The table below gives every row of the specification, the rows of the project's own, and the run that made each figure. Every figure comes from the `signoff run signoff/ricfir.toml` and `signoff run signoff/csarray.toml` that `.ci/run` made on a clean clone of commit 5563d95 with an empty HOME. Both ended in SIGNOFF PASS. The whole-circuit benches simulate the IP, ricfir, at VGA code 0 into 100 ohm differential with 150 fF a side. In them the current-source array is its extracted layout (Magic, capacitance only, each tap's fingers merged, section 5) and every other cell is its xschem schematic with junction areas and estimated wire loads, tagged "schematic cells, extracted array" below. signoff's table calls these rows "met on the schematic" because the other cells are not drawn. The VGA's own benches hold no array and are tagged "schematic". The model rows judge the real-number model, whose parameters come from runs of the same netlists at the same corner.
+The table below gives every row of the specification, the rows of the project's own, and the run that made each figure. Every figure comes from the `signoff run signoff/ricfir.toml` and `signoff run signoff/csarray.toml` that `.ci/run` made on a clean clone of commit 5563d95 with an empty HOME. Both ended in SIGNOFF PASS. The whole-circuit benches simulate the IP, ricfir, at VGA code 0 into 100 ohm differential with 150 fF a side. In them the current-source array is its extracted layout (Magic, capacitance only, each tap's fingers merged, section 5) and every other cell is its xschem schematic with junction areas and, in every cell but ifswitch and bias, estimated wire loads (signoff/pending lists the two without), tagged "schematic cells, extracted array" below. signoff's table calls these rows "met on the schematic" because the other cells are not drawn. The VGA's own benches hold no array and are tagged "schematic". The model rows judge the real-number model, whose parameters come from runs of the same netlists at the same corner.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
