@@ -24,16 +24,14 @@ def main(argv=None):
 
     ports = {SWITCH: dacmodel.subckt_ports(Path(args.switch_netlist).read_text(), SWITCH)}
     text = CORE.read_text()
-    count = 0
 
     # The IF current of tap k is then i(vmeter_ifp_xswk) - i(vmeter_ifn_xswk)
     # inside the core.
     for pin in IF_PINS:
         text, meters = dacmodel.meter_port(text, ports, cells=(SWITCH,), port=pin)
-        count = len(meters[SWITCH])
-    if count != dacmodel.TAPS:
-        raise dacmodel.ModelError(f"{count} instances of {SWITCH} in the core, "
-                                  f"expected {dacmodel.TAPS}")
+        if len(meters[SWITCH]) != dacmodel.TAPS:
+            raise dacmodel.ModelError(f"{len(meters[SWITCH])} instances of {SWITCH} in the "
+                                      f"core, expected {dacmodel.TAPS}")
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

@@ -121,11 +121,15 @@ def main(argv=None):
         print(f"ricfir.settle: a step is named twice in {' '.join(names)}", file=sys.stderr)
         return 1
     results = {}
+    records = {}
     try:
+        # Steps that end in the same state share one held record, read once.
         for name, step_path, held_path in args.step:
-            step_record = read_record(step_path, args.columns)
-            held_record = read_record(held_path, args.columns)
-            results[name] = worst_settling(step_record, held_record, args.columns, args.t_step)
+            for path in (step_path, held_path):
+                if path not in records:
+                    records[path] = read_record(path, args.columns)
+            results[name] = worst_settling(records[step_path], records[held_path], args.columns,
+                                           args.t_step)
         slowest = slowest_step(results)
     except MeasureError as error:
         print(f"ricfir.settle: {error}", file=sys.stderr)
